@@ -1,0 +1,24 @@
+Wire load estimate
+==================
+
+Until a block is drawn and extracted, its schematic carries an estimate of the
+wiring capacitance on every signal net. The estimate is the kit's
+``cparasitic`` element from the net to ``vss``, so it follows the capacitance
+corner like a real wire.
+
+The rule
+--------
+
+* A net inside a leaf gets 0.5 fF for each device terminal on it, and at
+  least 1 fF. This stands for about 5 um of minimum-width Metal1 or Metal2
+  between neighbouring terminals at about 0.1 fF/um.
+* Each output port of a leaf gets 5 fF more, for about 50 um of route to the
+  next block.
+* A net known to run further than 50 um (a ring stage output to the next
+  stage, a bias line across the block) gets 0.1 fF/um of its estimated
+  length instead, with the length written beside the element.
+* Supply nets get no estimate.
+
+The elements are named ``xw_<net>``. Hierarchy levels (``ring``, ``mmd``,
+``isarclk_core``) hold only instances, so every estimate lives in a leaf and
+disappears with it once the leaf's extracted netlist replaces the schematic.
