@@ -1,0 +1,100 @@
+pfd_cp: PFD, charge pump and loop filter, net pump charge against phase offset
+* A residual net charge per reference cycle moves vctrl, which the ring turns into a frequency
+* step of about 1.5 GHz/V, so the loop only rests at the offset where the net charge is zero.
+* That offset is the static phase error, found here with vctrl held at each level.
+
+.param vdd=1.2 vcc=2.5
+.param period=6.6667n edge=25p
+* Gmin stepping never converges with the flops in the circuit, and source stepping does.
+.options method=trap gminsteps=0
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vvdrv vdrv 0 {vdd} ; clock drivers, kept out of the power figure
+
+* REFERENCE AND FEEDBACK THROUGH KIT DRIVERS
+* fb runs 20 ps a cycle slower than ref, so its offset walks from -140 ps to +80 ps over 12 cycles.
+* The pump starts in preset, which brings the dump node to vctrl whatever state the flops power up in.
+* The first three cycles settle, and the post script pairs each later cycle with its measured offset.
+vrefsrc refsrc 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
+vfbsrc fbsrc 0 pulse(0 {vdd} {1n-140p} {edge} {edge} {period/2-edge} {period+20p})
+xref_drv1 refin refsrc vdrv 0 sg13g2_inv_2
+xref_drv2 ref refin vdrv 0 sg13g2_inv_2
+xfb_drv1 fbin fbsrc vdrv 0 sg13g2_inv_2
+xfb_drv2 fb fbin vdrv 0 sg13g2_inv_2
+
+* DEVICE UNDER TEST
+xpfd ref fb up upb dn dnb wide vdd 0 pfd
+xcp up upb dn dnb vpump pre vpre en icode0 icode1 icode2 icode3 ibias vdd 0 cp
+xlpf vctrl 0 lpf
+
+* WIDE LOAD
+* The lock detector input is one kit flip-flop.
+xwide_load widq widqn ref wide vdd vdd 0 sg13g2_dfrbp_1
+
+* CONTROL INPUTS
+* Pump code 5 for the nominal 50 uA, preset released after 8 ns, pump enabled.
+vpre pre 0 pwl(0 {vdd} 8n {vdd} 8.03n 0)
+vvpre vpre 0 0.6
+ven en 0 {vdd}
+vicode0 icode0 0 {vdd}
+vicode1 icode1 0 0
+vicode2 icode2 0 {vdd}
+vicode3 icode3 0 0
+
+* BIAS STAND-IN
+ibias 0 ibias 20u
+rbias ibias 0 1meg
+
+* DC COPY OF THE PUMP
+* A second pump with its switches held measures up and dn currents at each vctrl level.
+vvdd_dc vdd_dc 0 {vdd}
+vup_dc up_dc 0 {vdd}
+vupb_dc upb_dc 0 0
+vdn_dc dn_dc 0 {vdd}
+vdnb_dc dnb_dc 0 0
+xcp_dc up_dc upb_dc dn_dc dnb_dc vpump_dc 0 vpre en icode0 icode1 icode2 icode3 ibias_dc vdd_dc 0 cp
+ibias_dc 0 ibias_dc 20u
+rbias_dc ibias_dc 0 1meg
+vsense_dc vpump_dc vctrl 0
+
+* VCTRL HOLD
+* The pump current is sensed apart from the filter, whose capacitors across an ideal source
+* ring from step to step under trap integration.
+vhold vctrl 0 0.6
+vsense vpump vctrl 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+shell rm -f pfd_cp_dc.txt
+foreach level 0.35 0.6 0.85
+  alter vhold dc = $level
+  op
+  let both = i(vsense_dc)
+  let supply = v(vdd)
+  set bothvalue = $&both
+  set supplyvalue = $&supply
+  alter vdn_dc dc = 0
+  alter vdnb_dc dc = $supplyvalue
+  op
+  let uponly = i(vsense_dc)
+  set upvalue = $&uponly
+  alter vdn_dc dc = $supplyvalue
+  alter vdnb_dc dc = 0
+  alter vup_dc dc = 0
+  alter vupb_dc dc = $supplyvalue
+  op
+  let dnonly = i(vsense_dc)
+  set dnvalue = $&dnonly
+  alter vup_dc dc = $supplyvalue
+  alter vupb_dc dc = 0
+  echo "$level $upvalue $dnvalue $bothvalue" >> pfd_cp_dc.txt
+  tran 2p 78n 0 20p
+  wrdata pfd_cp_{$level}.txt v(ref) v(fb) i(vsense) i(vvdd)
+  destroy all
+end
+.endc
+.end

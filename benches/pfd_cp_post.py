@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from measure import clock, power, waves  # noqa: E402
+
+LEVELS = ("0.35", "0.6", "0.85")
+SETTLE_CYCLES = 3
+
+
+def cycle_charges(data, vdd):
+    """Offset at the PFD and net charge into vctrl for each measured reference cycle."""
+    t = data["time"]
+    ref_edges = clock.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    fb_edges = clock.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    if len(ref_edges) < SETTLE_CYCLES + 4:
+        raise ValueError(f"only {len(ref_edges)} reference edges")
+    period = float(np.median(np.diff(ref_edges)))
+    measured = clock.edge_errors(ref_edges, fb_edges)
+
+    # The offset steps by the same amount every cycle, so a straight line through the measured
+    # offsets removes the interpolation error of single edges and keeps the drivers' own skew.
+    index = np.arange(len(measured))
+    offsets = np.polyval(np.polyfit(index[SETTLE_CYCLES:], measured[SETTLE_CYCLES:], 1), index)
+    scatter = np.max(np.abs(offsets[SETTLE_CYCLES:] - measured[SETTLE_CYCLES:]))
+    if scatter > 5e-12:
+        raise ValueError(f"measured offsets stray {scatter * 1e12:.1f} ps from a constant step")
+
+    # Current into the sense source's + terminal is pump current into vctrl.
+    current = data["i(vsense)"]
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)))
+    rows = []
+    for edge, offset in list(zip(ref_edges, offsets))[SETTLE_CYCLES:]:
+        start, stop = edge - period / 2, edge + period / 2
+        if stop > t[-1]:
+            break
+        rows.append((offset, np.interp(stop, t, charge) - np.interp(start, t, charge), start, stop))
+    if len(rows) < 6:
+        raise ValueError(f"only {len(rows)} whole measured cycles")
+    return np.array(rows)
+
+
+def zero_offset(offsets, charges):
+    """Offset where the net charge crosses zero, interpolated between adjacent cycles."""
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    found = [index for index in range(len(offsets) - 1) if charges[index] <= 0 < charges[index + 1]]
+    if len(found) != 1:
+        raise ValueError(f"net charge crosses zero {len(found)} times over offsets "
+                         f"{offsets[0] * 1e12:.0f} to {offsets[-1] * 1e12:.0f} ps")
+    index = found[0]
+    fraction = -charges[index] / (charges[index + 1] - charges[index])
+    return offsets[index] + fraction * (offsets[index + 1] - offsets[index])
+
+
+def pump_currents(path):
+    """Up and dn currents and the net current with both on, from the DC copy, by vctrl level."""
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    currents = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise ValueError(f"{path}: garbled line {line!r}")
+        up, dn, both = (float(field) for field in fields[1:])
+        if not (np.isfinite(up) and np.isfinite(dn) and np.isfinite(both)) or up <= 0 or dn >= 0:
+            raise ValueError(f"{path}: up {up:.3g} A and dn {dn:.3g} A out of sense at {fields[0]} V")
+        currents[fields[0]] = (up, -dn, both)
+    if sorted(currents) != sorted(LEVELS):
+        raise ValueError(f"{path}: levels {sorted(currents)}, expected {sorted(LEVELS)}")
+    return currents
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    currents = pump_currents(folder / "pfd_cp_dc.txt")
+    errors, mismatches = {}, {}
+    for level in LEVELS:
+        data = waves.read_wrdata(folder / f"pfd_cp_{level}.txt")
+        rows = cycle_charges(data, vdd)
+        errors[level] = zero_offset(rows[:, 0], rows[:, 1])
+        up, dn, both = currents[level]
+        mismatches[level] = both / ((up + dn) / 2) * 100
+        if level == "0.6":
+            power_mw = power.average_mw(data["time"], data["i(vvdd)"], vdd, rows[0, 2], rows[-1, 3])
+
+    worst_error = max(errors.values(), key=abs)
+    worst_mismatch = max(mismatches.values(), key=abs)
+    print(f"static_error_ps = {worst_error * 1e12:.2f}")
+    print(f"up_dn_mismatch_pct = {worst_mismatch:.3f}")
+    print(f"icp_ua = {sum(currents['0.6'][:2]) / 2 * 1e6:.2f}")
+    print(f"power_mw = {power_mw:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,238 @@
+ring oscillator bands, tuning, trim and VCE
+
+.include ../ip/ring.sp
+
+.param vdd=1.2 vcc=2.5
+
+* SUPPLIES
+* The ring and V-to-I have their own sources for the power figure. Their bias currents come from the bias block's supply.
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+vvccl vccl 0 {vcc}
+vvddl vddl 0 {vdd}
+
+* BIAS STAND-INS
+iibr vccl ibias_ring 20u
+ribr vccl ibias_ring 1meg
+iibv vccl ibias_v2i 20u
+ribv vccl ibias_v2i 1meg
+iibd vccl ibias_div 20u
+ribd vccl ibias_div 1meg
+
+* FILTER NODE
+vvctrl vctrl_src 0 dc 0.6
+rvctrl vctrl_src vctrl 1k
+
+* CODES
+vband0 band0_src 0 dc 0
+vband1 band1_src 0 dc 0
+vband2 band2_src 0 dc 0
+rband0 band0_src band0 1k
+rband1 band1_src band1 1k
+rband2 band2_src band2 1k
+vtrim0 trim0_src 0 dc 0
+vtrim1 trim1_src 0 dc 0
+vtrim2 trim2_src 0 dc 0
+vtrim3 trim3_src 0 dc 0
+vtrim4 trim4_src 0 dc 0
+vtrim5 trim5_src 0 dc {vdd}
+rtrim0 trim0_src trim0 1k
+rtrim1 trim1_src trim1 1k
+rtrim2 trim2_src trim2 1k
+rtrim3 trim3_src trim3 1k
+rtrim4 trim4_src trim4 1k
+rtrim5 trim5_src trim5 1k
+
+* OSCILLATOR
+xv2i vctrl ictl ibias_v2i vcc vdd 0 v2i
+xring outp outn ictl trim0 trim1 trim2 trim3 trim4 trim5 band0 band1 band2 ibias_ring vcc vdd 0 ring
+
+* START-UP KICK
+ikick vcc outp pulse(0 0.3m 20p 20p 20p 60p 1)
+
+* BUFFER INPUT STAND-IN
+* Coupling capacitors, bias replica and first inverters of cml2cmos, which is all the divider sees of a buffer.
+.subckt buffer_input inp inn vdd vss
+xccp inp ga cap_cmim w=8u l=8u
+xccn inn gb cap_cmim w=8u l=8u
+xmrn vm vm vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrp vm vm vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrbp vm ga vss rppd w=0.5u l=38.5u
+xrbn vm gb vss rppd w=0.5u l=38.5u
+xman a1 ga vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmap a1 ga vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbn b1 gb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbp b1 gb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw_a1 a1 vss cparasitic c=3f
+xw_b1 b1 vss cparasitic c=3f
+.ends buffer_input
+
+* DIVIDER AND ITS LOADS
+xdiv outp outn ip in qp qn ibias_div vccl 0 iq_div
+xbuf_i ip in vddl 0 buffer_input
+xbuf_ib in ip vddl 0 buffer_input
+xbuf_q qp qn vddl 0 buffer_input
+xbuf_qb qn qp vddl 0 buffer_input
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=trap
+let vdd_level = @vvdd[dc]
+let settle = 1n
+
+* RUN LIST
+* Runs 0 to 23 take every band at 0.35, 0.6 and 0.85 V, runs 24 to 34 step
+* vctrl by 50 mV in the band nearest 3.6 GHz, runs 35 to 98 step the trim there.
+echo "run band vctrl_v trim freq_hz vce_v" > ring_runs.txt
+let best_band = 0
+let best_error = 1e12
+let best_low = 0
+let best_mid = 0
+let band_low = 1.3e9
+let run = 0
+while run < 99
+  if run < 24
+    let band = floor(run/3)
+    let vc = 0.35 + 0.25*(run - 3*band)
+    let trim = 32
+  else
+    let band = best_band
+    if run < 35
+      let vc = 0.35 + 0.05*(run - 24)
+      let trim = 32
+    else
+      let vc = 0.6
+      let trim = run - 35
+    end
+  end
+
+  * CODES
+  let bit0 = band - 2*floor(band/2)
+  let bit1 = floor(band/2) - 2*floor(band/4)
+  let bit2 = floor(band/4)
+  let level = bit0 * vdd_level
+  alter vband0 dc = $&level
+  let level = bit1 * vdd_level
+  alter vband1 dc = $&level
+  let level = bit2 * vdd_level
+  alter vband2 dc = $&level
+  let bit0 = trim - 2*floor(trim/2)
+  let bit1 = floor(trim/2) - 2*floor(trim/4)
+  let bit2 = floor(trim/4) - 2*floor(trim/8)
+  let bit3 = floor(trim/8) - 2*floor(trim/16)
+  let bit4 = floor(trim/16) - 2*floor(trim/32)
+  let bit5 = floor(trim/32)
+  let level = bit0 * vdd_level
+  alter vtrim0 dc = $&level
+  let level = bit1 * vdd_level
+  alter vtrim1 dc = $&level
+  let level = bit2 * vdd_level
+  alter vtrim2 dc = $&level
+  let level = bit3 * vdd_level
+  alter vtrim3 dc = $&level
+  let level = bit4 * vdd_level
+  alter vtrim4 dc = $&level
+  let level = bit5 * vdd_level
+  alter vtrim5 dc = $&level
+  alter vvctrl dc = $&vc
+
+  * RUN LENGTH
+  * Each run lasts the periods it needs at a floor frequency that the run list
+  * already measured: the band's own 0.35 V run, else the band below it at
+  * 0.35 V, else (band 0) 1.17 GHz. Trim code 0 sits less than 7 % below 0.6 V.
+  let periods = 6
+  let floor_hz = 0.9 * band_low
+  if run > 23
+    let floor_hz = 0.9 * best_low
+    if run > 34
+      let periods = 8
+      let floor_hz = 0.93 * best_mid
+    end
+  end
+  let tstop = settle + (periods + 1.5) / floor_hz
+  tran 1p $&tstop 0 4p
+
+  * FREQUENCY OVER WHOLE PERIODS
+  let vd = v(outp) - v(outn)
+  meas tran t_first when vd=0 rise=1 td=$&settle
+  meas tran t_last when vd=0 rise=$&periods td=$&settle
+  let freq = ($&periods - 1) / (t_last - t_first)
+
+  * VCE OF EVERY RING HBT
+  let vce = 0
+  let vce_node = v(xring.s1p) - v(xring.xs1.es)
+  meas tran vce_0 max vce_node from=$&settle
+  let vce = max(vce, vce_0)
+  let vce_node = v(xring.s1p) - v(xring.xs1.el)
+  meas tran vce_1 max vce_node from=$&settle
+  let vce = max(vce, vce_1)
+  let vce_node = v(xring.s1n) - v(xring.xs1.es)
+  meas tran vce_2 max vce_node from=$&settle
+  let vce = max(vce, vce_2)
+  let vce_node = v(xring.s1n) - v(xring.xs1.el)
+  meas tran vce_3 max vce_node from=$&settle
+  let vce = max(vce, vce_3)
+  let vce_node = v(xring.s2p) - v(xring.xs2.es)
+  meas tran vce_4 max vce_node from=$&settle
+  let vce = max(vce, vce_4)
+  let vce_node = v(xring.s2p) - v(xring.xs2.el)
+  meas tran vce_5 max vce_node from=$&settle
+  let vce = max(vce, vce_5)
+  let vce_node = v(xring.s2n) - v(xring.xs2.es)
+  meas tran vce_6 max vce_node from=$&settle
+  let vce = max(vce, vce_6)
+  let vce_node = v(xring.s2n) - v(xring.xs2.el)
+  meas tran vce_7 max vce_node from=$&settle
+  let vce = max(vce, vce_7)
+  let vce_node = v(xring.s3p) - v(xring.xs3.es)
+  meas tran vce_8 max vce_node from=$&settle
+  let vce = max(vce, vce_8)
+  let vce_node = v(xring.s3p) - v(xring.xs3.el)
+  meas tran vce_9 max vce_node from=$&settle
+  let vce = max(vce, vce_9)
+  let vce_node = v(xring.s3n) - v(xring.xs3.es)
+  meas tran vce_10 max vce_node from=$&settle
+  let vce = max(vce, vce_10)
+  let vce_node = v(xring.s3n) - v(xring.xs3.el)
+  meas tran vce_11 max vce_node from=$&settle
+  let vce = max(vce, vce_11)
+  let vce_node = v(outp) - v(xring.xs4.es)
+  meas tran vce_12 max vce_node from=$&settle
+  let vce = max(vce, vce_12)
+  let vce_node = v(outp) - v(xring.xs4.el)
+  meas tran vce_13 max vce_node from=$&settle
+  let vce = max(vce, vce_13)
+  let vce_node = v(outn) - v(xring.xs4.es)
+  meas tran vce_14 max vce_node from=$&settle
+  let vce = max(vce, vce_14)
+  let vce_node = v(outn) - v(xring.xs4.el)
+  meas tran vce_15 max vce_node from=$&settle
+  let vce = max(vce, vce_15)
+  echo "$&run $&band $&vc $&trim $&freq $&vce" >> ring_runs.txt
+  if run = 29
+    wrdata ring_wave.txt v(outp) v(outn) v(vcc) v(vdd) i(vvcc) i(vvdd)
+  end
+  set freq_now = "$&freq"
+  destroy all
+
+  * FLOOR FREQUENCIES AND THE BAND FOR N = 12
+  if run < 24
+    if run - 3*band = 0
+      let band_low = $freq_now
+    end
+    if run - 3*band = 1
+      let error = abs($freq_now - 3.6e9)
+      if error < best_error
+        let best_error = error
+        let best_band = band
+        let best_low = band_low
+        let best_mid = $freq_now
+      end
+    end
+  end
+  let run = run + 1
+end
+.endc
+.end

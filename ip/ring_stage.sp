@@ -1,0 +1,88 @@
+* CML ring delay stage with tail steering and switched band capacitors
+.subckt ring_stage inp inn outp outn ictl vlat sel1 sel2 sel3 sel4 sel5 sel6 sel7 vcc vss
+
+* LOADS
+xrp vcc outp vss rppd w=1u l=1.2u  $ 370 ohm, 0.37 V swing at 1 mA
+xrn vcc outn vss rppd w=1u l=1.2u
+
+* SIGNAL PAIR
+xq1 outn inp es vss npn13G2  $ single emitter, 1 mA peak
+xq2 outp inn es vss npn13G2
+
+* CROSS-COUPLED PAIR
+xq3 outn outp el vss npn13G2
+xq4 outp outn el vss npn13G2
+
+* TAILS
+* The two sinks always add up to 1 mA because ring_trim derives vlat from the reference minus ictl.
+xms es ictl vss vss sg13_hv_nmos w=2u l=1u m=17 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 17:6 of the ictl diode
+xml el vlat vss vss sg13_hv_nmos w=2u l=1u m=17 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 17:1 of the vlat diode
+
+* FIXED LOAD
+xcp0 outp vss cap_cmim w=4.32u l=4.32u  $ 28 fF sets the top band
+xcn0 outn vss cap_cmim w=4.32u l=4.32u
+
+* BAND CAPACITORS
+* Sized from simulation for 11 % between bands. The delay grows faster than the load, so the steps are nearly equal.
+xcp1 outp cp1 cap_cmim w=3.17u l=3.17u  $ 15.1 fF
+xcn1 outn cn1 cap_cmim w=3.17u l=3.17u
+xcp2 outp cp2 cap_cmim w=3.12u l=3.12u  $ 14.6 fF
+xcn2 outn cn2 cap_cmim w=3.12u l=3.12u
+xcp3 outp cp3 cap_cmim w=3.04u l=3.04u  $ 13.9 fF
+xcn3 outn cn3 cap_cmim w=3.04u l=3.04u
+xcp4 outp cp4 cap_cmim w=2.98u l=2.98u  $ 13.3 fF
+xcn4 outn cn4 cap_cmim w=2.98u l=2.98u
+xcp5 outp cp5 cap_cmim w=2.91u l=2.91u  $ 12.7 fF
+xcn5 outn cn5 cap_cmim w=2.91u l=2.91u
+xcp6 outp cp6 cap_cmim w=2.91u l=2.91u  $ 12.7 fF
+xcn6 outn cn6 cap_cmim w=2.91u l=2.91u
+xcp7 outp cp7 cap_cmim w=2.92u l=2.92u  $ 12.8 fF
+xcn7 outn cn7 cap_cmim w=2.92u l=2.92u
+
+* BAND SWITCHES
+xsp1 cp1 sel1 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 0.5 kohm on, small beside 1/(wC)
+xsn1 cn1 sel1 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsp2 cp2 sel2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn2 cn2 sel2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsp3 cp3 sel3 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn3 cn3 sel3 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsp4 cp4 sel4 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn4 cn4 sel4 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsp5 cp5 sel5 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn5 cn5 sel5 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsp6 cp6 sel6 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn6 cn6 sel6 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsp7 cp7 sel7 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn7 cn7 sel7 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* WIRE LOAD
+xw_outp outp vss cparasitic c=12f  $ 12 terminals and a 60 um route to the next stage
+xw_outn outn vss cparasitic c=16f
+xw_inp inp vss cparasitic c=1f
+xw_inn inn vss cparasitic c=1f
+xw_es es vss cparasitic c=1.5f
+xw_el el vss cparasitic c=1.5f
+xw_ictl ictl vss cparasitic c=1f
+xw_vlat vlat vss cparasitic c=1f
+xw_cp1 cp1 vss cparasitic c=1f
+xw_cn1 cn1 vss cparasitic c=1f
+xw_cp2 cp2 vss cparasitic c=1f
+xw_cn2 cn2 vss cparasitic c=1f
+xw_cp3 cp3 vss cparasitic c=1f
+xw_cn3 cn3 vss cparasitic c=1f
+xw_cp4 cp4 vss cparasitic c=1f
+xw_cn4 cn4 vss cparasitic c=1f
+xw_cp5 cp5 vss cparasitic c=1f
+xw_cn5 cn5 vss cparasitic c=1f
+xw_cp6 cp6 vss cparasitic c=1f
+xw_cn6 cn6 vss cparasitic c=1f
+xw_cp7 cp7 vss cparasitic c=1f
+xw_cn7 cn7 vss cparasitic c=1f
+xw_sel1 sel1 vss cparasitic c=1f
+xw_sel2 sel2 vss cparasitic c=1f
+xw_sel3 sel3 vss cparasitic c=1f
+xw_sel4 sel4 vss cparasitic c=1f
+xw_sel5 sel5 vss cparasitic c=1f
+xw_sel6 sel6 vss cparasitic c=1f
+xw_sel7 sel7 vss cparasitic c=1f
+.ends ring_stage
