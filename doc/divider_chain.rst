@@ -1,0 +1,261 @@
+Divider chain
+=============
+
+The feedback divider is a Vaucher chain of four 2/3 cells with extended range. Cell 0 is npn13G2 CML
+and takes the I pair of the I/Q divider at 1.2 to 1.8 GHz. A cml2cmos buffer turns its output into a
+CMOS clock for cells 1 to 3, which are TSPC at vdd. The chain divides the I/Q divider output by
+n = 2 to 31, and the product uses n = 8 to 12.
+
+Each cell carries a pair of control bits, P1 and P2, as in the dual-bit scheme of "Design of 4~13 GHz
+programmable frequency divider" (Integrated Circuits and Embedded Systems, 2026, abstract). The pair
+sets both the active length of the chain and the state of the last active cell, which divides by three
+because its own bits say so rather than because its modulus input does. Only the abstract of that
+paper is available to us, so the cell logic below is our own, derived from the extended-range 2/3 chain
+of Vaucher et al. ("A family of low-power truly modular programmable dividers in standard 0.35-um CMOS
+technology", IEEE JSSC, 2000).
+
+Cell logic
+----------
+
+Every cell holds three flops, A, B and M, clocked on the rising edge of its input clock:
+
+.. code-block:: text
+
+   E  = modin + P2
+   A' = not (A + B)
+   B' = A . P1 . E
+   M' = A . E
+   out = A,  modout = M
+
+The pair (A, B) counts 1, 0 (divide by two) or 1, 0, 0 with B set in the second cycle (divide by three).
+The cell samples P1, P2 and modin once per output period, at the input edge that follows the rise of A.
+If E is high there, the cell swallows one input cycle when P1 is set, and M goes high for the next input
+cycle to tell the cell before it that this output period closes the chain's cycle.
+
+P2 marks the last active cell. With P2 set, E is high every period, so the cell divides by 2 + P1 on
+its own and ignores the cells after it. Those cells keep running from its output, but their modout is
+never used. With P2 clear, the cell passes the end-of-cycle flag from the next cell as in a plain
+Vaucher chain. For a chain of L active cells the ratio is
+
+.. code-block:: text
+
+   n = 2^L + P1(L-1) 2^(L-1) + ... + P1(1) 2 + P1(0)
+
+so L = 1 gives 2 to 3, L = 2 gives 4 to 7, L = 3 gives 8 to 15 and L = 4 gives 16 to 31.
+
+Word and decoder
+----------------
+
+The word has eight bits, p1p2_0 to p1p2_7. Bit 2i is P1 and bit 2i+1 is P2 of cell i. The decoder in
+the logic forms it from n as follows:
+
+- L is the position of the leading one of n (n = 8 to 15 gives L = 3).
+- P1 of cell i is bit i of n for i < L.
+- P2 of cell L-1 is set.
+- Every other bit is clear. A pair of 00 is a cell that divides by two and passes modin on, which is
+  also the right setting for an idle cell.
+
+n outside 2 to 31 is rejected by the decoder.
+
+.. code-block:: text
+
+    n     L    word   bits 7..0   cell 0   cell 1   cell 2   cell 3
+                                  P1 P2    P1 P2    P1 P2    P1 P2
+    2     1        0x02   00000010   01       00       00       00
+    3     1        0x03   00000011   11       00       00       00
+    4     2        0x08   00001000   00       01       00       00
+    5     2        0x09   00001001   10       01       00       00
+    6     2        0x0C   00001100   00       11       00       00
+    7     2        0x0D   00001101   10       11       00       00
+    8     3        0x20   00100000   00       00       01       00
+    9     3        0x21   00100001   10       00       01       00
+   10     3        0x24   00100100   00       10       01       00
+   11     3        0x25   00100101   10       10       01       00
+   12     3        0x30   00110000   00       00       11       00
+   13     3        0x31   00110001   10       00       11       00
+   14     3        0x34   00110100   00       10       11       00
+   15     3        0x35   00110101   10       10       11       00
+   16     4        0x80   10000000   00       00       00       01
+   17     4        0x81   10000001   10       00       00       01
+   18     4        0x84   10000100   00       10       00       01
+   19     4        0x85   10000101   10       10       00       01
+   20     4        0x90   10010000   00       00       10       01
+   21     4        0x91   10010001   10       00       10       01
+   22     4        0x94   10010100   00       10       10       01
+   23     4        0x95   10010101   10       10       10       01
+   24     4        0xC0   11000000   00       00       00       11
+   25     4        0xC1   11000001   10       00       00       11
+   26     4        0xC4   11000100   00       10       00       11
+   27     4        0xC5   11000101   10       10       00       11
+   28     4        0xD0   11010000   00       00       10       11
+   29     4        0xD1   11010001   10       00       10       11
+   30     4        0xD4   11010100   00       10       10       11
+   31     4        0xD5   11010101   10       10       10       11
+
+tests/test_divider_word.py checks the table by counting input cycles of a cycle-level model of the
+equations for every n from 2 to 31.
+
+Timing and word changes
+-----------------------
+
+fb is the modout of cell 0 after conversion to CMOS inside cml_div23, and its rising edge is the timing
+edge. M of cell 0 rises at the input edge where cell 0 makes the last read of a cycle, so every other
+cell has read its bits for that cycle before fb rises. The eight tspc_dff retiming flops are clocked by
+fb and load the word there, so the cells read the new word only from the next cycle on, and every
+divided period is either the old or the new ratio.
+
+The reads of a cycle run from the last active cell, a few input cycles after an fb edge, down to cell 0
+at the next fb edge, and the swallows they cause fall after them. A word loaded at fb edge j is
+therefore read between edges j and j+1 and sets the length of the period from edge j+1 to edge j+2.
+The ratio changes one whole period after the load, and the model must keep this latency.
+
+In the cycle-level model the retimed word may reach the cells up to four input cycles late (2.2 ns at
+1.8 GHz) for every change within n = 8 to 15 without a wrong period. Loading nine input cycles late does
+give one, so the margin is real and is tested.
+
+The guarantee holds for changes that keep the chain length (8 to 15 among themselves, for example). A
+change that moves the end of the chain to another cell restarts the cells after it in an arbitrary
+state, so it may give one period of another length before the new ratio holds. The product stays within
+n = 8 to 12, which is one length.
+
+TSPC cells hold their state as charge for about 120 ns at ff and 125 C. The slowest clock in the chain
+is cell 3 at n = 31, about 17 ns a period at 1.8 GHz, so no node is left floating for long.
+
+Circuits
+--------
+
+cml_div23 uses two-level CML latches, data pair above and clock pair below, with a 300 mV swing. The
+NOR in front of flop A takes A through an emitter follower on its lower pair and B on its upper pair,
+with a cascode on the branch that skips the upper pair, which keeps every VCE under 1.2 V at the fast
+corner. The
+two AND gates in front of flops B and M have an hv NMOS switch pair at the bottom, driven from the CMOS
+control (S = P1 . E and E, with their complements from kit gates), so the level shift of p1, p2 and
+modin costs no extra stage. modout is converted inside the cell: emitter followers, an npn pair into hv
+PMOS diodes, a PMOS mirror of 150 uA into a 7.5 kohm rppd to vss, a skewed inverter and an sg13g2_inv_4
+that drives fb. The M pulse lasts one input cycle, so the mirror output peaks at 0.7 to 0.9 V rather
+than its final value, and the skewed inverter (threshold near 0.4 V) is what lets it switch at -40 C. A
+4 uA bleed keeps the PMOS diode on and holds the idle level of that node near 0.1 V.
+
+The cell draws about 1.15 mA from vcc at tt (2.9 mW).
+
+cml_div23_dummy holds the input followers and six clock pairs on one tail, biased as in the cell, so the
+Q pair of the I/Q divider sees the same input as the I pair.
+
+tspc_div23 builds each flop as a TSPC flop whose first stage is a clocked NAND, with the control gates
+from kit cells. tspc_dff is the plain nine-transistor TSPC flop with an output inverter, and tspc_div4
+is two TSPC toggle flops in series.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports, in order
+   * - cml_div23
+     - inp inn outp outn p1 p2 modin modout ibias vcc vdd vss
+   * - cml_div23_dummy
+     - inp inn ibias vcc vdd vss
+   * - tspc_div23
+     - ck out p1 p2 modin modout vdd vss
+   * - tspc_dff
+     - ck d q vdd vss
+   * - tspc_div4
+     - ck out vdd vss
+   * - mmd
+     - ip in qp qn p1p2_0 ... p1p2_7 fb ibias_div ibias_dmy vcc vdd vss
+
+outp and outn of cml_div23 are emitter-follower outputs about one base-emitter drop below the CML
+levels, for the AC-coupled cml2cmos. modout is CMOS. ibias takes 20 uA into an hv NMOS diode near 0.8 V.
+The modin of cell 3 is tied to vss in mmd. tspc_div4 is placed beside mmd in the core and in the bench.
+
+Bench
+-----
+
+benches/mmd.sp drives the I and Q pairs at 1.8 GHz with 350 mV CML swings and 25 ps edges through 440
+ohm, the load resistance of the I/Q divider latch. fb drives the clock pin of an sg13g2_dfrbp_1, as the
+PFD does, and a tspc_div4. The word bits come from kit inverters. A first 30 ns run finds an fb edge,
+and the whole run then places one word request in every period, half an input period inside input
+cycle k counted from the last fb edge. The pairs 11 and 12, 8 and 15, and 8 and 12 alternate while k
+steps through every input cycle of the period. Because of the one-period latency above, a request for
+ratio b falls in a period of ratio b, so each direction meets every offset of the period in which its
+changes fall. The run takes about 11 minutes of CPU at tt.
+
+benches/mmd_post.py prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ratio_glitches
+     - divided periods that are not a whole number of input periods, or match none of the ratios
+       requested at their two edges and the edge before
+   * - periods_counted
+     - divided periods counted from two periods before the first change
+   * - offsets_missed
+     - pairs of direction and offset that no change exercised, out of 66 (a direction needs every
+       offset of the period length in force at most of its changes)
+   * - power_mw
+     - average power of mmd from vcc and its own vdd
+   * - fb_delay_ps
+     - input rising edge to fb rising edge, median
+   * - read_cell0_ps, read_cell1_ps, read_cell2_ps
+     - time of each cell's end-of-cycle read before the fb edge that closes the period (cell 0 reads
+       at the input edge before fb, cells 1 and 2 at the rise of their modout), median
+
+Results
+-------
+
+The mmd bench on the schematic, through signoff sim:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - ratio_glitches
+     - 0
+     - 0
+     - 0
+   * - periods_counted
+     - 87
+     - 86
+     - 87
+   * - offsets_missed
+     - 0
+     - 0
+     - 0
+   * - power_mw
+     - 3.34
+     - 3.22
+     - 3.56
+   * - fb_delay_ps
+     - 457
+     - 733
+     - 490
+   * - read_cell1_ps
+     - -1575
+     - -1652
+     - -1748
+   * - read_cell2_ps
+     - -3507
+     - -3452
+     - -3770
+
+The tt and fast runs are the final design. The slow run was made before the last change to the modout
+converter (5.5 kohm, an 8 uA bleed and a less skewed inverter). That version lost fb at the fast corner,
+where the one-cycle pulse on the mirror output stayed under the inverter threshold at -40 C. The final
+converter was checked alone at slow in a 40 ns run of cml_div23 with modout pulsing every two input
+cycles, but the slow bench has not been run again.
+
+On transistors at tt, with the word held for four periods of each ratio, the chain settled to the
+requested ratio for n = 8 to 15 and for n = 2, 3, 5, 7, 16, 21 and 31 (first converter version). The
+change from 15 to 2 moves the end of the chain and gave one period of 2.95 input periods, as expected
+for a change of length. tspc_div4 gave exactly four fb periods per output period over the tt run.
+
+In a 20 ns run of cml_div23 alone, the largest VCE was 1.18 V (input followers, fast corner).
+

@@ -1,0 +1,23 @@
+* Four-cell 2/3 chain with the retimed P1/P2 word and the dummy on the Q pair.
+.subckt mmd ip in qp qn p1p2_0 p1p2_1 p1p2_2 p1p2_3 p1p2_4 p1p2_5 p1p2_6 p1p2_7 fb ibias_div ibias_dmy vcc vdd vss
+
+* RETIMING FLOPS, clocked by fb
+xff0 fb p1p2_0 w0 vdd vss tspc_dff
+xff1 fb p1p2_1 w1 vdd vss tspc_dff
+xff2 fb p1p2_2 w2 vdd vss tspc_dff
+xff3 fb p1p2_3 w3 vdd vss tspc_dff
+xff4 fb p1p2_4 w4 vdd vss tspc_dff
+xff5 fb p1p2_5 w5 vdd vss tspc_dff
+xff6 fb p1p2_6 w6 vdd vss tspc_dff
+xff7 fb p1p2_7 w7 vdd vss tspc_dff
+
+* CHAIN
+xcell0 ip in c0p c0n w0 w1 mod1 fb ibias_div vcc vdd vss cml_div23
+xbuf c0p c0n ck1 vcc vdd vss cml2cmos
+xcell1 ck1 ck2 w2 w3 mod2 mod1 vdd vss tspc_div23
+xcell2 ck2 ck3 w4 w5 mod3 mod2 vdd vss tspc_div23
+xcell3 ck3 ck4 w6 w7 vss mod3 vdd vss tspc_div23
+
+* Q PAIR LOAD
+xdummy qp qn ibias_dmy vcc vdd vss cml_div23_dummy
+.ends mmd

@@ -1,0 +1,116 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import mmd_post  # noqa: E402
+
+T = 555.56e-12
+
+
+def edges_for(ratios, start=10e-9):
+    edges = [start]
+    for ratio in ratios:
+        edges.append(edges[-1] + ratio * T)
+    return np.array(edges)
+
+
+def alternating_schedule(edges, ratios):
+    # the word for ratios[j] is requested half a period after edge j-1
+    schedule = [(0.0, mmd_post.word_for(ratios[0]))]
+    for j, ratio in enumerate(ratios[1:], start=1):
+        schedule.append((edges[j - 1] + 0.5 * T, mmd_post.word_for(ratio)))
+    return schedule
+
+
+def test_clean_alternation_has_no_glitch():
+    ratios = [11, 12] * 10
+    edges = edges_for(ratios)
+    counted, glitches = mmd_post.classify(edges, T, alternating_schedule(edges, ratios), 0.0)
+    assert (counted, glitches) == (20, 0)
+
+
+def test_one_planted_glitch_counts_one():
+    ratios = [11, 12] * 10
+    edges = edges_for(ratios[:7] + [8] + ratios[8:])
+    counted, glitches = mmd_post.classify(edges, T, alternating_schedule(edges, ratios), 0.0)
+    assert (counted, glitches) == (20, 1)
+
+
+def test_fractional_period_is_a_glitch():
+    ratios = [12] * 6
+    edges = edges_for(ratios)
+    edges[3:] += 0.4 * T
+    counted, glitches = mmd_post.classify(edges, T, [(0.0, mmd_post.word_for(12))], 0.0)
+    assert (counted, glitches) == (6, 1)
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(ValueError):
+        mmd_post.classify(edges_for([12]), T, [(0.0, mmd_post.word_for(12))], 0.0)
+
+
+def test_requests_decode_the_bits():
+    t = np.linspace(0, 10e-9, 2001)
+    bits = []
+    for bit in range(8):
+        before = (mmd_post.word_for(11) >> bit) & 1
+        after = (mmd_post.word_for(12) >> bit) & 1
+        bits.append(np.interp(t, [0, 5e-9, 5.03e-9, 10e-9], [before, before, after, after]) * 1.2)
+    schedule = mmd_post.requests(t, bits, 0.6)
+    assert [mmd_post.RATIO_OF_WORD[word] for _, word in schedule] == [11, 12]
+    assert schedule[1][0] == pytest.approx(5.015e-9, abs=5e-12)
+
+
+def test_offsets_missed_counts_the_gaps():
+    edges = np.arange(0, 400) * 16 * T
+    schedule = [(0.0, mmd_post.word_for(8))]
+    # every period here is 16 input periods long, so every pair needs offsets 0 to 15
+    for old, new in mmd_post.PAIRS:
+        for k in range(16):
+            if (old, new, k) == (15, 8, 14):
+                continue
+            # the return to the old word lands at offset 0, two edges on
+            back = edges[edges > schedule[-1][0]][1] + 0.5 * T
+            schedule.append((back, mmd_post.word_for(old)))
+            base = edges[edges > back][1]
+            schedule.append((base + (k + 0.5) * T, mmd_post.word_for(new)))
+    assert mmd_post.offsets_missed(edges, T, schedule) == 1
+
+
+def test_pair_never_changed_counts_its_offsets():
+    edges = np.arange(0, 50) * 12 * T
+    schedule = [(0.0, mmd_post.word_for(11)), (edges[3] + 0.5 * T, mmd_post.word_for(12))]
+    # 11 to 12 at offset 0 of a 12 period, and nothing else
+    assert mmd_post.offsets_missed(edges, T, schedule) == 11 + 12 + 8 + 15 + 12 + 8
+
+
+def test_delays_take_the_clocking_input_edge():
+    clock_edges = np.arange(0, 100) * T
+    first_cell = clock_edges[[10, 22, 34]] + 40e-12
+    fb = first_cell + 600e-12
+    fb_delay, reads = mmd_post.delays(fb, clock_edges, first_cell, [fb - 2e-9])
+    assert fb_delay == pytest.approx(640.0)
+    assert reads[0] == pytest.approx(-2000.0)
+
+
+def test_decoder_matches_the_table():
+    assert mmd_post.word_for(12) == 0b00110000
+    assert mmd_post.word_for(8) == 0b00100000
+    with pytest.raises(ValueError):
+        mmd_post.word_for(32)
+
+
+def test_missing_wave_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        mmd_post.main()
+
+
+def test_garbled_wave_fails(tmp_path, monkeypatch):
+    (tmp_path / "mmd_wave.txt").write_text("time v(fb)\n0 0.1\n1e-12 nan\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        mmd_post.main()
