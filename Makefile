@@ -5,7 +5,7 @@ NGSPICE ?= ngspice
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all behavioural loop test unit signoff plots clean
+.PHONY: all behavioural loop test unit signoff plots slices clean
 
 all: behavioural loop
 
@@ -33,8 +33,23 @@ signoff:
 	@echo "--- signoff/pending"; cat signoff/pending
 
 # DATASHEET PLOTS
-plots:
-	$(PYTHON) doc/plots/make_plots.py
+# From the ring bench and the loop bench at tt; matplotlib comes from requirements-plot.txt.
+RING_RUN := build/signoff/isarclk.sim.ring/spec/ring/tt
+LOOP_RUN := build/signoff/isarclk.sim.loop/spec/loop/tt
+
+plots: $(RING_RUN)/ring_tuning.csv $(LOOP_RUN)/loop_wave.txt
+	$(PYTHON) doc/plots/make_plots.py --tuning $(RING_RUN)/ring_tuning.csv --wave $(LOOP_RUN)/loop_wave.txt
+
+$(RING_RUN)/ring_tuning.csv:
+	$(SIGNOFF) sim signoff/isarclk.toml ring --corner tt
+
+$(LOOP_RUN)/loop_wave.txt:
+	$(SIGNOFF) sim signoff/isarclk.toml loop --corner tt
+
+# LOOP SLICE TIMING
+# A 20 ns slice of the whole deck after power-up, at each corner.
+slices:
+	@for corner in tt slow fast; do LOOP_SLICE_NS=20 $(SIGNOFF) sim signoff/isarclk.toml loop --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

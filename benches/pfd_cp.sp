@@ -5,8 +5,9 @@ pfd_cp: PFD, charge pump and loop filter, net pump charge against phase offset
 
 .param vdd=1.2 vcc=2.5
 .param period=6.6667n edge=25p
-* Gmin stepping never converges with the flops in the circuit, and source stepping does.
-.options method=trap gminsteps=0
+* Gmin stepping fails with the flops in the circuit and source stepping then converges; without
+* the gmin attempt source stepping alone failed for one mismatch sample at slow.
+.options method=trap
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
