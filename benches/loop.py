@@ -21,9 +21,9 @@ WORD_N12 = 0b00110000           # cell 2 is the last active cell and swallows: 8
 ICODE = 1                       # 34 uA: holds 2.9 MHz against the measured 2.2 GHz/V
 TRIM_MID = 32
 VPRESET = 0.6                   # the bias block's vpre
-START_ERROR = 650e-12           # fb lags the reference by this at release
-SETTLE_CYCLES = 80              # release to phase step
-AFTER_CYCLES = 12               # phase step to end
+START_ERROR = 600e-12           # fb lags the reference by this at release
+SETTLE_CYCLES = 72              # release to phase step
+AFTER_CYCLES = 6                # phase step to end
 PHASE_STEP = 1e-9               # the reference moves 1 ns earlier
 LOCK_CYCLES = 10
 EDGE = 30e-12                   # reference source edges, through 50 ohm
@@ -39,7 +39,7 @@ T_TRIM = T_BAND + 20e-9
 T_REFINE = T_TRIM + 20e-9
 T_ALIGN = T_REFINE + 20e-9
 COUNT_WINDOW = 50               # ring cycles for each frequency, about 14 ns
-T_STOP = T_ALIGN + (SETTLE_CYCLES + AFTER_CYCLES + 4) * T_REF
+T_STOP = T_ALIGN + (SETTLE_CYCLES + AFTER_CYCLES + 3) * T_REF
 
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"),
                          "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
