@@ -29,8 +29,8 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "--- signoff/pending"; cat signoff/pending; echo "---"
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
-	@echo "--- signoff/pending"; cat signoff/pending
 
 # DATASHEET PLOTS
 # From the ring bench and the loop bench at tt; matplotlib comes from requirements-plot.txt.
