@@ -65,12 +65,16 @@ def lock(wave, vdd, out):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--tuning", required=True, help="ring_tuning.csv of the ring bench at tt")
-    parser.add_argument("--wave", required=True, help="loop_wave.txt of the loop bench at tt")
+    parser.add_argument("--tuning", help="ring_tuning.csv of the ring bench at tt")
+    parser.add_argument("--wave", help="loop_wave.txt of the loop bench at tt")
     parser.add_argument("--vdd", type=float, default=1.2)
     args = parser.parse_args()
-    tuning(args.tuning, HERE / "ring_tuning_tt.png")
-    lock(args.wave, args.vdd, HERE / "lock_transient_tt.png")
+    if not (args.tuning or args.wave):
+        parser.error("give --tuning, --wave or both")
+    if args.tuning:
+        tuning(args.tuning, HERE / "ring_tuning_tt.png")
+    if args.wave:
+        lock(args.wave, args.vdd, HERE / "lock_transient_tt.png")
 
 
 if __name__ == "__main__":
