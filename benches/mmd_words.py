@@ -9,7 +9,8 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tests"))
-from test_divider_word import run_chain, word_for  # noqa: E402
+from mmd_post import word_for  # noqa: E402
+from test_divider_word import run_chain  # noqa: E402
 
 PERIOD = 555.56e-12             # 1.8 GHz input
 EDGE = 30e-12

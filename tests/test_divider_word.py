@@ -1,18 +1,12 @@
+import pathlib
+import sys
+
 import pytest
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+from mmd_post import word_for  # noqa: E402
+
 CELLS = 4
-
-
-def word_for(n):
-    """P1/P2 word for ratio n, bit 2i = P1 and bit 2i+1 = P2 of cell i."""
-    if not 2 <= n <= 31:
-        raise ValueError(f"ratio {n} outside 2 to 31")
-    length = n.bit_length() - 1
-    word = 0
-    for cell in range(length):
-        word |= ((n >> cell) & 1) << (2 * cell)
-    word |= 1 << (2 * length - 1)
-    return word
 
 
 class Cell:
