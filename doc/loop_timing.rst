@@ -55,8 +55,10 @@ What follows from it
 
 * The whole transistor loop runs at tt only, as the plan has it. At about an
   hour of CPU a corner, slow and fast would add two hours to CI.
-* The bench is given 180 minutes in ``signoff/isarclk.toml``, three times
-  the extrapolated run.
+* The bench is given 180 minutes in ``signoff/isarclk.toml``, about three
+  times the extrapolated run. A first run with 60 minutes was stopped by
+  signoff at about 800 ns of its then 940 ns, on a machine loaded with the
+  block benches.
 * Half an hour of every run is the power-up, so a faster bias start-up
   (50 ns instead of 230 ns) would save about a quarter of the bench.
 
