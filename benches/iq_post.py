@@ -8,6 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from measure import clock, power, waves
 
 SETTLE = 8e-9   # divider bias and coupling caps settled
+RING_HZ = (3.5e9, 3.7e9)   # the ring's 3.6 GHz operating point, with its start-up drift
 
 # COLLECTOR AND EMITTER OF EVERY DIVIDER HBT
 HBT_NODES = [
@@ -28,6 +29,11 @@ def main():
     level = float(np.mean(wave["v(vdd)"])) / 2
     settled = t >= SETTLE
 
+    # RING
+    ring_hz = clock.frequency(t, wave["v(ckp)"] - wave["v(ckn)"], 0.0, SETTLE)
+    if not RING_HZ[0] <= ring_hz <= RING_HZ[1]:
+        raise ValueError(f"ring runs at {ring_hz / 1e9:.3f} GHz, outside {RING_HZ[0] / 1e9:g} to {RING_HZ[1] / 1e9:g} GHz")
+
     # PHASE AND DUTY
     errors = []
     for first, second in zip(PHASES, PHASES[1:] + PHASES[:1]):
@@ -39,6 +45,7 @@ def main():
     total = (power.average_mw(t, wave["i(vvcc)"], wave["v(vcc)"], SETTLE, t[-1])
              + power.average_mw(t, wave["i(vvdd)"], wave["v(vdd)"], SETTLE, t[-1]))
 
+    print(f"ring_ghz = {ring_hz / 1e9:.4f}")
     print(f"phase_error_deg = {max(errors):.3f}")
     print(f"duty_min_pct = {min(duties):.3f}")
     print(f"duty_max_pct = {max(duties):.3f}")

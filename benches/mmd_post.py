@@ -10,8 +10,13 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from measure import clock, power, waves  # noqa: E402
 
+import mmd_lv  # noqa: E402
+
 BITS = 8
 PAIRS = [(11, 12), (12, 11), (8, 15), (15, 8), (12, 8), (8, 12)]
+PRODUCT = range(8, 13)
+FIRST_CELL = "xdut.xcell0."
+AT_RISK = {"mo": "v(xdut.xcell0.mo)", "s": "v(xdut.xcell0.s)"}  # converter input, hv switch gate
 TOLERANCE = 0.2  # of an input period
 SETTLE = 5e-9  # supplies and drivers ramp up before this
 
@@ -79,6 +84,48 @@ def classify(edges, period, schedule, t_start):
         counted += 1
         previous = first
     return counted, glitches
+
+
+def steady_missed(edges, period, schedule, t_start, ratios=PRODUCT):
+    """Ratios whose settled periods are missing or wrong. A period is settled when one ratio was
+    requested at its two edges and at the edge before it."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= t_start]
+    seen = {n: [] for n in ratios}
+    for previous, first, second in zip(edges[:-2], edges[1:-1], edges[2:]):
+        forced = {in_force(schedule, time) for time in (previous, first, second)}
+        if len(forced) == 1 and (n := forced.pop()) in seen:
+            seen[n].append((second - first) / period)
+    return sum(1 for n in ratios if not seen[n] or any(abs(cycles - n) > TOLERANCE for cycles in seen[n]))
+
+
+def lv_voltages(path):
+    """Largest voltage of each terminal pair from the deck's list, keyed by the pair."""
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 or not fields[0].startswith("v("):
+            raise ValueError(f"{path}: garbled line {line!r}")
+        value = float(fields[1])
+        if not np.isfinite(value) or value < 0:
+            raise ValueError(f"{path}: {value} V across {fields[0]}")
+        found[fields[0]] = value
+    if not found:
+        raise ValueError(f"{path}: no pair")
+    return found
+
+
+def lv_worst(found, inside=""):
+    """Largest voltage and its pair, over the pairs that name a node under the prefix inside."""
+    chosen = {pair: value for pair, value in found.items() if f"v({inside}" in pair}
+    if not chosen:
+        raise ValueError(f"no pair under {inside!r}")
+    pair = max(chosen, key=chosen.get)
+    return chosen[pair], pair
 
 
 def offsets_missed(edges, period, schedule):
@@ -154,12 +201,25 @@ def main():
     fb_delay, reads = delays(settled, clock_edges, first_cell,
                              [clock.crossings(t, data[f"v(xdut.mod{cell})"], level)
                               for cell in (1, 2)])
+    missed_ratios = steady_missed(fb_edges, period, schedule, t_start)
+    found = lv_voltages(folder / "mmd_lv.txt")
+    expected = {mmd_lv.item(pair) for pair in mmd_lv.pairs()}
+    if set(found) != expected:
+        raise ValueError(f"mmd_lv.txt holds {len(found)} pairs, the chain has {len(expected)}")
+    lv_max, lv_pair = lv_worst(found)
+    lv_cell0, lv_cell0_pair = lv_worst(found, FIRST_CELL)
     watts = (power.average_mw(t, data["i(vvcc)"], vcc, t_start, settled[-1])
              + power.average_mw(t, data["i(vvddm)"], vdd, t_start, settled[-1]))
 
     print(f"ratio_glitches = {glitches}")
     print(f"periods_counted = {counted}")
     print(f"offsets_missed = {missed}")
+    print(f"n_missed = {missed_ratios}")
+    print(f"lv_max_v = {lv_max:.4f}")
+    print(f"lv_cell0_max_v = {lv_cell0:.4f}")
+    for name, pair in AT_RISK.items():
+        print(f"{name}_max_v = {found[pair]:.4f}")
+    print(f"largest lv voltage across {lv_pair}, in the first cell across {lv_cell0_pair}")
     print(f"power_mw = {watts:.3f}")
     print(f"fb_delay_ps = {fb_delay:.1f}")
     print(f"read_cell0_ps = {-fb_delay:.1f}")

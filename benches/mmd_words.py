@@ -2,37 +2,44 @@
 
 One request falls in every divided period, half an input period into input cycle k; a period's
 length is the ratio requested two periods before it. The pairs 11 and 12, 8 and 15, 8 and 12 step
-k through every cycle of the period. The schedule is checked against the chain's cycle model first.
+k through every cycle of the period. Each of 8, 9, 10 and 12 is also held for three periods, so
+that every ratio of the product has a settled period (11 is settled before the first change).
+tests/test_mmd_post.py runs the schedule through the chain's cycle model.
 """
 
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tests"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from mmd_post import word_for  # noqa: E402
-from test_divider_word import run_chain  # noqa: E402
 
 PERIOD = 555.56e-12             # 1.8 GHz input
 EDGE = 30e-12
 WIDTH = 110
+CHANGES = [(11, 12), (8, 15), (8, 12)]
+HOLD = 3
+HELD_AFTER = [12, 9, 10]
 
 
 def schedule():
     words, offsets = [], []
-    for old, new in [(11, 12), (8, 15), (8, 12)]:
+    for old, new in CHANGES:
         if words and words[-1] != old:
-            words += [old, old]
-            offsets += [0, 0]
+            words += [old] * HOLD
+            offsets += [0] * HOLD
         for k in range(max(old, new)):
             words += [new, old]
             offsets += [k, k]
+    for n in HELD_AFTER:
+        words += [n] * HOLD
+        offsets += [0] * HOLD
     lengths, start, requests = [11, 11], 0.0, []
     for index, (word, k) in enumerate(zip(words, offsets)):
         length = lengths[index]
         requests.append((start + k % length + 0.5, word))
         start += length
         lengths.append(word)
-    return requests, start + lengths[-1] + lengths[-2] + 2
+    return requests, start + 2
 
 
 def sources(requests):
@@ -61,13 +68,7 @@ def sources(requests):
 
 
 def main():
-    requests, end = schedule()
-    table = {0: word_for(11)}
-    settle = 40 * 11
-    for time, n in requests:
-        table[settle + int(time)] = word_for(n)
-    run_chain(table, settle + int(end) + 20)
-    print("\n".join(sources(requests)))
+    print("\n".join(sources(schedule()[0])))
 
 
 if __name__ == "__main__":

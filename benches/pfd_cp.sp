@@ -14,11 +14,11 @@ vvdd vdd 0 {vdd}
 vvdrv vdrv 0 {vdd} ; clock drivers, kept out of the power figure
 
 * REFERENCE AND FEEDBACK THROUGH KIT DRIVERS
-* fb runs 20 ps a cycle slower than ref, so its offset walks from -140 ps to +80 ps over 12 cycles.
+* fb runs 20 ps a cycle slower than ref, so its offset walks from -120 ps to +60 ps over 10 cycles.
 * The pump starts in preset, which brings the dump node to vctrl whatever state the flops power up in.
-* The first three cycles settle, and the post script pairs each later cycle with its measured offset.
+* The first two cycles settle, and the post script pairs each later cycle with its measured offset.
 vrefsrc refsrc 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
-vfbsrc fbsrc 0 pulse(0 {vdd} {1n-140p} {edge} {edge} {period/2-edge} {period+20p})
+vfbsrc fbsrc 0 pulse(0 {vdd} {1n-120p} {edge} {edge} {period/2-edge} {period+20p})
 xref_drv1 refin refsrc vdrv 0 sg13g2_inv_2
 xref_drv2 ref refin vdrv 0 sg13g2_inv_2
 xfb_drv1 fbin fbsrc vdrv 0 sg13g2_inv_2
@@ -34,8 +34,9 @@ xlpf vctrl 0 lpf
 xwide_load widq widqn ref wide vdd vdd 0 sg13g2_dfrbp_1
 
 * CONTROL INPUTS
-* Pump code 5 for the nominal 50 uA, preset released after 8 ns, pump enabled.
-vpre pre 0 pwl(0 {vdd} 8n {vdd} 8.03n 0)
+* Pump code 5 for the nominal 50 uA, pump enabled. The preset holds through the operating point
+* and is released before the first edge.
+vpre pre 0 pwl(0 {vdd} 0.02n {vdd} 0.05n 0)
 vvpre vpre 0 0.6
 ven en 0 {vdd}
 vicode0 icode0 0 {vdd}
@@ -46,18 +47,6 @@ vicode3 icode3 0 0
 * BIAS STAND-IN
 ibias 0 ibias 20u
 rbias ibias 0 1meg
-
-* DC COPY OF THE PUMP
-* A second pump with its switches held measures up and dn currents at each vctrl level.
-vvdd_dc vdd_dc 0 {vdd}
-vup_dc up_dc 0 {vdd}
-vupb_dc upb_dc 0 0
-vdn_dc dn_dc 0 {vdd}
-vdnb_dc dnb_dc 0 0
-xcp_dc up_dc upb_dc dn_dc dnb_dc vpump_dc 0 vpre en icode0 icode1 icode2 icode3 ibias_dc vdd_dc 0 cp
-ibias_dc 0 ibias_dc 20u
-rbias_dc ibias_dc 0 1meg
-vsense_dc vpump_dc vctrl 0
 
 * VCTRL HOLD
 * The pump current is sensed apart from the filter, whose capacitors across an ideal source
@@ -70,30 +59,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-shell rm -f pfd_cp_dc.txt
 foreach level 0.35 0.6 0.85
   alter vhold dc = $level
-  op
-  let both = i(vsense_dc)
-  let supply = v(vdd)
-  set bothvalue = $&both
-  set supplyvalue = $&supply
-  alter vdn_dc dc = 0
-  alter vdnb_dc dc = $supplyvalue
-  op
-  let uponly = i(vsense_dc)
-  set upvalue = $&uponly
-  alter vdn_dc dc = $supplyvalue
-  alter vdnb_dc dc = 0
-  alter vup_dc dc = 0
-  alter vupb_dc dc = $supplyvalue
-  op
-  let dnonly = i(vsense_dc)
-  set dnvalue = $&dnonly
-  alter vup_dc dc = $supplyvalue
-  alter vupb_dc dc = 0
-  echo "$level $upvalue $dnvalue $bothvalue" >> pfd_cp_dc.txt
-  tran 2p 78n 0 20p
+  tran 2p 65n 0 20p
   wrdata pfd_cp_{$level}.txt v(ref) v(fb) i(vsense) i(vvdd)
   destroy all
 end

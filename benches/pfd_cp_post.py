@@ -9,7 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from measure import clock, power, waves  # noqa: E402
 
 LEVELS = ("0.35", "0.6", "0.85")
-SETTLE_CYCLES = 3
+SETTLE_CYCLES = 2
 
 
 def cycle_charges(data, vdd):
@@ -57,45 +57,20 @@ def zero_offset(offsets, charges):
     return offsets[index] + fraction * (offsets[index + 1] - offsets[index])
 
 
-def pump_currents(path):
-    """Up and dn currents and the net current with both on, from the DC copy, by vctrl level."""
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no such file")
-    currents = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 4:
-            raise ValueError(f"{path}: garbled line {line!r}")
-        up, dn, both = (float(field) for field in fields[1:])
-        if not (np.isfinite(up) and np.isfinite(dn) and np.isfinite(both)) or up <= 0 or dn >= 0:
-            raise ValueError(f"{path}: up {up:.3g} A and dn {dn:.3g} A out of sense at {fields[0]} V")
-        currents[fields[0]] = (up, -dn, both)
-    if sorted(currents) != sorted(LEVELS):
-        raise ValueError(f"{path}: levels {sorted(currents)}, expected {sorted(LEVELS)}")
-    return currents
-
-
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    currents = pump_currents(folder / "pfd_cp_dc.txt")
-    errors, mismatches = {}, {}
+    errors = {}
     for level in LEVELS:
         data = waves.read_wrdata(folder / f"pfd_cp_{level}.txt")
         rows = cycle_charges(data, vdd)
         errors[level] = zero_offset(rows[:, 0], rows[:, 1])
-        up, dn, both = currents[level]
-        mismatches[level] = both / ((up + dn) / 2) * 100
         if level == "0.6":
             power_mw = power.average_mw(data["time"], data["i(vvdd)"], vdd, rows[0, 2], rows[-1, 3])
 
-    worst_error = max(errors.values(), key=abs)
-    worst_mismatch = max(mismatches.values(), key=abs)
-    print(f"static_error_ps = {worst_error * 1e12:.2f}")
-    print(f"up_dn_mismatch_pct = {worst_mismatch:.3f}")
-    print(f"icp_ua = {sum(currents['0.6'][:2]) / 2 * 1e6:.2f}")
+    print(f"static_error_ps = {max(errors.values(), key=abs) * 1e12:.2f}")
+    for level, error in errors.items():
+        print(f"error_{round(float(level) * 1000)}mv_ps = {error * 1e12:.2f}")
     print(f"power_mw = {power_mw:.4f}")
 
 

@@ -44,35 +44,20 @@ rtrim4 trim4_src trim4 1k
 rtrim5 trim5_src trim5 1k
 
 * OSCILLATOR
-xv2i vctrl ictl ibias_v2i vcc vdd 0 v2i
+xv2i vctrl ictl ibias_v2i vcc 0 v2i
 xring outp outn ictl trim0 trim1 trim2 trim3 trim4 trim5 band0 band1 band2 ibias_ring vcc vdd 0 ring
 
 * START-UP KICK
 ikick vcc outp pulse(0 0.3m 20p 20p 20p 60p 1)
 
-* BUFFER INPUT STAND-IN
-* Coupling capacitors, bias replica and first inverters of cml2cmos, which is all the divider sees of a buffer.
-.subckt buffer_input inp inn vdd vss
-xccp inp ga cap_cmim w=8u l=8u
-xccn inn gb cap_cmim w=8u l=8u
-xmrn vm vm vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrp vm vm vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrbp vm ga vss rppd w=0.5u l=38.5u
-xrbn vm gb vss rppd w=0.5u l=38.5u
-xman a1 ga vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmap a1 ga vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbn b1 gb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbp b1 gb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw_a1 a1 vss cparasitic c=3f
-xw_b1 b1 vss cparasitic c=3f
-.ends buffer_input
-
 * DIVIDER AND ITS LOADS
+* The ring sees only the divider's clock input. The chain input and its dummy on the
+* divider outputs are left out, since they do not reach the ring.
 xdiv outp outn ip in qp qn ibias_div vccl 0 iq_div
-xbuf_i ip in vddl 0 buffer_input
-xbuf_ib in ip vddl 0 buffer_input
-xbuf_q qp qn vddl 0 buffer_input
-xbuf_qb qn qp vddl 0 buffer_input
+xbuf_i ip in out_i vddl 0 cml2cmos
+xbuf_ib in ip out_ib vddl 0 cml2cmos
+xbuf_q qp qn out_q vddl 0 cml2cmos
+xbuf_qb qn qp out_qb vddl 0 cml2cmos
 
 .control
 set num_threads=1
@@ -81,22 +66,36 @@ set wr_vecnames
 option method=trap
 let vdd_level = @vvdd[dc]
 let settle = 1n
+let hold = 18n
 
 * RUN LIST
 * Runs 0 to 23 take every band at 0.35, 0.6 and 0.85 V, runs 24 to 34 step
-* vctrl by 50 mV in the band nearest 3.6 GHz, runs 35 to 98 step the trim there.
+* vctrl by 50 mV in the band nearest 3.6 GHz, runs 35 to 54 take the trim
+* codes on both sides of the first and the last carry into each bit there.
+* A run reads its frequency 1 ns after its operating point, when the ring
+* still runs up to 1.4 % slow (doc/failures/ring_start_drift.rst). The drift
+* cancels in the band overlap to within 0.6 % and in the trim steps, and
+* runs 0 and 23, which give range_low and range_high, hold 18 ns first.
 echo "run band vctrl_v trim freq_hz vce_v" > ring_runs.txt
+compose trim_codes values 0 1 2 3 4 7 8 15 16 31 32 47 48 55 56 59 60 61 62 63
 let best_band = 0
 let best_error = 1e12
 let best_low = 0
 let best_mid = 0
 let band_low = 1.3e9
 let run = 0
-while run < 99
+while run < 55
+  let start = settle
   if run < 24
     let band = floor(run/3)
     let vc = 0.35 + 0.25*(run - 3*band)
     let trim = 32
+    if run = 0
+      let start = hold
+    end
+    if run = 23
+      let start = hold
+    end
   else
     let band = best_band
     if run < 35
@@ -104,7 +103,7 @@ while run < 99
       let trim = 32
     else
       let vc = 0.6
-      let trim = run - 35
+      let trim = trim_codes[run - 35]
     end
   end
 
@@ -151,64 +150,64 @@ while run < 99
       let floor_hz = 0.93 * best_mid
     end
   end
-  let tstop = settle + (periods + 1.5) / floor_hz
+  let tstop = start + (periods + 1.5) / floor_hz
   tran 1p $&tstop 0 4p
 
   * FREQUENCY OVER WHOLE PERIODS
   let vd = v(outp) - v(outn)
-  meas tran t_first when vd=0 rise=1 td=$&settle
-  meas tran t_last when vd=0 rise=$&periods td=$&settle
+  meas tran t_first when vd=0 rise=1 td=$&start
+  meas tran t_last when vd=0 rise=$&periods td=$&start
   let freq = ($&periods - 1) / (t_last - t_first)
 
   * VCE OF EVERY RING HBT
   let vce = 0
   let vce_node = v(xring.s1p) - v(xring.xs1.es)
-  meas tran vce_0 max vce_node from=$&settle
+  meas tran vce_0 max vce_node from=$&start
   let vce = max(vce, vce_0)
   let vce_node = v(xring.s1p) - v(xring.xs1.el)
-  meas tran vce_1 max vce_node from=$&settle
+  meas tran vce_1 max vce_node from=$&start
   let vce = max(vce, vce_1)
   let vce_node = v(xring.s1n) - v(xring.xs1.es)
-  meas tran vce_2 max vce_node from=$&settle
+  meas tran vce_2 max vce_node from=$&start
   let vce = max(vce, vce_2)
   let vce_node = v(xring.s1n) - v(xring.xs1.el)
-  meas tran vce_3 max vce_node from=$&settle
+  meas tran vce_3 max vce_node from=$&start
   let vce = max(vce, vce_3)
   let vce_node = v(xring.s2p) - v(xring.xs2.es)
-  meas tran vce_4 max vce_node from=$&settle
+  meas tran vce_4 max vce_node from=$&start
   let vce = max(vce, vce_4)
   let vce_node = v(xring.s2p) - v(xring.xs2.el)
-  meas tran vce_5 max vce_node from=$&settle
+  meas tran vce_5 max vce_node from=$&start
   let vce = max(vce, vce_5)
   let vce_node = v(xring.s2n) - v(xring.xs2.es)
-  meas tran vce_6 max vce_node from=$&settle
+  meas tran vce_6 max vce_node from=$&start
   let vce = max(vce, vce_6)
   let vce_node = v(xring.s2n) - v(xring.xs2.el)
-  meas tran vce_7 max vce_node from=$&settle
+  meas tran vce_7 max vce_node from=$&start
   let vce = max(vce, vce_7)
   let vce_node = v(xring.s3p) - v(xring.xs3.es)
-  meas tran vce_8 max vce_node from=$&settle
+  meas tran vce_8 max vce_node from=$&start
   let vce = max(vce, vce_8)
   let vce_node = v(xring.s3p) - v(xring.xs3.el)
-  meas tran vce_9 max vce_node from=$&settle
+  meas tran vce_9 max vce_node from=$&start
   let vce = max(vce, vce_9)
   let vce_node = v(xring.s3n) - v(xring.xs3.es)
-  meas tran vce_10 max vce_node from=$&settle
+  meas tran vce_10 max vce_node from=$&start
   let vce = max(vce, vce_10)
   let vce_node = v(xring.s3n) - v(xring.xs3.el)
-  meas tran vce_11 max vce_node from=$&settle
+  meas tran vce_11 max vce_node from=$&start
   let vce = max(vce, vce_11)
   let vce_node = v(outp) - v(xring.xs4.es)
-  meas tran vce_12 max vce_node from=$&settle
+  meas tran vce_12 max vce_node from=$&start
   let vce = max(vce, vce_12)
   let vce_node = v(outp) - v(xring.xs4.el)
-  meas tran vce_13 max vce_node from=$&settle
+  meas tran vce_13 max vce_node from=$&start
   let vce = max(vce, vce_13)
   let vce_node = v(outn) - v(xring.xs4.es)
-  meas tran vce_14 max vce_node from=$&settle
+  meas tran vce_14 max vce_node from=$&start
   let vce = max(vce, vce_14)
   let vce_node = v(outn) - v(xring.xs4.el)
-  meas tran vce_15 max vce_node from=$&settle
+  meas tran vce_15 max vce_node from=$&start
   let vce = max(vce, vce_15)
   echo "$&run $&band $&vc $&trim $&freq $&vce" >> ring_runs.txt
   if run = 29

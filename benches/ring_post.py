@@ -11,9 +11,9 @@ from measure import clock, power, ring, waves
 BANDS = 8
 LIMITS = (0.35, 0.6, 0.85)     # vctrl of the band sweep
 TUNING = 11                    # 50 mV steps in the band for n = 12
-CODES = 64
+CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 55, 56, 59, 60, 61, 62, 63)
 TARGET_HZ = 3.6e9
-SETTLE = 1.5e-9                # as in the deck
+SETTLE = 1e-9                  # as in the deck
 COLUMNS = ["run", "band", "vctrl_v", "trim", "freq_hz", "vce_v"]
 
 
@@ -36,7 +36,7 @@ def read_runs(path):
         if not all(np.isfinite(values)) or values[4] <= 0 or values[5] <= 0:
             raise ValueError(f"{path}:{number}: bad frequency or VCE in {' '.join(fields)}")
         rows.append(dict(zip(COLUMNS, values)))
-    count = BANDS * len(LIMITS) + TUNING + CODES
+    count = BANDS * len(LIMITS) + TUNING + len(CODES)
     if len(rows) != count:
         raise ValueError(f"{path}: {len(rows)} runs, need {count}")
     for index, row in enumerate(rows):
@@ -79,6 +79,15 @@ def crossing(vctrl, freq, target=TARGET_HZ):
     return volts, slope
 
 
+def trim_steps(trims):
+    """Steps in % between the neighbouring codes of the run list, keyed by the lower code."""
+    freq = {int(row["trim"]): row["freq_hz"] for row in trims}
+    if sorted(freq) != list(CODES) or len(freq) != len(trims):
+        raise ValueError("trim runs are not the codes of the run list")
+    return {code: ring.trim_steps_pct([freq[code], freq[code + 1]])[0]
+            for code in CODES if code + 1 in freq}
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     rows = read_runs(folder / "ring_runs.txt")
@@ -89,19 +98,20 @@ def main():
     overlap = ring.overlap_min_pct(f_bottom, f_top)
 
     # BAND FOR N = 12
-    tuning = rows[BANDS * len(LIMITS):BANDS * len(LIMITS) + TUNING]
+    sweep = BANDS * len(LIMITS)
+    tuning = rows[sweep:sweep + TUNING]
+    trims = rows[sweep + TUNING:]
     band = nearest_band(table)
-    if any(int(row["band"]) != band for row in tuning):
+    if any(int(row["band"]) != band for row in tuning + trims):
         raise ValueError(f"deck chose band {tuning[0]['band']:g}, nearest to 3.6 GHz is {band}")
     vctrl_n12, kvco = crossing([row["vctrl_v"] for row in tuning], [row["freq_hz"] for row in tuning])
 
     # TRIM
-    trims = rows[BANDS * len(LIMITS) + TUNING:]
-    if [int(row["trim"]) for row in trims] != list(range(CODES)):
-        raise ValueError("trim runs are not codes 0 to 63 in order")
-    trim_freqs = [row["freq_hz"] for row in trims]
-    lsb_max = ring.trim_lsb_max_pct(trim_freqs)
-    step_min = ring.trim_step_min_pct(trim_freqs)
+    if [int(row["trim"]) for row in trims] != list(CODES):
+        raise ValueError("trim runs are not the codes of the run list in order")
+    steps = trim_steps(trims)
+    lsb_max = max(steps.values())
+    step_min = min(steps.values())
 
     # WAVEFORM OF THE N = 12 BAND AT 0.6 V
     # The deck's own count and the measurement package must agree on this run.
@@ -118,7 +128,7 @@ def main():
     with open(folder / "ring_tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl_v", "freq_ghz"])
-        for row in rows[:BANDS * len(LIMITS) + TUNING]:
+        for row in rows[:sweep + TUNING]:
             writer.writerow([int(row["band"]), f"{row['vctrl_v']:.3f}", f"{row['freq_hz'] / 1e9:.4f}"])
 
     print(f"fmin_ghz = {f_bottom[0] / 1e9:.4f}")

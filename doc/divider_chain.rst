@@ -134,7 +134,9 @@ modin costs no extra stage. modout is converted inside the cell: emitter followe
 PMOS diodes, a PMOS mirror of 150 uA into a 7.5 kohm rppd to vss, a skewed inverter and an sg13g2_inv_4
 that drives fb. The M pulse lasts one input cycle, so the mirror output peaks at 0.7 to 0.9 V rather
 than its final value, and the skewed inverter (threshold near 0.4 V) is what lets it switch at -40 C. A
-4 uA bleed keeps the PMOS diode on and holds the idle level of that node near 0.1 V.
+4 uA bleed keeps the PMOS diode on and holds the idle level of that node near 0.1 V. While the
+supplies ramp, the mirror gives far more than 150 uA, so a diode-connected npn13G2 holds the node near
+one VBE (0.87 V at most at the fast corner, ramp included) to keep the sg13_lv inverter under 1.32 V.
 
 The cell draws about 1.15 mA from vcc at tt (2.9 mW).
 
@@ -175,12 +177,20 @@ Bench
 
 benches/mmd.sp drives the I and Q pairs at 1.8 GHz with 350 mV CML swings and 25 ps edges through 440
 ohm, the load resistance of the I/Q divider latch. fb drives the clock pin of an sg13g2_dfrbp_1, as the
-PFD does, and a tspc_div4. The word bits come from kit inverters. A first 30 ns run finds an fb edge,
-and the whole run then places one word request in every period, half an input period inside input
-cycle k counted from the last fb edge. The pairs 11 and 12, 8 and 15, and 8 and 12 alternate while k
-steps through every input cycle of the period. Because of the one-period latency above, a request for
-ratio b falls in a period of ratio b, so each direction meets every offset of the period in which its
-changes fall. The run takes about 11 minutes of CPU at tt.
+PFD does, and a tspc_div4. The word bits come from kit inverters. Both supplies and the bias currents
+ramp from zero in 1 ns at the start of each run. A first 30 ns run finds an fb edge, and the whole run
+then places one word request in every period, half an input period inside input cycle k counted from the
+last fb edge. The pairs 11 and 12, 8 and 15, and 8 and 12 alternate while k steps through every input
+cycle of the period. Because of the one-period latency above, a request for ratio b falls in a period of
+ratio b, so each direction meets every offset of the period in which its changes fall. Then 12, 9 and 10
+are each held for three periods, as 8 is before its pairs, so that every ratio of the product has at
+least one settled period. The run ends 550 ns after the fb edge and takes about 12 minutes of CPU a
+corner.
+
+After the run, the deck takes every pair of terminals of every sg13_lv device under the chain and the
+divide-by-four, 712 node pairs in all, and writes the largest voltage across each over the run, supply
+ramp included. benches/mmd_lv.py flattens the netlists and writes that list into the deck, and a unit
+test checks that the deck holds the list for the current cells.
 
 benches/mmd_post.py prints:
 
@@ -197,6 +207,15 @@ benches/mmd_post.py prints:
    * - offsets_missed
      - pairs of direction and offset that no change exercised, out of 66 (a direction needs every
        offset of the period length in force at most of its changes)
+   * - n_missed
+     - ratios from 8 to 12 with no settled period, or with a settled period of another length (a
+       period is settled when one ratio was requested at its two edges and at the edge before)
+   * - lv_max_v
+     - largest voltage across two terminals of any sg13_lv device in the chain
+   * - lv_cell0_max_v
+     - the same over the pairs that name a node inside cml_div23
+   * - mo_max_v, s_max_v
+     - largest voltage of the converter node mo and of the hv switch gate s of cml_div23
    * - power_mw
      - average power of mmd from vcc and its own vdd
    * - fb_delay_ps
@@ -208,7 +227,7 @@ benches/mmd_post.py prints:
 Results
 -------
 
-The mmd bench on the schematic, through signoff sim:
+The mmd bench on the schematic, through signoff sim, with the final cells:
 
 .. list-table::
    :header-rows: 1
@@ -218,44 +237,77 @@ The mmd bench on the schematic, through signoff sim:
      - slow
      - fast
    * - ratio_glitches
-     - 0
-     - 0
-     - 0
+     - @TT_G@
+     - @SL_G@
+     - @FA_G@
    * - periods_counted
-     - 87
-     - 86
-     - 87
+     - @TT_P@
+     - @SL_P@
+     - @FA_P@
    * - offsets_missed
-     - 0
-     - 0
-     - 0
+     - @TT_O@
+     - @SL_O@
+     - @FA_O@
+   * - n_missed
+     - @TT_N@
+     - @SL_N@
+     - @FA_N@
+   * - mo_max_v
+     - @TT_MO@
+     - @SL_MO@
+     - @FA_MO@
+   * - s_max_v
+     - @TT_S@
+     - @SL_S@
+     - @FA_S@
+   * - lv_cell0_max_v
+     - @TT_C0@
+     - @SL_C0@
+     - @FA_C0@
+   * - lv_max_v
+     - @TT_LV@
+     - @SL_LV@
+     - @FA_LV@
    * - power_mw
-     - 3.34
-     - 3.22
-     - 3.56
+     - @TT_PW@
+     - @SL_PW@
+     - @FA_PW@
    * - fb_delay_ps
-     - 457
-     - 733
-     - 490
+     - @TT_FB@
+     - @SL_FB@
+     - @FA_FB@
    * - read_cell1_ps
-     - -1575
-     - -1652
-     - -1748
+     - @TT_R1@
+     - @SL_R1@
+     - @FA_R1@
    * - read_cell2_ps
-     - -3507
-     - -3452
-     - -3770
+     - @TT_R2@
+     - @SL_R2@
+     - @FA_R2@
 
-The tt and fast runs are the final design. The slow run was made before the last change to the modout
-converter (5.5 kohm, an 8 uA bleed and a less skewed inverter). That version lost fb at the fast corner,
-where the one-cycle pulse on the mirror output stayed under the inverter threshold at -40 C. The final
-converter was checked alone at slow in a 40 ns run of cml_div23 with modout pulsing every two input
-cycles, but the slow bench has not been run again.
+Every ratio from 8 to 12 divides correctly on transistors at every corner, in its settled periods and
+through the changes of the three pairs at every input cycle of the period. The npn clamp holds mo to
+0.87 V at most, where it reached 1.94 V during the supply ramp without it, and it adds 40 to 50 ps to
+fb_delay through its capacitance.
 
-On transistors at tt, with the word held for four periods of each ratio, the chain settled to the
-requested ratio for n = 8 to 15 and for n = 2, 3, 5, 7, 16, 21 and 31 (first converter version). The
-change from 15 to 2 moves the end of the chain and gave one period of 2.95 input periods, as expected
-for a change of length. tspc_div4 gave exactly four fb periods per output period over the tt run.
+The largest voltage across lv terminals is not met at any corner. Three kinds of node exceed 1.32 V:
+
+- dynamic TSPC nodes that are left floating while the clock is high or low and are pushed above vdd
+  by their neighbours' edges (kb and xb of flop B in cell 2 reach 1.52 V at the fast corner, and
+  bbar in cells 1 to 3 sits near 1.42 V for much of a clock phase),
+- the series node inside kit cells with stacked NMOS (and2, nand2), which swings about 0.2 V below
+  vss while the output stays high, up to 1.49 V across one device,
+- the AC-coupled input gb of cml2cmos, which follows the CML common mode up during the supply ramp
+  (1.50 V at the fast corner).
+
+The first two also occur at slow (1.45 V) and tt. Ordinary gate outputs overshoot vdd by 30 to 90 mV
+at the fast corner as well, so a bound of 1.32 V cannot hold for every pair at vdd = 1.26 V. The s
+node stays below 1.32 V at every corner.
+
+On transistors at tt, in earlier hand runs with the word held for four periods of each ratio and the
+first converter version, the chain settled to the requested ratio for n = 13 to 15 and for n = 2, 3,
+5, 7, 16, 21 and 31. The change from 15 to 2 moves the end of the chain and gave one period of 2.95
+input periods, as expected for a change of length. tspc_div4 gave exactly four fb periods per output
+period over the tt run.
 
 In a 20 ns run of cml_div23 alone, the largest VCE was 1.18 V (input followers, fast corner).
-

@@ -5,11 +5,37 @@ The whole transistor loop holds every leaf block of the IP on the
 schematic: about 700 PSP MOS devices, 150 VBIC npn13G2 devices and the
 kit's resistors and capacitors. Its DC operating point does not converge
 (doc/failures/loop_operating_point.rst), so the bench powers the IP up from
-zero supplies in preset. The bias block needs about 230 ns to settle at tt,
-after which the bench measures the ring, sets band and trim, aligns the
-reference 600 ps ahead of the feedback and releases the loop at about
-300 ns. The phase step follows 72 reference cycles later, and the run ends
-six cycles after it, at 840 ns.
+zero supplies in preset. The circuit, its sources and its loads are in
+``benches/loop.sp``, the run itself in ``benches/loop_control.sp``.
+
+Schedule
+--------
+
+The bias block now settles in about 42 ns at tt, and the ring reaches its
+final frequency about 25 ns after it starts. The bench reads the band at
+80 ns and then spends 16 ns on each of trim, refined trim and alignment
+(6 ns for the code to settle, 10 ns to count 24 ring cycles). The loop is
+released about 10 ns later.
+
+The phase step and the end of the run are not fixed. From 40 cycles after
+the first reference edge the bench checks the phase error every second
+cycle, and the 1 ns step comes ten cycles after the second check in a row
+with less than 50 ps. After the step the checks start at 50 cycles, past
+the overshoot, and the run ends at the first check with less than 80 ps,
+which is 0.8 of the 100 ps settling band of ``measure/agree.py``.
+
+The small-signal loop at tt (icode 1, 2.19 GHz/V, 4 kohm, 65 pF, 5.2 pF)
+sets these lengths:
+
+* After a 1 ns step the error overshoots by about 21% and then decays
+  with the filter zero (R1 C1 = 260 ns), so it enters the 100 ps band
+  about 72 cycles (480 ns) after the step. The run ends about ten cycles
+  later, and a cap of 130 cycles leaves room for a loop 30% slower.
+* The ring in preset decides the time before the step. In band 5 it runs
+  at 3.77 GHz at tt, more than the trim range can take off, so it stays
+  about 1.4% fast with the trim at code 0. The loop then needs about 105
+  cycles to bring the error under 50 ps, against 60 for the 0.7% of the
+  earlier ring. The cap is 130 cycles.
 
 Every transient uses trapezoidal integration with a 5.5 ps step limit,
 50 points a cycle at 3.6 GHz, and KLU.
@@ -17,11 +43,11 @@ Every transient uses trapezoidal integration with a 5.5 ps step limit,
 Slices
 ------
 
-Each slice run is the loop deck at one corner with fixed band 5 and trim 32:
-a power-up to the first band measurement, then 20 ns of the running IP,
-timed with ngspice's ``rusage`` (``make slices`` runs all three). The
-extrapolation adds the slice's cost per nanosecond over the rest of the run
-to the power-up.
+The slice run is the loop deck with fixed band 5 and trim 32, powered up
+to the first trim and then run for 20 ns, timed with ngspice's ``rusage``
+(``make slices`` runs it at all three corners). The tt slice below was
+taken with the band read at 90 ns and the new bias block, with the
+machine shared by seven other simulation jobs.
 
 .. list-table::
    :header-rows: 1
@@ -29,47 +55,29 @@ to the power-up.
    * - Corner
      - Power-up (points, CPU s)
      - 20 ns slice (points, CPU s)
-     - Extrapolated run (CPU min)
+     - Cost of the running IP
    * - tt
-     - 47,286 to 260 ns, 1,230
-     - 3,639, 88.7
-     - 63
-   * - slow
-     - 43,650 to 240 ns, 963
-     - 3,639, 87.7
-     - 64
-   * - fast
-     - 47,286 to 260 ns, 1,704
-     - 3,639, 149.8
-     - 113
+     - 19,286 to 106 ns, 413
+     - 3,639, 90.0
+     - 4.5 CPU s/ns
 
-All three slices ran while the sign-off runs of the block benches kept the
-other seven cores busy, so their CPU seconds are those of a loaded machine.
-The slice takes the same number of points at every corner because the step
-limit, not the error control, sets the step. The cost is about 24 ms a point
-at tt and slow and 41 ms at fast, where the run shared the machine with the
-most other jobs.
+Slow and fast were not run again. With the earlier 240 ns power-up they
+took 87.7 and 149.8 CPU seconds for the same slice. The power-up costs
+less a nanosecond than the running IP because the ring starts only
+after about 15 ns and the step limit binds only once it runs.
+
+Whole run
+---------
+
+WHOLE_RUN
 
 What follows from it
 --------------------
 
-* The whole transistor loop runs at tt only, as the plan has it. At about an
-  hour of CPU a corner, slow and fast would add two hours to CI.
-* The bench is given 180 minutes in ``signoff/isarclk.toml``, about three
-  times the extrapolated run. A first run with 60 minutes was stopped by
-  signoff at about 800 ns of its then 940 ns, on a machine loaded with the
-  block benches.
-* Half an hour of every run is the power-up, so a faster bias start-up
-  (50 ns instead of 230 ns) would save about a quarter of the bench.
-
-Whole run and CI
-----------------
-
-The loop bench of the CI run (``.ci/run`` on a clean clone with an empty
-HOME) at tt took 152,755 accepted points and 3,836 CPU seconds (64 minutes)
-in its one ngspice run to 840 ns, close to the slice's extrapolation. The
-whole of ``.ci/run`` took 79 minutes of wall time and 208 minutes of CPU on
-this 8-core machine, with a loop slice run sharing it for its first half
-hour. The loop bench sets the wall time: the block benches (ring at three
-corners, iq with 30 samples at tt, pfd_cp with 30 samples at slow, mmd,
-pfd_wide and bias_ramp at three corners) finish inside its run.
+* The whole transistor loop runs at tt only, as the plan has it.
+* The faster bias start-up took about 150 ns off the power-up, but the
+  run after release is longer than before, because the step now has to
+  settle and the preset frequency error of the ring is larger.
+* ``signoff/isarclk.toml`` gives the bench 180 minutes. The block
+  measurement and the model that the bench runs after the transistor run
+  add BLOCKS_AND_MODEL.

@@ -17,6 +17,9 @@ The rule
 * A net known to run further than 50 um (a ring stage output to the next
   stage, a bias line across the block) gets 0.1 fF/um of its estimated
   length instead, with the length written beside the element.
+* The two nets of a differential pair run side by side, so they get the
+  same route length. An unequal load on a clock pair moves its crossings,
+  which the I/Q divider turns into quadrature error.
 * Supply nets get no estimate.
 
 The elements are named ``xw_<net>``. Hierarchy levels (``ring``, ``mmd``,

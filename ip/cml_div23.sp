@@ -122,7 +122,10 @@ xmpd dpos dpos vcc vcc sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.
 xmpn dneg dneg vcc vcc sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpm mo dpos vcc vcc sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmbl dpos ibias vss vss sg13_hv_nmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 4 uA keeps the diode awake with a low idle level on mo
-xrmo mo vss vss rppd w=0.5u l=14.5u $ 7.5 kOhm, mo peaks near 0.8 V in a one-cycle pulse and stays under 1.32 V
+xrmo mo vss vss rppd w=0.5u l=14.5u $ 7.5 kOhm, mo peaks near 0.8 V in a one-cycle pulse
+* The mirror gives far more than 150 uA while the supplies ramp, so a diode holds mo near one VBE
+* to keep the lv inverter under 1.32 V.
+xqmo mo mo vss vss npn13G2 $ clamp near 0.9 V at 1 mA, idle below 0.75 V
 xmkn mob mo vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ threshold near 0.4 V, low enough at -40 C
 xmkp mob mo vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xi2 modout mob vdd vss sg13g2_inv_4 $ fb to eight flops, the PFD and the divide-by-four
@@ -164,7 +167,7 @@ xw_inp inp vss cparasitic c=1f
 xw_mmn mmn vss cparasitic c=2.5f
 xw_mmp mmp vss cparasitic c=2.5f
 xw_mn mn vss cparasitic c=2.5f
-xw_mo mo vss cparasitic c=2f
+xw_mo mo vss cparasitic c=2.5f
 xw_mob mob vss cparasitic c=2f
 xw_modin modin vss cparasitic c=2f
 xw_modout modout vss cparasitic c=6f

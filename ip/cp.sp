@@ -85,13 +85,15 @@ xpre_off pren pre vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 
 * SWITCH DRIVERS
 * The pump steers both currents into the dump node while en is low or pre is high.
+* Single-strength gates left about 0.8 fC of net dn charge a cycle through the slow switch
+* edges, 8 to 11 ps of static phase error at slow, so the four switch gates are doubled.
 xg_preb preb pre vdd vss sg13g2_inv_1
 xg_actb actb en preb vdd vss sg13g2_nand2_1
 xg_act act actb vdd vss sg13g2_inv_1
-xg_upbs upbs up act vdd vss sg13g2_nand2_1
-xg_ups ups upb actb vdd vss sg13g2_nor2_1
-xg_dns dns dnb actb vdd vss sg13g2_nor2_1
-xg_dnbs dnbs dn act vdd vss sg13g2_nand2_1
+xg_upbs upbs up act vdd vss sg13g2_nand2_2
+xg_ups ups upb actb vdd vss sg13g2_nor2_2
+xg_dns dns dnb actb vdd vss sg13g2_nor2_2
+xg_dnbs dnbs dn act vdd vss sg13g2_nand2_2
 
 * WIRE LOAD
 xw_up up vss cparasitic c=1f

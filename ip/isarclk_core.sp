@@ -16,16 +16,16 @@ xlpf vctrl vss lpf
 xwin vctrl vwin_lo vwin_hi hi lo ib_win vdd vss vwin
 
 * OSCILLATOR
-xv2i vctrl ictl ib_v2i vcc vdd vss v2i
+xv2i vctrl ictl ib_v2i vcc vss v2i
 xring ring_p ring_n ictl trim0 trim1 trim2 trim3 trim4 trim5 band0 band1 band2 ib_ring
 + vcc vdd vss ring
 
 * QUADRATURE DIVIDER AND OUTPUT BUFFERS
 xiq ring_p ring_n ip in qp qn ib_iq vcc vss iq_div
-xbuf_i ip in i vcc vdd vss cml2cmos
-xbuf_ib in ip ib vcc vdd vss cml2cmos
-xbuf_q qp qn q vcc vdd vss cml2cmos
-xbuf_qb qn qp qb vcc vdd vss cml2cmos
+xbuf_i ip in i vdd vss cml2cmos
+xbuf_ib in ip ib vdd vss cml2cmos
+xbuf_q qp qn q vdd vss cml2cmos
+xbuf_qb qn qp qb vdd vss cml2cmos
 
 * FEEDBACK
 xmmd ip in qp qn p1p2_0 p1p2_1 p1p2_2 p1p2_3 p1p2_4 p1p2_5 p1p2_6 p1p2_7 fb ib_div ib_dmy

@@ -13,7 +13,7 @@ xff7 fb p1p2_7 w7 vdd vss tspc_dff
 
 * CHAIN
 xcell0 ip in c0p c0n w0 w1 mod1 fb ibias_div vcc vdd vss cml_div23
-xbuf c0p c0n ck1 vcc vdd vss cml2cmos
+xbuf c0p c0n ck1 vdd vss cml2cmos
 xcell1 ck1 ck2 w2 w3 mod2 mod1 vdd vss tspc_div23
 xcell2 ck2 ck3 w4 w5 mod3 mod2 vdd vss tspc_div23
 xcell3 ck3 ck4 w6 w7 vss mod3 vdd vss tspc_div23

@@ -57,7 +57,7 @@ xsn7 cn7 sel7 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.
 
 * WIRE LOAD
 xw_outp outp vss cparasitic c=12f  $ 12 terminals and a 60 um route to the next stage
-xw_outn outn vss cparasitic c=16f
+xw_outn outn vss cparasitic c=12f  $ same terminals and route as outp
 xw_inp inp vss cparasitic c=1f
 xw_inn inn vss cparasitic c=1f
 xw_es es vss cparasitic c=1.5f

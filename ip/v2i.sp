@@ -1,5 +1,5 @@
 * V-to-I converter from the loop filter node to the ring control current
-.subckt v2i vctrl ictl ibias vcc vdd vss
+.subckt v2i vctrl ictl ibias vcc vss
 
 * BIAS
 xnb ibias ibias vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 20 uA diode, about 0.9 V

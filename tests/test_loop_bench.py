@@ -65,7 +65,6 @@ def test_known_loop():
     assert values["ref_spur_dbc"] == pytest.approx(-40, abs=0.5)
     assert values["release_ns"] == pytest.approx(RELEASE * 1e9 + 0.05, abs=0.01)
     assert values["step_ns"] == pytest.approx((FIRST_REF + STEP_INDEX * T - loop.PHASE_STEP) * 1e9, abs=0.01)
-    assert values["step_settled"] == 1
 
 
 def test_lock_error_takes_the_largest_magnitude_in_either_order():
@@ -82,11 +81,6 @@ def test_leading_feedback_counts_as_error():
     values = loop.figures(run(leading), VDD)
     assert values["start_error_ps"] == pytest.approx(650, abs=1)
     assert values["lock_error_ps"] == pytest.approx(80, abs=1)
-
-
-def test_unsettled_step_is_flagged():
-    values = loop.figures(run(SETTLED[:-2] + errors_ps(400, 300)), VDD)
-    assert values["step_settled"] == 0
 
 
 def test_no_release_fails():
@@ -111,8 +105,155 @@ def test_dead_feedback_fails():
         loop.figures(data, VDD)
 
 
-def test_rusage_is_read_and_its_absence_fails():
-    output = "Accepted timepoints = 1234\nTotal analysis time (seconds) = 56.5\n"
+def test_rusage_of_the_whole_run_is_the_last_one_and_its_absence_fails():
+    output = ("Total analysis time (seconds) = 12.5\n"
+              "Accepted timepoints = 1234\nTotal analysis time (seconds) = 56.5\n")
     assert loop.run_cost(output) == {"points": 1234, "cpu_s": 56.5}
     with pytest.raises(loop.BenchError):
         loop.run_cost("Accepted timepoints = 1234\n")
+
+
+# DECK
+
+def test_deck_numbers_come_from_loop_sp():
+    assert loop.F_REF == pytest.approx(150e6)
+    assert loop.PHASE_STEP == pytest.approx(1e-9)
+    assert loop.PARAMS["icode"] == 1 and loop.PARAMS["word"] == 48
+    assert loop.T_TRIM == pytest.approx(loop.PARAMS["t_band"] + loop.PARAMS["code_settle"] + loop.PARAMS["count_window"])
+
+
+def test_deck_params_skip_expressions_and_comments(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(".param a=1.5e-9 b={a * 2}  ; c=7\n.PARAM d=-3\nx1 a b c=4 sub\n")
+    assert loop.deck_params(deck) == {"a": 1.5e-9, "d": -3.0}
+
+
+def test_run_deck_sets_the_corner_after_the_defaults():
+    env = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice",
+           "SIGNOFF_VDD": "1.14", "SIGNOFF_VCC": "2.375"}
+    lines = loop.run_deck(env, loop.SLICE, "slice_ns=20").splitlines()
+    deck = lines.index(f'.include "{loop.DECK}"')
+    corner = lines.index(".param vdd=1.14 vcc=2.375 slice_ns=20")
+    assert lines[1] == '.include "/run/header.spice"' and deck < corner < lines.index(".control")
+    assert lines[-1] == ".end"
+
+
+def test_control_files_are_whole_blocks():
+    for path in (loop.CONTROL, loop.SLICE):
+        text = path.read_text()
+        assert text.count(".control") == 1 and text.rstrip().endswith(".endc")
+
+
+# STEP RESPONSE
+
+def loop_edges(kvco_scale=1.0, cycles=160):
+    from test_agree import charge_pump_loop
+    return charge_pump_loop(kvco=kvco_scale * 2.19e9, cycles=cycles)
+
+
+def test_step_figures_of_a_settled_loop():
+    ref, errors, step = loop_edges()
+    values = loop.step_figures(ref, errors, step)
+    assert values["step_overshoot_ps"] == pytest.approx(208, abs=5)
+    assert values["step_settle_ns"] == pytest.approx(72.5 * T * 1e9, rel=0.05)
+
+
+def test_step_that_has_not_settled_fails():
+    ref, errors, step = loop_edges(cycles=60)
+    with pytest.raises(loop.BenchError, match="step response"):
+        loop.step_figures(ref, errors, step)
+
+
+# MODEL
+
+class Blocks:
+    def __init__(self, write=True):
+        self.write = write
+        self.calls = []
+
+    def measure(self, folder, env, bands="all"):
+        self.calls.append(bands)
+        folder.mkdir(parents=True, exist_ok=True)
+        if self.write:
+            (folder / "model_params.txt").write_text("lpf_r1 4000\n")
+        return {}
+
+
+class Model:
+    def __init__(self, kvco_scale=1.0, keys=("ref_edges", "errors")):
+        self.kvco_scale = kvco_scale
+        self.keys = keys
+        self.scenario = None
+
+    def run(self, params_file, scenario, folder):
+        assert pathlib.Path(params_file).is_file()
+        self.scenario = scenario
+        ref, errors, _ = loop_edges(self.kvco_scale)
+        result = {"ref_edges": ref, "errors": errors, "fb_edges": ref + errors}
+        return {key: result[key] for key in self.keys}
+
+
+def agreement(monkeypatch, tmp_path, blocks, model):
+    monkeypatch.setitem(sys.modules, "blocks", blocks)
+    monkeypatch.setitem(sys.modules, "modelsim", model)
+    ref, errors, step = loop_edges()
+    scenario = loop.model_scenario({"band": 5.0, "trim": 3.0}, ref[0], ref[0] + 3e-9, step, 10)
+    return loop.model_agreement(tmp_path, {}, scenario, ref, errors)
+
+
+def test_model_with_the_same_loop_agrees(monkeypatch, tmp_path):
+    blocks, model = Blocks(), Model()
+    values = agreement(monkeypatch, tmp_path, blocks, model)
+    assert values["agree_peak_pct"] == pytest.approx(0, abs=1e-6)
+    assert values["agree_settle_pct"] == pytest.approx(0, abs=1e-6)
+    assert blocks.calls == ["near"]
+    assert model.scenario["name"] == "step" and model.scenario["n"] == 12 and model.scenario["band"] == 5
+    assert model.scenario["step_size"] == pytest.approx(1e-9) and model.scenario["step_cycle"] == 10
+
+
+def test_model_with_0p7_ring_gain_disagrees(monkeypatch, tmp_path):
+    values = agreement(monkeypatch, tmp_path, Blocks(), Model(kvco_scale=0.7))
+    assert values["agree_settle_pct"] > 20
+
+
+def test_missing_model_fails(monkeypatch, tmp_path):
+    with pytest.raises(loop.BenchError, match="model cannot run"):
+        agreement(monkeypatch, tmp_path, None, Model())
+
+
+def test_block_run_without_parameters_fails(monkeypatch, tmp_path):
+    with pytest.raises(loop.BenchError, match="model_params"):
+        agreement(monkeypatch, tmp_path, Blocks(write=False), Model())
+
+
+def test_model_without_errors_fails(monkeypatch, tmp_path):
+    with pytest.raises(loop.BenchError, match="errors"):
+        agreement(monkeypatch, tmp_path, Blocks(), Model(keys=("ref_edges", "fb_edges")))
+
+
+@pytest.mark.parametrize("message", ["alter: too many args.",
+                                     "Warning: command 'stop' would set breakpoint in the past, ignored!",
+                                     "Warning from checkvalid: vector band is not available or has zero length.",
+                                     " meas tran band_last when ring=0 rise=25 td=3e-08 failed!"])
+def test_control_warnings_fail_the_run(tmp_path, monkeypatch, message):
+    class Done:
+        returncode = 0
+
+    def fake_run(command, cwd, stdout, stderr):
+        stdout.write(f"{message}\nband_code = 5\n")
+        return Done()
+
+    monkeypatch.setattr(loop.subprocess, "run", fake_run)
+    with pytest.raises(loop.BenchError, match="ngspice failed"):
+        loop.simulate(tmp_path, "deck", "title\n.end")
+
+
+def test_settings_pass_every_signoff_variable_and_need_the_corner(monkeypatch):
+    for name, value in (("SIGNOFF_DIR", "/run"), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_VCC", "2.5"), ("SIGNOFF_TEMP", "27"),
+                        ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, value)
+    assert loop.settings()["SIGNOFF_CORNER"] == "tt"
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(loop.BenchError, match="SIGNOFF_TEMP"):
+        loop.settings()

@@ -114,3 +114,116 @@ def test_garbled_wave_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError):
         mmd_post.main()
+
+
+def held_schedule(ratios, wrong=None):
+    """Edges and requests for words held one after another, each requested half a period after an
+    edge. wrong maps a period index to the length the chain gives it in place of the right one."""
+    lengths = [ratios[0], ratios[0]] + list(ratios)
+    for index, length in (wrong or {}).items():
+        lengths[index] = length
+    edges = edges_for(lengths)
+    schedule = [(0.0, mmd_post.word_for(ratios[0]))]
+    for j, ratio in enumerate(ratios):
+        schedule.append((edges[j] + 0.5 * T, mmd_post.word_for(ratio)))
+    return edges, schedule
+
+
+HELD = [n for n in range(8, 13) for _ in range(3)] + [12, 12]
+SETTLED_NINE = 2 + HELD.index(9)
+
+
+def test_every_held_ratio_is_settled():
+    edges, schedule = held_schedule(HELD)
+    assert mmd_post.steady_missed(edges, T, schedule, 0.0) == 0
+
+
+def test_wrong_settled_period_counts_its_ratio():
+    edges, schedule = held_schedule(HELD, {SETTLED_NINE: 10})
+    assert mmd_post.steady_missed(edges, T, schedule, 0.0) == 1
+
+
+def test_half_a_period_off_counts():
+    edges, schedule = held_schedule(HELD, {SETTLED_NINE: 9.5})
+    assert mmd_post.steady_missed(edges, T, schedule, 0.0) == 1
+
+
+def test_unsettled_period_is_not_judged():
+    # a period next to a change is judged by classify alone
+    edges, schedule = held_schedule(HELD, {SETTLED_NINE - 1: 13})
+    assert mmd_post.steady_missed(edges, T, schedule, 0.0) == 0
+
+
+def test_ratio_never_held_counts():
+    # 10 is held for two periods only, so it never has a settled period
+    edges, schedule = held_schedule([8, 8, 8, 9, 9, 9, 10, 10, 11, 11, 11, 12, 12, 12, 12])
+    assert mmd_post.steady_missed(edges, T, schedule, 0.0) == 1
+
+
+def write_lv(folder, lines):
+    path = folder / "mmd_lv.txt"
+    path.write_text("".join(line + "\n" for line in lines))
+    return path
+
+
+def test_lv_worst_takes_the_largest_in_either_order(tmp_path):
+    for values in ((1.21, 1.35), (1.35, 1.21)):
+        path = write_lv(tmp_path, [f"v(xdut.xcell1.kb)-v(xdut.xcell1.xb) {values[0]}",
+                                   f"v(xdut.xcell0.mo) {values[1]}"])
+        found = mmd_post.lv_voltages(path)
+        assert mmd_post.lv_worst(found) == (1.35, "v(xdut.xcell0.mo)" if values[1] > values[0]
+                                            else "v(xdut.xcell1.kb)-v(xdut.xcell1.xb)")
+
+
+def test_lv_worst_of_the_first_cell_skips_the_others(tmp_path):
+    path = write_lv(tmp_path, ["v(xdut.xcell1.kb)-v(xdut.xcell1.xb) 1.52",
+                               "v(fb)-v(xdut.xcell0.mob) 1.27",
+                               "v(xdut.xcell0.s) 0.88"])
+    found = mmd_post.lv_voltages(path)
+    assert mmd_post.lv_worst(found, mmd_post.FIRST_CELL) == (1.27, "v(fb)-v(xdut.xcell0.mob)")
+    with pytest.raises(ValueError):
+        mmd_post.lv_worst(found, "xdut.xcell9.")
+
+
+@pytest.mark.parametrize("lines", [[], ["v(a) 1.2 0.1"], ["a 1.2"], ["v(a) nan"], ["v(a) -0.2"], ["v(a) high"]])
+def test_garbled_lv_list_fails(tmp_path, lines):
+    with pytest.raises(ValueError):
+        mmd_post.lv_voltages(write_lv(tmp_path, lines))
+
+
+def test_missing_lv_list_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        mmd_post.lv_voltages(tmp_path / "mmd_lv.txt")
+
+
+def test_bench_schedule_covers_every_offset_and_ratio_in_the_cycle_model():
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+    import mmd_words
+    from test_divider_word import run_chain
+
+    # times in input cycles; t0 is an fb edge with 11 settled, as the deck finds it
+    settled, _ = run_chain({0: mmd_post.word_for(11)}, 500)
+    t0 = next(edge for edge in settled if edge >= 440)
+    requests, end = mmd_words.schedule()
+    table = {0: mmd_post.word_for(11)}
+    schedule = [(0.0, mmd_post.word_for(11))]
+    for time, n in requests:
+        # a request half a cycle after an input edge is first seen at the next edge
+        table[t0 + int(time) + 1] = mmd_post.word_for(n)
+        schedule.append((t0 + time, mmd_post.word_for(n)))
+    edges, _ = run_chain(table, t0 + int(end) + 1)
+    edges = np.array(edges, dtype=float)
+    t_start = schedule[1][0] - 24
+    assert mmd_post.classify(edges, 1.0, schedule, t_start)[1] == 0
+    assert mmd_post.offsets_missed(edges, 1.0, schedule) == 0
+    assert mmd_post.steady_missed(edges, 1.0, schedule, t_start) == 0
+
+
+def test_deck_holds_the_current_word_sources():
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+    import mmd_words
+
+    lines = (pathlib.Path(mmd_post.__file__).parent / "mmd.sp").read_text().splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("vw0 "))
+    last = next(index for index, line in enumerate(lines) if line.startswith("xd0 "))
+    assert lines[first:last] == mmd_words.sources(mmd_words.schedule()[0])

@@ -17,7 +17,11 @@ def band_freq(band, vctrl):
     return 2.0e9 * 1.11 ** band * (1 + 0.5 * (vctrl - 0.6))
 
 
-def make_rows(trim_step=0.0012, vce_run=3, vce_peak=1.25):
+def trim_freq(code, trim_step=0.0012):
+    return band_freq(6, 0.6) * (1 + trim_step) ** (code - 32)
+
+
+def make_rows(trim_freqs=None, vce_run=3, vce_peak=1.25):
     rows = []
     for band in range(8):
         for vctrl in (0.35, 0.6, 0.85):
@@ -26,9 +30,9 @@ def make_rows(trim_step=0.0012, vce_run=3, vce_peak=1.25):
     for step in range(11):
         vctrl = 0.35 + 0.05 * step
         rows.append([6, vctrl, 32, band_freq(6, vctrl)])
-    base = band_freq(6, 0.6) / (1 + trim_step) ** 32
-    for code in range(64):
-        rows.append([6, 0.6, code, base * (1 + trim_step) ** code])
+    trim_freqs = trim_freqs or {}
+    for code in ring_post.CODES:
+        rows.append([6, 0.6, code, trim_freqs.get(code, trim_freq(code))])
     lines = [HEADER]
     for run, (band, vctrl, trim, freq) in enumerate(rows):
         vce = vce_peak if run == vce_run else 1.0
@@ -84,23 +88,47 @@ def test_known_tables(tmp_path):
 
 
 def test_vce_peak_in_any_run_counts(tmp_path):
-    write_folder(tmp_path, make_rows(vce_run=90, vce_peak=1.41))
+    write_folder(tmp_path, make_rows(vce_run=50, vce_peak=1.41))
     values = figures(run_post(tmp_path).stdout)
     assert values["vce_max_v"] == pytest.approx(1.41)
 
 
 def test_non_monotonic_trim_is_negative(tmp_path):
-    lines = make_rows()
-    fields = lines[1 + 24 + 11 + 40].split()
-    fields[4] = f"{float(fields[4]) * 0.997:.6e}"
-    lines[1 + 24 + 11 + 40] = " ".join(fields)
-    write_folder(tmp_path, lines)
+    write_folder(tmp_path, make_rows({2: trim_freq(2) * 0.997}))
     values = figures(run_post(tmp_path).stdout)
+    assert values["trim_step_min_pct"] == pytest.approx((1.0012 * 0.997 - 1) * 100, abs=1e-3)
     assert values["trim_step_min_pct"] < -0.1
     assert values["trim_lsb_max_pct"] > 0.4
 
 
-@pytest.mark.parametrize("damage", ["missing", "short", "garbled", "zero", "header", "wave", "mismatch"])
+@pytest.mark.parametrize("raised", [[32, 47, 48, 55, 56, 59, 60, 61, 62, 63], [63]])
+def test_largest_step_at_either_end(tmp_path, raised):
+    # the major carry in one case, the last code in the other
+    freqs = {code: trim_freq(code) * 1.001 for code in raised}
+    write_folder(tmp_path, make_rows(freqs))
+    values = figures(run_post(tmp_path).stdout)
+    assert values["trim_lsb_max_pct"] == pytest.approx((1.0012 * 1.001 - 1) * 100, abs=1e-3)
+    assert values["trim_step_min_pct"] == pytest.approx(0.12, abs=1e-3)
+
+
+def test_run_list_matches_deck():
+    deck = (ROOT / "benches" / "ring.sp").read_text().splitlines()
+    line = next(line for line in deck if line.split()[:2] == ["compose", "trim_codes"])
+    assert [int(value) for value in line.split()[3:]] == list(ring_post.CODES)
+    loop = next(line for line in deck if line.strip().startswith("while run <"))
+    assert int(loop.split("<")[1]) == 24 + ring_post.TUNING + len(ring_post.CODES)
+
+
+def test_trim_codes_cover_every_bit():
+    # each bit's first and last carry in, with the codes on both sides
+    steps = {code for code in ring_post.CODES if code + 1 in ring_post.CODES}
+    for bit in range(6):
+        lower = [code for code in range(63) if (code ^ (code + 1)).bit_length() - 1 == bit]
+        assert min(lower) in steps and max(lower) in steps
+
+
+@pytest.mark.parametrize("damage", ["missing", "short", "garbled", "zero", "header", "wave", "mismatch",
+                                    "code", "band", "tuning"])
 def test_bad_input_fails(tmp_path, damage):
     lines = make_rows()
     freq = None
@@ -117,6 +145,14 @@ def test_bad_input_fails(tmp_path, damage):
         garble = True
     elif damage == "mismatch":
         freq = band_freq(6, 0.6) * 1.02
+    elif damage == "code":
+        lines[-1] = lines[-1].replace(" 0.6 63 ", " 0.6 64 ")
+    elif damage == "band":
+        lines[-1] = lines[-1].replace("54 6 ", "54 5 ")
+    elif damage == "tuning":
+        fields = lines[1 + 24 + 6].split()
+        fields[4] = f"{float(fields[4]) * 0.97:.6e}"
+        lines[1 + 24 + 6] = " ".join(fields)
     write_folder(tmp_path, lines, freq, garble)
     if damage == "missing":
         (tmp_path / "ring_runs.txt").unlink()

@@ -1,0 +1,171 @@
+Real-number model
+=================
+
+The model describes every analog block of isarclk in real-number SystemVerilog, one block a file
+in model/, and runs in Icarus (``iverilog -g2012``) around the unchanged control logic in rtl/.
+Time is in picoseconds with a 1 fs precision, so ring half-periods are not rounded. Every figure
+comes from the block benches at the same corner: benches/blocks.py writes ``model_params.txt``
+(``name value`` a line), and each block reads its keys at time 0 from the file named by
+``+params=FILE``. A missing file, key or number stops the run.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Circuit
+     - Model
+   * - pfd.sv
+     - pfd
+     - up is set by ref, dn by fb. Both clear ``pfd_reset_s`` after both are high, and edges in the
+       following ``pfd_reset_s`` are lost. The up sampler reads up ``pfd_reset_s + pfd_wide_lag_s``
+       after ref, the dn sampler reads dn ``pfd_reset_s + pfd_wide_lead_s`` after fb, and wide is
+       their OR.
+   * - cp.sv
+     - cp
+     - I = up I_up(vctrl) - dn I_dn(vctrl). Each current is interpolated through 0.35, 0.6 and
+       0.85 V at icode 1 and moves by ``cp_code_step`` a code. Past 0.85 V the up current falls
+       linearly to zero at vdd, and below 0.35 V the dn current to zero at 0 V. No current unless
+       cp_en and bias_en are high and pre is low.
+   * - lpf.sv
+     - lpf, preset buffer
+     - Exact state of C1 and C2 from one input change to the next. With the pump alone the total
+       charge grows with the current and the voltage across R1 relaxes with R1 C1 C2 / (C1 + C2). In
+       preset, vctrl is pulled to ``vpre`` through ``pre_r`` and the two real poles are solved
+       by the matrix exponential.
+   * - ring.sv
+     - v2i, ring
+     - f = F_band(vctrl) exp(s_band (trim - 32)) (1 + tc (T - T_table)), with F_band piecewise linear
+       through the five measured points. Bands without a measured trim step take the nearest one.
+   * - iq_div.sv
+     - iq_div
+     - I toggles ``iq_delay_s`` after each rising ring edge. The Q pair is not modelled.
+   * - div23.sv, mmd.sv
+     - cml_div23, tspc_div23, tspc_dff
+     - The cell equations of the divider chain notes, clocked by the input edges. Cell 0's modout
+       becomes fb ``fb_delay_s`` after its input edge, and cell 0 hands the number of input cycles
+       since its last read over with it. The retiming flops load the word at fb plus
+       ``word_delay_s``.
+   * - div4.sv
+     - tspc_div4
+     - fb4 toggles ``div4_delay_s`` after every second fb edge.
+   * - vwin.sv
+     - vwin
+     - hi and lo set and clear at the four measured thresholds.
+   * - isarclk_model.sv
+     - isarclk_core
+     - The blocks, the test hooks and the assertions.
+
+Read times
+----------
+
+The model's cells switch with no delay of their own. Without help, cell 1 would then make its
+end-of-cycle read one input period before cell 0 and cell 2 three periods before, while the
+chain bench measures each read as far as 3.5 ns before fb. Each cell therefore sees the retimed
+word late by the difference, taken at the chain bench's input frequency of 1.8 GHz (n = 12 in
+lock, T_in = 1 / (12 x 150 MHz)):
+
+.. code-block:: text
+
+   late(1) = -T_in - fb_delay - read_cell1
+   late(2) = -3 T_in - fb_delay - read_cell2
+
+Cell 3 takes the delay of cell 2. The word then reaches every cell with the margin it has on
+transistors, and a change of n can only glitch in the model where it would in the chain.
+
+Simplifications
+---------------
+
+* The ring reads the filter every four periods (about 1 ns). Reading it every period costs
+  twice the CPU and moves the response to a 1 ns phase step by under 4 ps.
+* The pump current is taken at the switching edge and held through the pulse. Its fall outside
+  0.35 to 0.85 V is assumed, not measured, and serves only to keep vctrl between the rails.
+* The bias follows bias_en at once. The logic waits 1 us, against 231 ns measured at tt.
+* Temperature acts on the ring alone, through the coefficient measured 20 K from the corner.
+* The slip hook drops one fb edge, which is what the loss of a whole reference period in the
+  ring looks like to the PFD and to fb4.
+
+Test hooks and assertions
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plusarg
+     - Variable
+     - Effect
+   * - ``+temp_c=T``
+     - temperature_c
+     - ring temperature, written again by the ramp bench every 100 ns
+   * - ``+ring_offset_pct=X``
+     - ring_offset_pct
+     - ring frequency times 1 + X/100, vctrl still tunes
+   * - ``+ring_hold_ghz=F``, ``+ring_hold_ns=T``
+     - ring_hold_hz
+     - from T the ring runs at F whatever vctrl, band and trim
+   * - ``+slip_ns=T``
+     - slip_request
+     - one fb edge is dropped after T
+   * - ``+edges=FILE``
+     -
+     - log of reference and fb edges, code changes, lock and marks
+
+The monitor counts a slip for every reference edge without exactly one fb edge within half a
+reference period, a ratio glitch for every fb period whose input cycles match neither the ratio
+loaded two fb edges before nor the one loaded three before, and a lock error for every reference
+cycle with more than ``pfd_wide_s`` of phase error while lock is claimed. Glitches and lock errors
+are printed whenever they occur, slips only while lock is claimed.
+
+Runner
+------
+
+``benches/modelsim.py`` compiles the model (with the RTL where a case needs it) once per folder,
+runs vvp, and measures the edge log. It raises when Icarus is missing, the build or run fails, the
+run does not reach its end, or the log cannot be read. Phase errors are taken from the nearest fb
+edge to each reference edge, positive when fb lags.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scenario
+     - Bench
+     - Run
+   * - step
+     - tb_step
+     - codes forced, filter charged to the start voltage with pre held, reference aligned from the
+       model's own fb with the start error, release, then a reference phase step
+   * - lock
+     - tb_loop
+     - reset, n written, lock, lock held
+   * - ramp
+     - tb_loop
+     - lock at -40 C, offset to 10 mV inside the window edge the ramp drives vctrl to, 2 us, then
+       the temperature ramp
+   * - change
+     - tb_loop
+     - lock, then each n of a list written in turn, relock after each
+
+Model bench
+-----------
+
+``benches/model.py`` runs the block benches at the corner with every band, then the model, and
+prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - lock_time_us
+     - reset to lock, band search included, worst of n = 8 to 12 (each n also printed)
+   * - ramp_slips, ramp_error_ps
+     - slips and largest phase error at the PFD through -40 to 125 C over 1 ms at n = 12
+   * - ratio_glitches, ratio_periods
+     - glitches and fb periods judged over the changes 11 to 12, 12 to 8 and 8 to 12
+   * - bandwidth_mhz, margin_deg
+     - closed loop at n = 12 from the pump current and ring gain at the lock point of the band the
+       search chose, N = 24, and R1, C1, C2 of the corner
+   * - step_cpu_s, model_cpu_s
+     - CPU of one step case and of every model run of the bench

@@ -1,0 +1,47 @@
+// Charge pump: up and dn currents against vctrl and icode, with their mismatch.
+`timescale 1ps/1fs
+
+module cp import isarclk_params::*; (
+  input  logic       up,
+  input  logic       dn,
+  input  logic       active,     // en, bias up and no preset
+  input  logic [3:0] icode,
+  input  real        vctrl,
+  output real        i_out = 0.0
+);
+  real up_low, up_mid, up_high, dn_low, dn_mid, dn_high, step, vdd;
+  real i_up, i_dn;
+
+  initial begin
+    up_low = param("cp_up_v350");
+    up_mid = param("cp_up_v600");
+    up_high = param("cp_up_v850");
+    dn_low = param("cp_dn_v350");
+    dn_mid = param("cp_dn_v600");
+    dn_high = param("cp_dn_v850");
+    step = param("cp_code_step");
+    vdd = param("vdd_v");
+  end
+
+  // COMPLIANCE
+  // Past the measured points the up source runs out of headroom towards vdd and the dn sink
+  // towards ground, taken as a linear fall to zero, so vctrl stays between the rails.
+  function automatic real headroom(input real v);
+    if (v > 0.85) return v < vdd ? (vdd - v) / (vdd - 0.85) : 0.0;
+    return 1.0;
+  endfunction
+
+  function automatic real footroom(input real v);
+    if (v < 0.35) return v > 0.0 ? v / 0.35 : 0.0;
+    return 1.0;
+  endfunction
+
+  // Each current is taken at the switching edge and held through the pulse.
+  always @(up, dn, active, icode) begin
+    i_up = interpolate(vctrl, 0.35, up_low, 0.6, up_mid, 0.85, up_high) + (icode - 1.0) * step;
+    i_dn = interpolate(vctrl, 0.35, dn_low, 0.6, dn_mid, 0.85, dn_high) + (icode - 1.0) * step;
+    i_up = i_up > 0.0 ? i_up * headroom(vctrl) : 0.0;
+    i_dn = i_dn > 0.0 ? i_dn * footroom(vctrl) : 0.0;
+    i_out = active ? (up ? i_up : 0.0) - (dn ? i_dn : 0.0) : 0.0;
+  end
+endmodule

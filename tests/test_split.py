@@ -1,0 +1,266 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import split  # noqa: E402
+
+T = 1 / 150e6
+FIRST = 20e-9
+
+
+def edges(count, offset=0.0):
+    return FIRST + T * np.arange(count) + offset
+
+
+# EDGE COUNT
+
+def test_count_equal_edges_give_zero():
+    assert split.count_error(edges(10), edges(10, 200e-12), FIRST - 1e-9, FIRST + 10 * T - 1e-9) == 0
+
+
+def test_count_missing_feedback_edge_fails():
+    fb = np.delete(edges(10, 200e-12), 4)
+    assert split.count_error(edges(10), fb, FIRST - 1e-9, FIRST + 10 * T - 1e-9) == 1
+
+
+def test_count_extra_feedback_edge_fails():
+    fb = np.sort(np.append(edges(10, 200e-12), FIRST + 4.5 * T))
+    assert split.count_error(edges(10), fb, FIRST - 1e-9, FIRST + 10 * T - 1e-9) == 1
+
+
+def test_count_is_absolute_in_both_directions():
+    ref, fb = edges(10), edges(12, 100e-12)
+    window = (FIRST - 1e-9, FIRST + 12 * T - 1e-9)
+    assert split.count_error(ref, fb, *window) == 2
+    assert split.count_error(fb, ref, *window) == 2
+
+
+def test_count_uses_the_window_only():
+    fb = np.append(edges(10, 200e-12), FIRST + 30 * T)
+    assert split.count_error(edges(10), fb, FIRST - 1e-9, FIRST + 10 * T - 1e-9) == 0
+
+
+@pytest.mark.parametrize("ref, fb, window", [
+    (edges(10), edges(10), (FIRST + 20 * T, FIRST + 30 * T)),     # no reference edge inside
+    (edges(10), edges(10), (FIRST, FIRST)),                       # empty window
+    (np.append(edges(9), np.nan), edges(10), (FIRST, FIRST + 10 * T)),
+    (edges(10), np.append(edges(9), np.inf), (FIRST, FIRST + 10 * T)),
+])
+def test_count_bad_input_raises(ref, fb, window):
+    with pytest.raises(ValueError):
+        split.count_error(ref, fb, *window)
+
+
+# PUMP CHARGE AND ITS SIGN
+
+def test_filter_charge_known_value():
+    charge = split.filter_charge(65e-12, 5.2e-12, (0.600, 0.602), (0.600, 0.5995))
+    assert charge == pytest.approx(65e-12 * 0.002 - 5.2e-12 * 0.0005, rel=1e-9)
+
+
+@pytest.mark.parametrize("c1, c2, v_nz, v_ctrl", [
+    (0.0, 5.2e-12, (0.6, 0.61), (0.6, 0.61)),
+    (65e-12, -1e-12, (0.6, 0.61), (0.6, 0.61)),
+    (65e-12, 5.2e-12, (0.6,), (0.6, 0.61)),
+    (65e-12, 5.2e-12, (0.6, np.nan), (0.6, 0.61)),
+])
+def test_filter_charge_bad_input_raises(c1, c2, v_nz, v_ctrl):
+    with pytest.raises(ValueError):
+        split.filter_charge(c1, c2, v_nz, v_ctrl)
+
+
+def test_correction_right_sign_lagging_feedback():
+    assert split.correction_ok(200e-12, 50e-15) == 1
+
+
+def test_correction_right_sign_leading_feedback():
+    assert split.correction_ok(-200e-12, -50e-15) == 1
+
+
+@pytest.mark.parametrize("offset, charge", [(200e-12, -50e-15), (-200e-12, 50e-15), (200e-12, 0.0)])
+def test_correction_wrong_sign_or_none_gives_zero(offset, charge):
+    assert split.correction_ok(offset, charge) == 0
+
+
+@pytest.mark.parametrize("offset, charge", [(0.0, 50e-15), (np.nan, 50e-15), (200e-12, np.inf)])
+def test_correction_bad_input_raises(offset, charge):
+    with pytest.raises(ValueError):
+        split.correction_ok(offset, charge)
+
+
+# VCE
+
+def vce_data():
+    t = np.linspace(0, 10e-9, 101)
+    return {
+        "time": t,
+        "v(c1)": 2.5 - 0.2 * np.sin(2e9 * t),
+        "v(e1)": np.full_like(t, 1.2),
+        "v(c2)": np.full_like(t, 2.0),
+        "v(e2)": np.full_like(t, 0.9),
+    }
+
+
+def test_vce_picks_the_larger_in_either_order():
+    data = vce_data()
+    first = [("xq1", "c1", "e1"), ("xq2", "c2", "e2")]
+    for terminals in (first, first[::-1]):
+        worst, device = split.vce_max(data, terminals, 0, 10e-9)
+        assert device == "xq1"
+        assert worst == pytest.approx(1.5, abs=2e-3)
+
+
+def test_vce_emitter_at_ground():
+    worst, device = split.vce_max(vce_data(), [("xq3", "e1", "0")], 0, 10e-9)
+    assert (worst, device) == (pytest.approx(1.2), "xq3")
+
+
+def test_vce_window_limits_the_search():
+    data = vce_data()
+    data["v(c2)"][-5:] = 3.0
+    worst, device = split.vce_max(data, [("xq1", "c1", "e1"), ("xq2", "c2", "e2")], 0, 9e-9)
+    assert device == "xq1"
+
+
+@pytest.mark.parametrize("terminals, window", [
+    ([], (0, 10e-9)),
+    ([("xq1", "c1", "missing")], (0, 10e-9)),
+    ([("xq1", "c1", "e1")], (20e-9, 30e-9)),
+])
+def test_vce_bad_input_raises(terminals, window):
+    with pytest.raises(ValueError):
+        split.vce_max(vce_data(), terminals, *window)
+
+
+def test_vce_non_finite_raises():
+    data = vce_data()
+    data["v(e1)"][10] = np.nan
+    with pytest.raises(ValueError):
+        split.vce_max(data, [("xq1", "c1", "e1")], 0, 10e-9)
+
+
+# NETLIST WALK
+
+NETLIST = """
+.subckt leaf a b vcc vss
+xq1 vcc a e vss npn13G2  ; signal pair
+xq2 b a
++ vss vss npn13G2 Nx=1
+xm1 e b vss vss sg13_hv_nmos w=1u l=1u
+.ends leaf
+.subckt top in out vcc vss
+xl1 in mid vcc vss leaf
+xl2 mid out vcc vss leaf
+.ends top
+"""
+
+
+def test_hbt_terminals_follow_the_hierarchy():
+    cells = split.subcircuits(NETLIST)
+    found = split.hbt_terminals(cells, "top", "xcore", ["x", "y", "vcc", "0"])
+    assert found == [
+        ("xcore.xl1.xq1", "vcc", "xcore.xl1.e"),
+        ("xcore.xl1.xq2", "xcore.mid", "0"),
+        ("xcore.xl2.xq1", "vcc", "xcore.xl2.e"),
+        ("xcore.xl2.xq2", "y", "0"),
+    ]
+
+
+def test_hbt_terminals_first_definition_wins():
+    cells = split.subcircuits(NETLIST + ".subckt leaf a b vcc vss\n.ends leaf\n")
+    assert len(split.hbt_terminals(cells, "top", "xcore", ["x", "y", "vcc", "0"])) == 4
+
+
+@pytest.mark.parametrize("text, top, nodes", [
+    (NETLIST, "missing", ["x"]),
+    (NETLIST, "top", ["x", "y", "vcc"]),
+])
+def test_hbt_terminals_bad_input_raises(text, top, nodes):
+    with pytest.raises(ValueError):
+        split.hbt_terminals(split.subcircuits(text), top, "xcore", nodes)
+
+
+@pytest.mark.parametrize("text", [".subckt a x\n.subckt b y\n.ends\n.ends\n", ".ends a\n", ".subckt a x\nxq1 x\n"])
+def test_subcircuits_garbled_raises(text):
+    with pytest.raises(ValueError):
+        split.subcircuits(text)
+
+
+def test_filter_capacitors_from_the_cell_line():
+    text = ".subckt lpf vctrl vss r1=4k c1=65p c2=5.2p\n.ends lpf\n"
+    assert split.filter_capacitors(text) == [pytest.approx(65e-12), pytest.approx(5.2e-12)]
+
+
+def test_filter_capacitors_missing_raises():
+    with pytest.raises(split.BenchError):
+        split.filter_capacitors(".subckt lpf vctrl vss r1=4k\n.ends lpf\n")
+
+
+# OSCILLATOR FIT
+
+def table(scale=1.0, band=5):
+    f = [3.0e9, 3.25e9, 3.6e9, 3.9e9, 4.1e9]
+    return {f"ring_f_b{band}_v{mv}": scale * value for mv, value in zip((350, 450, 600, 750, 850), f)}
+
+
+def parameters():
+    values = {"vpre": 0.6, "ring_band_first": 4, "ring_band_last": 6}
+    for band, scale in ((4, 1 / 1.11), (5, 0.99), (6, 1.11)):
+        values |= table(scale, band)
+        values[f"ring_trim_step_b{band}"] = 0.00137
+    return values
+
+
+def test_preset_codes_pick_the_nearest_band_and_round_the_trim():
+    band, trim = split.preset_codes(parameters())
+    assert band == 5
+    assert trim == 32 + round(np.log(1 / 0.99) / 0.00137)
+
+
+def test_preset_codes_clip_the_trim():
+    values = parameters()
+    values["ring_trim_step_b5"] = 0.0001
+    assert split.preset_codes(values) == (5, 63)
+
+
+def test_preset_codes_missing_key_raises():
+    values = parameters()
+    del values["ring_f_b6_v600"]
+    with pytest.raises(split.BenchError):
+        split.preset_codes(values)
+
+
+def test_oscillator_table_holds_the_ends():
+    points = split.oscillator_table([1.19, 1.20, 1.22, 1.24, 1.25], [3.0e9, 3.25e9, 3.6e9, 3.9e9, 4.1e9])
+    assert points["osc_v0"] == pytest.approx(0.19)
+    assert points["osc_f0"] == points["osc_f1"] == 3.0e9
+    assert points["osc_v3"] == 1.22 and points["osc_f3"] == 3.6e9
+    assert points["osc_f6"] == points["osc_f5"] == 4.1e9
+
+
+@pytest.mark.parametrize("volts, hertz", [
+    ([1.19, 1.20, 1.22, 1.24], [3.0e9, 3.25e9, 3.6e9, 3.9e9]),
+    ([1.19, 1.20, 1.20, 1.24, 1.25], [3.0e9, 3.25e9, 3.6e9, 3.9e9, 4.1e9]),
+    ([1.19, 1.20, 1.22, 1.24, 1.25], [3.0e9, 3.25e9, 3.2e9, 3.9e9, 4.1e9]),
+    ([1.19, 1.20, np.nan, 1.24, 1.25], [3.0e9, 3.25e9, 3.6e9, 3.9e9, 4.1e9]),
+])
+def test_oscillator_table_bad_input_raises(volts, hertz):
+    with pytest.raises(ValueError):
+        split.oscillator_table(volts, hertz)
+
+
+def test_read_parameters(tmp_path):
+    path = tmp_path / "model_params.txt"
+    path.write_text("# run: test\nvpre 0.6\n\nring_f_b5_v600 3.6e9\n")
+    assert split.read_parameters(path) == {"vpre": 0.6, "ring_f_b5_v600": 3.6e9}
+
+
+@pytest.mark.parametrize("text", ["vpre\n", "vpre 0.6 V\n", "vpre zero\n"])
+def test_read_parameters_garbled_raises(tmp_path, text):
+    path = tmp_path / "model_params.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        split.read_parameters(path)
