@@ -5,7 +5,7 @@ NGSPICE ?= ngspice
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all behavioural loop test unit signoff plots slices clean
+.PHONY: all behavioural loop test unit signoff plots slices rtl-check crossings clean
 
 all: behavioural loop
 
@@ -33,18 +33,42 @@ signoff:
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # DATASHEET PLOTS
-# From the ring bench and the loop bench at tt; matplotlib comes from requirements-plot.txt.
-RING_RUN := build/signoff/isarclk.sim.ring/spec/ring/tt
-LOOP_RUN := build/signoff/isarclk.sim.loop/spec/loop/tt
+# From the ring, loop and model benches at tt; matplotlib comes from requirements-plot.txt.
+RING_RUN  := build/signoff/isarclk.sim.ring/spec/ring/tt
+LOOP_RUN  := build/signoff/isarclk.sim.loop/spec/loop/tt
+MODEL_RUN := build/signoff/isarclk.sim.model/spec/model/tt
+TRACE     := build/plots/model_lock_tt.txt
 
-plots: $(RING_RUN)/ring_tuning.csv $(LOOP_RUN)/loop_wave.txt
-	$(PYTHON) doc/plots/make_plots.py --tuning $(RING_RUN)/ring_tuning.csv --wave $(LOOP_RUN)/loop_wave.txt
+plots: $(RING_RUN)/ring_tuning.csv $(LOOP_RUN)/loop_wave.txt $(TRACE)
+	$(PYTHON) doc/plots/make_plots.py --tuning $(RING_RUN)/ring_tuning.csv --wave $(LOOP_RUN)/loop_wave.txt \
+		--trace $(TRACE) --step $(LOOP_RUN)/loop_wave.txt
+
+$(TRACE): $(MODEL_RUN)/blocks/model_params.txt
+	$(PYTHON) benches/modelsim.py $< $@
+
+$(MODEL_RUN)/blocks/model_params.txt:
+	$(SIGNOFF) sim signoff/isarclk.toml model --corner tt
 
 $(RING_RUN)/ring_tuning.csv:
 	$(SIGNOFF) sim signoff/isarclk.toml ring --corner tt
 
 $(LOOP_RUN)/loop_wave.txt:
 	$(SIGNOFF) sim signoff/isarclk.toml loop --corner tt
+
+# LOGIC LINT AND SYNTHESIS
+# Verilator and Yosys (with read_slang built in) as the machine image has them; not part of make test.
+rtl-check:
+	verilator --lint-only -Wall --top-module isarclk_ctrl rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv; synth -top isarclk_ctrl; check -assert"
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, once, outside CI;
+# the results are written up in doc/crossings.rst.
+CROSSINGS := slow_cold,fast_hot_low,mos_ss_passives_bcs,mos_ff_passives_wcs
+
+crossings:
+	$(SIGNOFF) sim signoff/crossings/isarclk_crossings.toml pfd_wide bias_ramp vwin pfd_cp iq mmd ring \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # LOOP SLICE TIMING
 # A 20 ns slice of the whole deck after power-up, at each corner.

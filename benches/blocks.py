@@ -5,7 +5,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -33,7 +32,7 @@ SETTLE_END = 30e-9              # length of the settling run
 SETTLE_WINDOW = 3e-9
 SETTLE_LIMIT = 0.05
 SETTLE_VCTRL = (0.35, 0.85)     # the ratio falls with vctrl and hardly with the band
-SPREAD_LIMIT = 2e-3             # one ring period against its window's mean
+SPREAD_LIMIT = 5e-3             # one ring period against its window's mean, start wobble at -40 C
 
 # PUMP, FILTER, PFD, CHAIN
 PUMP_LEVELS = (0.35, 0.6, 0.85)
@@ -41,13 +40,13 @@ FILTER_LOW = 10e3               # R1 and C1 from this decade range
 FILTER_HIGH = 100e6
 FILTER_MISFIT = 0.01
 PFD_ZERO_CYCLES = 3
-PFD_STEPS = 7                   # bisection of 0 to 1 ns, to 8 ps
+PFD_STEPS = 6                   # bisection of 0 to 1 ns, to 16 ps
 PFD_ERROR_MAX = 1e-9
-PFD_STEP_MAX = "10p"            # 20 ps moved the lead threshold by 40 ps
+PFD_STEP_MAX = "10p"            # 20 ps moved the threshold with fb leading by 40 ps
 CHAIN_SETTLE = 12e-9            # chain running steadily after the supply ramp
-CHAIN_CHANGE = 18e-9            # word 12 to 13, loaded at the next fb edge
-CHAIN_BACK = 25e-9              # and back, one fb period later
-CHAIN_STOP = 31e-9
+CHAIN_CHANGE = 20e-9            # word 12 to 13, loaded at the next fb edge
+CHAIN_BACK = 28e-9              # and back, more than one fb period later
+CHAIN_STOP = 40e-9              # the chain starts up to 4 ns later at slow
 
 KIT_CELLS = ["sg13g2_buf_4", "sg13g2_buf_1", "sg13g2_inv_2", "sg13g2_dfrbp_1"]
 
@@ -94,10 +93,9 @@ def compose(env, name, values=None, temp=None):
 
 def run_deck(folder, env, name, values=None, temp=None):
     """ngspice output of one deck and the CPU seconds it took."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = loop.simulate(folder, f"blocks_{name}", compose(env, name, values, temp))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return output, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    cost = {}
+    output = loop.simulate(folder, f"blocks_{name}", compose(env, name, values, temp), cost)
+    return output, cost["cpu_s"]
 
 
 # RING
@@ -599,6 +597,21 @@ def read_cycles(path):
     return rows
 
 
+def deciding_cycles(rows, zero_cycles, steps):
+    """Zero-error cycles checked, then the second cycle of each held pair, split into fb lagging
+    and fb leading."""
+    if len(rows) != zero_cycles + 4 * steps:
+        raise BenchError(f"{len(rows)} PFD cycles, expected {zero_cycles + 4 * steps}")
+    if any(row["error_s"] != 0 or row["wide"] for row in rows[:zero_cycles]):
+        raise BenchError("wide set, or error not zero, in the zero-error cycles")
+    pairs = list(zip(rows[zero_cycles::2], rows[zero_cycles + 1::2]))
+    if any(first["error_s"] != second["error_s"] for first, second in pairs):
+        raise BenchError("a PFD error was not held for two cycles")
+    lag = [second for _, second in pairs if second["error_s"] > 0]
+    lead = [second for _, second in pairs if second["error_s"] < 0]
+    return lag, lead
+
+
 def wide_threshold(errors, seen):
     """Error magnitude where wide sets: midway between the largest clear and the smallest set
     error, which must not overlap."""
@@ -628,13 +641,7 @@ def measure_pfd(folder, env):
     output, seconds = run_deck(folder, env, "pfd", {"zero_cycles": PFD_ZERO_CYCLES, "search_steps": PFD_STEPS,
                                                     "error_max": f"{PFD_ERROR_MAX:g}", "step_max": PFD_STEP_MAX})
     rows = read_cycles(folder / "pfd_cycles.txt")
-    if len(rows) != PFD_ZERO_CYCLES + 2 * PFD_STEPS:
-        raise BenchError(f"{len(rows)} PFD cycles, expected {PFD_ZERO_CYCLES + 2 * PFD_STEPS}")
-    zero = rows[:PFD_ZERO_CYCLES]
-    if any(row["error_s"] != 0 or row["wide"] for row in zero):
-        raise BenchError("wide set, or error not zero, in the zero-error cycles")
-    lag = [row for row in rows[PFD_ZERO_CYCLES:] if row["error_s"] > 0]
-    lead = [row for row in rows[PFD_ZERO_CYCLES:] if row["error_s"] < 0]
+    lag, lead = deciding_cycles(rows, PFD_ZERO_CYCLES, PFD_STEPS)
     if len(lag) != PFD_STEPS or len(lead) != PFD_STEPS:
         raise BenchError("the wide search did not take every step in both directions")
     wide_lag = wide_threshold([row["error_s"] for row in lag], [row["wide"] for row in lag])

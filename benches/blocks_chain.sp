@@ -5,9 +5,9 @@ divider chain delays, cell read times, word retiming and fb/4 for the model
 .param vdd=1.2 vcc=2.5
 .param period=555.56p edge=25p swing=0.35
 * Word change times, set by benches/blocks.py: 12 to 13 and back, one fb period apart or more.
-.csparam t_change=18n
-.csparam t_back=25n
-.csparam t_stop=31n
+.csparam t_change=20n
+.csparam t_back=28n
+.csparam t_stop=40n
 
 * SUPPLIES
 * The chain has no DC operating point, so its supplies ramp up while the bias block, which has

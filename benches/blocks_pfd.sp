@@ -64,6 +64,8 @@ let t_high = t_period / 2 - t_edge
 * Cycle k has its reference edge at start + k periods. wide is read and fb moved for the next
 * cycle 1.5 ns into the low half, when both clocks are low. Positive errors make fb lag.
 * Two bisections, one for each sign, bracket the error at which wide sets between 0 and error_max.
+* Each error is held for two cycles and the second decides, because the outcome near the
+* threshold depends on the error of the cycle before.
 echo "cycle error_s wide" > pfd_cycles.txt
 let cycle = 0
 let error = 0
@@ -71,7 +73,8 @@ let direction = 0
 let low = 0
 let high = error_max
 let step = 0
-let total = zero_cycles + 2 * search_steps
+let held = 0
+let total = zero_cycles + 4 * search_steps
 while cycle < total
   let t_check = t_start + cycle * t_period + t_period / 2 + 1.5n
   * A stop on equal time can be refused as lying in the past, so each cycle clears the last
@@ -91,27 +94,35 @@ while cycle < total
   echo "$&cycle $&error $&seen" >> pfd_cycles.txt
 
   * NEXT ERROR
+  let decided = 0
   if cycle >= zero_cycles
-    if seen = 1
-      let high = abs(error)
-    else
-      let low = abs(error)
-    end
-    let step = step + 1
-    if step = search_steps
-      let direction = direction + 1
-      let low = 0
-      let high = error_max
+    let held = held + 1
+    if held = 2
+      let held = 0
+      let decided = 1
+      if seen = 1
+        let high = abs(error)
+      else
+        let low = abs(error)
+      end
+      let step = step + 1
+      if step = search_steps
+        let direction = direction + 1
+        let low = 0
+        let high = error_max
+      end
     end
   end
   let cycle = cycle + 1
   if cycle >= zero_cycles
-    let error = (low + high) / 2
-    if direction = 1
-      let error = -error
-    end
-    if step = search_steps
-      let step = 0
+    if held = 0
+      let error = (low + high) / 2
+      if direction = 1
+        let error = -error
+      end
+      if step = search_steps
+        let step = 0
+      end
     end
   end
   let t_fb = t_start + error

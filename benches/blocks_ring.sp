@@ -97,7 +97,8 @@ compose vctrl_points values 0.35 0.45 0.6 0.75 0.85
 
 * PASS 1
 * Band 0, 0.35 V and trim 0 give the slowest ring, whose period sets every later window. The
-* tails always add up to 1 mA a stage, so the heated state hardly depends on the codes.
+* tails always add up to 1 mA a stage, but the split between the pairs, and so their heating,
+* follows ictl. blocks.py scales the table for what is left to settle after each start.
 if pass = 1
   alter vtrim5 dc = 0
   alter vvctrl dc = 0.35

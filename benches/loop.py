@@ -1,5 +1,7 @@
 """Whole transistor loop at one corner: power-up in preset, settling from a phase error, a reference phase step."""
 
+import concurrent.futures
+import json
 import os
 import pathlib
 import re
@@ -86,17 +88,23 @@ def run_deck(env, control, overrides=""):
     ])
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, cost=None):
+    """ngspice output of one deck; cost, if given, receives the run's own CPU seconds."""
     (folder / f"{name}.sp").write_text(text + "\n")
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        # wait4 gives this child's own CPU time, which stays right while other runs go on beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if cost is not None:
+        cost["cpu_s"] = usage.ru_utime + usage.ru_stime
     output = log.read_text(errors="replace")
     # a control line that fails only warns and the run goes on, so its messages count as errors too
     bad = re.findall(r"(?m)^.*(?:Error|error:|Timestep too small|simulation\(s\) aborted|Unable to open|failed!"
                      r"|alter:|checkvalid|no such variable|too many args|in the past).*$", output)
-    if done.returncode or bad:
-        raise BenchError(f"ngspice failed in {name}: {(bad or ['exit ' + str(done.returncode)])[0].strip()}; see {log}")
+    if process.returncode or bad:
+        raise BenchError(f"ngspice failed in {name}: {(bad or ['exit ' + str(process.returncode)])[0].strip()}; see {log}")
     return output
 
 
@@ -197,22 +205,32 @@ def model_scenario(codes, first_edge, release, step, step_cycle):
         "step_cycle": step_cycle,
         "step_time": step,
         "step_size": PHASE_STEP,
-        "cycles_after": int(PARAMS["after_max"]),
+        "cycles_after": int(PARAMS["after_cycles"]),
     }
 
 
-def model_agreement(folder, env, scenario, ref, errors):
-    """Block parameters at the corner, the model on the same step, and the comparison."""
+def block_parameters(folder, env):
+    """Block measurement near 3.6 GHz at the corner; the path of its model_params.txt."""
     try:
         import blocks
-        import modelsim
     except ImportError as error:
         raise BenchError(f"model cannot run: {error}") from None
-    start = child_cpu_s()
     blocks.measure(folder / "blocks", env, bands="near")
     params = folder / "blocks" / "model_params.txt"
     if not params.is_file():
         raise BenchError(f"the block measurement wrote no {params}")
+    return params
+
+
+def model_agreement(folder, env, scenario, ref, errors, params=None):
+    """The model on the same step from the block parameters at the corner, and the comparison."""
+    try:
+        import modelsim
+    except ImportError as error:
+        raise BenchError(f"model cannot run: {error}") from None
+    start = child_cpu_s()
+    if params is None:
+        params = block_parameters(folder, env)
     middle = child_cpu_s()
     result = modelsim.run(params, scenario, folder / "model")
     end = child_cpu_s()
@@ -224,9 +242,20 @@ def model_agreement(folder, env, scenario, ref, errors):
         match = agree.agree(result["ref_edges"], result["errors"], ref, errors, scenario["step_time"])
     except ValueError as error:
         raise BenchError(f"model comparison: {error}") from None
-    return {"model_overshoot_ps": model["overshoot"] * 1e12, "model_settle_ns": model["settle"] * 1e9,
-            "agree_peak_pct": match["peak_pct"], "agree_settle_pct": match["settle_pct"],
-            "blocks_cpu_s": middle - start, "model_cpu_s": end - middle}
+    values = {"model_overshoot_ps": model["overshoot"] * 1e12, "model_settle_ns": model["settle"] * 1e9,
+              "agree_peak_pct": match["peak_pct"], "agree_settle_pct": match["settle_pct"],
+              "blocks_cpu_s": blocks_cpu_s(params, middle - start), "model_cpu_s": end - middle}
+    if "cpu_s" in result:
+        values["model_run_cpu_s"] = float(result["cpu_s"])
+    return values
+
+
+def blocks_cpu_s(params, measured):
+    """CPU seconds of the block measurement, from its own record where it left one."""
+    record = pathlib.Path(params).parent / "blocks.json"
+    if not record.is_file():
+        return measured
+    return float(json.loads(record.read_text())["cpu_s_total"])
 
 
 def child_cpu_s():
@@ -265,8 +294,11 @@ def main():
         slice_cost(env, folder, float(os.environ["LOOP_SLICE_NS"]))
         return
 
-    # transistors
-    output = simulate(folder, "loop", run_deck(env, CONTROL))
+    # transistors, with the block measurement for the model beside them
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        measured = pool.submit(block_parameters, folder, env)
+        output = simulate(folder, "loop", run_deck(env, CONTROL))
+        measured_error = measured.exception()
     data = waves.read_wrdata(folder / "loop_wave.txt")
     values = figures(data, vdd)
     codes = {"band": printed(output, "band_code"), "trim": printed(output, "trim_code")}
@@ -278,17 +310,24 @@ def main():
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 
-    ref, errors, release, step = edges(data, vdd)
-    response = step_figures(ref, errors, step)
-    for name, value in response.items():
-        print(f"{name} = {value:.6g}")
-
-    # model
-    every_ref = clock.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
-    step_cycle = int(np.argmin(np.abs(every_ref - step)))
-    scenario = model_scenario(codes, every_ref[0], release, step, step_cycle)
-    for name, value in model_agreement(folder, env, scenario, ref, errors).items():
-        print(f"{name} = {value:.6g}")
+    # step response and model
+    # The lock, spur and power figures above stand on their own, so a step that has not settled
+    # or a model that cannot run leaves only the step and agreement figures unprinted, and their
+    # rows then have no value.
+    try:
+        ref, errors, release, step = edges(data, vdd)
+        for name, value in step_figures(ref, errors, step).items():
+            print(f"{name} = {value:.6g}")
+        if measured_error is not None:
+            raise BenchError(f"block measurement: {measured_error}")
+        every_ref = clock.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+        step_cycle = int(np.argmin(np.abs(every_ref - step)))
+        scenario = model_scenario(codes, every_ref[0], release, step, step_cycle)
+        params = folder / "blocks" / "model_params.txt"
+        for name, value in model_agreement(folder, env, scenario, ref, errors, params).items():
+            print(f"{name} = {value:.6g}")
+    except BenchError as error:
+        print(f"no step or agreement figures: {error}")
 
 
 if __name__ == "__main__":

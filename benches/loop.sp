@@ -34,14 +34,17 @@
 .param t_refine={t_trim + code_settle + count_window}
 .param t_align={t_refine + code_settle + count_window}
 .param start_error=600e-12            ; fb lags the first reference edge after release by this
+.param step_cycle=64                  ; the release transient is under 100 ps after about 45 cycles
+.param after_cycles=80                ; the step settles into 10% after about 72 cycles at tt
+.param phase_step=1e-9                ; the reference moves this much earlier
+.param t_stop={t_align + (step_cycle + after_cycles + 8) * t_ref}
+* The split bench's settling run reads these five.
 .param settle_min=40                  ; first check of the lock error, cycles after t_first
 .param settle_max=130
 .param lock_band=50e-12               ; lock error at which the step is placed, half the lock_typical limit
-.param phase_step=1e-9                ; the reference moves this much earlier
 .param settle_band=100e-12            ; 10% of the step
 .param after_min=50                   ; past the overshoot of the step response
 .param after_max=130
-.param t_stop={t_align + (settle_max + after_max + 16) * t_ref}
 .param slice_ns=20
 
 * bit k of a code
@@ -65,13 +68,9 @@
 .csparam count_window={count_window}
 .csparam count_cycles={count_cycles}
 .csparam start_error={start_error}
-.csparam settle_min={settle_min}
-.csparam settle_max={settle_max}
-.csparam lock_band={lock_band}
+.csparam step_cycle={step_cycle}
+.csparam after_cycles={after_cycles}
 .csparam phase_step={phase_step}
-.csparam settle_band={settle_band}
-.csparam after_min={after_min}
-.csparam after_max={after_max}
 .csparam t_stop={t_stop}
 .csparam slice_ns={slice_ns}
 

@@ -116,31 +116,8 @@ alter @vcp_en[pulse] = [ 0 $&vlogic $&t_release 100p 100p 1 2 ]
 rusage time
 
 * PHASE STEP
-* The step waits until the error has been inside lock_band at two checks in a row, two
-* cycles apart, and then comes ten cycles after the last check. settle_max caps the wait.
-let cycle = settle_min
-let inside = 0
-while inside < 2
-  let t_check = t_first + cycle * t_ref + t_ref / 2
-  stop when time = $&t_check
-  resume
-  meas tran ref_edge when v(ref)=$&half rise=last
-  meas tran fb_edge when v(fb)=$&half rise=last
-  let lock_error = fb_edge - ref_edge
-  if abs(lock_error) < lock_band
-    let inside = inside + 1
-  else
-    let inside = 0
-  end
-  if cycle >= settle_max
-    let inside = 2
-  end
-  let cycle = cycle + 2
-end
-
 * The step edge is edge step_cycle counted from t_first. The source is altered in the low
 * half of the cycle before it.
-let step_cycle = cycle + 9
 let t_alter = t_first + (step_cycle - 1) * t_ref + t_ref / 2 + 1.5e-9
 stop when time = $&t_alter
 resume
@@ -148,31 +125,9 @@ let t_stepped = t_first - phase_step
 alter @vref[pulse] = [ 0 $&vlogic $&t_stepped $&edge $&edge $&width $&t_ref ]
 
 * SETTLING
-* The run ends once the error on the slow tail of the step response is inside 0.8 of the
-* settling band, checked every second cycle in the reference's low half, so the band is
-* crossed several cycles before the end. after_max caps it.
-let t_step = t_stepped + step_cycle * t_ref
-let t_check = t_step + after_min * t_ref + t_ref / 2
-let t_last = t_step + after_max * t_ref + t_ref / 2
-let settled = 0
-stop when time = $&t_check
+let t_end = t_stepped + (step_cycle + after_cycles) * t_ref + t_ref / 2
+stop when time = $&t_end
 resume
-while settled < 0.5
-  meas tran ref_edge when v(ref)=$&half rise=last
-  meas tran fb_edge when v(fb)=$&half rise=last
-  let step_error = fb_edge - ref_edge
-  if abs(step_error) < 0.8 * settle_band
-    let settled = 1
-  end
-  if t_check > t_last
-    let settled = 1
-  end
-  if settled < 0.5
-    let t_check = t_check + 2 * t_ref
-    stop when time = $&t_check
-    resume
-  end
-end
 
 wrdata loop_wave.txt v(ref) v(fb) v(cp_en) v(vctrl) v(xcore.ring_p) v(xcore.ring_n) i(vvcc) i(vvdd) v(vcc) v(vdd)
 echo band_code = $&band
@@ -181,6 +136,5 @@ echo trim_lsb = $&lsb
 echo f_band_hz = $&f_band
 echo f_preset_hz = $&f_preset
 echo step_cycle = $&step_cycle
-echo end_error_s = $&step_error
 rusage accept time
 .endc

@@ -107,16 +107,18 @@ def ramp_run(params_file, folder):
     return {"ramp_slips": result["ramp_slips"], "ramp_error_ps": result["ramp_error"] * 1e12,
             "ramp_trim_start": result["ramp_start_trim"], "ramp_trim_end": result["ramp_end_trim"],
             "ramp_start_vctrl_v": result["ramp_start_vctrl"], "ramp_end_vctrl_v": result["ramp_end_vctrl"],
-            "ramp_lock_losses": result["ramp_lock_losses"]}
+            "ramp_lock_losses": result["ramp_lock_losses"], "ramp_trim_saturated": result["ramp_trim_saturated"]}
 
 
 def change_run(params_file, folder):
+    """Changes of n in lock. A change after which the loop does not lock again ends the run; its
+    periods are still judged, and ratio_relocked reads 0."""
     result = modelsim.run(params_file, CHANGES, folder)
-    relocked = [result.get(f"change_{n}_locked") for n in CHANGES["changes"]]
-    if result.get("lock_locked") != 1 or any(flag != 1 for flag in relocked):
-        raise BenchError("the loop did not lock again after a change of n")
+    relocked = [result.get(f"change_{n}_locked") == 1 for n in CHANGES["changes"]]
+    times = [result[f"change_{n}_time_ns"] / 1e3 for n in CHANGES["changes"] if f"change_{n}_time_ns" in result]
     return {"ratio_glitches": result["glitches"], "ratio_periods": result["periods_judged"],
-            "ratio_relock_us": max(result[f"change_{n}_time_ns"] for n in CHANGES["changes"]) / 1e3}
+            "ratio_relocked": int(result.get("lock_locked") == 1 and all(relocked)),
+            "ratio_relock_us": max(times) if times else LOCK_LIMIT * 1e6}
 
 
 def step_run(params_file, folder, band, trim, icode, params):

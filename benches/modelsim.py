@@ -1,10 +1,12 @@
 """Build and run the real-number model in Icarus, and measure its edge log."""
 
+import argparse
 import pathlib
 import re
 import resource
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 
@@ -196,6 +198,8 @@ def loop_plusargs(scenario):
             f"+limit_us={scenario.get('limit', 40e-6) * 1e6:.3f}"]
     if "temp_start" in scenario:
         plus.append(f"+temp_c={scenario['temp_start']:.3f}")
+    if "trace" in scenario:
+        plus.append(f"+trace={pathlib.Path(scenario['trace']).resolve()}")
     if name == "lock":
         plus.append(f"+hold_us={scenario.get('hold', 2e-6) * 1e6:.3f}")
     elif name == "ramp":
@@ -247,3 +251,27 @@ def run(params_file, scenario, folder):
         result["ramp_slips"] = slips(ref_inside, edges["fb"])
         result["ramp_error"] = float(np.max(np.abs(errors[window(ref_edges, start, stop)])))
     return result
+
+
+# LOCK TRACE
+
+def main():
+    parser = argparse.ArgumentParser(description="Lock from reset on the model with a trace of vctrl and the codes.")
+    parser.add_argument("params", help="model_params.txt of the block benches at the corner")
+    parser.add_argument("trace", help="trace to write: time from reset (ns), vctrl (V), band, trim, lock")
+    parser.add_argument("--n", type=int, default=12)
+    arguments = parser.parse_args()
+    trace = pathlib.Path(arguments.trace).resolve()
+    scenario = dict(name="lock", n=arguments.n, limit=40e-6, hold=2e-6, trace=trace, tag=f"trace_n{arguments.n}")
+    result = run(arguments.params, scenario, trace.parent / "model")
+    if result.get("lock_locked") != 1:
+        sys.exit(f"the model did not lock at n = {arguments.n}")
+    for key in ("lock_time_ns", "lock_band", "lock_trim", "lock_vctrl"):
+        print(f"{key} = {result[key]:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, ValueError) as error:
+        sys.exit(f"model: {error}")

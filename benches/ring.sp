@@ -70,21 +70,19 @@ let hold = 18n
 
 * RUN LIST
 * Runs 0 to 23 take every band at 0.35, 0.6 and 0.85 V, runs 24 to 34 step
-* vctrl by 50 mV in the band nearest 3.6 GHz, runs 35 to 54 take the trim
-* codes on both sides of the first and the last carry into each bit there.
+* vctrl by 50 mV in the band nearest 3.6 GHz, runs 35 to 98 step the trim there.
 * A run reads its frequency 1 ns after its operating point, when the ring
 * still runs up to 1.4 % slow (doc/failures/ring_start_drift.rst). The drift
 * cancels in the band overlap to within 0.6 % and in the trim steps, and
 * runs 0 and 23, which give range_low and range_high, hold 18 ns first.
 echo "run band vctrl_v trim freq_hz vce_v" > ring_runs.txt
-compose trim_codes values 0 1 2 3 4 7 8 15 16 31 32 47 48 55 56 59 60 61 62 63
 let best_band = 0
 let best_error = 1e12
 let best_low = 0
 let best_mid = 0
 let band_low = 1.3e9
 let run = 0
-while run < 55
+while run < 99
   let start = settle
   if run < 24
     let band = floor(run/3)
@@ -103,7 +101,7 @@ while run < 55
       let trim = 32
     else
       let vc = 0.6
-      let trim = trim_codes[run - 35]
+      let trim = run - 35
     end
   end
 

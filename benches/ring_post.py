@@ -11,7 +11,7 @@ from measure import clock, power, ring, waves
 BANDS = 8
 LIMITS = (0.35, 0.6, 0.85)     # vctrl of the band sweep
 TUNING = 11                    # 50 mV steps in the band for n = 12
-CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 55, 56, 59, 60, 61, 62, 63)
+CODES = tuple(range(64))
 TARGET_HZ = 3.6e9
 SETTLE = 1e-9                  # as in the deck
 COLUMNS = ["run", "band", "vctrl_v", "trim", "freq_hz", "vce_v"]

@@ -206,6 +206,25 @@ def preset_codes(parameters):
     return band, min(max(trim, 0), 63)
 
 
+def lock_point(parameters):
+    """Band and control voltage at which the ring meets the target at trim mid-code, nearest mid-range."""
+    try:
+        bands = range(int(parameters["ring_band_first"]), int(parameters["ring_band_last"]) + 1)
+    except KeyError as error:
+        raise BenchError(f"block measurement has no {error.args[0]}") from None
+    points = {}
+    for band in bands:
+        table = np.asarray(ring_table(parameters, band))
+        if np.any(np.diff(table) <= 0):
+            raise BenchError(f"band {band} does not tune monotonically")
+        if table[0] <= loop.F_TARGET <= table[-1]:
+            points[band] = float(np.interp(np.log(loop.F_TARGET), np.log(table), VCTRL_POINTS))
+    if not points:
+        raise BenchError("no measured band reaches the target")
+    band = min(points, key=lambda b: abs(points[b] - VCTRL_POINTS[2]))
+    return band, points[band]
+
+
 def oscillator_table(v_ictl, frequencies):
     """Breakpoints of ring frequency against the ring's control node, held flat 1 V beyond the ends."""
     v_ictl = np.asarray(v_ictl, dtype=float)
@@ -348,9 +367,9 @@ def ip_terminals(netlist_text):
     return terminals
 
 
-def cycles_deck(env, extra, band, trim, trim_step):
-    """loop.sp with the cycles control, the codes, and extra vectors on its save and wrdata lines."""
-    text = loop.run_deck(env, CYCLES_CONTROL)
+def cycles_deck(env, extra, band, trim, trim_step, vctrl):
+    """loop.sp with the cycles control, the codes, the filter's start and extra vectors on its save and wrdata lines."""
+    text = loop.run_deck(env, CYCLES_CONTROL, f"vpreset={vctrl:.6g}")
     for command in ("save", "wrdata cycles_wave.txt"):
         pattern = rf"(?m)^{command} v\(ref\).*$"
         if len(re.findall(pattern, text)) != 1:
@@ -389,12 +408,17 @@ def cycles_figures(output, data, terminals, capacitors, vdd):
     }
 
 
-def cycles_run(env, folder, band, trim, trim_step):
+def cycles_run(env, folder, parameters):
+    band, vctrl = lock_point(parameters)
+    trim = int(loop.PARAMS["trim"])
+    trim_step = parameters.get(f"ring_trim_step_b{band}")
+    if not trim_step or trim_step <= 0:
+        raise BenchError(f"block measurement has no usable ring_trim_step_b{band}")
     netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
     terminals = ip_terminals(netlist)
     fixed = ["v(ref)", "v(fb)", "v(cp_en)", "v(vctrl)", "v(xcore.xlpf.nz)", "v(xcore.ring_p)", "v(xcore.ring_n)"]
     extra = sorted({vector(node) for _, *pair in terminals for node in pair if vector(node)} - set(fixed))
-    output = loop.simulate(folder, "cycles", cycles_deck(env, extra, band, trim, trim_step))
+    output = loop.simulate(folder, "cycles", cycles_deck(env, extra, band, trim, trim_step, vctrl))
     values = cycles_figures(output, waves.read_wrdata(folder / "cycles_wave.txt"), terminals,
                             filter_capacitors(netlist), float(env["SIGNOFF_VDD"]))
     points = [float(value) for value in re.findall(r"(?m)^Accepted timepoints\s*=\s*(\S+)", output)]
@@ -402,7 +426,7 @@ def cycles_run(env, folder, band, trim, trim_step):
     if len(seconds) != 2 or len(points) != 1:
         raise BenchError("ngspice printed no rusage at release and at the end")
     values |= {"cycles_band": loop.printed(output, "band_code"), "cycles_trim": loop.printed(output, "trim_code"),
-               "cycles_ring_ghz": loop.printed(output, "f_preset_hz") / 1e9,
+               "cycles_ring_ghz": loop.printed(output, "f_preset_hz") / 1e9, "cycles_vctrl_start_v": vctrl,
                "cycles_points": points[0], "cycles_cpu_s": seconds[1], "cycles_power_up_cpu_s": seconds[0]}
     return values
 
@@ -438,7 +462,7 @@ def main():
         return model_agreement(folder / "model", parameters_file, *settled["step"])
 
     def cycles():
-        return cycles_run(env, folder, band, trim, parameters[f"ring_trim_step_b{band}"])
+        return cycles_run(env, folder, parameters)
 
     failed = []
     for name, run in (("settle", settle), ("model", model), ("cycles", cycles)):

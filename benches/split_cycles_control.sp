@@ -1,7 +1,8 @@
 * Ten reference cycles on transistors for loop.sp, started in lock. It stays in the run deck
 * itself, because ngspice reads a $ in an included file as the start of a comment.
-* The bench adds the band, trim and trim step of the block measurement, and the collector
-* and emitter of every HBT to the save and wrdata lines.
+* The filter starts at the lock voltage of the block measurement and the preset stays off, so
+* only the pump moves vctrl. The bench adds the band, trim and trim step of the block
+* measurement, and the collector and emitter of every HBT to the save and wrdata lines.
 .control
 set num_threads=1
 set wr_singlescale
@@ -15,7 +16,8 @@ let cycles = 10
 let offset = 200e-12
 let t_save = t_trim - count_window - 1e-9
 let t_end_max = t_refine + 13 * t_ref + 4e-9
-* CODES from the block measurement, set before the run starts
+* CODES from the block measurement, and the preset off, set before the run starts
+alter @vpre[pulse] = [ 0 0 0 $&ramp 100p 1 2 ]
 let volts = vlogic * (band - 2 * floor(band / 2))
 alter @vband0[pulse] = [ 0 $&volts 0 $&ramp $&ramp 1 2 ]
 let volts = vlogic * (floor(band / 2) - 2 * floor(band / 4))
@@ -40,6 +42,8 @@ stop when time = $&t_refine
 tran 1p $&t_end_max $&t_save $&max_step
 
 * TRIM, once the bias block has settled, with the measured step of this band
+* A second trim from a count in the run reads the ring before it has settled from the first, so
+* the block measurement's step is used alone.
 let ring = v(xcore.ring_p) - v(xcore.ring_n)
 let start = t_trim - count_window
 meas tran trim_first when ring=0 rise=1 td=$&start
@@ -85,8 +89,6 @@ end
 let width = t_ref / 2 - edge
 alter @vref[pulse] = [ 0 $&vlogic $&t_first $&edge $&edge $&width $&t_ref ]
 let t_release = t_first + 3e-9
-let t_high = t_release - ramp
-alter @vpre[pulse] = [ 0 $&vlogic 0 $&ramp 100p $&t_high 2 ]
 alter @vcp_en[pulse] = [ 0 $&vlogic $&t_release 100p 100p 1 2 ]
 rusage time
 

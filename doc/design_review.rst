@@ -5,8 +5,9 @@ The plan was reviewed before any design work by reviewers who had no part in
 it and read only the requirements and the plan. A second reading of the plan
 added four cases (S1 to S4). Each finding below is a failing case worked by
 hand, with its severity, the fix taken into the design, and the test or run
-that covers it. A run marked *not built* does not exist yet and its rows stand
-in ``signoff/pending``.
+that covers it. Cases L1 to L8 come from the review of the first whole loop.
+A run that does not yet cover every corner says so, and its rows stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +35,13 @@ in ``signoff/pending``.
      - high
      - A fourth trial on the neighbouring band keeps the nearer; cal_fail
        only beyond band 0 or band 7 by more than 5 counts.
-     - *not built*: logic bench cases with band tables from the ring bench
-       at slow and fast; model lock_time for every n.
+     - logic bench (benches/logic.py) with targets at 0.1, 0.5 and 0.9 of a
+       band step and the failed calibrations beyond band 7 and band 0, with
+       the band tables of the block measurement at tt and fast; the slow
+       table is not recorded yet (pending). Model bench lock_time for every
+       n = 8 to 12 (11.1 us at tt). The planted fault
+       tests/faults/band_search_lower.patch keeps the lower band and fails
+       14 to 16 cases.
    * - R3
      - 100 uA, 1 GHz/V, N = 24 and 4 kohm, 50 pF, 4 pF give 3.89 MHz,
        outside 2.7 to 3.3 MHz.
@@ -45,7 +51,8 @@ in ``signoff/pending``.
        icode 1 (34 uA) with the same filter: 2.90 MHz, 59 degrees.
      - bandwidth unit test on this case and with the gain doubled
        (tests/test_loop.py); behavioural loop (``make behavioural``); model
-       bandwidth row *not built*.
+       bench bandwidth row at tt (3.08 MHz); the planted fault
+       tests/faults/v2i_degeneration_half.patch moves it to 4.46 MHz.
    * - R4
      - At slow the flip-flops' reset-to-Q gives 0.7 to 1 ns of pump
        overlap, so 50 ps needs up and dn within 5 to 7%, and at 0.85 V the
@@ -65,8 +72,9 @@ in ``signoff/pending``.
        undershoot can fail a perfect model.
      - medium
      - Compare on a 1 ns reference phase step applied after settling.
-     - loop bench applies the step; the comparison and its unit test
-       (model ring gain scaled by 0.7 must fail) are *not built*.
+     - loop bench at tt and split bench (agree_peak and agree_settle, absolute
+       values); unit tests in tests/test_agree.py and tests/test_loop_bench.py
+       in which a model with its ring gain scaled by 0.7 fails.
    * - R7
      - With the retiming flops loaded by the last cell, 11 to 12 can give
        one period of 8 and 12 to 11 one of 15.
@@ -79,16 +87,18 @@ in ``signoff/pending``.
        corners would not fit CI.
      - high
      - The whole loop runs at tt only; slow and fast take the split runs.
-     - 20 ns slice timing per corner and the whole run at tt in
-       doc/loop_timing.rst; split bench *not built*.
+     - 20 ns slice timing and the whole run at tt in doc/loop_timing.rst;
+       split bench at every corner (met at tt; slow and fast pending on the
+       block measurement).
    * - R9
      - A count-based lock detector declares a loop 1.3% slow locked and
        never sees a single slip.
      - medium
      - Lock on phase: the PFD's wide output marks a cycle with up or dn
        still high about 1 ns after the edge.
-     - the PFD's wide output is built and held by the pfd_wide bench; the
-       lock detector and its cases are *not built*.
+     - the PFD's wide output is held by the pfd_wide bench; logic bench
+       cases with the model's ring held 0.5, 2 and 5% off frequency (lock
+       never claimed) and a slip in lock (loss of lock flagged).
    * - S1
      - With fb leading by 3 ns the reset clears up and dn before the delayed
        reference samples them, so wide stays 0 and a leading fb is never
@@ -105,18 +115,85 @@ in ``signoff/pending``.
      - high
      - Every accepted change of n restarts the sequence at the vctrl preset
        with trim at mid-code and a new band search.
-     - *not built*: the sequencer and the model cases 8 to 12 and 12 to 8.
+     - logic bench cases n_change_8_to_12 and n_change_12_to_8 (relock with
+       a new band search and trim at mid-code) and the model bench's changes
+       of n in lock (ratio_glitches).
    * - S3
      - Bands 9.5% apart spanning 22% give 2.30:1 against the 2.31:1 needed,
        so the search sets cal_fail at slow for n = 12 and at fast for n = 8.
      - high
      - Bands about 11% apart, each spanning 24 to 43%.
      - ring bench at tt, slow and fast (overlap at least 15%, range_high
-       3.66 GHz at slow); band search at every corner *not built*.
+       3.75 GHz at slow); logic bench lock at n = 8 to 12 with the tt and fast
+       band tables; the slow table is pending.
    * - S4
      - cycles_count is feedback minus reference edges with a maximum of 0,
        so a chain dividing by 14 or a stopped chain passes.
      - medium
      - The count error and the agree figures are absolute values; a test
        with one missing and one extra edge must fail.
-     - *not built*: split bench and model comparison.
+     - split bench prints cycles_count_error as an absolute value; unit
+       tests in tests/test_split.py in which one missing and one extra edge
+       each give a count error of 1.
+   * - L1
+     - The ring stage's output wires were estimated at 12 fF on outp and 16
+       fF on outn. An unequal load on a differential clock moves its
+       crossings and skews the I/Q divider.
+     - medium
+     - Both outputs carry 12 fF, since they have the same terminals and
+       route (doc/wire_load.rst).
+     - ring and iq benches.
+   * - L2
+     - The iq bench drove the divider from a 50 ohm CML source, so the ring's
+       own duty error never reached the divider.
+     - medium
+     - The iq bench is driven by the ring and V-to-I at 3.6 GHz. The ring's
+       mismatch then spreads the divider's input duty, so the divider's
+       clock input is AC coupled and the buffers are twice as wide.
+     - iq bench, 30 samples at tt (3.92 deg). The real first chain cell
+       finds no operating point with the ring in that deck, so the I pair
+       carries the cell's dummy input stage (pending as iq_chain_input).
+   * - L3
+     - The trim LSB measured 0.091% in the loop against 0.137% in the ring
+       bench.
+     - low
+     - No circuit change. The loop counts the ring 4 ns after a trim move
+       while the trim DAC's latch-tail node settles over about 5 ns, and the
+       ring bench's figure is its largest step, at the major carry.
+     - doc/trim_lsb.rst; the block measurement takes the settled step.
+   * - L4
+     - In the chain, node mo reached 1.6 to 1.94 V during a supply ramp and
+       node s 1.323 V at fast, above the 1.32 V of sg13_lv devices.
+     - medium
+     - An npn13G2 diode clamps mo (0.87 V at fast). s peaks at 1.30 V.
+     - mmd bench rows chain_modout_voltage and chain_switch_gate_voltage at
+       every corner; chain_lv_voltage over every lv device of the chain is
+       not met (1.52 V at fast) and pending.
+   * - L5
+     - The ring bench read its frequency 1.5 ns after start, about 1% low.
+     - low
+     - The drift comes from the trim DAC's latch-tail node, not from HBT
+       heating. The band-limit points hold 18 ns before reading, and the
+       block measurement scales every point to its settled value.
+     - ring bench (range_low, range_high); block measurement
+       (ring_settle_v350 and ring_settle_v850).
+   * - L6
+     - static_phase_error reached +44 ps at slow against 50 ps, and
+       iq_phase 3.55 against 4 degrees.
+     - medium
+     - The pump's switch gates are twice as strong, which removes about 8
+       ps of net dn charge. iq_phase was not brought to 3.2 degrees.
+     - pfd_cp at slow, 30 samples (-18.9 to +35.8 ps); iq at tt, 30 samples
+       (3.92 deg, with the ring driving it).
+   * - L7
+     - v2i and cml2cmos had a supply port that no device used.
+     - low
+     - The ports are removed.
+     - every bench that includes them.
+   * - L8
+     - The whole-loop deck was assembled from Python strings, so a designer
+       could not read or run it.
+     - low
+     - benches/loop.sp and its control file are plain ngspice decks that
+       benches/loop.py includes and parameterises.
+     - loop bench.

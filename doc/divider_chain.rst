@@ -184,8 +184,8 @@ last fb edge. The pairs 11 and 12, 8 and 15, and 8 and 12 alternate while k step
 cycle of the period. Because of the one-period latency above, a request for ratio b falls in a period of
 ratio b, so each direction meets every offset of the period in which its changes fall. Then 12, 9 and 10
 are each held for three periods, as 8 is before its pairs, so that every ratio of the product has at
-least one settled period. The run ends 550 ns after the fb edge and takes about 12 minutes of CPU a
-corner.
+least one settled period. The run ends 550 ns after the fb edge and takes 10 to 12 minutes of CPU a
+corner on a quiet machine.
 
 After the run, the deck takes every pair of terminals of every sg13_lv device under the chain and the
 divide-by-four, 712 node pairs in all, and writes the largest voltage across each over the run, supply
@@ -237,75 +237,76 @@ The mmd bench on the schematic, through signoff sim, with the final cells:
      - slow
      - fast
    * - ratio_glitches
-     - @TT_G@
-     - @SL_G@
-     - @FA_G@
+     - 0
+     - 0
+     - 0
    * - periods_counted
-     - @TT_P@
-     - @SL_P@
-     - @FA_P@
+     - 92
+     - 93
+     - 92
    * - offsets_missed
-     - @TT_O@
-     - @SL_O@
-     - @FA_O@
+     - 0
+     - 0
+     - 0
    * - n_missed
-     - @TT_N@
-     - @SL_N@
-     - @FA_N@
+     - 0
+     - 0
+     - 0
    * - mo_max_v
-     - @TT_MO@
-     - @SL_MO@
-     - @FA_MO@
+     - 0.80
+     - 0.70
+     - 0.87
    * - s_max_v
-     - @TT_S@
-     - @SL_S@
-     - @FA_S@
+     - 1.25
+     - 1.17
+     - 1.30
    * - lv_cell0_max_v
-     - @TT_C0@
-     - @SL_C0@
-     - @FA_C0@
+     - 1.38
+     - 1.29
+     - 1.45
    * - lv_max_v
-     - @TT_LV@
-     - @SL_LV@
-     - @FA_LV@
+     - 1.49
+     - 1.47
+     - 1.52
    * - power_mw
-     - @TT_PW@
-     - @SL_PW@
-     - @FA_PW@
+     - 3.74
+     - 3.54
+     - 4.24
    * - fb_delay_ps
-     - @TT_FB@
-     - @SL_FB@
-     - @FA_FB@
+     - 505
+     - 639
+     - 528
    * - read_cell1_ps
-     - @TT_R1@
-     - @SL_R1@
-     - @FA_R1@
+     - -1612
+     - -1568
+     - -1771
    * - read_cell2_ps
-     - @TT_R2@
-     - @SL_R2@
-     - @FA_R2@
+     - -3544
+     - -3367
+     - -3793
 
 Every ratio from 8 to 12 divides correctly on transistors at every corner, in its settled periods and
 through the changes of the three pairs at every input cycle of the period. The npn clamp holds mo to
 0.87 V at most, where it reached 1.94 V during the supply ramp without it, and it adds 40 to 50 ps to
-fb_delay through its capacitance.
+fb_delay.
 
 The largest voltage across lv terminals is not met at any corner. Three kinds of node exceed 1.32 V:
 
-- dynamic TSPC nodes that are left floating while the clock is high or low and are pushed above vdd
-  by their neighbours' edges (kb and xb of flop B in cell 2 reach 1.52 V at the fast corner, and
-  bbar in cells 1 to 3 sits near 1.42 V for much of a clock phase),
+- dynamic TSPC nodes that are left floating for a clock phase and are pushed above vdd by their
+  neighbours' edges (kb and xb of flop B in cell 2 reach 1.52 V at the fast corner, and bbar in
+  cells 1 to 3 holds above 1.4 V until the next clock edge),
 - the series node inside kit cells with stacked NMOS (and2, nand2), which swings about 0.2 V below
   vss while the output stays high, up to 1.49 V across one device,
-- the AC-coupled input gb of cml2cmos, which follows the CML common mode up during the supply ramp
-  (1.50 V at the fast corner).
+- the AC-coupled inputs ga and gb of cml2cmos, which follow the CML common mode up during the supply
+  ramp (1.52 V at the fast corner, 1.49 V at tt).
 
-The first two also occur at slow (1.45 V) and tt. Ordinary gate outputs overshoot vdd by 30 to 90 mV
-at the fast corner as well, so a bound of 1.32 V cannot hold for every pair at vdd = 1.26 V. The s
-node stays below 1.32 V at every corner.
+At slow, six pairs exceed 1.32 V: ga of cml2cmos (1.47 V), the TSPC node kb (1.34 V) and one kit
+stack node (1.32 V). Ordinary gate outputs overshoot vdd by 30 to 90 mV at the fast
+corner as well, so a bound of 1.32 V cannot hold for every pair at vdd = 1.26 V. The s node, an
+ordinary kit gate output, peaks at 1.30 V at the fast corner.
 
-On transistors at tt, in earlier hand runs with the word held for four periods of each ratio and the
-first converter version, the chain settled to the requested ratio for n = 13 to 15 and for n = 2, 3,
+In earlier hand runs at tt with the first converter version and the word held for four periods of
+each ratio, the chain settled to the requested ratio for n = 13 to 15 and for n = 2, 3,
 5, 7, 16, 21 and 31. The change from 15 to 2 moves the end of the chain and gave one period of 2.95
 input periods, as expected for a change of length. tspc_div4 gave exactly four fb periods per output
 period over the tt run.

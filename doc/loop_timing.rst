@@ -17,25 +17,48 @@ final frequency about 25 ns after it starts. The bench reads the band at
 (6 ns for the code to settle, 10 ns to count 24 ring cycles). The loop is
 released about 10 ns later.
 
-The phase step and the end of the run are not fixed. From 40 cycles after
-the first reference edge the bench checks the phase error every second
-cycle, and the 1 ns step comes ten cycles after the second check in a row
-with less than 50 ps. After the step the checks start at 50 cycles, past
-the overshoot, and the run ends at the first check with less than 80 ps,
-which is 0.8 of the 100 ps settling band of ``measure/agree.py``.
+The 1 ns step comes at reference edge ``step_cycle`` counted from the first
+reference edge, and the run ends ``after_cycles`` edges after it. Both are
+set in ``benches/loop.sp`` from the release transient and the step
+response below.
 
-The small-signal loop at tt (icode 1, 2.19 GHz/V, 4 kohm, 65 pF, 5.2 pF)
-sets these lengths:
+* After a 1 ns step the small-signal loop at tt (icode 1, 2.19 GHz/V,
+  4 kohm, 65 pF, 5.2 pF) overshoots by about 21% and then decays with the
+  filter zero (R1 C1 = 260 ns). It enters the 100 ps settling band of
+  ``measure/agree.py`` about 72 cycles (480 ns) after the step, and the
+  comparison needs five more edges inside the band.
+* The ring in preset sets the release transient. Band 5 reads 3.772 GHz
+  at trim 32 at tt, more than the trim can take off, so the trim ends at
+  code 0 and the ring runs at 3.630 GHz, 0.83% fast. After release the
+  error swings to about -1 ns and decays with a time constant of about
+  26 cycles.
 
-* After a 1 ns step the error overshoots by about 21% and then decays
-  with the filter zero (R1 C1 = 260 ns), so it enters the 100 ps band
-  about 72 cycles (480 ns) after the step. The run ends about ten cycles
-  later, and a cap of 130 cycles leaves room for a loop 30% slower.
-* The ring in preset decides the time before the step. In band 5 it runs
-  at 3.77 GHz at tt, more than the trim range can take off, so it stays
-  about 1.4% fast with the trim at code 0. The loop then needs about 105
-  cycles to bring the error under 50 ps, against 60 for the 0.7% of the
-  earlier ring. The cap is 130 cycles.
+.. list-table:: Phase error after release, frozen circuits at tt
+   :header-rows: 1
+
+   * - Cycle
+     - 40
+     - 50
+     - 60
+     - 64
+     - 70
+     - 80
+     - 88
+     - 92
+   * - Error (ps)
+     - -707
+     - -516
+     - -356
+     - -304
+     - -239
+     - -160
+     - -116
+     - -100
+
+The error is under 100 ps only from cycle 92 on, so the ten cycles before
+the step meet lock_typical only for ``step_cycle`` of 103 or more, and
+about 120 gives half the limit. The earlier ring, 0.7% slow in preset, was
+under 100 ps after about 45 cycles.
 
 Every transient uses trapezoidal integration with a 5.5 ps step limit,
 50 points a cycle at 3.6 GHz, and KLU.
@@ -69,7 +92,13 @@ after about 15 ns and the step limit binds only once it runs.
 Whole run
 ---------
 
-WHOLE_RUN
+The one whole run on the frozen circuits placed the step by the lock
+error (two checks two cycles apart under 50 ps) and was stopped at 766 ns,
+before the step, after about 65 CPU minutes. It reached the release at
+128 ns after 670 CPU seconds and then ran about 10.6 ns per CPU minute
+(5.7 CPU s/ns) on the loaded machine. Its figures up to there are in the
+table above. A whole run with ``step_cycle`` 120 and ``after_cycles`` 90
+ends at about 1.55 us and needs about two hours of CPU at that rate.
 
 What follows from it
 --------------------
@@ -78,6 +107,6 @@ What follows from it
 * The faster bias start-up took about 150 ns off the power-up, but the
   run after release is longer than before, because the step now has to
   settle and the preset frequency error of the ring is larger.
-* ``signoff/isarclk.toml`` gives the bench 180 minutes. The block
-  measurement and the model that the bench runs after the transistor run
-  add BLOCKS_AND_MODEL.
+* ``signoff/isarclk.toml`` gives the bench 180 minutes, which such a run
+  fits on a loaded machine with about an hour to spare. The model itself
+  took 0.08 CPU s on a step of the same length.

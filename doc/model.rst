@@ -169,3 +169,38 @@ prints:
        search chose, N = 24, and R1, C1, C2 of the corner
    * - step_cpu_s, model_cpu_s
      - CPU of one step case and of every model run of the bench
+
+Results
+-------
+
+The model bench through ``signoff sim signoff/isarclk.toml model --corner tt``, with the block
+benches on the schematic at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - lock_time_us (n = 8, 9, 10, 11, 12)
+     - 11.07 (10.98, 10.67, 10.99, 10.80, 11.07)
+   * - ramp_slips
+     - 0
+   * - ramp_error_ps
+     - 84.9 (trim 32 to 63, vctrl 0.745 to 0.814 V)
+   * - ratio_glitches, ratio_periods
+     - 0 of 6858, relocked after every change
+   * - bandwidth_mhz
+     - 3.08 (35.2 uA, 2.27 GHz/V at 0.544 V in band 5, margin 59.3 degrees, peaking 1.9 dB)
+   * - step_cpu_s
+     - 0.12
+   * - model_cpu_s
+     - 53.7 (block benches 830)
+
+The trim reaches code 63 during the ramp. The ring slows by 7.9% from -40 to 125 C (-480 ppm/K),
+and the trim covers 3.7% above mid-code, where the lock leaves it. vctrl takes up the rest and
+ends at 0.81 V, inside the pump's range. The slow and fast corners have not been run.
+
+With tests/faults/v2i_degeneration_half.patch applied to a copy of the tree (the V2I degeneration
+resistor halved), the same bench at tt gives a ring gain of 3.34 GHz/V in band 2 and a bandwidth of
+4.46 MHz, outside the bandwidth row. The faster ring also leaves n = 8 and 9 beyond band 0, so the
+band search sets cal_fail and lock_time_us reads the 40 us limit.

@@ -27,8 +27,8 @@ vctrl at 0.6 V:
 
 The ring bench prints its largest step (trim_lsb_max_pct), and that figure (0.137% in an
 earlier run) is the one the README and the whole-loop bench took as the LSB. Its mean step
-is 0.124%. The remaining difference to the blocks bench comes from the bias block and the
-loads, since both take each code from an operating point.
+is 0.124%. The remaining 5% to the blocks bench lies in what the two benches set up
+differently (bias block, heated HBTs, loads), which we have not separated.
 
 Why the loop reads low
 ----------------------

@@ -72,6 +72,25 @@ module tb_loop;
 
   always @(negedge lock) lock_losses++;
 
+  // TRACE
+  // vctrl and the codes every 10 ns from the release of reset, when +trace names a file
+  integer trace = 0;
+  string trace_path;
+  real t_release;
+
+  initial
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace = $fopen(trace_path, "w");
+      if (trace == 0) $fatal(1, "cannot write trace %s", trace_path);
+      wait (rst_n === 1'b0);
+      @(posedge rst_n);
+      t_release = $realtime;
+      forever begin
+        $fdisplay(trace, "%.3f %.5f %0d %0d %0d", ($realtime - t_release) / 1e3, vctrl, band, trim, lock);
+        #(10e3);
+      end
+    end
+
   // HOLD LOCK
   task automatic hold();
     real hold_us;

@@ -1,4 +1,5 @@
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -236,15 +237,36 @@ def test_model_without_errors_fails(monkeypatch, tmp_path):
                                      "Warning from checkvalid: vector band is not available or has zero length.",
                                      " meas tran band_last when ring=0 rise=25 td=3e-08 failed!"])
 def test_control_warnings_fail_the_run(tmp_path, monkeypatch, message):
-    class Done:
-        returncode = 0
-
-    def fake_run(command, cwd, stdout, stderr):
-        stdout.write(f"{message}\nband_code = 5\n")
-        return Done()
-
-    monkeypatch.setattr(loop.subprocess, "run", fake_run)
+    fake_ngspice(monkeypatch, f"{message}\nband_code = 5\n")
     with pytest.raises(loop.BenchError, match="ngspice failed"):
+        loop.simulate(tmp_path, "deck", "title\n.end")
+
+
+def fake_ngspice(monkeypatch, printed, status=0, cpu=(0.75, 0.25)):
+    class Process:
+        pid = 4321
+        returncode = None
+
+    def fake_popen(command, cwd, stdout, stderr):
+        stdout.write(printed)
+        return Process()
+
+    usage = resource.struct_rusage(cpu + (0,) * 14)
+    monkeypatch.setattr(loop.subprocess, "Popen", fake_popen)
+    monkeypatch.setattr(loop.os, "wait4", lambda pid, options: (pid, status, usage))
+
+
+def test_clean_run_gives_its_own_cpu_time(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "band_code = 5\n", cpu=(3.0, 0.5))
+    cost = {}
+    output = loop.simulate(tmp_path, "deck", "title\n.end", cost)
+    assert loop.printed(output, "band_code") == 5
+    assert cost["cpu_s"] == pytest.approx(3.5)
+
+
+def test_nonzero_exit_fails_the_run(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "band_code = 5\n", status=1 << 8)
+    with pytest.raises(loop.BenchError, match="exit 1"):
         loop.simulate(tmp_path, "deck", "title\n.end")
 
 

@@ -228,3 +228,26 @@ def test_word_too_late_at_cell_2_glitches(tmp_path, read_cell2, expected):
     result = modelsim.run(late_word_params(tmp_path, read_cell2), scenario, tmp_path)
     assert result["glitches"] == expected
     assert result["periods_judged"] > 1000
+
+
+def test_trace_samples_lock_without_changing_it(tmp_path):
+    lock = dict(name="lock", n=12, limit=40e-6, hold=0.5e-6)
+    plain = modelsim.run(README_PARAMS, lock, tmp_path / "plain")
+    traced = modelsim.run(README_PARAMS, dict(lock, trace=tmp_path / "trace.txt"), tmp_path / "traced")
+    rows = np.loadtxt(tmp_path / "trace.txt", ndmin=2)
+    assert traced["lock_locked"] == plain["lock_locked"] == 1
+    assert traced["lock_time_ns"] == plain["lock_time_ns"]
+    assert rows.shape[1] == 5
+    assert rows[0, 0] == 0.0
+    assert np.diff(rows[:, 0]) == pytest.approx(10.0)
+    # lock rises in the first sample at or after the lock time from reset
+    first = int(np.flatnonzero(rows[:, 4] == 1)[0])
+    assert rows[first - 1, 0] < plain["lock_time_ns"] <= rows[first, 0]
+    assert rows[-1, 2] == plain["hold_band"] and rows[-1, 3] == plain["hold_trim"]
+    assert rows[-1, 1] == pytest.approx(plain["hold_vctrl"], abs=2e-3)
+
+
+def test_trace_path_is_absolute():
+    plus = modelsim.loop_plusargs(dict(name="lock", n=12, hold=1e-6, trace="trace.txt"))
+    assert f"+trace={pathlib.Path('trace.txt').resolve()}" in plus
+    assert not any(item.startswith("+trace") for item in modelsim.loop_plusargs(dict(name="lock", n=12, hold=1e-6)))

@@ -101,7 +101,7 @@ def test_non_monotonic_trim_is_negative(tmp_path):
     assert values["trim_lsb_max_pct"] > 0.4
 
 
-@pytest.mark.parametrize("raised", [[32, 47, 48, 55, 56, 59, 60, 61, 62, 63], [63]])
+@pytest.mark.parametrize("raised", [range(32, 64), [63]])
 def test_largest_step_at_either_end(tmp_path, raised):
     # the major carry in one case, the last code in the other
     freqs = {code: trim_freq(code) * 1.001 for code in raised}
@@ -113,18 +113,8 @@ def test_largest_step_at_either_end(tmp_path, raised):
 
 def test_run_list_matches_deck():
     deck = (ROOT / "benches" / "ring.sp").read_text().splitlines()
-    line = next(line for line in deck if line.split()[:2] == ["compose", "trim_codes"])
-    assert [int(value) for value in line.split()[3:]] == list(ring_post.CODES)
     loop = next(line for line in deck if line.strip().startswith("while run <"))
     assert int(loop.split("<")[1]) == 24 + ring_post.TUNING + len(ring_post.CODES)
-
-
-def test_trim_codes_cover_every_bit():
-    # each bit's first and last carry in, with the codes on both sides
-    steps = {code for code in ring_post.CODES if code + 1 in ring_post.CODES}
-    for bit in range(6):
-        lower = [code for code in range(63) if (code ^ (code + 1)).bit_length() - 1 == bit]
-        assert min(lower) in steps and max(lower) in steps
 
 
 @pytest.mark.parametrize("damage", ["missing", "short", "garbled", "zero", "header", "wave", "mismatch",
@@ -148,7 +138,7 @@ def test_bad_input_fails(tmp_path, damage):
     elif damage == "code":
         lines[-1] = lines[-1].replace(" 0.6 63 ", " 0.6 64 ")
     elif damage == "band":
-        lines[-1] = lines[-1].replace("54 6 ", "54 5 ")
+        lines[-1] = lines[-1].replace("98 6 ", "98 5 ")
     elif damage == "tuning":
         fields = lines[1 + 24 + 6].split()
         fields[4] = f"{float(fields[4]) * 0.97:.6e}"

@@ -264,3 +264,29 @@ def test_read_parameters_garbled_raises(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         split.read_parameters(path)
+
+
+def test_lock_point_interpolates_the_band_nearest_mid_range():
+    band, volts = split.lock_point(parameters())
+    assert band == 5
+    expected = np.interp(np.log(3.6e9), np.log(0.99 * np.array([3.0e9, 3.25e9, 3.6e9, 3.9e9, 4.1e9])),
+                         split.VCTRL_POINTS)
+    assert volts == pytest.approx(expected)
+    assert 0.6 < volts < 0.62
+
+
+def test_lock_point_skips_bands_that_miss_the_target():
+    values = parameters()
+    for mv in (350, 450, 600, 750, 850):
+        values[f"ring_f_b5_v{mv}"] *= 0.8
+    band, volts = split.lock_point(values)
+    assert band == 6
+
+
+def test_lock_point_without_a_band_raises():
+    values = parameters()
+    for band in (4, 5, 6):
+        for mv in (350, 450, 600, 750, 850):
+            values[f"ring_f_b{band}_v{mv}"] *= 0.5
+    with pytest.raises(split.BenchError):
+        split.lock_point(values)

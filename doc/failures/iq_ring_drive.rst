@@ -23,9 +23,10 @@ twice as wide, with twice the coupling capacitance and half the feedback
 resistance. The wider second stage moved the output duty from 50.3 to 51.9%,
 and an output driver with a p to n ratio of 1.5 instead of 2 brings it back
 to 50.4%. On the ten worst of those 30 samples (same mismatch draws) the
-largest error fell from 4.50 to 3.79 degrees. The input load of a buffer
-doubles to about 52 fF, which the divider and the chain's first cell
-(through its modout converter) also see.
+largest error fell from 4.50 to 3.79 degrees. Over 30 samples at tt the
+worst is now 3.92 degrees, with duty cycles from 49.8 to 50.9%. The input
+load of a buffer doubles to about 52 fF, which the divider and the chain's
+first cell (through its modout converter) also see.
 
 With the ring in the deck, the chain's first cell found no DC operating
 point in any stepping method, so the bench puts a copy of its input stage

@@ -20,56 +20,109 @@ CMOS and logic.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with estimated wire loads,
-doc/wire_load.rst). Nothing is drawn or extracted yet, and the model does not exist yet.
+The analog figures below come from the schematic (hand-written SPICE with estimated wire
+loads, doc/wire_load.rst) in ngspice, and the model figures from the real-number model
+(model/, doc/model.rst) in Icarus with the block parameters that its bench measures on the
+schematic at the same corner. Nothing is drawn or extracted yet.
 
 The runs are `signoff run signoff/isarclk.toml` (CI) and, for one bench at one corner,
 `signoff sim signoff/isarclk.toml BENCH --corner CORNER`, which give the same figures.
-A limit marked (own) is the project's, not the specification's.
+A limit marked (own) is the project's, not the specification's. Rows that are not met, or
+not met at every corner, are listed with their reasons in `signoff/pending`, which CI prints.
 
-| Row | Figure | Limit | Result | Bench, corners |
+| Row | Figure | Limit | Result | Source, bench, corners |
 |---|---|---|---|---|
-| range_low | lowest band at 0.35 V | at most 2.4 GHz | 2.17 GHz (fast) | ring, tt slow fast |
-| range_high | highest band at 0.85 V | at least 3.6 GHz | 3.66 GHz (slow) | ring, tt slow fast |
-| band_overlap | smallest overlap of neighbouring bands | at least 8% | 15.0% (slow) | ring, tt slow fast |
-| trim_lsb | largest trim step | at most 0.25% | 0.184% (fast) | ring, tt slow fast |
-| trim_monotonic | smallest trim step | at least 0 | 0.097% (slow) | ring, tt slow fast |
-| ring_vce | largest VCE in the ring | at most 1.6 V | 1.07 V (fast) | ring, tt slow fast |
-| static_phase_error | offset at zero net pump charge | -50 to 50 ps | -13 to +44 ps, 30 samples | pfd_cp, slow |
-| iq_phase | largest deviation from 90 degrees | at most 4 deg | 3.55 deg, 30 samples | iq, tt |
-| duty_low, duty_high | duty of I, Q, Ib, Qb | 47 to 53% | 49.8 to 51.1%, 30 samples | iq, tt |
-| iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.21 V (fast) | iq, tt slow fast |
-| chain_glitches | divided periods of neither ratio | 0 | 0 of 87 periods at each corner | mmd, tt slow fast |
-| lock_typical | largest phase error, ten cycles before the step | at most 100 ps | 8.4 ps | loop, tt |
-| lock_start | phase error at release | at least 500 ps | 765 ps | loop, tt |
-| ref_spur | reference spur at the ring output | at most -35 dBc | -77 dBc | loop, tt |
-| power | both supplies in lock, 3.6 GHz | at most 40 mW | 23.1 mW | loop, tt |
-| wide_large_error (own) | wide set for a 3 ns error, fb lagging and leading | 1 | 1 at each corner | pfd_wide, tt slow fast |
-| wide_small_error (own) | wide set for a 200 ps error | 0 | 0 at each corner | pfd_wide, tt slow fast |
-| bias_startup (own) | bias settled after a 1 ns supply ramp | at most 1000 ns | 231 ns (tt), 287 ns (slow) | bias_ramp, tt slow fast |
+| range_low | lowest band at 0.35 V | at most 2.4 GHz | 2.24 GHz (fast) | schematic, ring, tt slow fast |
+| range_high | highest band at 0.85 V | at least 3.6 GHz | 3.75 GHz (slow) | schematic, ring, tt slow fast |
+| band_overlap | smallest overlap of neighbouring bands | at least 8% | 15.0% (slow) | schematic, ring, tt slow fast |
+| trim_lsb | largest trim step | at most 0.25% | 0.143% (fast) | schematic, ring, tt slow fast |
+| trim_monotonic | smallest trim step | at least 0 | 0.097% (slow) | schematic, ring, tt slow fast |
+| ring_vce | largest VCE in the ring | at most 1.6 V | 1.06 V (fast) | schematic, ring, tt slow fast |
+| static_phase_error | offset at zero net pump charge | -50 to 50 ps | -18.9 to +35.8 ps, 30 samples | schematic, pfd_cp, slow |
+| iq_phase | largest deviation from 90 degrees | at most 4 deg | 3.92 deg, 30 samples | schematic, iq (ring-driven), tt |
+| duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 49.8 to 50.9%, 30 samples | schematic, iq, tt |
+| iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.21 V (fast) | schematic, iq, tt slow fast |
+| chain_glitches | divided periods of neither ratio | 0 | 0 of 92 or 93 periods at each corner | schematic, mmd, tt slow fast |
+| lock_typical | largest phase error, ten cycles before the step | at most 100 ps | 8.4 ps (first loop run) | schematic, loop, tt |
+| lock_start | phase error at release | at least 500 ps | 765 ps (first loop run) | schematic, loop, tt |
+| ref_spur | reference spur at the ring output | at most -35 dBc | -77 dBc (first loop run) | schematic, loop, tt |
+| power | both supplies in lock, 3.6 GHz | at most 40 mW | 23.1 mW (first loop run) | schematic, loop, tt |
+| agree_peak, agree_settle | model against transistors on the 1 ns step | at most 20% | pending: no whole run on the final circuits yet | model and schematic, loop, tt |
+| lock_corners, lock_corners_start | settling run, last ten cycles and start | 100 ps, 500 ps | 42.8 ps, 564 ps at tt | schematic front end with fitted oscillator, split, tt (slow and fast pending) |
+| agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 11.2%, 6.3% at tt | model and schematic, split, tt (slow and fast pending) |
+| cycles_count, cycles_sign | ten cycles on transistors from lock | 0, 1 | 0, 1 at tt | schematic, split, tt (slow and fast pending) |
+| loop_vce | largest VCE in the whole IP | at most 1.6 V | 1.570 V at tt | schematic, split, tt (slow and fast pending) |
+| lock_time | reset to lock, worst of n = 8 to 12 | at most 20 us | 11.1 us at tt | model, model, tt (slow and fast pending) |
+| ramp_slips, ramp_error | -40 to 125 C over 1 ms | 0, at most 200 ps | 0, 84.9 ps at tt | model, model, tt (slow and fast pending) |
+| ratio_glitches | periods of neither ratio across changes of n | 0 | 0 of 6858 at tt | model, model, tt (slow and fast pending) |
+| bandwidth | closed loop at n = 12 | 2.7 to 3.3 MHz | 3.08 MHz (59.3 deg) | model, model, tt |
+| reset_test | outputs unknown after reset | 0 | 0 of 34 bits | RTL, reset (Icarus) |
+| logic_bench, logic_cases | self-checking logic bench | 0 failures, at least 6 cases | pending: 37 of 37 pass with the tt table in place of slow | RTL and model, logic |
+| wide_large_error (own) | wide set for a 3 ns error, fb lagging and leading | 1 | 1 at each corner | schematic, pfd_wide, tt slow fast |
+| wide_small_error (own) | wide set for a 200 ps error | 0 | 0 at each corner | schematic, pfd_wide, tt slow fast |
+| bias_startup (own) | bias settled after a 1 ns supply ramp | at most 100 ns | 42.2 ns (tt), 42.9 ns (slow), 33.2 ns (fast) | schematic, bias_ramp, tt slow fast |
+| chain_ratios (own) | ratios 8 to 12 without a settled period | 0 | 0 at each corner | schematic, mmd, tt slow fast |
+| chain_offsets (own) | word-change offsets not exercised, of 66 | 0 | 0 at each corner | schematic, mmd, tt slow fast |
+| chain_modout_voltage (own) | first cell's converter node | at most 1.32 V | 0.87 V (fast) | schematic, mmd, tt slow fast |
+| chain_switch_gate_voltage (own) | first cell's switch-gate node | at most 1.32 V | 1.30 V (fast) | schematic, mmd, tt slow fast |
+| chain_lv_voltage (own) | any two terminals of any sg13_lv device in the chain | at most 1.32 V | not met: 1.52 V (fast) | schematic, mmd, tt slow fast |
 
-Other figures of the same runs: the ring covers 1.77 to 4.90 GHz at tt in eight bands
-about 11% apart, with a tuning gain of 2.19 GHz/V at 3.6 GHz (band 5, 0.61 V), so the pump
-runs at icode 1 (34 uA) for a closed-loop bandwidth of 2.9 MHz with the planned filter
-(4 kohm, 65 pF, 5.2 pF). In the loop run the IP powers up in preset, the ring runs at
-3.70 GHz in band 5 before trimming and at 3.575 GHz with the trim at code 0 (the trim LSB
-measures 0.091% in the loop), and the loop then locks at 3.601 GHz with vctrl at 0.610 V.
-The phase error falls from 765 ps at release to under 100 ps in about 300 ns, with no
-cycle slip, before the 1 ns reference step. In hand runs at tt, made before the last change to the
-first cell's modout converter and not repeated since, the divider chain divided by every n
-from 8 to 15 and by 2, 3, 5, 7, 16, 21 and 31 (doc/divider_chain.rst holds its logic and
-truth table).
+The loop figures marked (first loop run) come from the whole transistor loop before this
+round's changes to the bias start-up, the I/Q divider's input and the output buffers; the
+loop bench now runs on the final circuits in CI. The model figures at tt come from `signoff sim signoff/isarclk.toml model --corner tt`, the
+split figures from the same command with the split bench, and the loop figures from the loop
+bench at tt, all on the schematic as it stands. At slow the block measurement stops (the ring
+points from their operating points at 125 C are not monotonic in vctrl, and then the bias
+block finds no operating point), so the model and split benches print nothing there, and the
+logic bench lacks the slow band table. The fast corner of the model bench has not run whole
+outside CI. The split bench's settling run keeps the PFD, pump, filter, window comparator,
+V-to-I and bias on transistors and replaces the ring and dividers with an XSPICE oscillator
+fitted to the block measurement, as the specification allows for that run.
+
+Other figures of the same runs: the ring covers 1.82 to 5.01 GHz at tt in eight bands about
+11% apart, with a tuning gain of 2.19 GHz/V in band 5 near 0.59 V for 3.6 GHz, so the pump
+runs at icode 1 (35.6 uA measured) for a closed-loop bandwidth of 3.08 MHz with the filter
+as the corner gives it (3.98 kohm, 65.1 pF, 5.22 pF at tt). In the model the IP locks 10.7
+to 11.1 us after reset for n = 8 to 12 at tt, with bands 1 to 5 and vctrl 0.54 to 0.59 V. In
+the temperature ramp the ring slows by 7.9% over 165 K, the drift tracker steps the trim from
+32 to 63, where it saturates, and vctrl takes up the rest (0.81 V at 125 C). The trim LSB
+that the whole-loop bench measures in the running ring reads low because the trim DAC's
+latch-tail node settles over about 5 ns (doc/trim_lsb.rst).
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-Not built yet, and listed in `signoff/pending`: the SystemVerilog logic, the real-number
-model and its agreement rows, the split runs at slow and fast, the jitter budget, the drawn
-ring stage, the logic's flow and the four faults. The I/Q bench drives the divider from a
-CML source with the ring's levels, not yet from the ring itself.
+Not built yet, and listed in `signoff/pending`: the jitter budget, the drawn ring stage, the
+logic's OpenROAD flow, the logic in the transistor runs (d_cosim), the datasheet, a second
+circuit fault and the layout fault.
 
-Rows not met, and every part of the specification that is not built yet, are listed with
-their reasons in `signoff/pending`, which CI prints.
+## Control logic
+
+The logic (rtl/, one module a file) runs on ctl_clk, the 150 MHz reference divided by two
+inside, which the IP exports for its register port. After reset it enables the bias, waits
+1 us, holds vctrl at the 0.60 V preset with the trim at mid-code for 0.5 us, searches the
+band, releases the pump and declares lock after 64 reference cycles without wide. The band
+search counts fb/4 in a window of 256 reference cycles (64 counts on frequency, about 7
+counts a band) in three binary trials and a fourth on the neighbouring band, and keeps the
+nearer band. cal_fail is set only when band 7 counts under 59 or band 0 over 69, and the
+sequencer then stops with the pump off. Lock is lost at two wide cycles in eight or a window
+count more than 2 from 64. In lock the drift tracker moves the trim one code at most every
+4 us when the window comparator's hi or lo has held for 64 cycles. Every accepted new n and
+a write of the restart bit restart the sequence at the preset.
+
+| Address | Register | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0 | n | read, write | 12 | ratio; a write outside 8 to 12 is rejected (status bit 4) and the old n kept; a new legal n restarts the sequence |
+| 1 | icode | read, write | 1 | [3:0] pump current code |
+| 2 | band override | read, write | 0 | bit 7 enable, [2:0] band; the band search is skipped while enabled |
+| 3 | trim override | read, write | 0x20 | bit 7 enable, [5:0] trim |
+| 4 | status | read, write 1 to clear | 0 | bit 0 lock, bit 1 sticky loss of lock, bit 2 cal_fail, bit 3 trim saturated, bit 4 n rejected |
+| 5 | band | read | | [2:0] band in force |
+| 6 | trim | read | | [5:0] trim in force |
+| 7 | control | write, read | 0 | write bit 0 restarts at the preset; read [6:4] is the sequencer state (0 off, 1 bias, 2 preset, 3 search, 4 track, 5 fail) |
+
+rdata is registered and shows the register addressed before the last rising edge of ctl_clk.
+Writes are taken from the third ctl_clk edge after rst_n rises.
 
 ## Tools
 
@@ -80,16 +133,21 @@ The project needs:
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
   pending list.
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- Icarus Verilog (iverilog and vvp, `-g2012`) for the logic's benches and the real-number model.
 - Python 3 with numpy (and pytest for the tests; matplotlib only for `make plots`).
+- Verilator and Yosys with read_slang, only for `make rtl-check`.
 
 ## Use
 
 ```
 make          # behavioural loop check, then the whole transistor loop at tt
 make test     # unit tests, then signoff run on every configuration in signoff/
+make rtl-check  # Verilator lint and Yosys synthesis of the logic
+make crossings  # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
 ```
 
-`.ci/run` installs the Python packages into `build/venv` and runs `make test`. Single
+`.ci/run` installs Icarus Verilog if it is missing and the Python packages into `build/venv`,
+and runs `make test`. Single
 benches run with `signoff sim signoff/isarclk.toml BENCH --corner tt`.
 
 ## Contents
@@ -97,8 +155,11 @@ benches run with `signoff sim signoff/isarclk.toml BENCH --corner tt`.
 | Path | What |
 |---|---|
 | ip/ | one leaf block a file; `ring.sp`, `mmd.sp` and `isarclk_core.sp` hold only instances |
-| benches/ | ngspice decks and their post scripts; `loop.py` runs the whole IP |
+| rtl/ | the control logic, one module a file, and its testbenches in rtl/tb/ |
+| model/ | the real-number model, one block a file, and its testbenches |
+| benches/ | ngspice decks and their scripts; `blocks.py` measures the model's parameters, `loop.py` runs the whole IP, `split.py` the split runs, `model.py`, `logic.py` and `reset.py` the model and logic benches |
 | measure/ | measurement code used by the benches, with tests in tests/ |
 | design/ | the behavioural loop check of the plan values |
-| doc/ | divider chain logic, design review, wire-load rule, loop timing, failures |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | divider chain logic, model, trim LSB, design review, wire-load rule, loop timing, crossings, failures |
+| signoff/ | sign-off configuration, the locked limits and the pending list; crossings/ holds the corners of `make crossings` |
+| tests/ | unit tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
