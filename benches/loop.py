@@ -190,7 +190,7 @@ def step_figures(ref, errors, step):
 
 # MODEL ON THE SAME STEP
 
-def model_scenario(codes, first_edge, release, step, step_cycle):
+def model_scenario(codes, first_edge, release, step, step_cycle, start_error=None):
     """The model's step scenario with the transistor run's codes, preset, phase and times."""
     return {
         "name": "step",
@@ -199,7 +199,7 @@ def model_scenario(codes, first_edge, release, step, step_cycle):
         "icode": int(PARAMS["icode"]),
         "n": N_RATIO,
         "vctrl_start": PARAMS["vpreset"],
-        "start_error": PARAMS["start_error"],
+        "start_error": PARAMS["start_error"] if start_error is None else start_error,
         "first_edge": first_edge,
         "release": release,
         "step_cycle": step_cycle,
@@ -322,7 +322,7 @@ def main():
             raise BenchError(f"block measurement: {measured_error}")
         every_ref = clock.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
         step_cycle = int(np.argmin(np.abs(every_ref - step)))
-        scenario = model_scenario(codes, every_ref[0], release, step, step_cycle)
+        scenario = model_scenario(codes, every_ref[0], release, step, step_cycle, printed(output, "start_offset_s"))
         params = folder / "blocks" / "model_params.txt"
         for name, value in model_agreement(folder, env, scenario, ref, errors, params).items():
             print(f"{name} = {value:.6g}")

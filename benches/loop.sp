@@ -33,8 +33,8 @@
 .param t_trim={t_band + code_settle + count_window}
 .param t_refine={t_trim + code_settle + count_window}
 .param t_align={t_refine + code_settle + count_window}
-.param start_error=600e-12            ; fb lags the first reference edge after release by this
-.param step_cycle=64                  ; the release transient is under 100 ps after about 45 cycles
+.param start_error=600e-12            ; fb lags or leads the first reference edge after release by this
+.param step_cycle=66                  ; the release transient is under 100 ps after about 45 cycles
 .param after_cycles=80                ; the step settles into 10% after about 72 cycles at tt
 .param phase_step=1e-9                ; the reference moves this much earlier
 .param t_stop={t_align + (step_cycle + after_cycles + 8) * t_ref}

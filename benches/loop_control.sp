@@ -106,7 +106,13 @@ let f_preset = count_cycles / (preset_last - preset_first)
 * The first reference edge after release meets the third feedback edge after fb_last,
 * predicted from the ring's frequency, start_error before it.
 meas tran fb_last when v(fb)=$&half rise=last
-let t_first = fb_last + 3 * ratio / f_preset - t_ref - start_error
+* fb lags when the ring runs slow in preset and leads when it runs fast, so the start error and
+* the frequency error do not work against each other and swing the error through zero.
+let offset = start_error
+if f_preset > f_target
+  let offset = -start_error
+end
+let t_first = fb_last + 3 * ratio / f_preset - t_ref - offset
 let width = t_ref / 2 - edge
 alter @vref[pulse] = [ 0 $&vlogic $&t_first $&edge $&edge $&width $&t_ref ]
 let t_release = t_first + 3e-9
@@ -136,5 +142,6 @@ echo trim_lsb = $&lsb
 echo f_band_hz = $&f_band
 echo f_preset_hz = $&f_preset
 echo step_cycle = $&step_cycle
+echo start_offset_s = $&offset
 rusage accept time
 .endc
