@@ -34,8 +34,8 @@
 .param t_refine={t_trim + code_settle + count_window}
 .param t_align={t_refine + code_settle + count_window}
 .param start_error=600e-12            ; fb lags or leads the first reference edge after release by this
-.param step_cycle=66                  ; the release transient is under 100 ps after about 45 cycles
-.param after_cycles=80                ; the step settles into 10% after about 72 cycles at tt
+.param step_cycle=92                  ; the release transient stays under 100 ps from about cycle 75 at tt
+.param after_cycles=20                ; the overshoot of the step, not its settling (doc/loop_timing.rst)
 .param phase_step=1e-9                ; the reference moves this much earlier
 .param t_stop={t_align + (step_cycle + after_cycles + 8) * t_ref}
 * The split bench's settling run reads these five.

@@ -17,10 +17,12 @@ final frequency about 25 ns after it starts. The bench reads the band at
 (6 ns for the code to settle, 10 ns to count 24 ring cycles). The loop is
 released about 10 ns later.
 
-The 1 ns step comes at reference edge ``step_cycle`` counted from the first
-reference edge, and the run ends ``after_cycles`` edges after it. Both are
-set in ``benches/loop.sp`` from the release transient and the step
-response below.
+The 1 ns step comes at reference edge ``step_cycle`` (66) counted from the
+first reference edge after release, and the run ends ``after_cycles`` (80)
+edges after it. Both are fixed in ``benches/loop.sp``. A first version
+placed the step and the end by the lock error that ngspice measured in the
+run, but that measurement read the feedback edge one or two periods off,
+so the run always went on to its caps, about 1.86 us.
 
 * After a 1 ns step the small-signal loop at tt (icode 1, 2.19 GHz/V,
   4 kohm, 65 pF, 5.2 pF) overshoots by about 21% and then decays with the
@@ -29,36 +31,13 @@ response below.
   comparison needs five more edges inside the band.
 * The ring in preset sets the release transient. Band 5 reads 3.772 GHz
   at trim 32 at tt, more than the trim can take off, so the trim ends at
-  code 0 and the ring runs at 3.630 GHz, 0.83% fast. After release the
-  error swings to about -1 ns and decays with a time constant of about
-  26 cycles.
-
-.. list-table:: Phase error after release, frozen circuits at tt
-   :header-rows: 1
-
-   * - Cycle
-     - 40
-     - 50
-     - 60
-     - 64
-     - 70
-     - 80
-     - 88
-     - 92
-   * - Error (ps)
-     - -707
-     - -516
-     - -356
-     - -304
-     - -239
-     - -160
-     - -116
-     - -100
-
-The error is under 100 ps only from cycle 92 on, so the ten cycles before
-the step meet lock_typical only for ``step_cycle`` of 103 or more, and
-about 120 gives half the limit. The earlier ring, 0.7% slow in preset, was
-under 100 ps after about 45 cycles.
+  code 0 and the ring runs at 3.630 GHz, 0.83% fast. With fb lagging by
+  600 ps at release, the frequency error swung the phase error through
+  zero to about -1 ns, and it decayed with a time constant of about 26
+  cycles (table below). The bench now lets fb lead when the ring runs fast
+  in preset and lag when it runs slow, so the two errors act the same way,
+  as in the first loop run, whose ring was 0.7% slow and whose error was
+  under 100 ps after about 45 cycles.
 
 Every transient uses trapezoidal integration with a 5.5 ps step limit,
 50 points a cycle at 3.6 GHz, and KLU.
@@ -92,13 +71,35 @@ after about 15 ns and the step limit binds only once it runs.
 Whole run
 ---------
 
-The one whole run on the frozen circuits placed the step by the lock
-error (two checks two cycles apart under 50 ps) and was stopped at 766 ns,
-before the step, after about 65 CPU minutes. It reached the release at
-128 ns after 670 CPU seconds and then ran about 10.6 ns per CPU minute
-(5.7 CPU s/ns) on the loaded machine. Its figures up to there are in the
-table above. A whole run with ``step_cycle`` 120 and ``after_cycles`` 90
-ends at about 1.55 us and needs about two hours of CPU at that rate.
+The one whole run on the frozen circuits before the fixed schedule placed
+the step by the lock error and had fb lagging at release. It was stopped
+at 766 ns, before the step, after about 65 CPU minutes. It reached the
+release at 128 ns after 670 CPU seconds and then ran about 10.6 ns per CPU
+minute (5.7 CPU s/ns) on the loaded machine.
+
+.. list-table:: Phase error after release with fb lagging, frozen circuits at tt
+   :header-rows: 1
+
+   * - Cycle
+     - 40
+     - 50
+     - 60
+     - 64
+     - 70
+     - 80
+     - 88
+     - 92
+   * - Error (ps)
+     - -707
+     - -516
+     - -356
+     - -304
+     - -239
+     - -160
+     - -116
+     - -100
+
+CI_LOOP_RUN
 
 What follows from it
 --------------------
