@@ -17,12 +17,13 @@ final frequency about 25 ns after it starts. The bench reads the band at
 (6 ns for the code to settle, 10 ns to count 24 ring cycles). The loop is
 released about 10 ns later.
 
-The 1 ns step comes at reference edge ``step_cycle`` (66) counted from the
-first reference edge after release, and the run ends ``after_cycles`` (80)
-edges after it. Both are fixed in ``benches/loop.sp``. A first version
-placed the step and the end by the lock error that ngspice measured in the
-run, but that measurement read the feedback edge one or two periods off,
-so the run always went on to its caps, about 1.86 us.
+The 1 ns step comes at reference edge ``step_cycle`` (92) counted from the
+first reference edge after release, and the run ends ``after_cycles`` (20)
+edges after it, which covers the step's overshoot but not its settling.
+Both are fixed in ``benches/loop.sp``. A first version placed the step and
+the end by the lock error that ngspice measured in the run, but that
+measurement read the feedback edge one or two periods off, so the run
+always went on to its caps, about 1.86 us.
 
 * After a 1 ns step the small-signal loop at tt (icode 1, 2.19 GHz/V,
   4 kohm, 65 pF, 5.2 pF) overshoots by about 21% and then decays with the
@@ -31,13 +32,21 @@ so the run always went on to its caps, about 1.86 us.
   comparison needs five more edges inside the band.
 * The ring in preset sets the release transient. Band 5 reads 3.772 GHz
   at trim 32 at tt, more than the trim can take off, so the trim ends at
-  code 0 and the ring runs at 3.630 GHz, 0.83% fast. With fb lagging by
-  600 ps at release, the frequency error swung the phase error through
-  zero to about -1 ns, and it decayed with a time constant of about 26
-  cycles (table below). The bench now lets fb lead when the ring runs fast
-  in preset and lag when it runs slow, so the two errors act the same way,
-  as in the first loop run, whose ring was 0.7% slow and whose error was
-  under 100 ps after about 45 cycles.
+  code 0 and the ring runs at 3.630 GHz, 0.83% fast. The pump's
+  proportional path holds the frequency within a few cycles, with a phase
+  error of about 900 ps, and that error then decays with the filter zero
+  (a time constant of about 26 cycles). With fb lagging by 600 ps at
+  release the error swung through zero to about -1 ns (table below). The
+  bench now lets fb lead when the ring runs fast in preset and lag when it
+  runs slow, so the two errors add instead of swinging through zero. A
+  short run with the step at cycle 14 gave -617 ps at the first edge and
+  a peak of -924 ps at cycle 11, from which the error falls under 100 ps
+  at about cycle 70 and under 65 ps by cycle 80, the first of the ten
+  cycles that lock_typical judges.
+* A run on until the step settles needs about 80 cycles after it, which
+  would take the bench to about 1.35 us and 100 CPU minutes. It does not
+  fit CI, so the agreement rows of the loop bench stay open and the split
+  bench's settling run carries the comparison.
 
 Every transient uses trapezoidal integration with a 5.5 ps step limit,
 50 points a cycle at 3.6 GHz, and KLU.
