@@ -40,9 +40,10 @@ always went on to its caps, about 1.86 us.
   bench now lets fb lead when the ring runs fast in preset and lag when it
   runs slow, so the two errors add instead of swinging through zero. A
   short run with the step at cycle 14 gave -617 ps at the first edge and
-  a peak of -924 ps at cycle 11, from which the error falls under 100 ps
-  at about cycle 70 and under 65 ps by cycle 80, the first of the ten
-  cycles that lock_typical judges.
+  a peak of -924 ps at cycle 11. With the 26-cycle decay of the lagging
+  run, that is an estimate of under 100 ps from about cycle 70 and about
+  65 ps at cycle 82, the first of the ten cycles that lock_typical judges;
+  the CI run below gives the measured figure.
 * A run on until the step settles needs about 80 cycles after it, which
   would take the bench to about 1.35 us and 100 CPU minutes. It does not
   fit CI, so the agreement rows of the loop bench stay open and the split
