@@ -47,7 +47,7 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | lock_start | phase error at release | at least 500 ps | 765 ps (first loop run) | schematic, loop, tt |
 | ref_spur | reference spur at the ring output | at most -35 dBc | -77 dBc (first loop run) | schematic, loop, tt |
 | power | both supplies in lock, 3.6 GHz | at most 40 mW | 23.1 mW (first loop run) | schematic, loop, tt |
-| agree_peak, agree_settle | model against transistors on the 1 ns step | at most 20% | pending: no whole run on the final circuits yet | model and schematic, loop, tt |
+| agree_peak, agree_settle | model against transistors on the 1 ns step | at most 20% | pending: the run ends 20 cycles after the step, before it settles (signoff/pending) | model and schematic, loop, tt |
 | lock_corners, lock_corners_start | settling run, last ten cycles and start | 100 ps, 500 ps | 42.8 ps, 564 ps at tt | schematic front end with fitted oscillator, split, tt (slow and fast pending) |
 | agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 11.2%, 6.3% at tt | model and schematic, split, tt (slow and fast pending) |
 | cycles_count, cycles_sign | ten cycles on transistors from lock | 0, 1 | 0, 1 at tt | schematic, split, tt (slow and fast pending) |
