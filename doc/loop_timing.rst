@@ -109,7 +109,12 @@ minute (5.7 CPU s/ns) on the loaded machine.
      - -116
      - -100
 
-CI_LOOP_RUN
+A CI rehearsal on a clean clone with the fixed schedule (step at cycle 92,
+end 20 cycles later, about 0.89 us) ran its block measurement near 3.6 GHz
+beside the transistor run, and that measurement had ended after about 30
+minutes of wall time. The transistor run had 21 CPU minutes after 28
+minutes of wall time, because for the first half hour the block benches
+held every core, and it ran at full speed after that.
 
 What follows from it
 --------------------

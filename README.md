@@ -91,6 +91,13 @@ latch-tail node settles over about 5 ns (doc/trim_lsb.rst).
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
+![Lock from reset in the model at tt](doc/plots/model_lock_tt.png)
+![Model against the split bench's settling run on the 1 ns step at tt](doc/plots/model_step_tt.png)
+
+The lock transient plot is from the first loop run. The model's lock from reset uses the
+block parameters of the model bench at tt, and its band search runs through bands 4, 6, 5, 4
+and 5 before lock at 11.1 us. The step plot compares the model with the split bench's
+settling run at tt (schematic PFD, pump, filter and V-to-I with the fitted oscillator).
 
 Not built yet, and listed in `signoff/pending`: the jitter budget, the drawn ring stage, the
 logic's OpenROAD flow, the logic in the transistor runs (d_cosim), the datasheet, a second
