@@ -85,7 +85,12 @@ Results
      - 1.08
      - 1.28
 
-Every block that ran holds its rows at the crossings. The pump's static phase error at
+The divider chain (mmd) fails at fast_hot_low: 14 divided periods of neither ratio out of 91,
+two of the ratios 8 to 12 without a settled period and 32 of the 66 word-change offsets never
+exercised. At the three other crossings it gives no glitch (0 of 92 periods), with the largest
+sg13_lv voltage 1.37 to 1.53 V, mo at most 0.88 V and s at most 1.31 V. The cause at fast and
+hot with 1.14 V has not been looked into yet, and the case stays listed. Every other block
+that ran holds its rows at the crossings. The pump's static phase error at
 fast_hot_low (-30.9 ps at 0.35 V) is the largest of the nominal runs and lies inside the 50 ps of
 the slow-corner row, which is judged with mismatch.
 
@@ -97,7 +102,6 @@ What did not run or gave no figure:
   not run, because the ring bench was not run at the crossings.
 - ring, at every crossing. Its run of 99 operating points costs 15 to 25 CPU minutes a corner and
   did not fit beside the sign-off runs. It stays listed as ``crossings`` in signoff/pending.
-- mmd, see below.
 
 The crossings runs are ``build/crossings`` of ``make crossings``; the figures above come from
 the same benches run in three batches on the frozen circuits (pfd_wide, bias_ramp and vwin; iq
