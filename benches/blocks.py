@@ -24,7 +24,8 @@ BANDS = 8
 TRIM_MID = 32
 TRIM_TOP = 63
 TARGET_HZ = 3.6e9
-TEMP_STEP = 20.0                # kelvin to the second temperature, towards 27 C
+TEMP_ROOM = 27.0                # second ring temperature, for the chord the model ramp uses
+TEMP_HOT = 125.0
 HEAT_WINDOW = 2e-9              # averaging window for the heated thermal nodes
 POINT_START = 0.8e-9            # table window after the operating point, as in the deck
 POINT_PERIODS = 3.2             # of the slowest ring, as in the deck
@@ -160,30 +161,13 @@ def aitken(first, second, third):
 
 def read_points(path):
     """Rows of ring_points.txt: point, band, vctrl, trim, temperature and the measuring window."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    columns = ["point", "band", "vctrl_v", "trim", "temp_c", "t_start", "t_end"]
-    if not lines or lines[0] != columns:
-        raise BenchError(f"{path}: header is not {' '.join(columns)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(columns):
-            raise BenchError(f"{path}:{number}: {len(fields)} fields, need {len(columns)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a number in {' '.join(fields)}") from None
-        if not all(math.isfinite(value) for value in values) or values[6] <= values[5]:
-            raise BenchError(f"{path}:{number}: bad window in {' '.join(fields)}")
-        row = dict(zip(columns, values))
+    rows = read_table(path, ["point", "band", "vctrl_v", "trim", "temp_c", "t_start", "t_end"])
+    for number, row in enumerate(rows, start=2):
+        if row["t_end"] <= row["t_start"]:
+            raise BenchError(f"{path}:{number}: bad window {row['t_start']:g} to {row['t_end']:g}")
         for key in ("point", "band", "trim"):
             row[key] = int(round(row[key]))
         row["vctrl_v"] = round(row["vctrl_v"], 4)
-        rows.append(row)
-    if not rows:
-        raise BenchError(f"{path}: no points")
     if [row["point"] for row in rows] != list(range(len(rows))):
         raise BenchError(f"{path}: points are not numbered in order")
     return rows
@@ -276,7 +260,10 @@ def temperature_coefficient(f_other, t_other, f_base, t_base):
 
 
 def other_temperature(temp_c):
-    return temp_c - TEMP_STEP if temp_c > 27 else temp_c + TEMP_STEP
+    """27 C for a corner at an end of the range, 125 C for one at 27 C. A 20 K step from -40 C
+    gave -5.8e-6 /K at fast against -4.8e-4 /K at tt, so the model's ramp hardly moved the ring,
+    and the far end failed its operating point at slow and -40 C."""
+    return TEMP_HOT if abs(temp_c - TEMP_ROOM) < 1 else TEMP_ROOM
 
 
 def delay_after(edges, earlier, limit):
@@ -637,6 +624,20 @@ def pulse_widths(t, v, level, t_from, t_to):
     return widths
 
 
+def release_delays(t, up, rstb, level, t_from, t_to):
+    """From each up pulse that starts between t_from and t_to to the next rise of the flops'
+    reset: an edge that comes before the reset lets go is lost."""
+    rises = clock.crossings(t, up, level, "rise")
+    releases = clock.crossings(t, rstb, level, "rise")
+    delays = []
+    for rise in rises[(rises >= t_from) & (rises < t_to)]:
+        later = releases[releases > rise]
+        if not len(later):
+            raise BenchError("the PFD reset never lets go")
+        delays.append(later[0] - rise)
+    return delays
+
+
 def measure_pfd(folder, env):
     output, seconds = run_deck(folder, env, "pfd", {"zero_cycles": PFD_ZERO_CYCLES, "search_steps": PFD_STEPS,
                                                     "error_max": f"{PFD_ERROR_MAX:g}", "step_max": PFD_STEP_MAX})
@@ -658,9 +659,13 @@ def measure_pfd(folder, env):
     dn = pulse_widths(data["time"], data["v(dn)"], vdd / 2, *window)
     if len(up) != PFD_ZERO_CYCLES - 1 or len(dn) != PFD_ZERO_CYCLES - 1:
         raise BenchError(f"{len(up)} up and {len(dn)} dn pulses at zero error, expected {PFD_ZERO_CYCLES - 1} each")
-    params = {"pfd_reset_s": (np.mean(up) + np.mean(dn)) / 2, "pfd_wide_s": min(wide_lag, wide_lead),
+    release = release_delays(data["time"], data["v(up)"], data["v(xpfd.rstb)"], vdd / 2, *window)
+    if len(release) != PFD_ZERO_CYCLES - 1 or min(release) <= max(up + dn):
+        raise BenchError("the PFD reset lets go before its pulses end")
+    params = {"pfd_reset_s": (np.mean(up) + np.mean(dn)) / 2, "pfd_release_s": float(np.mean(release)),
+              "pfd_wide_s": min(wide_lag, wide_lead),
               "pfd_wide_lag_s": wide_lag, "pfd_wide_lead_s": wide_lead}
-    return params, {"up_widths_s": up, "dn_widths_s": dn, "cpu_s": [seconds]}
+    return params, {"up_widths_s": up, "dn_widths_s": dn, "release_s": release, "cpu_s": [seconds]}
 
 
 # DIVIDER CHAIN

@@ -52,7 +52,7 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 option klu
-save v(ref) v(fb) v(up) v(dn) v(wide)
+save v(ref) v(fb) v(up) v(dn) v(wide) v(xpfd.rstb)
 let vdd_level = @vvdd[dc]
 let half = vdd_level / 2
 let t_period = 6.6667n
@@ -128,7 +128,7 @@ while cycle < total
   let t_fb = t_start + error
   alter @vfbsrc[pulse] = [ 0 $&vdd_level $&t_fb $&t_edge $&t_edge $&t_high $&t_period ]
 end
-wrdata pfd_wave.txt v(ref) v(fb) v(up) v(dn) v(wide)
+wrdata pfd_wave.txt v(ref) v(fb) v(up) v(dn) v(wide) v(xpfd.rstb)
 rusage accept time
 .endc
 .end

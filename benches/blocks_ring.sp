@@ -85,7 +85,9 @@ xlink_qb link_qb qb vdd 0 sg13g2_buf_4
 .control
 set num_threads=1
 option method=trap
-option klu
+* The default sparse solver, not KLU: with the thermal nodes held, KLU returned a NaN operating
+* point or a failed first time point at 14 of 120 slow-corner points (125 C), the sparse solver at
+* none. It costs about a third more CPU time.
 let vdd_level = @vvdd[dc]
 let step_max = 4p
 let t_heat = 15n

@@ -4,13 +4,12 @@ import math
 import os
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from mmd_post import word_for  # noqa: E402
+import icarus  # noqa: E402
 
 TESTBENCH = ROOT / "rtl" / "tb" / "tb_logic.sv"
 TABLES = {corner: ROOT / "tests" / "cases" / f"band_table_{corner}.txt" for corner in ("tt", "slow", "fast")}
@@ -474,33 +473,22 @@ def model_sources():
 
 
 def compile_bench(folder):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} not found")
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     if not rtl or not TESTBENCH.is_file():
         raise BenchError("RTL or its logic testbench is missing")
-    image = folder / "tb_logic.vvp"
-    command = (["iverilog", "-g2012", "-o", str(image), "-s", "tb_logic", str(TESTBENCH)]
-               + [str(path) for path in rtl + model_sources()])
-    result = subprocess.run(command, capture_output=True, text=True)
-    (folder / "compile.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not image.is_file():
-        raise BenchError(f"iverilog failed:\n{result.stderr}")
-    return image
+    try:
+        return icarus.compile_image(folder, "tb_logic", [TESTBENCH] + rtl + model_sources())
+    except icarus.IcarusError as error:
+        raise BenchError(str(error)) from None
 
 
 def simulate(image, case, tables, folder):
-    log_file = folder / f"{case['name']}.log"
     try:
-        result = subprocess.run(["vvp", "-n", str(image)] + plusargs(case, tables), capture_output=True,
-                                text=True, timeout=RUN_SECONDS, cwd=folder)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"case {case['name']} ran out of its {RUN_SECONDS} s") from error
-    log_file.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"vvp failed in case {case['name']}:\n{result.stderr[-2000:]}")
-    return parse_log(result.stdout)
+        output = icarus.run_image(image, folder, plusargs(case, tables), RUN_SECONDS, f"{case['name']}.log",
+                                  f"case {case['name']}")
+    except icarus.IcarusError as error:
+        raise BenchError(str(error)) from None
+    return parse_log(output)
 
 
 def run(folder, tables=TABLES, names=None):

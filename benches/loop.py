@@ -190,8 +190,11 @@ def step_figures(ref, errors, step):
 
 # MODEL ON THE SAME STEP
 
-def model_scenario(codes, first_edge, release, step, step_cycle, start_error=None):
-    """The model's step scenario with the transistor run's codes, preset, phase and times."""
+def model_scenario(codes, first_edge, release, step, step_cycle, start_error=None, cycles_after=None,
+                   lead_cycles=0):
+    """The model's step scenario with the transistor run's codes, preset, phase and times. first_edge
+    is the first reference edge after release and step_cycle counts from it; lead_cycles reference
+    edges run before it."""
     return {
         "name": "step",
         "band": int(codes["band"]),
@@ -205,7 +208,8 @@ def model_scenario(codes, first_edge, release, step, step_cycle, start_error=Non
         "step_cycle": step_cycle,
         "step_time": step,
         "step_size": PHASE_STEP,
-        "cycles_after": int(PARAMS["after_cycles"]),
+        "cycles_after": int(PARAMS["after_cycles"] if cycles_after is None else cycles_after),
+        "lead_cycles": int(lead_cycles),
     }
 
 

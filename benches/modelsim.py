@@ -178,8 +178,11 @@ def step_plusargs(scenario):
     for key, low, high in (("band", 0, 7), ("trim", 0, 63), ("icode", 0, 15), ("n", 2, 31)):
         if not low <= scenario[key] <= high or scenario[key] != int(scenario[key]):
             raise ModelError(f"step scenario {key} = {scenario[key]} outside {low} to {high}")
+    lead = int(scenario.get("lead_cycles", 0))
+    if not 0 <= lead <= 8:
+        raise ModelError(f"step scenario lead_cycles = {lead} outside 0 to 8")
     if "first_edge" in scenario:
-        align = scenario["first_edge"] - 2 * T_REF
+        align = scenario["first_edge"] - (2 + lead) * T_REF
         release_delay = scenario.get("release", scenario["first_edge"] + 3e-9) - scenario["first_edge"]
     else:
         align = scenario.get("align", 100e-9)
@@ -189,7 +192,7 @@ def step_plusargs(scenario):
             f"+vctrl={scenario['vctrl_start']:.6f}", f"+start_error_ps={scenario['start_error'] * 1e12:.3f}",
             f"+align_ns={align * 1e9:.4f}", f"+release_delay_ps={release_delay * 1e12:.3f}",
             f"+step_cycle={int(scenario['step_cycle'])}", f"+step_ps={scenario['step_size'] * 1e12:.3f}",
-            f"+cycles_after={int(scenario['cycles_after'])}"]
+            f"+cycles_after={int(scenario['cycles_after'])}", f"+lead_cycles={lead}"]
 
 
 def loop_plusargs(scenario):

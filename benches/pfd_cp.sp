@@ -14,11 +14,11 @@ vvdd vdd 0 {vdd}
 vvdrv vdrv 0 {vdd} ; clock drivers, kept out of the power figure
 
 * REFERENCE AND FEEDBACK THROUGH KIT DRIVERS
-* fb runs 20 ps a cycle slower than ref, so its offset walks from -120 ps to +60 ps over 10 cycles.
-* The pump starts in preset, which brings the dump node to vctrl whatever state the flops power up in.
-* The first two cycles settle, and the post script pairs each later cycle with its measured offset.
+* fb runs 40 ps a cycle slower than ref, so its offset walks from -60 ps to +60 ps over 4 cycles.
+* The first cycle only clears the PFD flops, and the post script pairs each later cycle with its
+* measured offset (about -27, +13 and +53 ps after the drivers), which brackets the zero-charge point.
 vrefsrc refsrc 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
-vfbsrc fbsrc 0 pulse(0 {vdd} {1n-120p} {edge} {edge} {period/2-edge} {period+20p})
+vfbsrc fbsrc 0 pulse(0 {vdd} {1n-60p} {edge} {edge} {period/2-edge} {period+40p})
 xref_drv1 refin refsrc vdrv 0 sg13g2_inv_2
 xref_drv2 ref refin vdrv 0 sg13g2_inv_2
 xfb_drv1 fbin fbsrc vdrv 0 sg13g2_inv_2
@@ -34,11 +34,13 @@ xlpf vctrl 0 lpf
 xwide_load widq widqn ref wide vdd vdd 0 sg13g2_dfrbp_1
 
 * CONTROL INPUTS
-* Pump code 5 for the nominal 50 uA, pump enabled. The preset holds through the operating point
-* and is released before the first edge.
-vpre pre 0 pwl(0 {vdd} 0.02n {vdd} 0.05n 0)
+* Pump code 5 for the nominal 50 uA. en holds both currents in the dump node through the operating
+* point and the first reference cycle, whose edge pair clears the flops from whatever state they
+* power up in. The preset stays off, since its tail node recharges from vctrl for more than 60 ns
+* after a release (doc/failures/pfd_cp_preset_tail.rst).
+vpre pre 0 0
 vvpre vpre 0 0.6
-ven en 0 {vdd}
+ven en 0 pwl(0 0 3n 0 3.03n {vdd})
 vicode0 icode0 0 {vdd}
 vicode1 icode1 0 0
 vicode2 icode2 0 {vdd}
@@ -61,7 +63,7 @@ set wr_vecnames
 option numdgt=10
 foreach level 0.35 0.6 0.85
   alter vhold dc = $level
-  tran 2p 65n 0 20p
+  tran 2p 24.5n 0 20p
   wrdata pfd_cp_{$level}.txt v(ref) v(fb) i(vsense) i(vvdd)
   destroy all
 end

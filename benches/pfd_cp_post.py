@@ -9,7 +9,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from measure import clock, power, waves  # noqa: E402
 
 LEVELS = ("0.35", "0.6", "0.85")
-SETTLE_CYCLES = 2
+SETTLE_CYCLES = 1
+MEASURED_CYCLES = 3
 
 
 def cycle_charges(data, vdd):
@@ -17,7 +18,7 @@ def cycle_charges(data, vdd):
     t = data["time"]
     ref_edges = clock.crossings(t, data["v(ref)"], vdd / 2, "rise")
     fb_edges = clock.crossings(t, data["v(fb)"], vdd / 2, "rise")
-    if len(ref_edges) < SETTLE_CYCLES + 4:
+    if len(ref_edges) < SETTLE_CYCLES + MEASURED_CYCLES:
         raise ValueError(f"only {len(ref_edges)} reference edges")
     period = float(np.median(np.diff(ref_edges)))
     measured = clock.edge_errors(ref_edges, fb_edges)
@@ -39,7 +40,7 @@ def cycle_charges(data, vdd):
         if stop > t[-1]:
             break
         rows.append((offset, np.interp(stop, t, charge) - np.interp(start, t, charge), start, stop))
-    if len(rows) < 6:
+    if len(rows) < MEASURED_CYCLES:
         raise ValueError(f"only {len(rows)} whole measured cycles")
     return np.array(rows)
 

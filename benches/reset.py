@@ -3,11 +3,12 @@
 import os
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import icarus  # noqa: E402
+
 RTL = ROOT / "rtl"
 TESTBENCH = RTL / "tb" / "tb_reset.sv"
 OUTPUT_BITS = 34
@@ -53,24 +54,12 @@ def parse(text):
 
 
 def run(folder, rtl=RTL):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} not found")
-    image = folder / "tb_reset.vvp"
-    command = ["iverilog", "-g2012", "-o", str(image), "-s", "tb_reset"] + [str(f) for f in sources(rtl)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    (folder / "compile.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not image.is_file():
-        raise BenchError(f"iverilog failed:\n{result.stderr}")
     try:
-        result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                                timeout=RUN_SECONDS, cwd=folder)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"vvp ran out of its {RUN_SECONDS} s") from error
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"vvp failed:\n{result.stderr}")
-    return parse(result.stdout)
+        image = icarus.compile_image(folder, "tb_reset", sources(rtl))
+        output = icarus.run_image(image, folder, [], RUN_SECONDS, "run.log", "the reset test")
+    except icarus.IcarusError as error:
+        raise BenchError(str(error)) from None
+    return parse(output)
 
 
 def main():

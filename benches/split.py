@@ -24,6 +24,7 @@ CYCLES_CONTROL = BENCHES / "split_cycles_control.sp"
 VCTRL_POINTS = (0.35, 0.45, 0.6, 0.75, 0.85)
 T_ALIGN = loop.PARAMS["t_band"] + 3 * (loop.PARAMS["code_settle"] + loop.PARAMS["count_window"])  # as the whole loop aligns
 SETTLE_MAX_STEP = 100e-12
+LEAD_CYCLES = 2                 # reference edges before the first one after release
 SHARED = ["f_ref", "ratio", "icode", "trim", "vpreset", "ramp", "edge", "start_error", "settle_min", "settle_max",
           "lock_band", "phase_step", "settle_band", "after_min", "after_max"]
 
@@ -270,10 +271,11 @@ def settle_deck(env, table, trim):
     values = {name: loop.PARAMS[name] for name in SHARED}
     values |= {"vdd": float(env["SIGNOFF_VDD"]), "vlogic": float(env["SIGNOFF_VDD"]), "vcc": float(env["SIGNOFF_VCC"]),
                "trim": trim,
-               "t_ref": 1 / loop.F_REF, "t_align": T_ALIGN, "max_step": SETTLE_MAX_STEP,
+               "t_ref": 1 / loop.F_REF, "t_align": T_ALIGN, "max_step": SETTLE_MAX_STEP, "lead_cycles": LEAD_CYCLES,
                "t_stop": T_ALIGN + (loop.PARAMS["settle_max"] + loop.PARAMS["after_max"] + 26) / loop.F_REF}
     values |= table
-    control_names = ["vlogic", "t_ref", "ramp", "edge", "t_align", "t_stop", "max_step", "start_error", "settle_min",
+    control_names = ["vlogic", "t_ref", "ramp", "edge", "t_align", "t_stop", "max_step", "lead_cycles", "start_error",
+                     "settle_min",
                      "settle_max", "lock_band", "phase_step", "settle_band", "after_min", "after_max"]
     return "\n".join([
         "isarclk settling run with a behavioural oscillator",
@@ -333,8 +335,10 @@ def settle_run(env, folder, parameters, band, trim):
 
     # the model's step scenario with this run's codes, phase and times
     every_ref = clock.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
-    step_cycle = int(np.argmin(np.abs(every_ref - step)))
-    scenario = loop.model_scenario({"band": band, "trim": trim}, every_ref[0], release, step, step_cycle)
+    step_index = int(np.argmin(np.abs(every_ref - step)))
+    scenario = loop.model_scenario({"band": band, "trim": trim}, every_ref[LEAD_CYCLES], release, step,
+                                   step_index - LEAD_CYCLES, cycles_after=len(every_ref) - 1 - step_index,
+                                   lead_cycles=LEAD_CYCLES)
     return values, (scenario, ref, errors)
 
 

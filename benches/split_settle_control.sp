@@ -17,9 +17,14 @@ meas tran fb_last when v(fb)=$&half rise=last
 let t_before = fb_last - 1.5 * t_ref
 meas tran fb_before when v(fb)=$&half rise=1 td=$&t_before
 let t_fb = fb_last - fb_before
-let t_first = fb_last + 3 * t_fb - t_ref - start_error
+* The reference starts lead_cycles edges before the first edge after release, as a free-running
+* reference would, so the PFD pairs ref and fb edges normally when the pump is enabled. A first
+* edge that met a PFD still holding dn from the preset lost or kept the next fb edge by a few
+* hundred picoseconds, and the model and the transistors took opposite sides.
+let t_first = fb_last + (3 + lead_cycles) * t_fb - t_ref - start_error
+let t_lead = t_first - lead_cycles * t_ref
 let width = t_ref / 2 - edge
-alter @vref[pulse] = [ 0 $&vlogic $&t_first $&edge $&edge $&width $&t_ref ]
+alter @vref[pulse] = [ 0 $&vlogic $&t_lead $&edge $&edge $&width $&t_ref ]
 let t_release = t_first + 3e-9
 let t_high = t_release - ramp
 alter @vpre[pulse] = [ 0 $&vlogic 0 $&ramp 100p $&t_high 2 ]

@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in
 it and read only the requirements and the plan. A second reading of the plan
 added four cases (S1 to S4). Each finding below is a failing case worked by
 hand, with its severity, the fix taken into the design, and the test or run
-that covers it. Cases L1 to L8 come from the review of the first whole loop.
+that covers it. Cases L1 to L8 come from the review of the first whole loop,
+and C1 to C5 from the runs at every corner that followed.
 A run that does not yet cover every corner says so, and its rows stand in
 ``signoff/pending``.
 
@@ -37,11 +38,10 @@ A run that does not yet cover every corner says so, and its rows stand in
        only beyond band 0 or band 7 by more than 5 counts.
      - logic bench (benches/logic.py) with targets at 0.1, 0.5 and 0.9 of a
        band step and the failed calibrations beyond band 7 and band 0, with
-       the band tables of the block measurement at tt and fast; the slow
-       table is not recorded yet (pending). Model bench lock_time for every
-       n = 8 to 12 (11.1 us at tt). The planted fault
-       tests/faults/band_search_lower.patch keeps the lower band and fails
-       14 to 16 cases.
+       the band tables of the block measurement at tt, slow and fast. Model
+       bench lock_time for every n = 8 to 12 at every corner. The planted
+       fault tests/faults/band_search_lower.patch keeps the lower band and
+       fails 9 of the 37 cases.
    * - R3
      - 100 uA, 1 GHz/V, N = 24 and 4 kohm, 50 pF, 4 pF give 3.89 MHz,
        outside 2.7 to 3.3 MHz.
@@ -122,10 +122,15 @@ A run that does not yet cover every corner says so, and its rows stand in
      - Bands 9.5% apart spanning 22% give 2.30:1 against the 2.31:1 needed,
        so the search sets cal_fail at slow for n = 12 and at fast for n = 8.
      - high
-     - Bands about 11% apart, each spanning 24 to 43%.
-     - ring bench at tt, slow and fast (overlap at least 15%, range_high
-       3.75 GHz at slow); logic bench lock at n = 8 to 12 with the tt and fast
-       band tables; the slow table is pending.
+     - Bands about 11% apart, each spanning 24 to 43%. The model bench at
+       fast then showed band 0 at 2.70 GHz at the preset, 8 counts above
+       n = 8, so the bands are now 12.7 to 14.2% apart at tt (span 2.46) and
+       band 0 runs at 2.39 GHz at fast, band 7 at 3.78 GHz at slow
+       (doc/failures/ring_band_corner_spread.rst).
+     - ring bench at tt, slow and fast (overlap at least 14.0%, range_high
+       4.07 GHz at slow); logic bench lock at n = 8 to 12 with the band
+       tables of the block measurement at tt, slow and fast (37 cases, no
+       failure); model bench lock_time for every n at every corner.
    * - S4
      - cycles_count is feedback minus reference edges with a maximum of 0,
        so a chain dividing by 14 or a stopped chain passes.
@@ -183,8 +188,8 @@ A run that does not yet cover every corner says so, and its rows stand in
      - medium
      - The pump's switch gates are twice as strong, which removes about 8
        ps of net dn charge. iq_phase was not brought to 3.2 degrees.
-     - pfd_cp at slow, 30 samples (-18.9 to +35.8 ps); iq at tt, 30 samples
-       (3.92 deg, with the ring driving it).
+     - pfd_cp at slow, 30 samples (-21.0 to +35.3 ps); iq at tt, 30 samples
+       (3.94 deg, with the ring driving it).
    * - L7
      - v2i and cml2cmos had a supply port that no device used.
      - low
@@ -197,3 +202,46 @@ A run that does not yet cover every corner says so, and its rows stand in
      - benches/loop.sp and its control file are plain ngspice decks that
        benches/loop.py includes and parameterises.
      - loop bench.
+   * - C1
+     - At slow the block measurement's ring points failed their operating
+       points with KLU (NaN at the first time point, 14 of 120 points), so
+       the model and split benches printed nothing there.
+     - high
+     - The ring deck of the block measurement uses the sparse solver
+       (doc/failures/blocks_ring_klu_nan.rst).
+     - model and split benches at slow.
+   * - C2
+     - The model's PFD let its flops go 2 x 237 ps after both were set,
+       while the circuit holds them about 613 ps at tt. A feedback edge
+       600 ps after the reference was kept instead of lost, the model paired
+       every edge with the one before and slipped after release.
+     - high
+     - The block measurement measures the release of the PFD's reset and
+       the model holds its flops that long
+       (doc/failures/split_release_pairing.rst).
+     - unit test of the release measurement (tests/test_blocks.py); split
+       bench agreement at every corner.
+   * - C3
+     - The model's ring temperature coefficient came from a 20 K step, which
+       gave -5.8e-6 /K at fast against -4.8e-4 /K at tt, so the ramp to
+       125 C hardly moved the ring at fast.
+     - medium
+     - The coefficient is the chord to 27 C from a corner at either end of
+       the range, and to 125 C from tt.
+     - unit test (tests/test_blocks.py); model bench ramp rows at every
+       corner.
+   * - C4
+     - The pfd_cp deck released the preset before the first edge, and the
+       preset buffer's tail recharged from the pump output for over 60 ns,
+       which read as pump charge at 0.85 V (2.6 to 5.6 ps).
+     - medium
+     - The pump is held by en through the first edge pair instead, and the
+       sweep is three cycles at 40 ps (doc/failures/pfd_cp_preset_tail.rst).
+     - pfd_cp at slow, 30 samples.
+   * - C5
+     - With the bands 13.5% apart, the iq bench's band search swung between
+       bands 4 and 5 for a target near their middle and ran the ring at
+       3.84 GHz in 6 of 30 samples.
+     - low
+     - The search refuses a step back to the band it has just left.
+     - iq at tt, 30 samples.

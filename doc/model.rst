@@ -19,10 +19,10 @@ Blocks
      - Model
    * - pfd.sv
      - pfd
-     - up is set by ref, dn by fb. Both clear ``pfd_reset_s`` after both are high, and edges in the
-       following ``pfd_reset_s`` are lost. The up sampler reads up ``pfd_reset_s + pfd_wide_lag_s``
-       after ref, the dn sampler reads dn ``pfd_reset_s + pfd_wide_lead_s`` after fb, and wide is
-       their OR.
+     - up is set by ref, dn by fb. Both clear ``pfd_reset_s`` after both are high, and edges are
+       lost until ``pfd_release_s`` after that, when the circuit's reset lets go. The up sampler
+       reads up ``pfd_reset_s + pfd_wide_lag_s`` after ref, the dn sampler reads dn
+       ``pfd_reset_s + pfd_wide_lead_s`` after fb, and wide is their OR.
    * - cp.sv
      - cp
      - I = up I_up(vctrl) - dn I_dn(vctrl). Each current is interpolated through 0.35, 0.6 and
@@ -83,7 +83,8 @@ Simplifications
 * The pump current is taken at the switching edge and held through the pulse. Its fall outside
   0.35 to 0.85 V is assumed, not measured, and serves only to keep vctrl between the rails.
 * The bias follows bias_en at once. The logic waits 1 us, against 231 ns measured at tt.
-* Temperature acts on the ring alone, through the coefficient measured 20 K from the corner.
+* Temperature acts on the ring alone, through one coefficient: the chord from the corner to
+  27 C, or from 27 C to 125 C at tt.
 * The slip hook drops one fb edge, which is what the loss of a whole reference period in the
   ring looks like to the PFD and to fb4.
 

@@ -8,7 +8,7 @@ module pfd import isarclk_params::*; (
   output logic dn = 1'b0,
   output logic wide
 );
-  real t_reset, t_sample_up, t_sample_dn;  // ps
+  real t_reset, t_release, t_sample_up, t_sample_dn;  // ps
   logic resetting = 1'b0;
   logic wide_up = 1'b0, wide_dn = 1'b0;
 
@@ -16,6 +16,8 @@ module pfd import isarclk_params::*; (
   // measured threshold sets wide exactly beyond it, with fb lagging and with fb leading.
   initial begin
     t_reset = param("pfd_reset_s") * 1e12;
+    t_release = param("pfd_release_s") * 1e12;
+    if (t_release <= t_reset) $fatal(1, "the PFD reset lets go before its pulses end");
     t_sample_up = t_reset + param("pfd_wide_lag_s") * 1e12;
     t_sample_dn = t_reset + param("pfd_wide_lead_s") * 1e12;
   end
@@ -25,14 +27,16 @@ module pfd import isarclk_params::*; (
   always @(posedge fb) if (!resetting) dn = 1'b1;
 
   // RESET PATH
-  // Edges that arrive while the flops are held in reset are lost, as in the circuit.
+  // The flops stay in reset until the reset has come back through its delay gate, well after the
+  // pulses end, and an edge in that time is lost as in the circuit. With dn left set by the
+  // preset, this swallows the first fb edge after a late reference edge.
   always begin
     wait (up && dn);
     resetting = 1'b1;
     #(t_reset);
     up = 1'b0;
     dn = 1'b0;
-    #(t_reset);
+    #(t_release - t_reset);
     resetting = 1'b0;
   end
 

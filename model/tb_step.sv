@@ -40,7 +40,7 @@ module tb_step;
 
   real t_fb = 0.0;
   real vctrl_start, start_error, align_at, release_delay, step, t_first;
-  integer n, step_cycle, cycles_after;
+  integer n, step_cycle, cycles_after, lead;
 
   always @(posedge fb) t_fb = $realtime;
 
@@ -57,21 +57,22 @@ module tb_step;
     step_cycle = required("step_cycle");
     step = required_real("step_ps");
     cycles_after = required("cycles_after");
+    lead = required("lead_cycles");
 
     // PRESET
     #1 dut.filter.charge(vctrl_start);
     #(align_at - 1.0);
 
-    // REFERENCE PHASE, fb lagging by the start error
+    // REFERENCE PHASE, fb lagging by the start error at the first edge after release
     if (t_fb <= 0.0) $fatal(1, "no fb edge before %.0f ps", align_at);
-    t_first = t_fb + 2.0 * T_REF - start_error;
-    #(t_first - $realtime);
+    t_first = t_fb + (2.0 + lead) * T_REF - start_error;
+    #(t_first - lead * T_REF - $realtime);
     fork
       begin
-        #(release_delay) pre = 1'b0;
+        #(lead * T_REF + release_delay) pre = 1'b0;
         cp_en = 1'b1;
       end
-      for (int k = 0; k < step_cycle + cycles_after; k++) begin
+      for (int k = -lead; k <= step_cycle + cycles_after; k++) begin
         #(t_first + k * T_REF - (k >= step_cycle ? step : 0.0) - $realtime) ref_clk = 1'b1;
         #(T_REF / 2.0) ref_clk = 1'b0;
       end

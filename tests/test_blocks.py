@@ -185,10 +185,10 @@ def test_temperature_coefficient_sign_and_order():
         blocks.temperature_coefficient(1e9, 27.0, 1e9, 27.0)
 
 
-def test_other_temperature_stays_inside_the_range():
-    assert blocks.other_temperature(125.0) == 105.0
-    assert blocks.other_temperature(-40.0) == -20.0
-    assert blocks.other_temperature(27.0) == 47.0
+def test_other_temperature_spans_a_chord():
+    assert blocks.other_temperature(125.0) == 27.0
+    assert blocks.other_temperature(-40.0) == 27.0
+    assert blocks.other_temperature(27.0) == 125.0
 
 
 def test_aitken_limit():
@@ -335,6 +335,24 @@ def test_pulse_widths_known():
     v = np.where((t % 5e-9 > 1e-9) & (t % 5e-9 < 1.24e-9), 1.2, 0.0)
     widths = blocks.pulse_widths(t, v, 0.6, 0, 10e-9)
     assert widths == pytest.approx([0.24e-9, 0.24e-9], abs=2e-12)
+
+
+def test_release_delays_known():
+    t = np.linspace(0, 10e-9, 10001)
+    up = np.where((t % 5e-9 > 1e-9) & (t % 5e-9 < 1.24e-9), 1.2, 0.0)
+    rstb = np.where((t % 5e-9 > 1.2e-9) & (t % 5e-9 < 1.9e-9), 0.0, 1.2)
+    delays = blocks.release_delays(t, up, rstb, 0.6, 0, 10e-9)
+    assert delays == pytest.approx([0.9e-9, 0.9e-9], abs=2e-12)
+    # the reset's fall is not its release
+    assert blocks.release_delays(t, up, 1.2 - rstb, 0.6, 0, 10e-9) == pytest.approx([0.2e-9, 0.2e-9], abs=2e-12)
+
+
+def test_release_delays_without_release_fails():
+    t = np.linspace(0, 10e-9, 10001)
+    up = np.where((t > 1e-9) & (t < 1.24e-9), 1.2, 0.0)
+    rstb = np.where(t > 1.2e-9, 0.0, 1.2)
+    with pytest.raises(BenchError):
+        blocks.release_delays(t, up, rstb, 0.6, 0, 10e-9)
 
 
 # PARAMETER FILE AND BAND TABLES

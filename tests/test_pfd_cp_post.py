@@ -22,14 +22,15 @@ def square(t, rises):
     return v
 
 
-def bench_wave(zero, stop=65e-9, step=2e-12):
-    """A sweep as the deck runs it: fb 20 ps a cycle slower, and a net charge each cycle of
-    SLOPE times the offset beyond zero, delivered 100 ps after the reference edge."""
+def bench_wave(zero, stop=24.5e-9, step=2e-12):
+    """A sweep as the deck runs it: fb 40 ps a cycle slower, the pump disabled in the first cycle,
+    and a net charge each later cycle of SLOPE times the offset beyond zero, delivered 100 ps
+    after the reference edge."""
     t = np.arange(0, stop, step)
-    ref = 1e-9 + PERIOD * np.arange(10)
-    fb = 1e-9 - 120e-12 + (PERIOD + 20e-12) * np.arange(10)
+    ref = 1e-9 + PERIOD * np.arange(4)
+    fb = 1e-9 - 60e-12 + (PERIOD + 40e-12) * np.arange(4)
     current = np.zeros_like(t)
-    for edge, fb_edge in zip(ref, fb):
+    for edge, fb_edge in list(zip(ref, fb))[1:]:
         charge = SLOPE * ((fb_edge - edge) - zero)
         window = (t >= edge + 100e-12) & (t < edge + 300e-12)
         current[window] += charge / 200e-12
@@ -43,19 +44,27 @@ def write_wave(path, data):
     np.savetxt(path, rows, header=" ".join(names), comments="")
 
 
-@pytest.mark.parametrize("zero", [12e-12, -33e-12])
+@pytest.mark.parametrize("zero", [12e-12, -17e-12, 38e-12])
 def test_zero_charge_offset_known_answer(zero):
     rows = pfd_cp_post.cycle_charges(bench_wave(zero), VDD)
-    assert len(rows) == 8
+    assert len(rows) == 3
     assert pfd_cp_post.zero_offset(rows[:, 0], rows[:, 1]) == pytest.approx(zero, abs=0.5e-12)
 
 
 def test_charges_follow_the_offset_sign():
     rows = pfd_cp_post.cycle_charges(bench_wave(0.0), VDD)
     # fb lagging gives positive offsets and, here, positive charge
-    assert rows[0, 0] == pytest.approx(-80e-12, abs=2e-12)
+    assert rows[0, 0] == pytest.approx(-20e-12, abs=2e-12)
     assert rows[-1, 0] == pytest.approx(60e-12, abs=2e-12)
     assert rows[0, 1] == pytest.approx(SLOPE * rows[0, 0], rel=0.02)
+
+
+def test_disabled_first_cycle_is_not_measured():
+    # The first cycle carries no charge at -60 ps, which would read as a second crossing.
+    rows = pfd_cp_post.cycle_charges(bench_wave(-40e-12), VDD)
+    assert np.min(rows[:, 0]) > -30e-12
+    with pytest.raises(ValueError):
+        pfd_cp_post.zero_offset(rows[:, 0], rows[:, 1])
 
 
 def test_reversed_slope_has_no_crossing():
@@ -74,7 +83,7 @@ def test_zero_outside_the_sweep_fails():
 
 def test_short_run_fails():
     with pytest.raises(ValueError):
-        pfd_cp_post.cycle_charges(bench_wave(0.0, stop=40e-9), VDD)
+        pfd_cp_post.cycle_charges(bench_wave(0.0, stop=18e-9), VDD)
 
 
 def run_main(tmp_path, monkeypatch, capsys, zeros):
@@ -90,7 +99,7 @@ def run_main(tmp_path, monkeypatch, capsys, zeros):
     return figures
 
 
-@pytest.mark.parametrize("zeros,worst", [((20e-12, -25e-12, 5e-12), -25.0), ((-20e-12, 25e-12, 5e-12), 25.0)])
+@pytest.mark.parametrize("zeros,worst", [((15e-12, -18e-12, 5e-12), -18.0), ((-18e-12, 25e-12, 5e-12), 25.0)])
 def test_main_prints_the_worst_level_in_either_order(tmp_path, monkeypatch, capsys, zeros, worst):
     figures = run_main(tmp_path, monkeypatch, capsys, zeros)
     assert figures["static_error_ps"] == pytest.approx(worst, abs=0.5)
