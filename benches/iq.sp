@@ -87,13 +87,10 @@ let vdd_level = @vvdd[dc]
 * BAND AND CONTROL VOLTAGE FOR 3.6 GHZ
 * Short runs from band 5 at 0.6 V step the band until the ring lies within
 * half a band of 3.6 GHz, then step vctrl until a step is under 3 %. The
-* 13.5 % band spacing and a tuning gain of 0.6 of the frequency per volt only
-* guide the steps. A step back to the band just left is refused, because a
-* target near the middle between two bands made the search swing between
-* them. The ring reads about 1 % slow this early, and the post script checks
-* the frequency that the long run reaches.
+* 11 % band spacing and a tuning gain of 0.6 of the frequency per volt only
+* guide the steps. The ring reads about 1 % slow this early, and the post
+* script checks the frequency that the long run reaches.
 let band = 5
-let previous = -1
 let vc = 0.6
 let search = 0
 while search < 4
@@ -112,18 +109,13 @@ while search < 4
   meas tran t_first when vd=0 rise=1 td=1n
   meas tran t_last when vd=0 rise=4 td=1n
   let ratio = 3.6e9 * (t_last - t_first) / 3
-  let shift = floor(ln(ratio) / ln(1.135) + 0.5)
+  let shift = floor(ln(ratio) / ln(1.11) + 0.5)
   if shift + band > 7
     let shift = 7 - band
   end
   if shift + band < 0
     let shift = -band
   end
-  let next = band + shift
-  if next = previous
-    let shift = 0
-  end
-  let previous = band
   set shift_now = "$&shift"
   set ratio_now = "$&ratio"
   destroy all

@@ -5,7 +5,10 @@ The sign-off corners pair slow transistors with the hot end and high-resistance 
 fast transistors with the cold end and low-resistance passives. The specification's ranges also
 allow the crossings, so each block's shortest bench was run once at four more corners, outside
 CI, with ``make crossings`` (signoff/crossings/isarclk_crossings.toml). Every figure is from the
-schematic with no mismatch samples.
+schematic with no mismatch samples. These runs came before the ring's bands were respaced
+(doc/failures/ring_band_corner_spread.rst) and before the pfd_cp sweep was shortened
+(doc/failures/pfd_cp_preset_tail.rst); the iq and pfd_cp figures below have not been taken
+again since.
 
 .. list-table::
    :header-rows: 1

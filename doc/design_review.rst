@@ -6,7 +6,7 @@ it and read only the requirements and the plan. A second reading of the plan
 added four cases (S1 to S4). Each finding below is a failing case worked by
 hand, with its severity, the fix taken into the design, and the test or run
 that covers it. Cases L1 to L8 come from the review of the first whole loop,
-and C1 to C5 from the runs at every corner that followed.
+and C1 to C4 from the runs at every corner that followed.
 A run that does not yet cover every corner says so, and its rows stand in
 ``signoff/pending``.
 
@@ -41,7 +41,7 @@ A run that does not yet cover every corner says so, and its rows stand in
        the band tables of the block measurement at tt, slow and fast. Model
        bench lock_time for every n = 8 to 12 at every corner. The planted
        fault tests/faults/band_search_lower.patch keeps the lower band and
-       fails 9 of the 37 cases.
+       fails 14 to 16 cases.
    * - R3
      - 100 uA, 1 GHz/V, N = 24 and 4 kohm, 50 pF, 4 pF give 3.89 MHz,
        outside 2.7 to 3.3 MHz.
@@ -124,13 +124,13 @@ A run that does not yet cover every corner says so, and its rows stand in
      - high
      - Bands about 11% apart, each spanning 24 to 43%. The model bench at
        fast then showed band 0 at 2.70 GHz at the preset, 8 counts above
-       n = 8, so the bands are now 12.7 to 14.2% apart at tt (span 2.46) and
-       band 0 runs at 2.39 GHz at fast, band 7 at 3.78 GHz at slow
+       n = 8, so the fault stands at fast. A respacing to 13.5% mended it
+       but moved the bandwidth and the release at tt and was taken back
        (doc/failures/ring_band_corner_spread.rst).
-     - ring bench at tt, slow and fast (overlap at least 14.0%, range_high
-       4.07 GHz at slow); logic bench lock at n = 8 to 12 with the band
-       tables of the block measurement at tt, slow and fast (37 cases, no
-       failure); model bench lock_time for every n at every corner.
+     - ring bench at tt, slow and fast (overlap at least 15%, range_high
+       3.75 GHz at slow); logic bench lock at n = 8 to 12 with the band
+       tables of the block measurement at tt, slow and fast (n = 8 fails at
+       fast, pending); model bench lock_time for every n at every corner.
    * - S4
      - cycles_count is feedback minus reference edges with a maximum of 0,
        so a chain dividing by 14 or a stopped chain passes.
@@ -189,7 +189,7 @@ A run that does not yet cover every corner says so, and its rows stand in
      - The pump's switch gates are twice as strong, which removes about 8
        ps of net dn charge. iq_phase was not brought to 3.2 degrees.
      - pfd_cp at slow, 30 samples (-21.0 to +35.3 ps); iq at tt, 30 samples
-       (3.94 deg, with the ring driving it).
+       (3.92 deg, with the ring driving it).
    * - L7
      - v2i and cml2cmos had a supply port that no device used.
      - low
@@ -238,10 +238,3 @@ A run that does not yet cover every corner says so, and its rows stand in
      - The pump is held by en through the first edge pair instead, and the
        sweep is three cycles at 40 ps (doc/failures/pfd_cp_preset_tail.rst).
      - pfd_cp at slow, 30 samples.
-   * - C5
-     - With the bands 13.5% apart, the iq bench's band search swung between
-       bands 4 and 5 for a target near their middle and ran the ring at
-       3.84 GHz in 6 of 30 samples.
-     - low
-     - The search refuses a step back to the band it has just left.
-     - iq at tt, 30 samples.

@@ -19,27 +19,25 @@ xms es ictl vss vss sg13_hv_nmos w=2u l=1u m=17 as=0.68p ad=0.68p ps=4.68u pd=4.
 xml el vlat vss vss sg13_hv_nmos w=2u l=1u m=17 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 17:1 of the vlat diode
 
 * FIXED LOAD
-xcp0 outp vss cap_cmim w=3.79u l=3.79u  $ 21.5 fF sets the top band
-xcn0 outn vss cap_cmim w=3.79u l=3.79u
+xcp0 outp vss cap_cmim w=4.32u l=4.32u  $ 28 fF sets the top band
+xcn0 outn vss cap_cmim w=4.32u l=4.32u
 
 * BAND CAPACITORS
-* Sized from simulation for 14 % between bands at tt. At the preset vctrl, band 0 then runs at 2.4 GHz at fast
-* and band 7 at 3.78 GHz at slow. A switched capacitor moves the delay less while few others are in, so the
-* sizes dip in the middle.
-xcp1 outp cp1 cap_cmim w=3.72u l=3.72u  $ 20.8 fF
-xcn1 outn cn1 cap_cmim w=3.72u l=3.72u
-xcp2 outp cp2 cap_cmim w=3.54u l=3.54u  $ 18.8 fF
-xcn2 outn cn2 cap_cmim w=3.54u l=3.54u
-xcp3 outp cp3 cap_cmim w=3.40u l=3.40u  $ 17.3 fF
-xcn3 outn cn3 cap_cmim w=3.40u l=3.40u
-xcp4 outp cp4 cap_cmim w=3.31u l=3.31u  $ 16.4 fF
-xcn4 outn cn4 cap_cmim w=3.31u l=3.31u
-xcp5 outp cp5 cap_cmim w=3.28u l=3.28u  $ 16.1 fF
-xcn5 outn cn5 cap_cmim w=3.28u l=3.28u
-xcp6 outp cp6 cap_cmim w=3.31u l=3.31u  $ 16.4 fF
-xcn6 outn cn6 cap_cmim w=3.31u l=3.31u
-xcp7 outp cp7 cap_cmim w=3.39u l=3.39u  $ 17.2 fF
-xcn7 outn cn7 cap_cmim w=3.39u l=3.39u
+* Sized from simulation for 11 % between bands. The delay grows faster than the load, so the steps are nearly equal.
+xcp1 outp cp1 cap_cmim w=3.17u l=3.17u  $ 15.1 fF
+xcn1 outn cn1 cap_cmim w=3.17u l=3.17u
+xcp2 outp cp2 cap_cmim w=3.12u l=3.12u  $ 14.6 fF
+xcn2 outn cn2 cap_cmim w=3.12u l=3.12u
+xcp3 outp cp3 cap_cmim w=3.04u l=3.04u  $ 13.9 fF
+xcn3 outn cn3 cap_cmim w=3.04u l=3.04u
+xcp4 outp cp4 cap_cmim w=2.98u l=2.98u  $ 13.3 fF
+xcn4 outn cn4 cap_cmim w=2.98u l=2.98u
+xcp5 outp cp5 cap_cmim w=2.91u l=2.91u  $ 12.7 fF
+xcn5 outn cn5 cap_cmim w=2.91u l=2.91u
+xcp6 outp cp6 cap_cmim w=2.91u l=2.91u  $ 12.7 fF
+xcn6 outn cn6 cap_cmim w=2.91u l=2.91u
+xcp7 outp cp7 cap_cmim w=2.92u l=2.92u  $ 12.8 fF
+xcn7 outn cn7 cap_cmim w=2.92u l=2.92u
 
 * BAND SWITCHES
 xsp1 cp1 sel1 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 0.5 kohm on, small beside 1/(wC)

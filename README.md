@@ -32,15 +32,15 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 
 | Row | Figure | Limit | Result | Source, bench, corners |
 |---|---|---|---|---|
-| range_low | lowest band at 0.35 V | at most 2.4 GHz | 1.97 GHz (fast) | schematic, ring, tt slow fast |
-| range_high | highest band at 0.85 V | at least 3.6 GHz | 4.07 GHz (slow) | schematic, ring, tt slow fast |
-| band_overlap | smallest overlap of neighbouring bands | at least 8% | 14.0% (slow) | schematic, ring, tt slow fast |
-| trim_lsb | largest trim step | at most 0.25% | 0.207% (fast) | schematic, ring, tt slow fast |
-| trim_monotonic | smallest trim step | at least 0 | 0.094% (slow) | schematic, ring, tt slow fast |
+| range_low | lowest band at 0.35 V | at most 2.4 GHz | 2.24 GHz (fast) | schematic, ring, tt slow fast |
+| range_high | highest band at 0.85 V | at least 3.6 GHz | 3.75 GHz (slow) | schematic, ring, tt slow fast |
+| band_overlap | smallest overlap of neighbouring bands | at least 8% | 15.0% (slow) | schematic, ring, tt slow fast |
+| trim_lsb | largest trim step | at most 0.25% | 0.143% (fast) | schematic, ring, tt slow fast |
+| trim_monotonic | smallest trim step | at least 0 | 0.097% (slow) | schematic, ring, tt slow fast |
 | ring_vce | largest VCE in the ring | at most 1.6 V | 1.06 V (fast) | schematic, ring, tt slow fast |
 | static_phase_error | offset at zero net pump charge | -50 to 50 ps | -21.0 to +35.3 ps, 30 samples | schematic, pfd_cp, slow |
-| iq_phase | largest deviation from 90 degrees | at most 4 deg | 3.94 deg, 30 samples | schematic, iq (ring-driven), tt |
-| duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 49.8 to 51.0%, 30 samples | schematic, iq, tt |
+| iq_phase | largest deviation from 90 degrees | at most 4 deg | 3.92 deg, 30 samples | schematic, iq (ring-driven), tt |
+| duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 49.8 to 50.9%, 30 samples | schematic, iq, tt |
 | iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.21 V (fast) | schematic, iq, tt slow fast |
 | chain_glitches | divided periods of neither ratio | 0 | 0 of 92 or 93 periods at each corner | schematic, mmd, tt slow fast |
 | lock_typical | largest phase error, ten cycles before the step | at most 100 ps | 8.4 ps (first loop run) | schematic, loop, tt |
@@ -57,7 +57,7 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | ratio_glitches | periods of neither ratio across changes of n | 0 | 0 of 6858 at tt | model, model, tt (slow and fast pending) |
 | bandwidth | closed loop at n = 12 | 2.7 to 3.3 MHz | 3.08 MHz (59.3 deg) | model, model, tt |
 | reset_test | outputs unknown after reset | 0 | 0 of 34 bits | RTL, reset (Icarus) |
-| logic_bench, logic_cases | self-checking logic bench | 0 failures, at least 6 cases | 0 failures in 37 cases | RTL and model, logic (band tables of the block measurement at tt, slow and fast) |
+| logic_bench, logic_cases | self-checking logic bench | 0 failures, at least 6 cases | pending: 1 failure in 37 cases (n = 8 with the fast band table sets cal_fail); 37 cases met | RTL and model, logic (band tables of the block measurement at tt, slow and fast) |
 | wide_large_error (own) | wide set for a 3 ns error, fb lagging and leading | 1 | 1 at each corner | schematic, pfd_wide, tt slow fast |
 | wide_small_error (own) | wide set for a 200 ps error | 0 | 0 at each corner | schematic, pfd_wide, tt slow fast |
 | bias_startup (own) | bias settled after a 1 ns supply ramp | at most 100 ns | 42.2 ns (tt), 42.9 ns (slow), 33.2 ns (fast) | schematic, bias_ramp, tt slow fast |
