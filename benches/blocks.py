@@ -260,9 +260,8 @@ def temperature_coefficient(f_other, t_other, f_base, t_base):
 
 
 def other_temperature(temp_c):
-    """27 C for a corner at an end of the range, 125 C for one at 27 C. A 20 K step from -40 C
-    gave -5.8e-6 /K at fast against -4.8e-4 /K at tt, so the model's ramp hardly moved the ring,
-    and the far end failed its operating point at slow and -40 C."""
+    """27 C for a corner at an end of the range, 125 C for one at 27 C: a chord over most of the
+    model's temperature ramp. The far end failed its operating point at slow and -40 C."""
     return TEMP_HOT if abs(temp_c - TEMP_ROOM) < 1 else TEMP_ROOM
 
 

@@ -222,12 +222,14 @@ A run that does not yet cover every corner says so, and its rows stand in
      - unit test of the release measurement (tests/test_blocks.py); split
        bench agreement at every corner.
    * - C3
-     - The model's ring temperature coefficient came from a 20 K step, which
-       gave -5.8e-6 /K at fast against -4.8e-4 /K at tt, so the ramp to
-       125 C hardly moved the ring at fast.
-     - medium
-     - The coefficient is the chord to 27 C from a corner at either end of
-       the range, and to 125 C from tt.
+     - The ring's temperature coefficient from a 20 K step read -5.8e-6 /K
+       at fast against -4.8e-4 /K at tt, which looked like a measuring
+       fault in the model's temperature ramp.
+     - low
+     - The coefficient is now the chord to 27 C from a corner at either end
+       of the range, and to 125 C from tt, over most of the ramp. At fast
+       it reads -1.8e-5 /K, so the ring is nearly flat there and the small
+       figure was real.
      - unit test (tests/test_blocks.py); model bench ramp rows at every
        corner.
    * - C4

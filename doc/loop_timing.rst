@@ -116,6 +116,55 @@ minutes of wall time. The transistor run had 21 CPU minutes after 28
 minutes of wall time, because for the first half hour the block benches
 held every core, and it ran at full speed after that.
 
+CI run
+------
+
+A clean-clone run of ``.ci/run`` with an empty HOME on this 8-core machine
+gave the figures below (CPU seconds of each ngspice or Icarus run as the
+benches print them). The block measurement now runs its ring deck with
+ngspice's sparse solver (doc/failures/blocks_ring_klu_nan.rst), which costs
+about a third more than KLU, and pfd_cp sweeps three cycles instead of ten.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+   * - model: block measurement, every band
+     - 664
+     - 671
+     - 1,089
+   * - model: the model's runs
+     - 38
+     - 36
+     - 37
+   * - split: block measurement near 3.6 GHz
+     - 524
+     - 513
+     - 884
+   * - split: settling run (accepted points)
+     - 450 (34,485)
+     - 542 (39,723)
+     - 369 (30,789)
+   * - split: ten cycles on transistors (accepted points)
+     - 714 (33,557)
+     - 698 (34,034)
+     - 880 (33,931)
+   * - loop (accepted points)
+     - 3,447 (161,734)
+     -
+     -
+
+The loop bench reached lock_error 78.8 ps, start_error 617 ps, a reference
+spur of -73.2 dBc and 25.3 mW in band 5 at trim 0. The whole run of
+``.ci/run`` took 63.5 minutes of wall time and 311 CPU minutes (user and
+system time of all its processes), over the 240 CPU minutes planned. The
+block measurement takes about 72 of them in the model and split benches at
+three corners, and the loop bench 66 with its own block measurement near
+3.6 GHz (522 CPU s).
+
 What follows from it
 --------------------
 

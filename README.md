@@ -43,19 +43,19 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 49.8 to 50.9%, 30 samples | schematic, iq, tt |
 | iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.21 V (fast) | schematic, iq, tt slow fast |
 | chain_glitches | divided periods of neither ratio | 0 | 0 of 92 or 93 periods at each corner | schematic, mmd, tt slow fast |
-| lock_typical | largest phase error, ten cycles before the step | at most 100 ps | 8.4 ps (first loop run) | schematic, loop, tt |
-| lock_start | phase error at release | at least 500 ps | 765 ps (first loop run) | schematic, loop, tt |
-| ref_spur | reference spur at the ring output | at most -35 dBc | -77 dBc (first loop run) | schematic, loop, tt |
-| power | both supplies in lock, 3.6 GHz | at most 40 mW | 23.1 mW (first loop run) | schematic, loop, tt |
+| lock_typical | largest phase error, ten cycles before the step | at most 100 ps | 78.8 ps | schematic, loop, tt |
+| lock_start | phase error at release | at least 500 ps | 617 ps | schematic, loop, tt |
+| ref_spur | reference spur at the ring output | at most -35 dBc | -73.2 dBc | schematic, loop, tt |
+| power | both supplies in lock, 3.6 GHz | at most 40 mW | 25.3 mW | schematic, loop, tt |
 | agree_peak, agree_settle | model against transistors on the 1 ns step | at most 20% | pending: the run ends 20 cycles after the step, before it settles (signoff/pending) | model and schematic, loop, tt |
-| lock_corners, lock_corners_start | settling run, last ten cycles and start | 100 ps, 500 ps | 42.8 ps, 564 ps at tt | schematic front end with fitted oscillator, split, tt (slow and fast pending) |
-| agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 11.2%, 6.3% at tt | model and schematic, split, tt (slow and fast pending) |
-| cycles_count, cycles_sign | ten cycles on transistors from lock | 0, 1 | 0, 1 at tt | schematic, split, tt (slow and fast pending) |
-| loop_vce | largest VCE in the whole IP | at most 1.6 V | 1.570 V at tt | schematic, split, tt (slow and fast pending) |
-| lock_time | reset to lock, worst of n = 8 to 12 | at most 20 us | 11.1 us at tt | model, model, tt (slow and fast pending) |
-| ramp_slips, ramp_error | -40 to 125 C over 1 ms | 0, at most 200 ps | 0, 84.9 ps at tt | model, model, tt (slow and fast pending) |
-| ratio_glitches | periods of neither ratio across changes of n | 0 | 0 of 6858 at tt | model, model, tt (slow and fast pending) |
-| bandwidth | closed loop at n = 12 | 2.7 to 3.3 MHz | 3.08 MHz (59.3 deg) | model, model, tt |
+| lock_corners, lock_corners_start | settling run, last ten cycles and start | 100 ps, 500 ps | 43.9 ps (tt), 24.8 ps (slow), 39.4 ps (fast); at least 561 ps | schematic front end with fitted oscillator, split, tt slow fast |
+| agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 1.3%, 2.7% (tt); 7.9%, 6.5% (slow); 11.1%, 6.9% (fast) | model and schematic, split, tt slow fast |
+| cycles_count, cycles_sign | ten cycles on transistors from lock | 0, 1 | 0 at every corner; sign 1 at tt and fast, not met at slow (0) | schematic, split, tt slow fast |
+| loop_vce | largest VCE in the whole IP | at most 1.6 V | 1.570 V (tt), 1.364 V (slow); not met at fast (1.700 V) | schematic, split, tt slow fast |
+| lock_time | reset to lock, worst of n = 8 to 12 | at most 20 us | 11.1 us (tt), 11.1 us (slow); not met at fast (cal_fail at n = 8) | model, model, tt slow fast |
+| ramp_slips, ramp_error | -40 to 125 C over 1 ms | 0, at most 200 ps | 0 at every corner; 84.7 ps (tt), 0.2 ps (fast), not met at slow (480 ps) | model, model, tt slow fast |
+| ratio_glitches | periods of neither ratio across changes of n | 0 | 0 at every corner (6843, 5767 and 10617 periods) | model, model, tt slow fast |
+| bandwidth | closed loop at n = 12 | 2.7 to 3.3 MHz | 3.08 MHz (59.3 deg); 2.10 MHz at slow and 3.79 MHz at fast (stretch row) | model, model, tt |
 | reset_test | outputs unknown after reset | 0 | 0 of 34 bits | RTL, reset (Icarus) |
 | logic_bench, logic_cases | self-checking logic bench | 0 failures, at least 6 cases | pending: 1 failure in 37 cases (n = 8 with the fast band table sets cal_fail); 37 cases met | RTL and model, logic (band tables of the block measurement at tt, slow and fast) |
 | wide_large_error (own) | wide set for a 3 ns error, fb lagging and leading | 1 | 1 at each corner | schematic, pfd_wide, tt slow fast |
@@ -67,25 +67,24 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | chain_switch_gate_voltage (own) | first cell's switch-gate node | at most 1.32 V | 1.30 V (fast) | schematic, mmd, tt slow fast |
 | chain_lv_voltage (own) | any two terminals of any sg13_lv device in the chain | at most 1.32 V | not met: 1.52 V (fast) | schematic, mmd, tt slow fast |
 
-The loop figures marked (first loop run) come from the whole transistor loop before this
-round's changes to the bias start-up, the I/Q divider's input and the output buffers; the
-loop bench now runs on the final circuits in CI. The model figures at tt come from `signoff sim signoff/isarclk.toml model --corner tt`, the
-split figures from the same command with the split bench, and the loop figures from the loop
-bench at tt, all on the schematic as it stands. At slow the block measurement stops (the ring
-points from their operating points at 125 C are not monotonic in vctrl, and then the bias
-block finds no operating point), so the model and split benches print nothing there, and the
-logic bench lacks the slow band table. The fast corner of the model bench has not run whole
-outside CI. The split bench's settling run keeps the PFD, pump, filter, window comparator,
-V-to-I and bias on transistors and replaces the ring and dividers with an XSPICE oscillator
-fitted to the block measurement, as the specification allows for that run.
+The loop, model and split figures come from the loop, model and split benches of a
+clean-clone run of `.ci/run` (the same figures as
+`signoff sim signoff/isarclk.toml model --corner X`), all on the schematic as it stands. The
+split bench's settling run keeps the PFD, pump, filter, window comparator, V-to-I and bias on
+transistors and replaces the ring and dividers with an XSPICE oscillator fitted to the block
+measurement, as the specification allows for that run. At fast the ring's band 0 runs 8
+counts above n = 8 at the preset, so the band search sets cal_fail there (model lock_time and
+one logic bench case); at slow the temperature ramp takes the ring 16% slower, more than the
+trim and the vctrl window can take up (ramp_error).
 
 Other figures of the same runs: the ring covers 1.82 to 5.01 GHz at tt in eight bands about
 11% apart, with a tuning gain of 2.19 GHz/V in band 5 near 0.59 V for 3.6 GHz, so the pump
 runs at icode 1 (35.6 uA measured) for a closed-loop bandwidth of 3.08 MHz with the filter
 as the corner gives it (3.98 kohm, 65.1 pF, 5.22 pF at tt). In the model the IP locks 10.7
 to 11.1 us after reset for n = 8 to 12 at tt, with bands 1 to 5 and vctrl 0.54 to 0.59 V. In
-the temperature ramp the ring slows by 7.9% over 165 K, the drift tracker steps the trim from
-32 to 63, where it saturates, and vctrl takes up the rest (0.81 V at 125 C). The trim LSB
+the temperature ramp the ring slows by about 9% over 165 K (the chord coefficient from 27 to
+125 C), the drift tracker steps the trim from 32 to 63, where it saturates, and vctrl takes up
+the rest (0.84 V at 125 C). The trim LSB
 that the whole-loop bench measures in the running ring reads low because the trim DAC's
 latch-tail node settles over about 5 ns (doc/trim_lsb.rst).
 
@@ -97,7 +96,9 @@ latch-tail node settles over about 5 ns (doc/trim_lsb.rst).
 The lock transient plot is from the first loop run. The model's lock from reset uses the
 block parameters of the model bench at tt, and its band search runs through bands 4, 6, 5, 4
 and 5 before lock at 11.1 us. The step plot compares the model with the split bench's
-settling run at tt (schematic PFD, pump, filter and V-to-I with the fitted oscillator).
+settling run at tt (schematic PFD, pump, filter and V-to-I with the fitted oscillator); it was
+made before the model's PFD took the measured reset release, when the two agreed within 11.2%
+and 6.3%, and has not been made again.
 
 Not built yet, and listed in `signoff/pending`: the jitter budget, the drawn ring stage, the
 logic's OpenROAD flow, the logic in the transistor runs (d_cosim), the datasheet, a second
