@@ -610,31 +610,28 @@ def wide_threshold(errors, seen):
     return float((np.max(clear) + np.min(set_)) / 2)
 
 
+def delays_to_next(starts, ends, t_from, t_to, never):
+    """From each start between t_from and t_to to the first end after it."""
+    delays = []
+    for start in starts[(starts >= t_from) & (starts < t_to)]:
+        later = ends[ends > start]
+        if not len(later):
+            raise BenchError(never)
+        delays.append(later[0] - start)
+    return delays
+
+
 def pulse_widths(t, v, level, t_from, t_to):
     """Widths of the high pulses that start between t_from and t_to."""
-    rises = clock.crossings(t, v, level, "rise")
-    falls = clock.crossings(t, v, level, "fall")
-    widths = []
-    for rise in rises[(rises >= t_from) & (rises < t_to)]:
-        later = falls[falls > rise]
-        if not len(later):
-            raise BenchError("a pulse never ends")
-        widths.append(later[0] - rise)
-    return widths
+    return delays_to_next(clock.crossings(t, v, level, "rise"), clock.crossings(t, v, level, "fall"),
+                          t_from, t_to, "a pulse never ends")
 
 
 def release_delays(t, up, rstb, level, t_from, t_to):
     """From each up pulse that starts between t_from and t_to to the next rise of the flops'
     reset: an edge that comes before the reset lets go is lost."""
-    rises = clock.crossings(t, up, level, "rise")
-    releases = clock.crossings(t, rstb, level, "rise")
-    delays = []
-    for rise in rises[(rises >= t_from) & (rises < t_to)]:
-        later = releases[releases > rise]
-        if not len(later):
-            raise BenchError("the PFD reset never lets go")
-        delays.append(later[0] - rise)
-    return delays
+    return delays_to_next(clock.crossings(t, up, level, "rise"), clock.crossings(t, rstb, level, "rise"),
+                          t_from, t_to, "the PFD reset never lets go")
 
 
 def measure_pfd(folder, env):

@@ -24,6 +24,10 @@ because the wider steps broke the loop at tt:
   with the trim at 63 and the ring off frequency. Its agreement with the
   model fell to 22.5% and 19.0%, and at slow the release transient was
   still larger than the step when the step came.
+* The iq bench's band search, which rounds the frequency ratio over an 11%
+  spacing, swung between bands 4 and 5 and left the ring at 3.84 GHz in 6
+  of 30 samples. Refusing a step back to the band just left mended it in a
+  hand run, and that change went back with the capacitors.
 
 Wider bands need a trim that reaches half a band step (an LSB of about
 0.21% for 13.5%, inside the 0.25% limit) and a pump code chosen from the

@@ -77,11 +77,12 @@ counts above n = 8 at the preset, so the band search sets cal_fail there (model 
 one logic bench case); at slow the temperature ramp takes the ring 16% slower, more than the
 trim and the vctrl window can take up (ramp_error).
 
-Other figures of the same runs: the ring covers 1.82 to 5.01 GHz at tt in eight bands about
-11% apart, with a tuning gain of 2.19 GHz/V in band 5 near 0.59 V for 3.6 GHz, so the pump
-runs at icode 1 (35.6 uA measured) for a closed-loop bandwidth of 3.08 MHz with the filter
-as the corner gives it (3.98 kohm, 65.1 pF, 5.22 pF at tt). In the model the IP locks 10.7
-to 11.1 us after reset for n = 8 to 12 at tt, with bands 1 to 5 and vctrl 0.54 to 0.59 V. In
+Other figures of the same CI run: the ring bench gives 1.82 to 5.01 GHz at tt in eight
+bands about 11% apart, with a tuning gain of 2.19 GHz/V in band 5 near 0.59 V for 3.6 GHz.
+The model bench at tt runs the pump at icode 1 (35.2 uA measured) with the model's gain of
+2.27 GHz/V in band 5 at 0.54 V, for a closed-loop bandwidth of 3.08 MHz with the filter as
+the corner gives it (3.98 kohm, 65.1 pF, 5.22 pF). In the model the IP locks 10.7 to 11.1 us
+after reset for n = 8 to 12 at tt. In
 the temperature ramp the ring slows by about 9% over 165 K (the chord coefficient from 27 to
 125 C), the drift tracker steps the trim from 32 to 63, where it saturates, and vctrl takes up
 the rest (0.84 V at 125 C). The trim LSB
