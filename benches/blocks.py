@@ -24,8 +24,8 @@ BANDS = 8
 TRIM_MID = 32
 TRIM_TOP = 63
 TARGET_HZ = 3.6e9
-TEMP_ROOM = 27.0                # second ring temperature, for the chord the model ramp uses
-TEMP_HOT = 125.0
+RAMP_ENDS = (-40.0, 125.0)      # of the model bench's temperature ramp
+LATCH_PAIR = ("xq3", "xq4")     # ring_stage's cross-coupled pair
 HEAT_WINDOW = 2e-9              # averaging window for the heated thermal nodes
 POINT_START = 0.8e-9            # table window after the operating point, as in the deck
 POINT_PERIODS = 3.2             # of the slowest ring, as in the deck
@@ -259,10 +259,38 @@ def temperature_coefficient(f_other, t_other, f_base, t_base):
     return (f_other / f_base - 1) / (t_other - t_base)
 
 
-def other_temperature(temp_c):
-    """27 C for a corner at an end of the range, 125 C for one at 27 C: a chord over most of the
-    model's temperature ramp. The far end failed its operating point at slow and -40 C."""
-    return TEMP_HOT if abs(temp_c - TEMP_ROOM) < 1 else TEMP_ROOM
+def ramp_ends(temp_c):
+    """Ends of the model's temperature ramp that lie more than 1 K from the corner's own
+    temperature: one at slow and fast, both at tt."""
+    return [end for end in RAMP_ENDS if abs(end - temp_c) > 1]
+
+
+def temperature_coefficients(f_base, t_base, runs):
+    """Cold and hot coefficients per kelvin about t_base, each the chord to the one run below or
+    above it, from runs {temperature: frequency}. A side without a run takes the other side's
+    chord, since the ramp never reaches past the corner there."""
+    if not runs:
+        raise BenchError("no ring run at another temperature")
+    cold = [temp for temp in runs if temp < t_base]
+    hot = [temp for temp in runs if temp > t_base]
+    if len(cold) > 1 or len(hot) > 1 or len(cold) + len(hot) != len(runs):
+        raise BenchError(f"need one ring run on each side of {t_base:g} C at most, not {sorted(runs)}")
+    for temp, freq in runs.items():
+        if not (math.isfinite(temp) and math.isfinite(freq)):
+            raise BenchError(f"ring run at {temp:g} C gives {freq:g} Hz")
+    slopes = {side: temperature_coefficient(runs[temps[0]], temps[0], f_base, t_base)
+              for side, temps in (("cold", cold), ("hot", hot)) if temps}
+    return slopes.get("cold", slopes.get("hot")), slopes.get("hot", slopes.get("cold"))
+
+
+def signal_pairs_held(text):
+    """ring_thermal.spice with the latch pairs' lines taken out, so that only the signal pairs'
+    thermal nodes stay held."""
+    lines = text.splitlines()
+    kept = [line for line in lines if not any(f".{name}.t)" in line for name in LATCH_PAIR)]
+    if len(kept) == len(lines) or not any(line.startswith(".ic ") for line in kept):
+        raise BenchError("ring_thermal.spice holds no latch pair, or nothing but latch pairs")
+    return "\n".join(kept) + "\n"
 
 
 def delay_after(edges, earlier, limit):
@@ -280,7 +308,6 @@ def delay_after(edges, earlier, limit):
 
 def measure_ring(folder, env, bands):
     temp_c = float(env["SIGNOFF_TEMP"])
-    temp_other = other_temperature(temp_c)
     values = {"bands_all": int(bands == "all"), "temp_base": f"{temp_c:g}", "target_hz": f"{TARGET_HZ:g}"}
     cpu = []
 
@@ -325,17 +352,28 @@ def measure_ring(folder, env, bands):
                                       for edge in ("rise", "fall")]))
     iq_delay = delay_after(i_edges[i_edges > ring_edges[0]], ring_edges, 0.5 / frequencies[index])
 
-    # second temperature, in a run of its own
-    output, seconds = run_deck(folder, env, "ring", values | {"pass": 4, "f_slowest": f"{f_slowest:.6g}",
-                                                            "step_band": near}, temp=temp_other)
-    cpu.append(seconds)
-    if f"TEMP = {temp_other:f}" not in output:
-        raise BenchError(f"the second ring run is not at {temp_other:g} C")
-    other = waves.read_wrdata(folder / "ring_temp.txt")
-    f_other, _ = window_frequency(other["time"], other["v(outp)"] - other["v(outn)"],
-                                  loop.printed(output, "temp_start"), loop.printed(output, "temp_end"))
+    # each far end of the temperature ramp, in a run of its own
+    # The latch pairs' thermal nodes are left free here, because held they stop the operating
+    # point at ss and -40 C. Free, they move the ring by under 2e-5 at slow, 27 and 125 C.
+    thermal = folder / "ring_thermal.spice"
+    held = thermal.read_text()
+    thermal.write_text(signal_pairs_held(held))
+    f_ends = {}
+    try:
+        for temp_end in ramp_ends(temp_c):
+            output, seconds = run_deck(folder, env, "ring", values | {"pass": 4, "f_slowest": f"{f_slowest:.6g}",
+                                                                    "step_band": near}, temp=temp_end)
+            cpu.append(seconds)
+            if f"TEMP = {temp_end:f}" not in output:
+                raise BenchError(f"the ring run for {temp_end:g} C is not at that temperature")
+            other = waves.read_wrdata(folder / "ring_temp.txt")
+            f_ends[temp_end], _ = window_frequency(other["time"], other["v(outp)"] - other["v(outn)"],
+                                                   loop.printed(output, "temp_start"),
+                                                   loop.printed(output, "temp_end"))
+    finally:
+        thermal.write_text(held)
     f_base = grid[swept.index(near)][VCTRL_POINTS.index(0.6)]
-    tc = temperature_coefficient(f_other, temp_other, f_base, temp_c)
+    tc_cold, tc_hot = temperature_coefficients(f_base, temp_c, f_ends)
 
     # settling of an operating-point start, at the nearest band and both ends of vctrl
     settles = [settling(folder, env, f_slowest, near, volts) for volts in SETTLE_VCTRL]
@@ -355,9 +393,10 @@ def measure_ring(folder, env, bands):
     for band, step in steps.items():
         params[f"ring_trim_step_b{band}"] = step
     params[f"ring_trim_carry_b{near}"] = carry
-    params |= {"ring_tc_per_k": tc, "ring_temp_c": temp_c, "iq_delay_s": iq_delay}
+    params |= {"ring_tc_cold_per_k": tc_cold, "ring_tc_hot_per_k": tc_hot, "ring_temp_c": temp_c,
+               "iq_delay_s": iq_delay}
     detail = {"points": [row | {"freq_hz": freq, "period_spread": value} for row, (freq, value) in zip(rows, measured)],
-              "temp_other_c": temp_other, "f_other_hz": f_other, "settle_windows_hz": [windows for _, _, windows, _ in settles], "f_slowest_hz": f_slowest, "thermal_nodes": thermal_nodes,
+              "f_ends_hz": {f"{temp:g}": freq for temp, freq in f_ends.items()}, "settle_windows_hz": [windows for _, _, windows, _ in settles], "f_slowest_hz": f_slowest, "thermal_nodes": thermal_nodes,
               "cpu_s": cpu}
     return params, detail
 

@@ -8,7 +8,9 @@ ring tuning table, trim step and temperature drift for the model
 * nodes held at the heated values that ring_thermal.spice gives, then takes every band or the
 * three nearest 3.6 GHz and the trim codes. Pass 3 steps the trim of a running ring, as the
 * preset trimming of the whole loop does. Pass 4 repeats one point of pass 2 (step_band, 0.6 V,
-* trim 32) in a run of its own at the second temperature, which blocks.py sets with .temp.
+* trim 32) in a run of its own at each end of the model's temperature ramp, which blocks.py sets
+* with .temp. There only the signal pairs' thermal nodes are held: with the latch pairs held too,
+* the operating point fails at ss and -40 C.
 .csparam pass=2
 .csparam bands_all=1
 .csparam temp_base=27

@@ -16,7 +16,7 @@ module ring import isarclk_params::*; (
   real vctrl_point [0:4];
   integer millivolts [0:4];
   real trim_step [0:7];
-  real tc, t_table;
+  real tc_cold, tc_hot, t_table;
   integer first, last, near;
 
   // TABLES
@@ -35,9 +35,17 @@ module ring import isarclk_params::*; (
                                      b < near - 1 ? (near > 0 ? near - 1 : 0) :
                                      b > near + 1 ? (near < 7 ? near + 1 : 7) : b));
     end
-    tc = param("ring_tc_per_k");
+    tc_cold = param("ring_tc_cold_per_k");
+    tc_hot = param("ring_tc_hot_per_k");
     t_table = param("ring_temp_c");
   end
+
+  // TEMPERATURE
+  // Piecewise linear about the table's temperature, each side the chord to the end of the ramp
+  // on that side.
+  function real drift(input real t);
+    return 1.0 + (t < t_table ? tc_cold : tc_hot) * (t - t_table);
+  endfunction
 
   // FREQUENCY
   // Piecewise linear in vctrl through the five points, extended along the end segments. Trim,
@@ -47,8 +55,7 @@ module ring import isarclk_params::*; (
   always @(band, trim, temperature_c, offset_pct) begin
     if (band < first || band > last)
       $fatal(1, "band %0d is not in the parameter file", band);
-    scale = $exp(trim_step[band] * (trim - 32.0)) * (1.0 + tc * (temperature_c - t_table))
-            * (1.0 + offset_pct / 100.0);
+    scale = $exp(trim_step[band] * (trim - 32.0)) * drift(temperature_c) * (1.0 + offset_pct / 100.0);
   end
 
   function real tuned(input real v);

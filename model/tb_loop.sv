@@ -115,7 +115,7 @@ module tb_loop;
     if (!$value$plusargs("ramp_us=%f", ramp_us)) $fatal(1, "no +ramp_us");
     if (!$value$plusargs("temp_end=%f", temp_end)) $fatal(1, "no +temp_end");
     temp_start = model.temperature_c;
-    rate = model.vco.tc * (temp_end - temp_start) < 0.0 ? -0.05 : 0.05;
+    rate = model.vco.drift(temp_end) < model.vco.drift(temp_start) ? -0.05 : 0.05;
     near_edge = rate < 0.0 ? model.window.hi_set - 0.010 : model.window.lo_set + 0.010;
     count = 0;
     while ((rate < 0.0 ? vctrl < near_edge : vctrl > near_edge) && count < 400) begin

@@ -185,10 +185,62 @@ def test_temperature_coefficient_sign_and_order():
         blocks.temperature_coefficient(1e9, 27.0, 1e9, 27.0)
 
 
-def test_other_temperature_spans_a_chord():
-    assert blocks.other_temperature(125.0) == 27.0
-    assert blocks.other_temperature(-40.0) == 27.0
-    assert blocks.other_temperature(27.0) == 125.0
+def test_ramp_ends_away_from_the_corner():
+    assert blocks.ramp_ends(125.0) == [-40.0]
+    assert blocks.ramp_ends(-40.0) == [125.0]
+    assert blocks.ramp_ends(27.0) == [-40.0, 125.0]
+
+
+def test_temperature_coefficients_known_answer():
+    # 6.7 % faster 67 K colder and 4.9 % slower 98 K hotter
+    cold, hot = blocks.temperature_coefficients(3.6e9, 27.0, {-40.0: 3.6e9 * 1.067, 125.0: 3.6e9 * 0.951})
+    assert cold == pytest.approx(-1e-3) and hot == pytest.approx(-5e-4)
+
+
+def test_temperature_coefficients_one_side():
+    # the side the ramp never reaches takes the measured chord
+    assert blocks.temperature_coefficients(3.45e9, 125.0, {-40.0: 3.45e9 * 1.165}) == pytest.approx((-1e-3, -1e-3))
+    assert blocks.temperature_coefficients(3.65e9, -40.0, {125.0: 3.65e9 * 0.967}) == pytest.approx((-2e-4, -2e-4))
+
+
+def test_temperature_coefficients_catch_sign_and_factor_two():
+    # a ring that speeds up when cooled has a negative coefficient, and the chord runs over the
+    # whole span, not half of it
+    cold, hot = blocks.temperature_coefficients(1e9, 27.0, {-40.0: 1.0134e9, 125.0: 0.9804e9})
+    assert cold < 0 and hot < 0
+    assert cold == pytest.approx(-2e-4, rel=1e-6)
+    assert hot == pytest.approx(-2e-4, rel=1e-6)
+    assert cold != pytest.approx(-4e-4, rel=0.1) and cold != pytest.approx(2e-4, rel=0.1)
+
+
+@pytest.mark.parametrize("runs", [
+    {},
+    {27.0: 1e9},
+    {-40.0: 1.1e9, -20.0: 1.05e9},
+    {-40.0: float("nan")},
+    {125.0: 0.0},
+    {125.0: -1e9},
+])
+def test_temperature_coefficients_bad_runs(runs):
+    with pytest.raises(BenchError):
+        blocks.temperature_coefficients(1e9, 27.0, runs)
+
+
+def test_temperature_coefficients_bad_base():
+    with pytest.raises(BenchError):
+        blocks.temperature_coefficients(0.0, 27.0, {125.0: 1e9})
+
+
+def test_signal_pairs_held():
+    text = "* heated\n" + "".join(f".ic v(xring.xs{stage}.xq{device}.t)=1.5\n"
+                                    for stage in (1, 2) for device in (1, 2, 3, 4))
+    kept = blocks.signal_pairs_held(text).splitlines()
+    assert kept[0] == "* heated" and len(kept) == 5
+    assert all(".xq1.t)" in line or ".xq2.t)" in line for line in kept[1:])
+    with pytest.raises(BenchError):
+        blocks.signal_pairs_held("* heated\n.ic v(xring.xs1.xq1.t)=1.5\n")
+    with pytest.raises(BenchError):
+        blocks.signal_pairs_held("* heated\n.ic v(xring.xs1.xq3.t)=1.5\n")
 
 
 def test_aitken_limit():
