@@ -38,7 +38,8 @@ Blocks
    * - ring.sv
      - v2i, ring
      - f = F_band(vctrl) exp(s_band (trim - 32)) (1 + tc (T - T_table)), with F_band piecewise linear
-       through the five measured points. Bands without a measured trim step take the nearest one.
+       through the five measured points and tc = ``ring_tc_cold_per_k`` below T_table,
+       ``ring_tc_hot_per_k`` above it. Bands without a measured trim step take the nearest one.
    * - iq_div.sv
      - iq_div
      - I toggles ``iq_delay_s`` after each rising ring edge. The Q pair is not modelled.
@@ -83,8 +84,10 @@ Simplifications
 * The pump current is taken at the switching edge and held through the pulse. Its fall outside
   0.35 to 0.85 V is assumed, not measured, and serves only to keep vctrl between the rails.
 * The bias follows bias_en at once. The logic waits 1 us, against 231 ns measured at tt.
-* Temperature acts on the ring alone, through one coefficient: the chord from the corner to
-  27 C, or from 27 C to 125 C at tt.
+* Temperature acts on the ring alone, piecewise linear about the corner's temperature. Each
+  side is the chord from the corner to the end of the -40 to 125 C ramp on that side, taken in
+  the nearest band at 0.6 V and trim 32. A corner at an end of the ramp has one chord, and the
+  other side, which the ramp never reaches, repeats it.
 * The slip hook drops one fb edge, which is what the loss of a whole reference period in the
   ring looks like to the PFD and to fb4.
 

@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -443,6 +444,17 @@ def test_band_tables(corner):
     blocks.check_monotonic(values, list(range(8)))
     near = int(float(params["ring_band_near"]))
     assert float(params[f"ring_trim_step_b{near}"]) > 0
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_band_tables_carry_every_model_key(corner):
+    # the logic bench hands these tables to the model, which stops at the first missing key
+    model = pathlib.Path(__file__).resolve().parents[1] / "model"
+    keys = {key for path in model.glob("*.sv") for key in re.findall(r'param\("(\w+)"\)', path.read_text())}
+    assert {"ring_tc_cold_per_k", "ring_tc_hot_per_k", "ring_temp_c"} <= keys
+    lines = (CASES / f"band_table_{corner}.txt").read_text().splitlines()
+    table = dict(line.split() for line in lines[1:])
+    assert not keys - set(table)
 
 
 def test_settle_ratios_interpolate_in_vctrl():
