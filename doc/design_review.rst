@@ -226,10 +226,12 @@ A run that does not yet cover every corner says so, and its rows stand in
        at fast against -4.8e-4 /K at tt, which looked like a measuring
        fault in the model's temperature ramp.
      - low
-     - The coefficient is now the chord to 27 C from a corner at either end
-       of the range, and to 125 C from tt, over most of the ramp. At fast
-       it reads -1.8e-5 /K, so the ring is nearly flat there and the small
-       figure was real.
+     - The coefficient became the chord to 27 C from a corner at either end
+       of the range, and to 125 C from tt. At fast it read -1.8e-5 /K, so
+       the ring is nearly flat from -40 to 27 C and the small figure was
+       real. The ring moves more above 27 C, so the block measurement now
+       takes a chord from the corner to each end of the ramp (-1.85e-4 /K
+       at fast), and the model is piecewise linear about the corner.
      - unit test (tests/test_blocks.py); model bench ramp rows at every
        corner.
    * - C4

@@ -190,7 +190,7 @@ benches on the schematic at tt:
    * - ramp_slips
      - 0
    * - ramp_error_ps
-     - 84.9 (trim 32 to 63, vctrl 0.745 to 0.814 V)
+     - 85.3 (trim 32 to 63, vctrl 0.745 to 0.817 V)
    * - ratio_glitches, ratio_periods
      - 0 of 6858, relocked after every change
    * - bandwidth_mhz
@@ -200,9 +200,13 @@ benches on the schematic at tt:
    * - model_cpu_s
      - 53.7 (block benches 830)
 
-The trim reaches code 63 during the ramp. The ring slows by 7.9% from -40 to 125 C (-480 ppm/K),
-and the trim covers 3.7% above mid-code, where the lock leaves it. vctrl takes up the rest and
-ends at 0.81 V, inside the pump's range. The slow and fast corners have not been run.
+The ramp row comes from a later run of the same bench, after the ring was measured at both
+ends of the ramp. In band 5 at 0.6 V and trim 32 the ring runs at 3.760 GHz at -40 C and
+3.487 GHz at 125 C (chords of -2.73e-4 /K below 27 C and -5.67e-4 /K above it, schematic), so
+it slows by 7.3% over the ramp. The trim covers 3.7% above mid-code, where the lock leaves it,
+and reaches code 63 at 63 C. vctrl takes up the rest and ends at 0.82 V, inside the pump's
+range. The same bench gives 81.3 ps at fast and 337.8 ps at slow, where the ring slows by 13%
+over the ramp (failure note "Temperature ramp at slow with the ring measured at both ends").
 
 With tests/faults/v2i_degeneration_half.patch applied to a copy of the tree (the V2I degeneration
 resistor halved), the same bench at tt gives a ring gain of 3.34 GHz/V in band 2 and a bandwidth of

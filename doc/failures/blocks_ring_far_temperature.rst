@@ -8,3 +8,7 @@ ring deck's operating point failed there (transient op failed in the bias
 block), so the model bench stopped. The second run now goes to 27 C from
 a corner at either end and to 125 C from tt, which stays on the corners'
 own side of the crossings.
+
+The operating point at slow and -40 C was later traced to the latch pairs' held thermal nodes
+(failure note "Ring operating point at slow and -40 C"), and the runs now go to the ends of
+the ramp.
