@@ -1,10 +1,11 @@
 """Writes the word-request sources of benches/mmd.sp (the block after its WORD REQUESTS comment).
 
 One request falls in every divided period, half an input period into input cycle k; a period's
-length is the ratio requested two periods before it. The pairs 11 and 12, 8 and 15, 8 and 12 step
-k through every cycle of the period. Each of 8, 9, 10 and 12 is also held for three periods, so
-that every ratio of the product has a settled period (11 is settled before the first change).
-tests/test_mmd_post.py runs the schedule through the chain's cycle model.
+length is the ratio requested two periods before it. The pairs 11 and 12, 8 and 12, 8 and 15
+alternate, so a change to b falls in a period of ratio b, and the k-th change of each direction
+falls in input cycle k. Each of 12, 8, 9 and 10 is also held for three periods, so that every
+ratio of the product has a settled period (11 is settled before the first change), and the last
+hold shows the last change. tests/test_mmd_post.py runs the schedule through the chain's cycle model.
 """
 
 import pathlib
@@ -16,30 +17,33 @@ from mmd_post import word_for  # noqa: E402
 PERIOD = 555.56e-12             # 1.8 GHz input
 EDGE = 30e-12
 WIDTH = 110
-CHANGES = [(11, 12), (8, 15), (8, 12)]
-HOLD = 3
-HELD_AFTER = [12, 9, 10]
+MARGIN = 2                      # input periods after the last fb edge
+
+
+def alternate(first, second, count):
+    return [first if index % 2 == 0 else second for index in range(count)]
+
+
+def words():
+    """Ratio requested in each divided period after t0."""
+    return (alternate(12, 11, 23) + alternate(8, 12, 24) + [12] * 2 + [8] * 3
+            + alternate(15, 8, 29) + [9] * 3 + [10] * 3)
 
 
 def schedule():
-    words, offsets = [], []
-    for old, new in CHANGES:
-        if words and words[-1] != old:
-            words += [old] * HOLD
-            offsets += [0] * HOLD
-        for k in range(max(old, new)):
-            words += [new, old]
-            offsets += [k, k]
-    for n in HELD_AFTER:
-        words += [n] * HOLD
-        offsets += [0] * HOLD
+    """Request times in input periods after t0, with their ratios, and the end of the run."""
     lengths, start, requests = [11, 11], 0.0, []
-    for index, (word, k) in enumerate(zip(words, offsets)):
+    word, changes = 11, {}
+    for index, new in enumerate(words()):
         length = lengths[index]
-        requests.append((start + k % length + 0.5, word))
+        k = changes.get((word, new), 0)
+        if new != word:
+            changes[(word, new)] = k + 1
+        requests.append((start + k % length + 0.5, new))
         start += length
-        lengths.append(word)
-    return requests, start + 2
+        lengths.append(new)
+        word = new
+    return requests, start + MARGIN
 
 
 def sources(requests):
@@ -68,7 +72,11 @@ def sources(requests):
 
 
 def main():
-    print("\n".join(sources(schedule()[0])))
+    requests, end = schedule()
+    changes = [time for (time, new), (_, old) in zip(requests[1:], requests) if new != old]
+    print("\n".join(sources(requests)))
+    print(f"* last change {changes[-1] * PERIOD * 1e9:.1f} ns after t0, last fb edge "
+          f"{(end - MARGIN) * PERIOD * 1e9:.1f} ns after t0")
 
 
 if __name__ == "__main__":

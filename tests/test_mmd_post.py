@@ -227,3 +227,14 @@ def test_deck_holds_the_current_word_sources():
     first = next(index for index, line in enumerate(lines) if line.startswith("vw0 "))
     last = next(index for index, line in enumerate(lines) if line.startswith("xd0 "))
     assert lines[first:last] == mmd_words.sources(mmd_words.schedule()[0])
+
+
+def test_deck_runs_past_the_last_fb_edge():
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+    import mmd_words
+
+    text = (pathlib.Path(mmd_post.__file__).parent / "mmd.sp").read_text()
+    stop = next(line for line in text.splitlines() if line.startswith("let stop = tfb + "))
+    after_t0 = float(stop.split("+")[1].strip().rstrip("n")) * 1e-9
+    _, end = mmd_words.schedule()
+    assert end * mmd_words.PERIOD <= after_t0 < end * mmd_words.PERIOD + 1e-9
