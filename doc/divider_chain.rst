@@ -178,14 +178,16 @@ Bench
 benches/mmd.sp drives the I and Q pairs at 1.8 GHz with 350 mV CML swings and 25 ps edges through 440
 ohm, the load resistance of the I/Q divider latch. fb drives the clock pin of an sg13g2_dfrbp_1, as the
 PFD does, and a tspc_div4. The word bits come from kit inverters. Both supplies and the bias currents
-ramp from zero in 1 ns at the start of each run. A first 30 ns run finds an fb edge, and the whole run
-then places one word request in every period, half an input period inside input cycle k counted from the
-last fb edge. The pairs 11 and 12, 8 and 15, and 8 and 12 alternate while k steps through every input
-cycle of the period. Because of the one-period latency above, a request for ratio b falls in a period of
-ratio b, so each direction meets every offset of the period in which its changes fall. Then 12, 9 and 10
-are each held for three periods, as 8 is before its pairs, so that every ratio of the product has at
-least one settled period. The run ends 550 ns after the fb edge and takes 10 to 12 minutes of CPU a
-corner on a quiet machine.
+ramp from zero in 1 ns at the start of each run. A first 28.5 ns run finds the first fb rising edge
+after 22 ns (t0), with 11 settled, and the whole run then places one word request in every period, half
+an input period inside input cycle k counted from the last fb edge. The pairs 11 and 12, 8 and 12, and 8
+and 15 alternate in that order while k steps through every input cycle of the period. Because of the
+one-period latency above, a request for ratio b falls in a period of ratio b, so each direction meets
+every offset of the period in which its changes fall. The first change of 11 to 12, 12 to 8 and 8 to 15
+falls at k = 0 in a period of 11, 11 and 8, set by the words before its pair. 12 and 8 are each held for
+three periods between the second and third pair, and 9 and 10 after the third, so that every ratio of
+the product has at least one settled period and the last change shows in a whole period. The last change
+falls 512 ns after t0 and the last fb edge 527.2 ns after it, and the run ends at 528.5 ns.
 
 After the run, the deck takes every pair of terminals of every sg13_lv device under the chain and the
 divide-by-four, 712 node pairs in all, and writes the largest voltage across each over the run, supply
@@ -227,7 +229,9 @@ benches/mmd_post.py prints:
 Results
 -------
 
-The mmd bench on the schematic, through signoff sim, with the final cells:
+The mmd bench on the schematic, through signoff sim, with the final cells and the present word
+schedule. The first and the whole run together took 79,872 accepted time points at tt, and 654, 600 and
+711 CPU seconds at tt, slow and fast on a loaded machine:
 
 .. list-table::
    :header-rows: 1
@@ -241,9 +245,9 @@ The mmd bench on the schematic, through signoff sim, with the final cells:
      - 0
      - 0
    * - periods_counted
-     - 92
-     - 93
-     - 92
+     - 89
+     - 89
+     - 89
    * - offsets_missed
      - 0
      - 0
