@@ -6,7 +6,7 @@ it and read only the requirements and the plan. A second reading of the plan
 added four cases (S1 to S4). Each finding below is a failing case worked by
 hand, with its severity, the fix taken into the design, and the test or run
 that covers it. Cases L1 to L8 come from the review of the first whole loop,
-and C1 to C4 from the runs at every corner that followed.
+and C1 to C5 from the runs at every corner that followed.
 A run that does not yet cover every corner says so, and its rows stand in
 ``signoff/pending``.
 
@@ -126,11 +126,12 @@ A run that does not yet cover every corner says so, and its rows stand in
        fast then showed band 0 at 2.70 GHz at the preset, 8 counts above
        n = 8, so the fault stands at fast. A respacing to 13.5% mended it
        but moved the bandwidth and the release at tt and was taken back
-       (doc/failures/ring_band_corner_spread.rst).
+       (doc/failures/ring_band_corner_spread.rst). Band 0 alone was then
+       moved down (C5).
      - ring bench at tt, slow and fast (overlap at least 15%, range_high
-       3.75 GHz at slow); logic bench lock at n = 8 to 12 with the band
-       tables of the block measurement at tt, slow and fast (n = 8 fails at
-       fast, pending); model bench lock_time for every n at every corner.
+       3.74 GHz at slow); logic bench lock at n = 8 to 12 with the band
+       tables of the block measurement at tt, slow and fast; model bench
+       lock_time for every n at every corner.
    * - S4
      - cycles_count is feedback minus reference edges with a maximum of 0,
        so a chain dividing by 14 or a stopped chain passes.
@@ -240,3 +241,25 @@ A run that does not yet cover every corner says so, and its rows stand in
      - The pump is held by en through the first edge pair instead, and the
        sweep is three cycles at 40 ps (doc/failures/pfd_cp_preset_tail.rst).
      - pfd_cp at slow, 30 samples.
+   * - C5
+     - With the bands about 11% apart, band 0 ran at 2.70 GHz at fast at
+       the preset, 8 counts above n = 8, so the band search set cal_fail
+       there. Respacing every band moved the gain and band placement at
+       3.6 GHz (S3).
+     - high
+     - Only the step below band 1 is wider. Capacitor 1, switched in at
+       band 0 alone, is 34.6 fF instead of 15.1 fF, so band 0 is no longer
+       an equal ratio below band 1: band 1 runs 1.14 (slow) to 1.21 (fast)
+       times faster, and band 0 runs at 2.46 GHz at fast, 1.7 counts above
+       n = 8 (block measurement). The search
+       still holds because it only compares counts and keeps the nearer of
+       two bracketing bands, which needs bands that rise, not equal steps.
+       The worst target in the wider step, n = 9 at fast, is 5.6 counts
+       from band 0 and locks there at 0.71 V, inside the 0.45 to 0.75 V
+       window. The overlap of bands 0 and 1 falls to 22 to 25% and stays
+       above that of bands 6 and 7, which sets the band_overlap row. Bands
+       1 to 7 move by 0.3% at most (doc/failures/ring_band_corner_spread.rst).
+     - ring bench at tt, slow and fast; logic bench with the band tables
+       of the block measurement at every corner (0 failures in 37 cases,
+       17 with tests/faults/band_search_lower.patch); model bench
+       lock_time at fast (11.1 us, worst of n = 8 to 12, no cal_fail).

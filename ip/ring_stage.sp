@@ -23,9 +23,11 @@ xcp0 outp vss cap_cmim w=4.32u l=4.32u  $ 28 fF sets the top band
 xcn0 outn vss cap_cmim w=4.32u l=4.32u
 
 * BAND CAPACITORS
-* Sized from simulation for 11 % between bands. The delay grows faster than the load, so the steps are nearly equal.
-xcp1 outp cp1 cap_cmim w=3.17u l=3.17u  $ 15.1 fF
-xcn1 outn cn1 cap_cmim w=3.17u l=3.17u
+* Sized from simulation for 11 % between bands 1 to 7. The delay grows faster than the load, so the steps are nearly equal.
+* Capacitor 1 is switched in at band 0 only. It is larger than the others to widen the step from band 0 to band 1
+* to about 20 %, so that the band search still reaches n = 8 (2.4 GHz) from the 0.6 V preset at the fast corner.
+xcp1 outp cp1 cap_cmim w=4.8u l=4.8u  $ 34.6 fF, band 0 at 2.46 GHz at fast; more gains little through the switch
+xcn1 outn cn1 cap_cmim w=4.8u l=4.8u
 xcp2 outp cp2 cap_cmim w=3.12u l=3.12u  $ 14.6 fF
 xcn2 outn cn2 cap_cmim w=3.12u l=3.12u
 xcp3 outp cp3 cap_cmim w=3.04u l=3.04u  $ 13.9 fF
@@ -40,9 +42,9 @@ xcp7 outp cp7 cap_cmim w=2.92u l=2.92u  $ 12.8 fF
 xcn7 outn cn7 cap_cmim w=2.92u l=2.92u
 
 * BAND SWITCHES
-xsp1 cp1 sel1 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 0.5 kohm on, small beside 1/(wC)
+xsp1 cp1 sel1 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 0.5 kohm on; at 4 um its off junction slows bands 1 to 7 by 1.2 %
 xsn1 cn1 sel1 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsp2 cp2 sel2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsp2 cp2 sel2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 0.5 kohm on, small beside 1/(wC)
 xsn2 cn2 sel2 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsp3 cp3 sel3 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsn3 cn3 sel3 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -378,9 +378,7 @@ def test_compose_replaces_supplies_and_plan(tmp_path):
         blocks.compose(env, "ring", {"no_such_plan": 1})
 
 
-# The slow table is not recorded: at 125 C the ring points from their operating points are not
-# monotonic in vctrl and one operating point fails, so measure() stops there.
-@pytest.mark.parametrize("corner", ["tt", "fast"])
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
 def test_band_tables(corner):
     path = CASES / f"band_table_{corner}.txt"
     lines = path.read_text().splitlines()
