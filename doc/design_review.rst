@@ -254,12 +254,13 @@ A run that does not yet cover every corner says so, and its rows stand in
        n = 8 (block measurement). The search
        still holds because it only compares counts and keeps the nearer of
        two bracketing bands, which needs bands that rise, not equal steps.
-       The worst target in the wider step, n = 9 at fast, is 5.6 counts
-       from band 0 and locks there at 0.71 V, inside the 0.45 to 0.75 V
-       window. The overlap of bands 0 and 1 falls to 22 to 25% and stays
+       The worst target in the wider step, n = 9 at fast, lies 5.6 counts
+       above band 0 and 6.7 below band 1, so the search keeps band 0, which
+       locks at 0.71 V, inside the 0.45 to 0.75 V window. The overlap of bands 0 and 1 falls to 22 to 25% and stays
        above that of bands 6 and 7, which sets the band_overlap row. Bands
        1 to 7 move by 0.3% at most (doc/failures/ring_band_corner_spread.rst).
      - ring bench at tt, slow and fast; logic bench with the band tables
        of the block measurement at every corner (0 failures in 37 cases,
        17 with tests/faults/band_search_lower.patch); model bench
-       lock_time at fast (11.1 us, worst of n = 8 to 12, no cal_fail).
+       lock_time at fast and slow (11.1 us, worst of n = 8 to 12, no
+       cal_fail).
