@@ -343,6 +343,18 @@ def settle_run(env, folder, parameters, band, trim):
 
 
 # CYCLES RUN
+# From zero supplies the pump's replica bias and dump buffer settle about 320 ns after power-up at slow
+# and 250 ns at tt, while the whole loop reads its band at 80 ns. Released that early, the pump starved
+# its up current, so the ten cycles read the band, trim and release after it.
+CYCLES_T_BAND = 290e-9
+
+
+def cycles_schedule():
+    """Band read, trim and alignment times of the cycles run, spaced as in the whole loop."""
+    step = loop.PARAMS["code_settle"] + loop.PARAMS["count_window"]
+    return {"t_band": CYCLES_T_BAND, "t_trim": CYCLES_T_BAND + step, "t_refine": CYCLES_T_BAND + 2 * step,
+            "t_align": CYCLES_T_BAND + 3 * step}
+
 
 def filter_capacitors(netlist_text):
     """C1 and C2 of the lpf cell as its subcircuit line gives them."""
@@ -373,7 +385,8 @@ def ip_terminals(netlist_text):
 
 def cycles_deck(env, extra, band, trim, trim_step, vctrl):
     """loop.sp with the cycles control, the codes, the filter's start and extra vectors on its save and wrdata lines."""
-    text = loop.run_deck(env, CYCLES_CONTROL, f"vpreset={vctrl:.6g}")
+    schedule = " ".join(f"{name}={value:.6g}" for name, value in cycles_schedule().items())
+    text = loop.run_deck(env, CYCLES_CONTROL, f"vpreset={vctrl:.6g} {schedule}")
     for command in ("save", "wrdata cycles_wave.txt"):
         pattern = rf"(?m)^{command} v\(ref\).*$"
         if len(re.findall(pattern, text)) != 1:

@@ -1,8 +1,9 @@
 * Ten reference cycles on transistors for loop.sp, started in lock. It stays in the run deck
 * itself, because ngspice reads a $ in an included file as the start of a comment.
 * The filter starts at the lock voltage of the block measurement and the preset stays off, so
-* only the pump moves vctrl. The bench adds the band, trim and trim step of the block
-* measurement, and the collector and emitter of every HBT to the save and wrdata lines.
+* only the pump moves vctrl. The bench moves the band read, trim and release past the pump's
+* settling, and adds the band, trim and trim step of the block measurement, and the collector
+* and emitter of every HBT to the save and wrdata lines.
 .control
 set num_threads=1
 set wr_singlescale

@@ -141,7 +141,10 @@ one VBE (0.87 V at most at the fast corner, ramp included) to keep the sg13_lv i
 The cell draws about 1.15 mA from vcc at tt (2.9 mW).
 
 cml_div23_dummy holds the input followers and six clock pairs on one tail, biased as in the cell, so the
-Q pair of the I/Q divider sees the same input as the I pair.
+Q pair of the I/Q divider sees the same input as the I pair. The collectors of each side of the clock
+pairs go to the emitter of an npn with its base on vcc, which holds them one VBE below vcc, where the
+cell's data pairs hold theirs. That keeps the pairs' VCE near 1 V at the fast corner and gives them the
+cell's base-collector bias.
 
 tspc_div23 builds each flop as a TSPC flop whose first stage is a clocked NAND, with the control gates
 from kit cells. tspc_dff is the plain nine-transistor TSPC flop with an output inverter, and tspc_div4

@@ -12,18 +12,22 @@ xmin ckn ibias vss vss sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=1
 
 * CLOCK PAIRS
 * Six pairs share one 80 uA tail, so each base sees the cell's capacitance at a smaller current.
-xq1 vcc ckp e1 vss npn13G2
-xq2 vcc ckn e1 vss npn13G2
-xq3 vcc ckp e2 vss npn13G2
-xq4 vcc ckn e2 vss npn13G2
-xq5 vcc ckp e3 vss npn13G2
-xq6 vcc ckn e3 vss npn13G2
-xq7 vcc ckp e4 vss npn13G2
-xq8 vcc ckn e4 vss npn13G2
-xq9 vcc ckp e5 vss npn13G2
-xq10 vcc ckn e5 vss npn13G2
-xq11 vcc ckp e6 vss npn13G2
-xq12 vcc ckn e6 vss npn13G2
+* The collectors sit one VBE below vcc, where the cell's data pairs hold them, rather than at vcc,
+* which put 1.70 V across them at the fast corner.
+xq1 cp ckp e1 vss npn13G2
+xq2 cn ckn e1 vss npn13G2
+xq3 cp ckp e2 vss npn13G2
+xq4 cn ckn e2 vss npn13G2
+xq5 cp ckp e3 vss npn13G2
+xq6 cn ckn e3 vss npn13G2
+xq7 cp ckp e4 vss npn13G2
+xq8 cn ckn e4 vss npn13G2
+xq9 cp ckp e5 vss npn13G2
+xq10 cn ckn e5 vss npn13G2
+xq11 cp ckp e6 vss npn13G2
+xq12 cn ckn e6 vss npn13G2
+xqcp vcc vcc cp vss npn13G2 $ base on vcc as the cell's data pairs sit near it, VCE one VBE
+xqcn vcc vcc cn vss npn13G2
 xrs1 e1 tail vss rppd w=0.5u l=2u $ 1.2 kOhm each, so the pairs share the tail
 xrs2 e2 tail vss rppd w=0.5u l=2u
 xrs3 e3 tail vss rppd w=0.5u l=2u
@@ -35,6 +39,8 @@ xmt tail ibias vss vss sg13_hv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=
 * WIRE LOAD
 xw_ckn ckn vss cparasitic c=4f
 xw_ckp ckp vss cparasitic c=4f
+xw_cn cn vss cparasitic c=3f
+xw_cp cp vss cparasitic c=3f
 xw_e1 e1 vss cparasitic c=1.5f
 xw_e2 e2 vss cparasitic c=1.5f
 xw_e3 e3 vss cparasitic c=1.5f
