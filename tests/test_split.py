@@ -290,3 +290,26 @@ def test_lock_point_without_a_band_raises():
             values[f"ring_f_b{band}_v{mv}"] *= 0.5
     with pytest.raises(split.BenchError):
         split.lock_point(values)
+
+
+# CYCLES SCHEDULE
+
+def test_cycles_schedule_keeps_the_loop_spacing():
+    times = split.cycles_schedule()
+    step = split.loop.PARAMS["code_settle"] + split.loop.PARAMS["count_window"]
+    assert times["t_trim"] - times["t_band"] == pytest.approx(step)
+    assert times["t_refine"] - times["t_trim"] == pytest.approx(step)
+    assert times["t_align"] - times["t_refine"] == pytest.approx(step)
+    assert times["t_band"] > split.loop.PARAMS["t_band"]
+
+
+def test_cycles_deck_overrides_the_schedule_after_the_loop_deck():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.14",
+           "SIGNOFF_VCC": "2.375"}
+    text = split.cycles_deck(env, ["v(x)"], 7, 32, 0.001, 0.68)
+    lines = text.splitlines()
+    override = [index for index, line in enumerate(lines) if line.startswith(".param vdd=1.14")]
+    assert len(override) == 1
+    assert override[0] > lines.index(f'.include "{split.loop.DECK}"')
+    for name, value in split.cycles_schedule().items():
+        assert f"{name}={value:.6g}" in lines[override[0]].split()
