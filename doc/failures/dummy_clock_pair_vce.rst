@@ -17,3 +17,11 @@ at fast with the I/Q latch's levels (350 mV through 440 ohm at 1.8 GHz) the
 largest VCE in the dummy fell from 1.64 to 0.96 V (1.02 V during the supply
 ramp), and the input crossing of the old and new dummy both stay within
 0.33 ps of the real cell's, with the same swing within 0.2%.
+
+In the split bench (schematic) the largest VCE of the whole IP over the ten
+cycles is now 1.222 V at fast and 1.091 V at slow, both at the clock
+follower xqfn1 of the I/Q divider. The mmd bench at fast gives the same
+figures as before the change (no wrong period, 4.24 mW, fb delay 528 ps),
+and the iq bench at fast without mismatch gives the same VCE (1.213 V),
+duty (50.40%) and power (11.04 mW) with the old and the new dummy, and
+0.014 against 0.013 degrees of phase error.
