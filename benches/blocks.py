@@ -27,9 +27,7 @@ TARGET_HZ = 3.6e9
 TEMP_ROOM = 27.0                # second ring temperature, for the chord the model ramp uses
 TEMP_HOT = 125.0
 HEAT_WINDOW = 2e-9              # averaging window for the heated thermal nodes
-POINT_START = 0.8e-9            # table window after the operating point, as in the deck
-POINT_PERIODS = 3.2             # of the slowest ring, as in the deck
-SETTLE_END = 30e-9              # length of the settling run
+SETTLE_END = 15e-9              # the settling points run on to here
 SETTLE_WINDOW = 3e-9
 SETTLE_LIMIT = 0.05
 SETTLE_VCTRL = (0.35, 0.85)     # the ratio falls with vctrl and hardly with the band
@@ -231,9 +229,8 @@ def nearest_band(bands, grid, target=TARGET_HZ):
     return bands[int(np.argmin(np.abs(np.asarray(grid)[:, middle] - target)))]
 
 
-def trim_steps(trims, bands, near):
-    """Mean relative step per code, ln(f(63) / f(0)) / 63, in each listed band, and the carry
-    step ln(f(32) / f(31)) in the nearest band."""
+def trim_steps(trims, bands):
+    """Mean relative step per code, ln(f(63) / f(0)) / 63, in each listed band."""
     steps = {}
     for band in bands:
         low, high = trims.get((band, 0)), trims.get((band, TRIM_TOP))
@@ -243,11 +240,7 @@ def trim_steps(trims, bands, near):
         if step <= 0:
             raise BenchError(f"band {band}: trim lowers the frequency ({step:.3g} a code)")
         steps[band] = step
-    below, above = trims.get((near, TRIM_MID - 1)), trims.get((near, TRIM_MID))
-    if not below or not above:
-        raise BenchError(f"band {near}: no trim run at codes {TRIM_MID - 1} and {TRIM_MID}")
-    carry = math.log(above[-1] / below[-1])
-    return steps, carry
+    return steps
 
 
 def temperature_coefficient(f_other, t_other, f_base, t_base):
@@ -281,7 +274,8 @@ def delay_after(edges, earlier, limit):
 def measure_ring(folder, env, bands):
     temp_c = float(env["SIGNOFF_TEMP"])
     temp_other = other_temperature(temp_c)
-    values = {"bands_all": int(bands == "all"), "temp_base": f"{temp_c:g}", "target_hz": f"{TARGET_HZ:g}"}
+    values = {"bands_all": int(bands == "all"), "temp_base": f"{temp_c:g}", "target_hz": f"{TARGET_HZ:g}",
+              "settle_end": f"{SETTLE_END:g}"}
     cpu = []
 
     # heating run at the slowest codes
@@ -311,7 +305,7 @@ def measure_ring(folder, env, bands):
     if int(loop.printed(output, "near_band")) != near:
         raise BenchError(f"the deck chose band {loop.printed(output, 'near_band'):g}, the table gives {near}")
     trim_bands = [band for band in (near - 1, near, near + 1) if band in swept]
-    steps, carry = trim_steps(trims, trim_bands, near)
+    steps = trim_steps(trims, trim_bands)
 
     # I/Q divider delay at the nearest band and 0.6 V
     index = next(number for number, row in enumerate(rows) if row["band"] == near and row["vctrl_v"] == 0.6
@@ -337,15 +331,13 @@ def measure_ring(folder, env, bands):
     f_base = grid[swept.index(near)][VCTRL_POINTS.index(0.6)]
     tc = temperature_coefficient(f_other, temp_other, f_base, temp_c)
 
-    # settling of an operating-point start, at the nearest band and both ends of vctrl
-    settles = [settling(folder, env, f_slowest, near, volts) for volts in SETTLE_VCTRL]
-    cpu += [seconds for *_, seconds in settles]
-    for volts, (f_start, f_settled, _, _) in zip(SETTLE_VCTRL, settles):
-        f_table = grid[swept.index(near)][VCTRL_POINTS.index(volts)]
-        if abs(f_start / f_table - 1) > 1e-4:
-            raise BenchError(f"the settling run at {volts:g} V starts at {f_start / 1e9:.5f} GHz, "
-                             f"its table point at {f_table / 1e9:.5f} GHz")
-    ratios = settle_ratios([f_settled / f_start for f_start, f_settled, _, _ in settles])
+    # settling of an operating-point start: the nearest band's points at both ends of vctrl run on
+    settles = []
+    for volts in SETTLE_VCTRL:
+        index = next(number for number, row in enumerate(rows) if row["band"] == near and row["vctrl_v"] == volts
+                     and row["trim"] == TRIM_MID and row["temp_c"] == temp_c)
+        settles.append(settling(parts[index], frequencies[index]))
+    ratios = settle_ratios([f_settled / f_start for f_start, f_settled, _ in settles])
 
     params = {"ring_band_first": swept[0], "ring_band_last": swept[-1], "ring_band_near": near,
               "ring_settle_v350": ratios[0], "ring_settle_v850": ratios[-1]}
@@ -354,10 +346,9 @@ def measure_ring(folder, env, bands):
             params[f"ring_f_b{band}_v{round(volts * 1000)}"] = freq
     for band, step in steps.items():
         params[f"ring_trim_step_b{band}"] = step
-    params[f"ring_trim_carry_b{near}"] = carry
     params |= {"ring_tc_per_k": tc, "ring_temp_c": temp_c, "iq_delay_s": iq_delay}
     detail = {"points": [row | {"freq_hz": freq, "period_spread": value} for row, (freq, value) in zip(rows, measured)],
-              "temp_other_c": temp_other, "f_other_hz": f_other, "settle_windows_hz": [windows for _, _, windows, _ in settles], "f_slowest_hz": f_slowest, "thermal_nodes": thermal_nodes,
+              "temp_other_c": temp_other, "f_other_hz": f_other, "settle_windows_hz": [windows for _, _, windows in settles], "f_slowest_hz": f_slowest, "thermal_nodes": thermal_nodes,
               "cpu_s": cpu}
     return params, detail
 
@@ -378,20 +369,16 @@ def heat(folder, env, values):
     return f_slowest, len(state), seconds
 
 
-def settling(folder, env, f_slowest, band, vctrl, end=SETTLE_END):
-    """Frequency of a point from its operating point over the window of a table point, and the
-    settled frequency of the same ring run on to end, extrapolated from three windows. The
-    ring settles with about 5 ns after any start or code change."""
-    values = {"temp_base": f"{float(env['SIGNOFF_TEMP']):g}", "f_slowest": f"{f_slowest:.6g}"}
-    _, seconds = run_deck(folder, env, "ring", values | {"pass": 3, "step_band": band, "step_vctrl": vctrl,
-                                                         "step_from": TRIM_MID, "step_to": TRIM_MID,
-                                                         "step_at": f"{end / 2:g}", "step_end": f"{end:g}"})
-    data = waves.read_wrdata(folder / "ring_step.txt")
-    t, ring = data["time"], data["v(outp)"] - data["v(outn)"]
-    f_start, _ = window_frequency(t, ring, POINT_START, POINT_START + POINT_PERIODS / f_slowest)
+def settling(part, f_start, end=SETTLE_END):
+    """Operating-point frequency of a point and the settled frequency of the same run, extrapolated
+    from three windows before end. The ring settles with about 5 ns after any start or code
+    change."""
+    t, ring = part[:, 0], part[:, 1] - part[:, 2]
+    if t[-1] < end * (1 - 1e-6):
+        raise BenchError(f"a settling point ends at {t[-1] * 1e9:.3g} ns, before {end * 1e9:g} ns")
     windows = [window_frequency(t, ring, end - SETTLE_WINDOW * (index + 1), end - SETTLE_WINDOW * index)[0]
                for index in (2, 1, 0)]
-    return f_start, aitken(*windows), windows, seconds
+    return f_start, aitken(*windows), windows
 
 
 def settle_ratios(ends):

@@ -1,7 +1,10 @@
 PFD reset overlap and the phase error at which wide sets
 
 .param vdd=1.2 vcc=2.5
-.param period=6.6667n edge=25p start=5n
+* The clocks run faster than the 150 MHz reference to shorten the run. Every PFD output has
+* settled within 1.3 ns of a reference edge at fast, and wide is read 4.25 ns after it, before
+* the earliest fb edge of the next cycle (1 ns ahead of the reference).
+.param period=5.5n edge=25p start=2n
 * Search plan, set by benches/blocks.py: cycles at zero error, then bisection steps each way.
 .csparam zero_cycles=3
 .csparam search_steps=8
@@ -55,8 +58,8 @@ option klu
 save v(ref) v(fb) v(up) v(dn) v(wide) v(xpfd.rstb)
 let vdd_level = @vvdd[dc]
 let half = vdd_level / 2
-let t_period = 6.6667n
-let t_start = 5n
+let t_period = 5.5n
+let t_start = 2n
 let t_edge = 25p
 let t_high = t_period / 2 - t_edge
 

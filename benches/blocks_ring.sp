@@ -6,14 +6,16 @@ ring tuning table, trim step and temperature drift for the model
 * Run plan, set by benches/blocks.py. Pass 1 lets the HBTs heat up in an oscillating ring and
 * writes every node. Pass 2 starts each point from an operating point with the ring's thermal
 * nodes held at the heated values that ring_thermal.spice gives, then takes every band or the
-* three nearest 3.6 GHz and the trim codes. Pass 3 steps the trim of a running ring, as the
-* preset trimming of the whole loop does. Pass 4 repeats one point of pass 2 (step_band, 0.6 V,
+* three nearest 3.6 GHz and the trim codes. The nearest band's points at both ends of vctrl run
+* on to settle_end to show how far an operating-point start lies from the settled ring. Pass 3
+* steps the trim of a running ring, as the preset trimming of the whole loop does. Pass 4 repeats one point of pass 2 (step_band, 0.6 V,
 * trim 32) in a run of its own at the second temperature, which blocks.py sets with .temp.
 .csparam pass=2
 .csparam bands_all=1
 .csparam temp_base=27
 .csparam target_hz=3.6e9
 .csparam f_slowest=1.5e9
+.csparam settle_end=15n
 .csparam step_band=5
 .csparam step_vctrl=0.6
 .csparam step_from=32
@@ -94,7 +96,8 @@ let t_heat = 15n
 let t_keep = 8.5n
 let t_start = 0.8n
 let t_end = t_start + 3.2 / f_slowest
-let carry_end = t_start + 6.4 / f_slowest
+let trim_start = 0.6n
+let trim_end = trim_start + 2.4 / f_slowest
 compose vctrl_points values 0.35 0.45 0.6 0.75 0.85
 
 * PASS 1
@@ -185,10 +188,11 @@ if pass = 4
 end
 
 * PASS 2 PLAN
-* Phase 0 finds the bands: with bands_all it sweeps every band, otherwise the 0.6 V point walks
-* from band 4 towards target_hz until it passes it. Phase 1 sweeps the three bands around the
-* nearest (skipped with bands_all). Phase 2 takes trim codes 0 and 63 in those bands, then 31
-* and 32 in the nearest one over a longer window for the carry step.
+* Phase 0 takes the 0.6 V point of every band with bands_all, otherwise it walks from band 4
+* towards target_hz until it passes it. Phase 1 takes the other vctrl points of every band, or of
+* the three bands around the nearest, and runs the nearest band's 0.35 and 0.85 V points on to
+* settle_end for the settling windows. Phase 2 takes trim codes 0 and 63 at 0.6 V in the three
+* bands around the nearest over the shorter trim window.
 * Loop state lives in the const plot, and each point's figures are passed out of its own plot.
 set wr_singlescale
 set appendwrite
@@ -198,10 +202,6 @@ let point = 0
 let near = -1
 let f_mid = vector(8)
 let searched = vector(8)
-let trim_bands = vector(8)
-let trim_codes = vector(8)
-let n_trim = 0
-let trim_index = 0
 let done = 0
 let phase = 0
 let band = 4
@@ -209,10 +209,10 @@ let vc_index = 2
 let trim = 32
 if bands_all = 1
   let band = 0
-  let vc_index = 0
 end
 let sweep_first = 0
 let sweep_last = 7
+let trim_last = 7
 set temp_value = "$&temp_base"
 
 while done = 0
@@ -246,40 +246,48 @@ while done = 0
   alter vtrim5 dc = $&level
   let vc = vctrl_points[vc_index]
   alter vvctrl dc = $&vc
+
+  * WINDOW AND RUN LENGTH
+  let window_start = t_start
+  let window_end = t_end
   let stop_at = t_end
-  if phase = 2
-    if trim_index >= n_trim - 2
-      let stop_at = carry_end
+  if phase = 1
+    if band = near
+      if vc_index = 0
+        let stop_at = settle_end
+      end
+      if vc_index = 4
+        let stop_at = settle_end
+      end
     end
+  end
+  if phase = 2
+    let window_start = trim_start
+    let window_end = trim_end
+    let stop_at = trim_end
   end
 
   * RUN THE POINT
   tran 1p $&stop_at 0 $&step_max
   wrdata ring_wave.txt v(outp) v(outn) v(ip) v(in)
   let vd = v(outp) - v(outn)
-  meas tran tp_first when vd=0 rise=1 td=$&t_start
-  meas tran tp_second when vd=0 rise=2 td=$&t_start
+  meas tran tp_first when vd=0 rise=1 td=$&window_start
+  meas tran tp_second when vd=0 rise=2 td=$&window_start
   let f_point = 1 / (tp_second - tp_first)
   set f_value = "$&f_point"
   setplot const
   let f_now = $f_value
-  echo "$&point $&band $&vc $&trim $temp_value $&t_start $&stop_at" >> ring_points.txt
+  echo "$&point $&band $&vc $&trim $temp_value $&window_start $&window_end" >> ring_points.txt
   let point = point + 1
-  if phase < 2
-    if vc_index = 2
-      let f_mid[band] = f_now
-      let searched[band] = 1
-    end
+  if phase = 0
+    let f_mid[band] = f_now
+    let searched[band] = 1
   end
 
   * NEXT POINT
   if phase = 0
     if bands_all = 1
-      let vc_index = vc_index + 1
-      if vc_index > 4
-        let vc_index = 0
-        let band = band + 1
-      end
+      let band = band + 1
       if band > 7
         let phase = 1
       end
@@ -315,59 +323,46 @@ while done = 0
         end
         let b = b + 1
       end
-      let sweep_first = near - 1
-      if sweep_first < 0
-        let sweep_first = 0
+      let trim_first = near - 1
+      if trim_first < 0
+        let trim_first = 0
       end
-      let sweep_last = near + 1
-      if sweep_last > 7
-        let sweep_last = 7
+      let trim_last = near + 1
+      if trim_last > 7
+        let trim_last = 7
       end
-      let b = sweep_first
-      while b <= sweep_last
-        let trim_bands[n_trim] = b
-        let trim_codes[n_trim] = 0
-        let n_trim = n_trim + 1
-        let trim_bands[n_trim] = b
-        let trim_codes[n_trim] = 63
-        let n_trim = n_trim + 1
-        let b = b + 1
+      if bands_all = 0
+        let sweep_first = trim_first
+        let sweep_last = trim_last
       end
-      let trim_bands[n_trim] = near
-      let trim_codes[n_trim] = 31
-      let n_trim = n_trim + 1
-      let trim_bands[n_trim] = near
-      let trim_codes[n_trim] = 32
-      let n_trim = n_trim + 1
       let band = sweep_first
       let vc_index = 0
-      if bands_all = 1
-        let phase = 2
-        let band = trim_bands[0]
-        let trim = trim_codes[0]
-        let vc_index = 2
-      end
     end
   else
     if phase = 1
       let vc_index = vc_index + 1
+      if vc_index = 2
+        if searched[band] = 1
+          let vc_index = 3
+        end
+      end
       if vc_index > 4
         let vc_index = 0
         let band = band + 1
       end
       if band > sweep_last
         let phase = 2
-        let band = trim_bands[0]
-        let trim = trim_codes[0]
+        let band = trim_first
+        let trim = 0
         let vc_index = 2
       end
     else
-      if phase = 2
-        let trim_index = trim_index + 1
-        if trim_index < n_trim
-          let band = trim_bands[trim_index]
-          let trim = trim_codes[trim_index]
-        else
+      if trim = 0
+        let trim = 63
+      else
+        let trim = 0
+        let band = band + 1
+        if band > trim_last
           let done = 1
         end
       end

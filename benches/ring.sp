@@ -67,6 +67,7 @@ option method=trap
 let vdd_level = @vvdd[dc]
 let settle = 1n
 let hold = 18n
+let trim_span = 1n
 
 * RUN LIST
 * Runs 0 to 23 take every band at 0.35, 0.6 and 0.85 V, runs 24 to 34 step
@@ -75,15 +76,26 @@ let hold = 18n
 * still runs up to 1.4 % slow (doc/failures/ring_start_drift.rst). The drift
 * cancels in the band overlap to within 0.6 % and in the trim steps, and
 * runs 0 and 23, which give range_low and range_high, hold 18 ns first.
+* Runs 24 and 34 repeat a run of the band sweep with the same start, so they
+* copy its figures. ring_post.py takes the trim frequencies from the written
+* waveforms over trim_span after the start, because the first rise that meas
+* counts lies a period later in some runs than in their neighbours while the
+* ring is still speeding up (failure note "Ring trim steps read over shifted
+* windows").
 echo "run band vctrl_v trim freq_hz vce_v" > ring_runs.txt
+shell rm -f ring_trim.txt
 let best_band = 0
 let best_error = 1e12
 let best_low = 0
 let best_mid = 0
 let band_low = 1.3e9
+let freq_sweep = vector(24)
+let vce_sweep = vector(24)
+let freq_last = 0
 let run = 0
 while run < 99
   let start = settle
+  let source_run = -1
   if run < 24
     let band = floor(run/3)
     let vc = 0.35 + 0.25*(run - 3*band)
@@ -99,120 +111,179 @@ while run < 99
     if run < 35
       let vc = 0.35 + 0.05*(run - 24)
       let trim = 32
+      if run = 24
+        let source_run = 3*band
+      end
+      if run = 34
+        let source_run = 3*band + 2
+      end
+      if source_run = 0
+        let source_run = -1
+      end
+      if source_run = 23
+        let source_run = -1
+      end
     else
       let vc = 0.6
       let trim = run - 35
     end
   end
 
-  * CODES
-  let bit0 = band - 2*floor(band/2)
-  let bit1 = floor(band/2) - 2*floor(band/4)
-  let bit2 = floor(band/4)
-  let level = bit0 * vdd_level
-  alter vband0 dc = $&level
-  let level = bit1 * vdd_level
-  alter vband1 dc = $&level
-  let level = bit2 * vdd_level
-  alter vband2 dc = $&level
-  let bit0 = trim - 2*floor(trim/2)
-  let bit1 = floor(trim/2) - 2*floor(trim/4)
-  let bit2 = floor(trim/4) - 2*floor(trim/8)
-  let bit3 = floor(trim/8) - 2*floor(trim/16)
-  let bit4 = floor(trim/16) - 2*floor(trim/32)
-  let bit5 = floor(trim/32)
-  let level = bit0 * vdd_level
-  alter vtrim0 dc = $&level
-  let level = bit1 * vdd_level
-  alter vtrim1 dc = $&level
-  let level = bit2 * vdd_level
-  alter vtrim2 dc = $&level
-  let level = bit3 * vdd_level
-  alter vtrim3 dc = $&level
-  let level = bit4 * vdd_level
-  alter vtrim4 dc = $&level
-  let level = bit5 * vdd_level
-  alter vtrim5 dc = $&level
-  alter vvctrl dc = $&vc
+  if source_run >= 0
+    let freq = freq_sweep[source_run]
+    let vce = vce_sweep[source_run]
+    echo "$&run $&band $&vc $&trim $&freq $&vce" >> ring_runs.txt
+    let freq_last = freq
+  else
+    * CODES
+    let bit0 = band - 2*floor(band/2)
+    let bit1 = floor(band/2) - 2*floor(band/4)
+    let bit2 = floor(band/4)
+    let level = bit0 * vdd_level
+    alter vband0 dc = $&level
+    let level = bit1 * vdd_level
+    alter vband1 dc = $&level
+    let level = bit2 * vdd_level
+    alter vband2 dc = $&level
+    let bit0 = trim - 2*floor(trim/2)
+    let bit1 = floor(trim/2) - 2*floor(trim/4)
+    let bit2 = floor(trim/4) - 2*floor(trim/8)
+    let bit3 = floor(trim/8) - 2*floor(trim/16)
+    let bit4 = floor(trim/16) - 2*floor(trim/32)
+    let bit5 = floor(trim/32)
+    let level = bit0 * vdd_level
+    alter vtrim0 dc = $&level
+    let level = bit1 * vdd_level
+    alter vtrim1 dc = $&level
+    let level = bit2 * vdd_level
+    alter vtrim2 dc = $&level
+    let level = bit3 * vdd_level
+    alter vtrim3 dc = $&level
+    let level = bit4 * vdd_level
+    alter vtrim4 dc = $&level
+    let level = bit5 * vdd_level
+    alter vtrim5 dc = $&level
+    alter vvctrl dc = $&vc
 
-  * RUN LENGTH
-  * Each run lasts the periods it needs at a floor frequency that the run list
-  * already measured: the band's own 0.35 V run, else the band below it at
-  * 0.35 V, else (band 0) 1.17 GHz. Trim code 0 sits less than 7 % below 0.6 V.
-  let periods = 6
-  let floor_hz = 0.9 * band_low
-  if run > 23
-    let floor_hz = 0.9 * best_low
+    * RUN LENGTH
+    * Each run ends a quarter period after its last counted rise at a floor
+    * frequency, 3 % under a run that the list already measured and that runs
+    * slower: the band below at the same vctrl, the band's run at the vctrl
+    * below, the tuning or trim run before, and for band 0 at 0.35 V 1.3 GHz.
+    * Trim code 0 sits less than 7 % below 0.6 V, and a run after an 18 ns hold
+    * reads up to 1.4 % fast. A trim run goes on a period past trim_span. Run 29, whose waveform gives the power, keeps the
+    * length that the power figure was taken over.
+    let periods = 6
+    let floor_hz = band_low
+    if run < 24
+      let place = run - 3*band
+      if band > 0
+        let below = run - 3
+        let floor_hz = freq_sweep[below]
+      end
+      if place > 0
+        let below = run - 1
+        if freq_sweep[below] > floor_hz
+          let floor_hz = freq_sweep[below]
+        end
+      end
+    else
+      let floor_hz = freq_last
+      if run = 24
+        let floor_hz = 0.95 * best_low
+      end
+      if run > 34
+        let periods = 4
+        if run = 35
+          let floor_hz = 0.93 * best_mid / 0.97
+        end
+      end
+    end
+    let tstop = start + (periods + 0.25) / (0.97 * floor_hz)
     if run > 34
-      let periods = 8
-      let floor_hz = 0.93 * best_mid
+      let tstop = start + trim_span + 1.25 / (0.97 * floor_hz)
+    end
+    if run = 29
+      let tstop = start + (periods + 1.5) / (0.9 * best_low)
+    end
+    tran 1p $&tstop 0 4p
+
+    * FREQUENCY OVER WHOLE PERIODS
+    let vd = v(outp) - v(outn)
+    meas tran t_first when vd=0 rise=1 td=$&start
+    meas tran t_last when vd=0 rise=$&periods td=$&start
+    let freq = ($&periods - 1) / (t_last - t_first)
+
+    * VCE OF EVERY RING HBT
+    let vce = 0
+    let vce_node = v(xring.s1p) - v(xring.xs1.es)
+    meas tran vce_0 max vce_node from=$&start
+    let vce = max(vce, vce_0)
+    let vce_node = v(xring.s1p) - v(xring.xs1.el)
+    meas tran vce_1 max vce_node from=$&start
+    let vce = max(vce, vce_1)
+    let vce_node = v(xring.s1n) - v(xring.xs1.es)
+    meas tran vce_2 max vce_node from=$&start
+    let vce = max(vce, vce_2)
+    let vce_node = v(xring.s1n) - v(xring.xs1.el)
+    meas tran vce_3 max vce_node from=$&start
+    let vce = max(vce, vce_3)
+    let vce_node = v(xring.s2p) - v(xring.xs2.es)
+    meas tran vce_4 max vce_node from=$&start
+    let vce = max(vce, vce_4)
+    let vce_node = v(xring.s2p) - v(xring.xs2.el)
+    meas tran vce_5 max vce_node from=$&start
+    let vce = max(vce, vce_5)
+    let vce_node = v(xring.s2n) - v(xring.xs2.es)
+    meas tran vce_6 max vce_node from=$&start
+    let vce = max(vce, vce_6)
+    let vce_node = v(xring.s2n) - v(xring.xs2.el)
+    meas tran vce_7 max vce_node from=$&start
+    let vce = max(vce, vce_7)
+    let vce_node = v(xring.s3p) - v(xring.xs3.es)
+    meas tran vce_8 max vce_node from=$&start
+    let vce = max(vce, vce_8)
+    let vce_node = v(xring.s3p) - v(xring.xs3.el)
+    meas tran vce_9 max vce_node from=$&start
+    let vce = max(vce, vce_9)
+    let vce_node = v(xring.s3n) - v(xring.xs3.es)
+    meas tran vce_10 max vce_node from=$&start
+    let vce = max(vce, vce_10)
+    let vce_node = v(xring.s3n) - v(xring.xs3.el)
+    meas tran vce_11 max vce_node from=$&start
+    let vce = max(vce, vce_11)
+    let vce_node = v(outp) - v(xring.xs4.es)
+    meas tran vce_12 max vce_node from=$&start
+    let vce = max(vce, vce_12)
+    let vce_node = v(outp) - v(xring.xs4.el)
+    meas tran vce_13 max vce_node from=$&start
+    let vce = max(vce, vce_13)
+    let vce_node = v(outn) - v(xring.xs4.es)
+    meas tran vce_14 max vce_node from=$&start
+    let vce = max(vce, vce_14)
+    let vce_node = v(outn) - v(xring.xs4.el)
+    meas tran vce_15 max vce_node from=$&start
+    let vce = max(vce, vce_15)
+    echo "$&run $&band $&vc $&trim $&freq $&vce" >> ring_runs.txt
+    if run = 29
+      wrdata ring_wave.txt v(outp) v(outn) v(vcc) v(vdd) i(vvcc) i(vvdd)
+    end
+    if run > 34
+      set appendwrite
+      unset wr_vecnames
+      wrdata ring_trim.txt vd
+      unset appendwrite
+      set wr_vecnames
+    end
+    set freq_now = "$&freq"
+    set vce_now = "$&vce"
+    destroy all
+    let freq_last = $freq_now
+    if run < 24
+      let freq_sweep[run] = $freq_now
+      let vce_sweep[run] = $vce_now
     end
   end
-  let tstop = start + (periods + 1.5) / floor_hz
-  tran 1p $&tstop 0 4p
-
-  * FREQUENCY OVER WHOLE PERIODS
-  let vd = v(outp) - v(outn)
-  meas tran t_first when vd=0 rise=1 td=$&start
-  meas tran t_last when vd=0 rise=$&periods td=$&start
-  let freq = ($&periods - 1) / (t_last - t_first)
-
-  * VCE OF EVERY RING HBT
-  let vce = 0
-  let vce_node = v(xring.s1p) - v(xring.xs1.es)
-  meas tran vce_0 max vce_node from=$&start
-  let vce = max(vce, vce_0)
-  let vce_node = v(xring.s1p) - v(xring.xs1.el)
-  meas tran vce_1 max vce_node from=$&start
-  let vce = max(vce, vce_1)
-  let vce_node = v(xring.s1n) - v(xring.xs1.es)
-  meas tran vce_2 max vce_node from=$&start
-  let vce = max(vce, vce_2)
-  let vce_node = v(xring.s1n) - v(xring.xs1.el)
-  meas tran vce_3 max vce_node from=$&start
-  let vce = max(vce, vce_3)
-  let vce_node = v(xring.s2p) - v(xring.xs2.es)
-  meas tran vce_4 max vce_node from=$&start
-  let vce = max(vce, vce_4)
-  let vce_node = v(xring.s2p) - v(xring.xs2.el)
-  meas tran vce_5 max vce_node from=$&start
-  let vce = max(vce, vce_5)
-  let vce_node = v(xring.s2n) - v(xring.xs2.es)
-  meas tran vce_6 max vce_node from=$&start
-  let vce = max(vce, vce_6)
-  let vce_node = v(xring.s2n) - v(xring.xs2.el)
-  meas tran vce_7 max vce_node from=$&start
-  let vce = max(vce, vce_7)
-  let vce_node = v(xring.s3p) - v(xring.xs3.es)
-  meas tran vce_8 max vce_node from=$&start
-  let vce = max(vce, vce_8)
-  let vce_node = v(xring.s3p) - v(xring.xs3.el)
-  meas tran vce_9 max vce_node from=$&start
-  let vce = max(vce, vce_9)
-  let vce_node = v(xring.s3n) - v(xring.xs3.es)
-  meas tran vce_10 max vce_node from=$&start
-  let vce = max(vce, vce_10)
-  let vce_node = v(xring.s3n) - v(xring.xs3.el)
-  meas tran vce_11 max vce_node from=$&start
-  let vce = max(vce, vce_11)
-  let vce_node = v(outp) - v(xring.xs4.es)
-  meas tran vce_12 max vce_node from=$&start
-  let vce = max(vce, vce_12)
-  let vce_node = v(outp) - v(xring.xs4.el)
-  meas tran vce_13 max vce_node from=$&start
-  let vce = max(vce, vce_13)
-  let vce_node = v(outn) - v(xring.xs4.es)
-  meas tran vce_14 max vce_node from=$&start
-  let vce = max(vce, vce_14)
-  let vce_node = v(outn) - v(xring.xs4.el)
-  meas tran vce_15 max vce_node from=$&start
-  let vce = max(vce, vce_15)
-  echo "$&run $&band $&vc $&trim $&freq $&vce" >> ring_runs.txt
-  if run = 29
-    wrdata ring_wave.txt v(outp) v(outn) v(vcc) v(vdd) i(vvcc) i(vvdd)
-  end
-  set freq_now = "$&freq"
-  destroy all
 
   * FLOOR FREQUENCIES AND THE BAND FOR N = 12
   if run < 24

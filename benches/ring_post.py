@@ -14,6 +14,8 @@ TUNING = 11                    # 50 mV steps in the band for n = 12
 CODES = tuple(range(64))
 TARGET_HZ = 3.6e9
 SETTLE = 1e-9                  # as in the deck
+TRIM_SPAN = 1e-9               # as in the deck
+TRIM_AGREE = 1e-3              # deck count against the waveform
 COLUMNS = ["run", "band", "vctrl_v", "trim", "freq_hz", "vce_v"]
 
 
@@ -79,6 +81,29 @@ def crossing(vctrl, freq, target=TARGET_HZ):
     return volts, slope
 
 
+def trim_frequencies(path, trims):
+    """Frequency of each trim run over the same span of time, from its waveform in ring_trim.txt,
+    where a run's segment starts again as time steps back. A count of whole periods starts at
+    the first rise after SETTLE, which lies a period later in some runs than in their
+    neighbours, and the ring is still speeding up then."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: need rows of time and the ring's differential output")
+    parts = np.split(data, np.flatnonzero(np.diff(data[:, 0]) <= 0) + 1)
+    if len(parts) != len(trims):
+        raise ValueError(f"{path}: {len(parts)} waveforms for {len(trims)} trim runs")
+    frequencies = []
+    for part, row in zip(parts, trims):
+        freq = clock.frequency_between(part[:, 0], part[:, 1], 0.0, SETTLE, SETTLE + TRIM_SPAN)
+        if abs(freq / row["freq_hz"] - 1) > TRIM_AGREE:
+            raise ValueError(f"trim run {row['run']:g}: waveform gives {freq / 1e9:.5f} GHz, deck {row['freq_hz'] / 1e9:.5f} GHz")
+        frequencies.append(row | {"freq_hz": freq})
+    return frequencies
+
+
 def trim_steps(trims):
     """Steps in % between the neighbouring codes of the run list, keyed by the lower code."""
     freq = {int(row["trim"]): row["freq_hz"] for row in trims}
@@ -109,7 +134,7 @@ def main():
     # TRIM
     if [int(row["trim"]) for row in trims] != list(CODES):
         raise ValueError("trim runs are not the codes of the run list in order")
-    steps = trim_steps(trims)
+    steps = trim_steps(trim_frequencies(folder / "ring_trim.txt", trims))
     lsb_max = max(steps.values())
     step_min = min(steps.values())
 

@@ -5,8 +5,8 @@ The tail trim of ring_trim adds binary-weighted PMOS units of about 0.2 uA, mirr
 the ring's bias current, to the control current ictl. One code moves the ring by a fixed
 current, so the relative step falls as ictl rises, from band to band and along vctrl.
 
-Three benches have given three trim LSBs at tt in the band nearest 3.6 GHz (band 5) with
-vctrl at 0.6 V:
+Three benches have given three trim LSBs on the schematic at tt in the band nearest
+3.6 GHz (band 5) with vctrl at 0.6 V:
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ vctrl at 0.6 V:
      - How the step is taken
      - LSB
    * - ring
-     - every code from its own operating point, 1 ns after it, ideal 20 uA bias
-     - 0.139% largest (31 to 32), 0.124% mean over 0 to 63, 0.126% over 12 to 32
+     - every code from its own operating point, over 1 to 2 ns after it, ideal 20 uA bias
+     - 0.1298% largest (0 to 1), 0.1184% smallest (62 to 63), 0.124% mean over 0 to 63
    * - blocks
      - codes 0, 31, 32 and 63 from operating points with the ring's HBTs held at their heated
        temperature, real bias block, ring loaded by the I/Q divider, chain input and buffers
@@ -26,8 +26,11 @@ vctrl at 0.6 V:
      - 0.091%
 
 The ring bench prints its largest step (trim_lsb_max_pct), and that figure (0.137% in an
-earlier run) is the one the README and the whole-loop bench took as the LSB. Its mean step
-is 0.124%. The remaining 5% to the blocks bench lies in what the two benches set up
+earlier run) is the one the README and the whole-loop bench took as the LSB. That figure was
+inflated by a count window that shifted by one period between neighbouring codes (failure
+note "Ring trim steps read over shifted windows"). Read over the same span, the steps fall
+smoothly from the lowest code to the highest. The mean step is 0.124%. The remaining 5% to
+the blocks bench lies in what the two benches set up
 differently (bias block, heated HBTs, loads), which we have not separated.
 
 Why the loop reads low

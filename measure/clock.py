@@ -38,6 +38,47 @@ def crossings(t, v, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def cubic_crossings(t, v, level, edge="rise"):
+    """Crossing times from the cubic through the two samples either side of each crossing.
+
+    A straight line between two samples misplaces a crossing on a curved edge by an amount that
+    changes with where the samples fall, which scatters a frequency counted over a few periods.
+    A crossing next to either end of the record keeps its linear time.
+    """
+    linear = crossings(t, v, level, edge)
+    t, v = _waveform(t, v)
+    high = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    times = linear.copy()
+    for number, sample in enumerate(index):
+        if sample < 1 or sample + 2 >= len(t):
+            continue
+        span = t[sample + 1] - t[sample]
+        x = (t[sample - 1:sample + 3] - t[sample]) / span
+        coefficients = np.polyfit(x, v[sample - 1:sample + 3] - level, 3)
+        roots = np.roots(coefficients)
+        inside = [root.real for root in roots if abs(root.imag) < 1e-9 and -1e-9 <= root.real <= 1 + 1e-9]
+        if len(inside) == 1:
+            times[number] = t[sample] + inside[0] * span
+    return times
+
+
+def frequency_between(t, v, level, t_from, t_to):
+    """Mean frequency over exactly t_from to t_to from the rises timed by cubic_crossings, with the
+    count interpolated linearly inside the periods at both ends. A rise that moves across an end
+    then changes the result smoothly instead of adding or dropping a whole period."""
+    if not t_to > t_from:
+        raise ValueError("t_to must lie after t_from")
+    rises = cubic_crossings(t, v, level, "rise")
+    if len(rises) < 2 or rises[0] > t_from or rises[-1] < t_to:
+        raise ValueError(f"rises do not span {t_from:.4g} to {t_to:.4g} s")
+    count = np.interp([t_from, t_to], rises, np.arange(len(rises)))
+    return float((count[1] - count[0]) / (t_to - t_from))
+
+
 def _rises_after(t, v, level, t_start, periods):
     rises = crossings(t, v, level, "rise")
     if t_start is not None:

@@ -145,36 +145,33 @@ def test_incomplete_band_is_left_out():
 
 # TRIM AND TEMPERATURE
 
-def trim_points(step=0.0012, carry=0.0011, f_mid=3.7e9):
+def trim_points(step=0.0012, f_mid=3.7e9):
     trims = {}
     for band in (4, 5, 6):
         trims[(band, 0)] = [f_mid * math.exp(-32 * step)]
         trims[(band, 63)] = [f_mid * math.exp(31 * step)]
-    trims[(5, 31)] = [f_mid * math.exp(-carry)]
-    trims[(5, 32)] = [f_mid]
     return trims
 
 
 def test_trim_steps_known():
-    steps, carry = blocks.trim_steps(trim_points(), [4, 5, 6], 5)
+    steps = blocks.trim_steps(trim_points(), [4, 5, 6])
     assert steps[5] == pytest.approx(0.0012, rel=1e-9)
-    assert carry == pytest.approx(0.0011, rel=1e-9)
 
 
 def test_trim_falling_fails():
     with pytest.raises(BenchError, match="lowers"):
-        blocks.trim_steps(trim_points(step=-0.001), [4, 5, 6], 5)
+        blocks.trim_steps(trim_points(step=-0.001), [4, 5, 6])
 
 
 def test_trim_missing_code_fails():
     trims = trim_points()
     del trims[(6, 63)]
     with pytest.raises(BenchError):
-        blocks.trim_steps(trims, [4, 5, 6], 5)
+        blocks.trim_steps(trims, [4, 5, 6])
     trims = trim_points()
-    del trims[(5, 31)]
+    del trims[(5, 0)]
     with pytest.raises(BenchError):
-        blocks.trim_steps(trims, [4, 5, 6], 5)
+        blocks.trim_steps(trims, [4, 5, 6])
 
 
 def test_temperature_coefficient_sign_and_order():
@@ -442,3 +439,14 @@ def test_read_cycles_garbled(tmp_path):
         blocks.read_cycles(path)
     with pytest.raises(BenchError):
         blocks.read_cycles(tmp_path / "none.txt")
+
+
+def test_settling_from_a_point_that_runs_on():
+    t = np.arange(0, 15.001e-9, 1e-12)
+    freq = 3.6e9 * (1 + 0.01 * (1 - np.exp(-t / 5e-9)))
+    part = np.column_stack([t, np.sin(2 * np.pi * np.cumsum(freq) * 1e-12), np.zeros_like(t)])
+    f_start, f_settled, windows = blocks.settling(part, 3.6e9)
+    assert f_settled == pytest.approx(3.6e9 * 1.01, rel=2e-4)
+    assert windows[0] < windows[1] < windows[2] < f_settled
+    with pytest.raises(BenchError, match="before"):
+        blocks.settling(part[t < 10e-9], 3.6e9)

@@ -43,6 +43,38 @@ def test_crossings_bad_input_raises(t, v, edge):
         clock.crossings(t, v, 0.5, edge)
 
 
+def test_cubic_crossings_follow_a_curved_edge():
+    # 4 ps samples on a 3.6 GHz sine crossed halfway up, where the edge is curved
+    t = np.arange(0, 2e-9, 4e-12) + 1.3e-12
+    v = np.sin(2 * np.pi * 3.6e9 * t)
+    exact = (np.arange(8) + np.arcsin(0.5) / (2 * np.pi)) / 3.6e9
+    linear = clock.crossings(t, v, 0.5, "rise")
+    cubic = clock.cubic_crossings(t, v, 0.5, "rise")
+    assert len(cubic) == len(linear) == len(exact)
+    assert np.max(np.abs(linear - exact)) > 0.02e-12
+    assert np.max(np.abs(cubic - exact)) < np.max(np.abs(linear - exact)) / 20
+    falls = (np.arange(1, 8) - 0.5 - np.arcsin(0.5) / (2 * np.pi)) / 3.6e9
+    np.testing.assert_allclose(clock.cubic_crossings(t, v, 0.5, "fall"), falls[falls < t[-1]], atol=0.005e-12)
+
+
+def test_cubic_crossings_keep_linear_times_at_the_ends():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 1.0, 0.0])
+    assert clock.cubic_crossings(t, v, 0.25, "rise") == pytest.approx([0.25])
+
+
+def test_frequency_between_is_smooth_in_the_window():
+    t = np.arange(0, 3e-9, 4e-12)
+    values = []
+    for delay in np.linspace(0, 1 / 3.6e9, 7):
+        v = np.sin(2 * np.pi * 3.6e9 * (t - delay + 0.005 * t ** 2 / 3e-9))
+        values.append(clock.frequency_between(t, v, 0.0, 1e-9, 2e-9))
+    # 3.6 GHz rising by 1% over 3 ns: the mean over 1 to 2 ns whatever the phase
+    np.testing.assert_allclose(values, 3.6e9 * 1.005, rtol=5e-5)
+    with pytest.raises(ValueError):
+        clock.frequency_between(t, np.sin(2 * np.pi * 3.6e9 * t), 0.0, 1e-9, 2.99e-9)
+
+
 # FREQUENCY
 
 def test_frequency_of_sine_on_irregular_grid(irregular_time):

@@ -40,8 +40,20 @@ def make_rows(trim_freqs=None, vce_run=3, vce_peak=1.25):
     return lines
 
 
+def write_trim_waves(folder, lines, scale=1.0, drop=0):
+    """One segment of the differential output for each trim run, at the run's listed frequency."""
+    segments = []
+    trims = [line.split() for line in lines[1 + 24 + ring_post.TUNING:]]
+    for fields in trims[:len(trims) - drop]:
+        freq = float(fields[4]) * scale
+        t = np.arange(0, 1e-9 + 5.5 / freq, 4e-12)
+        segments.append(np.column_stack([t, 0.36 * np.sin(2 * np.pi * freq * t + 0.3)]))
+    np.savetxt(folder / "ring_trim.txt", np.concatenate(segments), fmt="%.9e")
+
+
 def write_folder(folder, lines, freq=None, garble=False):
     (folder / "ring_runs.txt").write_text("\n".join(lines) + "\n")
+    write_trim_waves(folder, lines)
     freq = band_freq(6, 0.6) if freq is None else freq
     t = np.arange(0, 6.5e-9, 2e-12)
     outp = 2.3 + 0.18 * np.sin(2 * np.pi * freq * t)
@@ -118,7 +130,7 @@ def test_run_list_matches_deck():
 
 
 @pytest.mark.parametrize("damage", ["missing", "short", "garbled", "zero", "header", "wave", "mismatch",
-                                    "code", "band", "tuning"])
+                                    "code", "band", "tuning", "trim_wave", "trim_count"])
 def test_bad_input_fails(tmp_path, damage):
     lines = make_rows()
     freq = None
@@ -146,6 +158,10 @@ def test_bad_input_fails(tmp_path, damage):
     write_folder(tmp_path, lines, freq, garble)
     if damage == "missing":
         (tmp_path / "ring_runs.txt").unlink()
+    elif damage == "trim_wave":
+        write_trim_waves(tmp_path, lines, scale=1.002)
+    elif damage == "trim_count":
+        write_trim_waves(tmp_path, lines, drop=1)
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "= " not in result.stdout

@@ -48,3 +48,9 @@ at 61 to 62) but not the largest one. The full sweep's largest step is
 0.1396% at 38 to 39, a step of bit 0 alone, against 0.1300% for the subset,
 so the bench still measures every code. At slow both gave the same figures
 (0.1069 and 0.0968%).
+
+The 38 to 39 step was itself an artefact of the drift: meas counted code
+39 from a rise one period later than code 38 (failure note "Ring trim steps
+read over shifted windows"). With every code read over the same span, the
+subset and the full sweep give the same largest and smallest steps at tt
+and fast, but the bench still measures every code.
