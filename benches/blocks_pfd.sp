@@ -2,7 +2,7 @@ PFD reset overlap and the phase error at which wide sets
 
 .param vdd=1.2 vcc=2.5
 * The clocks run faster than the 150 MHz reference to shorten the run. Every PFD output has
-* settled within 1.3 ns of a reference edge at fast, and wide is read 4.25 ns after it, before
+* settled within 2.2 ns of a reference edge at slow, and wide is read 4.25 ns after it, before
 * the earliest fb edge of the next cycle (1 ns ahead of the reference).
 .param period=5.5n edge=25p start=2n
 * Search plan, set by benches/blocks.py: cycles at zero error, then bisection steps each way.
