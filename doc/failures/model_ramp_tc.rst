@@ -88,3 +88,168 @@ ps (model, ramp case alone). It would take the trim DAC's unit about 1.7 times i
 current in band 6 at slow. The trim DAC has not been changed. Note that the loop's bandwidth
 at slow (2.10 MHz) lies below the bandwidth row, which also makes each trim step cost more phase
 there.
+
+Second attempt: a larger trim unit
+----------------------------------
+
+We tried a trim DAC unit of 20 uA / 63 = 0.32 uA in place of 0.2 uA (xpd of ring_trim at m = 63
+in place of 100), 1.58 times the step at every corner. The offset mirror xpf was narrowed from
+1 um to 0.6 um to take back the 3.8 uA that the 32 larger units add at mid-code. A DC run of
+ring_trim alone with ictl held at 1.05, 1.2 and 1.35 V gives the same mid-code current as before
+within 0.1 uA at tt, slow, fast and at ss and -40 C (schematic).
+
+The ring bench (schematic, ``signoff sim signoff/isarclk.toml ring --corner X``) before and
+after the change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before
+     - tt, after
+     - slow, after
+     - fast, before
+     - fast, after
+   * - trim_lsb_max_pct (at most 0.25)
+     - 0.1396
+     - 0.2100
+     - 0.1741
+     - 0.1432
+     - 0.2722 (missed)
+   * - trim_step_min_pct (at least 0)
+     - 0.1174
+     - 0.1819
+     - 0.1488
+     - 0.1295
+     - 0.2019
+   * - mean step, codes 0 to 63
+     - 0.124
+     - 0.196
+     - 0.160
+     - 0.135
+     - 0.215
+   * - fmin_ghz (at most 2.4)
+     - 1.8162
+     - 1.8157
+     - 1.5015
+     - 2.2414
+     - 2.2422
+   * - fmax_ghz (at least 3.6)
+     - 5.0136
+     - 5.0128
+     - 3.7437
+     - 6.5434
+     - 6.5444
+   * - overlap_min_pct (at least 8)
+     - 16.614
+     - 16.622
+     - 14.976
+     - 18.018
+     - 18.011
+
+The band frequencies at trim 32 moved by under 0.03% at tt and 0.04% at fast. At slow the
+block measurement of the model bench gives every table point within 0.07% of the band table
+recorded before the change. The slow ring bench was not run before the change.
+
+At fast the largest step is an outlier: codes 6 to 9 step by 0.230, 0.234 and 0.272% against
+about 0.222% around them, so codes 9 and up read 0.05% high against codes 6 and below. One code
+switches only bit 0 there, so the DAC cannot make that step, and a DC run of ring_trim shows its
+steps even within 3% at every code. Without the outlier the largest step would still be 0.234%.
+
+The block measurement at slow did not run as it stands with the new unit, for two reasons
+in the ring deck, not in the circuit:
+
+* The heating run at band 0, 0.35 V and trim 0 now runs at 1.437 GHz, and its last 2 ns held
+  only two rising edges, one period where the bench needs two. The frequency over the last 4 ns
+  serves.
+* The run at -40 C at slow found no operating point (gmin and source stepping failed), as in
+  the failure note "Ring operating point at slow and -40 C". The same deck's operating point, run by
+  hand, converged with the 0.2 uA unit and failed with the larger unit alone or the narrower
+  xpf alone, so the operating point there hangs on small changes. A shunt of 1e12 ohm on every node
+  (``option rshunt=1e12`` before that run) let it converge.
+
+The figures below come from the model bench at slow with those two changes made to a copy of
+the tree, and not committed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, before
+     - slow, after
+   * - ring_trim_step_b6, b7
+     - 0.1035%, 0.0925%
+     - 0.1637%, 0.1463%
+   * - ring_tc_cold_per_k
+     - -8.98e-4
+     - -9.44e-4
+   * - ramp_error_ps, ramp_slips
+     - 337.8, 0
+     - 225.2, 0
+   * - ramp start, trim and vctrl
+     - 32, 0.7487 V
+     - 32, 0.7486 V
+   * - ramp end, trim and vctrl
+     - 63, 0.9924 V
+     - 63 (saturated), 0.9627 V
+   * - lock_time_us
+     - not rerun
+     - 11.18
+   * - bandwidth_mhz
+     - 2.10
+     - 2.09 (band 7, 0.683 V, 1.54 GHz/V)
+   * - ratio_glitches
+     - not rerun
+     - 0 of 5724
+
+The ramp still misses. The larger step takes 5.0% over 31 codes in place of 3.2%, but the
+chord to -40 C came out 5% steeper than in the run before the change, and vctrl still ends at
+0.96 V, past the pump's range. With the chord of the run before the change put back into the
+same block parameters, the model gives 182.5 ps and vctrl ends at 0.948 V (model, all cases
+on that parameter file). Either the -40 C run's shunted operating point or the cooler heating
+run at trim 0 (ictl 3.8 uA lower than before) may move the chord. At tt, with no shunt, both
+chords also came out about 1% steeper than in the band table (-2.77e-4 and -5.72e-4 /K), which
+points at the heating run, but we have not separated the two.
+
+The same change at tt (model bench, schematic blocks, then the model, tree as committed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before
+     - tt, after
+   * - ramp_error_ps, ramp_slips
+     - 85.3, 0
+     - 135.3, 0
+   * - ramp start, trim and vctrl
+     - 32, 0.745 V
+     - 32, 0.7445 V
+   * - ramp end, trim and vctrl
+     - 63, 0.817 V
+     - 63 (saturated), 0.7783 V
+   * - lock_time_us
+     - 11.07
+     - 11.10
+   * - bandwidth_mhz
+     - 3.08 (59.3 degrees)
+     - 3.08 (59.3 degrees)
+   * - ratio_glitches
+     - 0 of 6858
+     - 0 of 6862
+
+At fast (model bench, tree as committed) the ramp reads 127.9 ps against 81.3 ps before, with
+no slip, the trim moving from 32 to 44 and vctrl from 0.7419 to 0.7505 V. The block
+measurement there gives 0.219% a code in band 3 (0.139% before) and a chord 2.9% steeper than
+the band table's (-1.91e-4 /K). The other figures are as before: lock_time reads the 40 us
+limit because the band search sets cal_fail at n = 8, bandwidth 3.79 MHz, and 0 ratio
+glitches in 10568 periods.
+
+A unit that is the same at every corner cannot meet both ends. The fast ring's band 3 takes
+1.34 times the relative step of the slow ring's band 6 at the same unit current (block
+measurement), so 0.175% in band 6 at slow means about 0.234% mean and 0.243% at code 0 at
+fast, before any outlier. A
+unit that grows towards slow and hot, or a ramp that starts further inside the window, would
+close the ramp with margin on the trim_lsb row. The 0.32 uA unit missed trim_lsb at fast and
+did not close the ramp at slow, so ring_trim keeps its 0.2 uA unit and the ramp at slow stays
+open.
