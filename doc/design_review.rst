@@ -266,3 +266,39 @@ A run that does not yet cover every corner says so, and its rows stand in
        17 with tests/faults/band_search_lower.patch); model bench
        lock_time at fast and slow (11.1 us, worst of n = 8 to 12, no
        cal_fail).
+   * - C6
+     - The chain's dummy cell tied the collectors of its clock pairs to vcc,
+       where the real cell has the emitters of its data pairs about one VBE
+       lower. The clock HBT that is switched off saw 1.70 V
+       collector-emitter at fast in the ten cycles on transistors, over the
+       1.6 V of BVCEO.
+     - high
+     - Each side's clock collectors go to the emitter of an HBT whose base
+       and collector are on vcc, as in the real cell, with no current or
+       resistor added. The I pair's load is unchanged within 0.33 ps of
+       crossing (doc/failures/dummy_clock_pair_vce.rst).
+     - split bench loop_vce at every corner; iq bench at tt, 30 samples.
+   * - C7
+     - The ten cycles on transistors were released 120 ns after power-up,
+       before the pump's bias had settled (about 317 ns at slow). The up
+       current was starved, the filter lost charge while fb lagged, and the
+       error fell only because the ring was still settling, so the
+       correction read as the wrong sign at slow.
+     - medium
+     - The run reads its band at 290 ns and releases at about 330 ns, after
+       the pump has settled at every corner. In the product the pump is
+       enabled microseconds later, after bias, preset and band search, so
+       the circuit is unchanged (doc/failures/split_cycles_pump_settling.rst).
+     - split bench cycles_sign at every corner; unit tests of the run's
+       schedule (tests/test_split.py).
+   * - C8
+     - The block measurement's trim points at codes 31 and 32 fed only an
+       unused carry figure, and the code-32 point replaced the nearest
+       band's 0.6 V entry of the table with a reading over a window twice
+       as long, which the settling ratio then over-corrected (0.10% at tt,
+       0.18% at fast).
+     - low
+     - The carry points are gone, and the table keeps its own entry
+       (doc/failures/blocks_ring_carry_window.rst).
+     - block measurement at tt, slow and fast against the runs before the
+       change.
