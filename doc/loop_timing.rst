@@ -121,9 +121,14 @@ CI run
 
 A clean-clone run of ``.ci/run`` with an empty HOME on this 8-core machine
 gave the figures below (CPU seconds of each ngspice or Icarus run as the
-benches print them). The block measurement now runs its ring deck with
-ngspice's sparse solver (doc/failures/blocks_ring_klu_nan.rst), which costs
-about a third more than KLU, and pfd_cp sweeps three cycles instead of ten.
+benches print them, schematic). The block measurement runs its ring deck
+with ngspice's sparse solver (doc/failures/blocks_ring_klu_nan.rst); it
+now takes the ring at both ends of the model's temperature ramp and has
+lost its settling runs and carry points
+(doc/failures/blocks_ring_carry_window.rst). The ten cycles on
+transistors are released after the pump has settled
+(doc/failures/split_cycles_pump_settling.rst), and most of their time is
+now the power-up before release.
 
 .. list-table::
    :header-rows: 1
@@ -133,37 +138,44 @@ about a third more than KLU, and pfd_cp sweeps three cycles instead of ten.
      - slow
      - fast
    * - model: block measurement, every band
-     - 664
-     - 671
-     - 1,089
+     - 644
+     - 653
+     - 1,027
    * - model: the model's runs
-     - 38
-     - 36
-     - 37
+     - 42
+     - 42
+     - 42
    * - split: block measurement near 3.6 GHz
-     - 524
-     - 513
-     - 884
+     - 489
+     - 468
+     - 698
    * - split: settling run (accepted points)
-     - 450 (34,485)
-     - 542 (39,723)
-     - 369 (30,789)
-   * - split: ten cycles on transistors (accepted points)
-     - 714 (33,557)
-     - 698 (34,034)
-     - 880 (33,931)
+     - 539 (35,131)
+     - 654 (40,831)
+     - 440 (31,241)
+   * - split: ten cycles on transistors, of which power-up (accepted points)
+     - 1,638, 1,356 (71,653)
+     - 1,618, 1,345 (71,970)
+     - 2,081, 1,709 (72,234)
+   * - loop: block measurement near 3.6 GHz
+     - 504
+     -
+     -
    * - loop (accepted points)
-     - 3,447 (161,734)
+     - 3,938 (161,671)
      -
      -
 
-The loop bench reached lock_error 78.8 ps, start_error 617 ps, a reference
-spur of -73.2 dBc and 25.3 mW in band 5 at trim 0. The whole run of
-``.ci/run`` took 63.5 minutes of wall time and 311 CPU minutes (user and
-system time of all its processes), over the 240 CPU minutes planned. The
-block measurement takes about 72 of them in the model and split benches at
-three corners, and the loop bench 66 with its own block measurement near
-3.6 GHz (522 CPU s).
+The loop bench reached lock_error 66.6 ps, start_error 616 ps, a reference
+spur of -74.1 dBc and 25.3 mW in band 5 at trim 0. The whole run of
+``.ci/run`` took 74.4 minutes of wall time and 368 CPU minutes (user and
+system time of all its processes), over the 240 CPU minutes planned. One
+other bench (split at tt) ran on the machine for the first 26 minutes,
+which raises the CPU time of each run somewhat. The later release of the ten cycles
+added about 40 CPU minutes over three corners, and the block measurement
+takes about 66 CPU minutes in the model and split benches. The mmd
+schedule is 3.8% shorter in accepted points (doc/failures/mmd_bench_length.rst)
+and the ring bench about 30% shorter, with the same figures.
 
 What follows from it
 --------------------
@@ -172,6 +184,9 @@ What follows from it
 * The faster bias start-up took about 150 ns off the power-up, but the
   run after release is longer than before, because the step now has to
   settle and the preset frequency error of the ring is larger.
+* A loop run at an 11 ps step limit with 90 cycles after the step took
+  3,553 CPU s for 123,260 points, but moved the lock error from 78.8 to
+  95.8 ps, so the bench stays at 5.5 ps (doc/failures/loop_step_time_limit.rst).
 * ``signoff/isarclk.toml`` gives the bench 180 minutes, which such a run
   fits on a loaded machine with about an hour to spare. The model itself
   took 0.08 CPU s on a step of the same length.

@@ -32,32 +32,32 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 
 | Row | Figure | Limit | Result | Source, bench, corners |
 |---|---|---|---|---|
-| range_low | lowest band at 0.35 V | at most 2.4 GHz | 2.24 GHz (fast) | schematic, ring, tt slow fast |
-| range_high | highest band at 0.85 V | at least 3.6 GHz | 3.75 GHz (slow) | schematic, ring, tt slow fast |
+| range_low | lowest band at 0.35 V | at most 2.4 GHz | 2.02 GHz (fast) | schematic, ring, tt slow fast |
+| range_high | highest band at 0.85 V | at least 3.6 GHz | 3.74 GHz (slow) | schematic, ring, tt slow fast |
 | band_overlap | smallest overlap of neighbouring bands | at least 8% | 15.0% (slow) | schematic, ring, tt slow fast |
-| trim_lsb | largest trim step | at most 0.25% | 0.143% (fast) | schematic, ring, tt slow fast |
+| trim_lsb | largest trim step | at most 0.25% | 0.141% (fast) | schematic, ring, tt slow fast |
 | trim_monotonic | smallest trim step | at least 0 | 0.097% (slow) | schematic, ring, tt slow fast |
 | ring_vce | largest VCE in the ring | at most 1.6 V | 1.06 V (fast) | schematic, ring, tt slow fast |
 | static_phase_error | offset at zero net pump charge | -50 to 50 ps | -21.0 to +35.3 ps, 30 samples | schematic, pfd_cp, slow |
-| iq_phase | largest deviation from 90 degrees | at most 4 deg | 3.92 deg, 30 samples | schematic, iq (ring-driven), tt |
-| duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 49.8 to 50.9%, 30 samples | schematic, iq, tt |
+| iq_phase | largest deviation from 90 degrees | at most 4 deg | 3.90 deg, 30 samples | schematic, iq (ring-driven), tt |
+| duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 49.7 to 51.0%, 30 samples | schematic, iq, tt |
 | iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.21 V (fast) | schematic, iq, tt slow fast |
-| chain_glitches | divided periods of neither ratio | 0 | 0 of 92 or 93 periods at each corner | schematic, mmd, tt slow fast |
-| lock_typical | largest phase error, ten cycles before the step | at most 100 ps | 78.8 ps | schematic, loop, tt |
-| lock_start | phase error at release | at least 500 ps | 617 ps | schematic, loop, tt |
-| ref_spur | reference spur at the ring output | at most -35 dBc | -73.2 dBc | schematic, loop, tt |
+| chain_glitches | divided periods of neither ratio | 0 | 0 of 89 periods at each corner | schematic, mmd, tt slow fast |
+| lock_typical | largest phase error, ten cycles before the step | at most 100 ps | 66.6 ps | schematic, loop, tt |
+| lock_start | phase error at release | at least 500 ps | 616 ps | schematic, loop, tt |
+| ref_spur | reference spur at the ring output | at most -35 dBc | -74.1 dBc | schematic, loop, tt |
 | power | both supplies in lock, 3.6 GHz | at most 40 mW | 25.3 mW | schematic, loop, tt |
-| agree_peak, agree_settle | model against transistors on the 1 ns step | at most 20% | pending: the run ends 20 cycles after the step, before it settles (signoff/pending) | model and schematic, loop, tt |
-| lock_corners, lock_corners_start | settling run, last ten cycles and start | 100 ps, 500 ps | 43.9 ps (tt), 24.8 ps (slow), 39.4 ps (fast); at least 561 ps | schematic front end with fitted oscillator, split, tt slow fast |
-| agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 1.3%, 2.7% (tt); 7.9%, 6.5% (slow); 11.1%, 6.9% (fast) | model and schematic, split, tt slow fast |
-| cycles_count, cycles_sign | ten cycles on transistors from lock | 0, 1 | 0 at every corner; sign 1 at tt and fast, not met at slow (0) | schematic, split, tt slow fast |
-| loop_vce | largest VCE in the whole IP | at most 1.6 V | 1.570 V (tt), 1.364 V (slow); not met at fast (1.700 V) | schematic, split, tt slow fast |
-| lock_time | reset to lock, worst of n = 8 to 12 | at most 20 us | 11.1 us (tt), 11.1 us (slow); not met at fast (cal_fail at n = 8) | model, model, tt slow fast |
-| ramp_slips, ramp_error | -40 to 125 C over 1 ms | 0, at most 200 ps | 0 at every corner; 84.7 ps (tt), 0.2 ps (fast), not met at slow (480 ps) | model, model, tt slow fast |
-| ratio_glitches | periods of neither ratio across changes of n | 0 | 0 at every corner (6843, 5767 and 10617 periods) | model, model, tt slow fast |
-| bandwidth | closed loop at n = 12 | 2.7 to 3.3 MHz | 3.08 MHz (59.3 deg); 2.10 MHz at slow and 3.79 MHz at fast (stretch row) | model, model, tt |
+| agree_peak, agree_settle | model against transistors on the 1 ns step | at most 20% | pending: the run ends 20 cycles after the step, before it settles; a run at an 11 ps step limit gave 21.5% and 9.3% but had not converged (doc/failures/loop_step_time_limit.rst) | model and schematic, loop, tt |
+| lock_corners, lock_corners_start | settling run, last ten cycles and start | 100 ps, 500 ps | 42.6 ps (tt), 27.8 ps (slow), 41.5 ps (fast); at least 566 ps | schematic front end with fitted oscillator, split, tt slow fast |
+| agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 2.7%, 1.5% (tt); 8.4%, 6.4% (slow); 11.2%, 7.6% (fast) | model and schematic, split, tt slow fast |
+| cycles_count, cycles_sign | ten cycles on transistors from lock | 0, 1 | 0 at every corner; sign 1 at every corner (+90.3, +61.9 and +87.3 fC) | schematic, split, tt slow fast |
+| loop_vce | largest VCE in the whole IP | at most 1.6 V | 1.159 V (tt), 1.091 V (slow), 1.222 V (fast) | schematic, split, tt slow fast |
+| lock_time | reset to lock, worst of n = 8 to 12 | at most 20 us | 11.1 us (tt), 11.2 us (slow), 11.1 us (fast) | model, model, tt slow fast |
+| ramp_slips, ramp_error | -40 to 125 C over 1 ms | 0, at most 200 ps | 0 at every corner; 85.3 ps (tt), 80.1 ps (fast), not met at slow (340 ps) | model, model, tt slow fast |
+| ratio_glitches | periods of neither ratio across changes of n | 0 | 0 at every corner (6793, 5706 and 7235 periods) | model, model, tt slow fast |
+| bandwidth | closed loop at n = 12 | 2.7 to 3.3 MHz | 3.05 MHz (59.3 deg); 2.10 MHz at slow and 3.76 MHz at fast (stretch row) | model, model, tt |
 | reset_test | outputs unknown after reset | 0 | 0 of 34 bits | RTL, reset (Icarus) |
-| logic_bench, logic_cases | self-checking logic bench | 0 failures, at least 6 cases | pending: 1 failure in 37 cases (n = 8 with the fast band table sets cal_fail); 37 cases met | RTL and model, logic (band tables of the block measurement at tt, slow and fast) |
+| logic_bench, logic_cases | self-checking logic bench | 0 failures, at least 6 cases | 0 failures in 37 cases | RTL and model, logic (band tables of the block measurement at tt, slow and fast) |
 | wide_large_error (own) | wide set for a 3 ns error, fb lagging and leading | 1 | 1 at each corner | schematic, pfd_wide, tt slow fast |
 | wide_small_error (own) | wide set for a 200 ps error | 0 | 0 at each corner | schematic, pfd_wide, tt slow fast |
 | bias_startup (own) | bias settled after a 1 ns supply ramp | at most 100 ns | 42.2 ns (tt), 42.9 ns (slow), 33.2 ns (fast) | schematic, bias_ramp, tt slow fast |
@@ -72,20 +72,21 @@ clean-clone run of `.ci/run` (the same figures as
 `signoff sim signoff/isarclk.toml model --corner X`), all on the schematic as it stands. The
 split bench's settling run keeps the PFD, pump, filter, window comparator, V-to-I and bias on
 transistors and replaces the ring and dividers with an XSPICE oscillator fitted to the block
-measurement, as the specification allows for that run. At fast the ring's band 0 runs 8
-counts above n = 8 at the preset, so the band search sets cal_fail there (model lock_time and
-one logic bench case); at slow the temperature ramp takes the ring 16% slower, more than the
-trim and the vctrl window can take up (ramp_error).
+measurement, as the specification allows for that run. At fast band 0 runs at 2.46 GHz at
+the preset, 1.7 counts above n = 8, because its band capacitor is larger than the others
+(doc/design_review.rst, C5). At slow the temperature ramp takes the ring about 14% slower from
+-40 to 125 C, more than the trim and the vctrl window can take up (ramp_error).
 
-Other figures of the same CI run: the ring bench gives 1.82 to 5.01 GHz at tt in eight
-bands about 11% apart, with a tuning gain of 2.19 GHz/V in band 5 near 0.59 V for 3.6 GHz.
+Other figures of the same CI run: the ring bench gives 1.66 to 5.00 GHz at tt in eight
+bands, bands 1 to 7 about 11% apart and band 0 about 19% below band 1, with a tuning gain of
+2.19 GHz/V in band 5 near 0.60 V for 3.6 GHz.
 The model bench at tt runs the pump at icode 1 (35.2 uA measured) with the model's gain of
-2.27 GHz/V in band 5 at 0.54 V, for a closed-loop bandwidth of 3.08 MHz with the filter as
+2.25 GHz/V in band 5 at 0.55 V, for a closed-loop bandwidth of 3.05 MHz with the filter as
 the corner gives it (3.98 kohm, 65.1 pF, 5.22 pF). In the model the IP locks 10.7 to 11.1 us
 after reset for n = 8 to 12 at tt. In
-the temperature ramp the ring slows by about 9% over 165 K (the chord coefficient from 27 to
-125 C), the drift tracker steps the trim from 32 to 63, where it saturates, and vctrl takes up
-the rest (0.84 V at 125 C). The trim LSB
+the temperature ramp at tt the ring slows by about 7.4% over 165 K (chords from 27 C to -40
+and to 125 C), the drift tracker steps the trim from 32 to 63, where it saturates, and vctrl
+takes up the rest (0.82 V at 125 C). The trim LSB
 that the whole-loop bench measures in the running ring reads low because the trim DAC's
 latch-tail node settles over about 5 ns (doc/trim_lsb.rst).
 
