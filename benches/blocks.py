@@ -119,12 +119,6 @@ def read_columns(path, names=None):
     return names, data
 
 
-def segments(data):
-    """Row blocks of appended runs, split where time steps back."""
-    breaks = np.flatnonzero(np.diff(data[:, 0]) <= 0) + 1
-    return np.split(data, breaks)
-
-
 def thermal_state(names, data, spacing, prefix="xring."):
     """Heated value of every ring HBT thermal node (prefix, name ending in .t), extrapolated from
     its means over three equal windows at the end of the run, as a geometric approach to the
@@ -314,7 +308,7 @@ def measure_ring(folder, env, bands):
     cpu.append(seconds)
     rows = read_points(folder / "ring_points.txt")
     _, waves_data = read_columns(folder / "ring_wave.txt", ["time", "outp", "outn", "ip", "in"])
-    parts = segments(waves_data)
+    parts = waves.segments(waves_data)
     if len(parts) != len(rows):
         raise BenchError(f"{len(parts)} waveform segments for {len(rows)} ring points")
     measured = [window_frequency(part[:, 0], part[:, 1] - part[:, 2], row["t_start"], row["t_end"])

@@ -92,7 +92,7 @@ def trim_frequencies(path, trims):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 or not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: need rows of time and the ring's differential output")
-    parts = np.split(data, np.flatnonzero(np.diff(data[:, 0]) <= 0) + 1)
+    parts = waves.segments(data)
     if len(parts) != len(trims):
         raise ValueError(f"{path}: {len(parts)} waveforms for {len(trims)} trim runs")
     frequencies = []

@@ -19,20 +19,24 @@ def _waveform(t, v):
     return t, v
 
 
+def _crossing_index(v, level, edge):
+    """Index of the sample before each crossing; a sample exactly at level counts as high."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"unknown edge {edge!r}, use 'rise' or 'fall'")
+    high = v >= level
+    if edge == "rise":
+        return np.flatnonzero(~high[:-1] & high[1:])
+    return np.flatnonzero(high[:-1] & ~high[1:])
+
+
 def crossings(t, v, level, edge="rise"):
     """Linearly interpolated times where v crosses level.
 
     A sample exactly at level counts as high, so a wave that touches level
     and turns back gives no crossing.
     """
-    if edge not in ("rise", "fall"):
-        raise ValueError(f"unknown edge {edge!r}, use 'rise' or 'fall'")
     t, v = _waveform(t, v)
-    high = v >= level
-    if edge == "rise":
-        index = np.flatnonzero(~high[:-1] & high[1:])
-    else:
-        index = np.flatnonzero(high[:-1] & ~high[1:])
+    index = _crossing_index(v, level, edge)
     t0, t1 = t[index], t[index + 1]
     v0, v1 = v[index], v[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
@@ -45,14 +49,9 @@ def cubic_crossings(t, v, level, edge="rise"):
     changes with where the samples fall, which scatters a frequency counted over a few periods.
     A crossing next to either end of the record keeps its linear time.
     """
-    linear = crossings(t, v, level, edge)
+    times = crossings(t, v, level, edge)
     t, v = _waveform(t, v)
-    high = v >= level
-    if edge == "rise":
-        index = np.flatnonzero(~high[:-1] & high[1:])
-    else:
-        index = np.flatnonzero(high[:-1] & ~high[1:])
-    times = linear.copy()
+    index = _crossing_index(v, level, edge)
     for number, sample in enumerate(index):
         if sample < 1 or sample + 2 >= len(t):
             continue

@@ -82,3 +82,9 @@ def read_wrdata(path):
         number = lines[int(np.argmax(steps <= 0)) + 2][0]
         raise ValueError(f"{path}:{number}: time does not increase")
     return result
+
+
+def segments(data):
+    """Row blocks of runs appended in one file, split where time steps back."""
+    breaks = np.flatnonzero(np.diff(data[:, 0]) <= 0) + 1
+    return np.split(data, breaks)

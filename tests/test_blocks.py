@@ -272,12 +272,6 @@ def test_delay_after_known_and_limit():
         blocks.delay_after(edges + 50e-12, earlier, 69e-12)
 
 
-def test_segments_split_where_time_steps_back():
-    data = np.array([[0, 1], [1e-9, 2], [0, 3], [2e-9, 4], [0, 5]], dtype=float)
-    parts = blocks.segments(data)
-    assert [len(part) for part in parts] == [2, 2, 1]
-
-
 # PUMP, PRESET, FILTER, WINDOW
 
 def pump_rows(up=34e-6, dn=33e-6, step=4e-6):

@@ -54,3 +54,9 @@ def test_time_only_raises(tmp_path):
     path.write_text(" time\n 0.0\n 1e-12\n")
     with pytest.raises(ValueError):
         waves.read_wrdata(path)
+
+
+def test_segments_split_where_time_steps_back():
+    data = np.array([[0, 1], [1e-9, 2], [0, 3], [2e-9, 4], [0, 5]], dtype=float)
+    parts = waves.segments(data)
+    assert [len(part) for part in parts] == [2, 2, 1]
