@@ -25,7 +25,34 @@ Every cell holds three flops, A, B and M, clocked on the rising edge of its inpu
    A' = not (A + B)
    B' = A . P1 . E
    M' = A . E
-   out = A,  modout = M
+   modout = M
+
+The output that clocks the next cell differs between the two kinds of cell. cml_div23 brings A out on
+outp and outn, and cml2cmos keeps its sense, so cell 1 runs on the rising edge of A of cell 0.
+tspc_div23 takes its out from the node abar, the inverse of A, so cells 2 and 3 run on the falling edge
+of A of the cell before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Clock
+     - out
+   * - 0
+     - rising edge of the I pair
+     - A
+   * - 1
+     - ck1, rising edge of A of cell 0 through cml2cmos
+     - not A
+   * - 2
+     - ck2, falling edge of A of cell 1
+     - not A
+   * - 3
+     - ck3, falling edge of A of cell 2
+     - not A
+
+A hand run of the block measurement's chain deck at tt with n = 12 shows these edges: ck1 rises about
+315 ps after A of cell 0 rises, and ck2 and ck3 about 75 ps after A of cell 1 and of cell 2 fall.
 
 The pair (A, B) counts 1, 0 (divide by two) or 1, 0, 0 with B set in the second cycle (divide by three).
 The cell samples P1, P2 and modin once per output period, at the input edge that follows the rise of A.
@@ -93,7 +120,7 @@ n outside 2 to 31 is rejected by the decoder.
    31     4        0xD5   11010101   10       10       10       11
 
 tests/test_divider_word.py checks the table by counting input cycles of a cycle-level model of the
-equations for every n from 2 to 31.
+equations, clocked on the edges above, for every n from 2 to 31.
 
 Timing and word changes
 -----------------------
@@ -109,9 +136,22 @@ at the next fb edge, and the swallows they cause fall after them. A word loaded 
 therefore read between edges j and j+1 and sets the length of the period from edge j+1 to edge j+2.
 The ratio changes one whole period after the load, and the model must keep this latency.
 
-In the cycle-level model the retimed word may reach the cells up to four input cycles late (2.2 ns at
-1.8 GHz) for every change within n = 8 to 15 without a wrong period. Loading nine input cycles late does
-give one, so the margin is real and is tested.
+With these edges cell 1 raises its modout one input cycle before cell 0 and cell 2 five cycles before,
+for every n from 8 to 15. The model's read times build on these counts (doc/model.rst).
+
+In the cycle-level model every change within n = 8 to 12 stays clean if the cells see the retimed word
+by the fourth input edge after the edge at which cell 0 raises M, 2.2 ns at 1.8 GHz. Changes within 8
+to 15 need it by the third edge (1.7 ns), because at the fourth 8 to 13, 8 to 14 and 8 to 15 give a
+wrong period. One edge later, 9 to 12 gives one within 8 to 12 as well. tests/test_divider_word.py
+checks both limits from both sides, so a load late enough must fail. With the rising edge of A at every
+cell, as the cycle-level model and the real-number model had it before, both margins came out two edges
+longer, and the earlier figure of four cycles for 8 to 15 was one edge too generous.
+
+On transistors fb rises 0.43 to 0.66 ns after that edge and the retimed word 0.17 to 0.39 ns after
+fb, while cell 1 reads 0.39 to 0.70 ns and cell 2 up to 0.50 ns further ahead of fb than in the
+cycle-level model (block measurement on the schematic at tt, slow and fast, in the band tables under
+tests/cases). The real-number model carries these read times (doc/model.rst), and the mmd bench judges
+the circuit itself at every offset of the period.
 
 The guarantee holds for changes that keep the chain length (8 to 15 among themselves, for example). A
 change that moves the end of the chain to another cell restarts the cells after it in an arbitrary

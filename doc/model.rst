@@ -45,7 +45,9 @@ Blocks
      - I toggles ``iq_delay_s`` after each rising ring edge. The Q pair is not modelled.
    * - div23.sv, mmd.sv
      - cml_div23, tspc_div23, tspc_dff
-     - The cell equations of the divider chain notes, clocked by the input edges. Cell 0's modout
+     - The cell equations of the divider chain notes. Cell 0 is clocked by the I pair, cell 1 by
+       the rising edge of A of cell 0, and cells 2 and 3 by the falling edge of A of the cell
+       before, since a TSPC cell's out is not A. Cell 0's modout
        becomes fb ``fb_delay_s`` after its input edge, and cell 0 hands the number of input cycles
        since its last read over with it. The retiming flops load the word at fb plus
        ``word_delay_s``.
@@ -63,18 +65,22 @@ Read times
 ----------
 
 The model's cells switch with no delay of their own. Without help, cell 1 would then make its
-end-of-cycle read one input period before cell 0 and cell 2 three periods before, while the
-chain bench measures each read as far as 3.5 ns before fb. Each cell therefore sees the retimed
+end-of-cycle read one input period before cell 0 and cell 2 five periods before, while the
+chain bench measures each read as far as 3.7 ns before fb. Each cell therefore sees the retimed
 word late by the difference, taken at the chain bench's input frequency of 1.8 GHz (n = 12 in
 lock, T_in = 1 / (12 x 150 MHz)):
 
 .. code-block:: text
 
    late(1) = -T_in - fb_delay - read_cell1
-   late(2) = -3 T_in - fb_delay - read_cell2
+   late(2) = -5 T_in - fb_delay - read_cell2
 
-Cell 3 takes the delay of cell 2. The word then reaches every cell with the margin it has on
-transistors, and a change of n can only glitch in the model where it would in the chain.
+A cell that reads after the model's own read has a negative late and sees the word that much
+before the retiming flops' output, but never before fb. At slow cell 2 reads 33 ps after the
+model's read (block measurement in tests/cases/band_table_slow.txt), well within the retiming
+delay of 392 ps. Cell 3 takes the delay of cell 2. The word then reaches every cell with the
+margin it has on transistors, and a change of n can only glitch in the model where it would in
+the chain.
 
 Simplifications
 ---------------

@@ -1,13 +1,15 @@
 // One 2/3 cell of the divider chain, from the cell equations of the divider chain notes.
 `timescale 1ps/1fs
 
-module div23 (
+module div23 #(
+  parameter bit INVERTED = 1'b0  // out is not A, as in tspc_div23
+) (
   input  logic ck,
   input  logic p1,
   input  logic p2,
   input  logic modin,
   input  real  t_mod,            // input edge to modout, ps
-  output logic out = 1'b0,
+  output logic out = INVERTED,
   output logic modout = 1'b0,
   output integer cycles = 0      // input cycles between the last two reads, with modout
 );
@@ -27,7 +29,7 @@ module div23 (
       cycles <= #(t_mod) count;
       count = 0;
     end
-    out <= a_next;
+    out <= a_next ^ INVERTED;
     modout <= #(t_mod) m_next;
   end
 endmodule

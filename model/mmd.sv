@@ -17,43 +17,51 @@ module mmd import isarclk_params::*; (
 
   // READ TIMES
   // The cells switch with no delay of their own, so without help cell 1 would read one input
-  // period and cell 2 three before cell 0. Each sees the retimed word late by what its read in
+  // period and cell 2 five before cell 0. Each sees the retimed word late by what its read in
   // the chain bench leads that, so the word reaches every cell with the bench's margin. The
-  // bench measures at n = 12 with the input at its lock frequency, 12 x 150 MHz.
+  // bench measures at n = 12 with the input at its lock frequency, 12 x 150 MHz. A cell that
+  // reads later than the equations allow sees the word early instead, but never before fb.
   initial begin
     t_fb = param("fb_delay_s") * 1e12;
     t_word = param("word_delay_s") * 1e12;
     t_input = 1e12 / (12 * 150e6);
     t_late[0] = 0.0;
     t_late[1] = (-1.0 * t_input - t_fb) - param("read_cell1_s") * 1e12;
-    t_late[2] = (-3.0 * t_input - t_fb) - param("read_cell2_s") * 1e12;
+    t_late[2] = (-5.0 * t_input - t_fb) - param("read_cell2_s") * 1e12;
     for (int k = 1; k < 3; k++)
-      if (t_late[k] < 0.0) begin
-        $display("mmd: cell %0d reads %.1f ps later than the cell equations allow, taken as 0", k, -t_late[k]);
-        t_late[k] = 0.0;
+      if (t_word + t_late[k] < 0.0) begin
+        $display("mmd: cell %0d reads %.1f ps after the word could reach it, word taken at fb",
+                 k, -(t_word + t_late[k]));
+        t_late[k] = -t_word;
       end
     t_late[3] = t_late[2];
   end
 
   // RETIMING FLOPS
   // They power up holding the word at their inputs; the chain needs a word to make its first fb.
-  always @(p1p2) if (!loaded) word = p1p2;
+  always @(p1p2)
+    if (!loaded) begin
+      word = p1p2;
+      for (int k = 0; k < 4; k++) seen[k] = p1p2;
+    end
+
   always @(posedge fb) begin
     loaded = 1'b1;
     word <= #(t_word) p1p2;
+    for (int k = 0; k < 4; k++) seen[k] <= #(t_word + t_late[k]) p1p2;
   end
 
-  always @(word) for (int k = 0; k < 4; k++) seen[k] <= #(t_late[k]) word;
-
   // CELLS
+  // cml2cmos passes A of cell 0 on and a TSPC cell's out is not A, so cells 2 and 3 take the
+  // falling edge of the A before them.
   div23 cell0 (.ck(ck), .p1(seen[0][0]), .p2(seen[0][1]), .modin(modout[1]), .t_mod(t_fb),
                .out(out[0]), .modout(modout[0]), .cycles(period_cycles));
-  div23 cell1 (.ck(out[0]), .p1(seen[1][2]), .p2(seen[1][3]), .modin(modout[2]), .t_mod(zero),
-               .out(out[1]), .modout(modout[1]));
-  div23 cell2 (.ck(out[1]), .p1(seen[2][4]), .p2(seen[2][5]), .modin(modout[3]), .t_mod(zero),
-               .out(out[2]), .modout(modout[2]));
-  div23 cell3 (.ck(out[2]), .p1(seen[3][6]), .p2(seen[3][7]), .modin(1'b0), .t_mod(zero),
-               .out(out[3]), .modout(modout[3]));
+  div23 #(.INVERTED(1'b1)) cell1 (.ck(out[0]), .p1(seen[1][2]), .p2(seen[1][3]), .modin(modout[2]),
+                                  .t_mod(zero), .out(out[1]), .modout(modout[1]));
+  div23 #(.INVERTED(1'b1)) cell2 (.ck(out[1]), .p1(seen[2][4]), .p2(seen[2][5]), .modin(modout[3]),
+                                  .t_mod(zero), .out(out[2]), .modout(modout[2]));
+  div23 #(.INVERTED(1'b1)) cell3 (.ck(out[2]), .p1(seen[3][6]), .p2(seen[3][7]), .modin(1'b0),
+                                  .t_mod(zero), .out(out[3]), .modout(modout[3]));
 
   assign fb = modout[0];
 endmodule

@@ -7,6 +7,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 from mmd_post import word_for  # noqa: E402
 
 CELLS = 4
+# out of cell 0 is A through cml2cmos, out of a tspc_div23 cell is not A (its node abar)
+INVERTED_OUT = (False, True, True, True)
 
 
 class Cell:
@@ -24,36 +26,43 @@ class Cell:
         )
 
 
-def run_chain(schedule, cycles, load_delay=0):
+def trace_chain(schedule, cycles, load_delay=0):
     """Clock the chain for a number of input cycles. schedule maps an input cycle to the word
     requested from then on. The retiming flops load the requested word on each rising edge of
     the first cell's modout (fb), and the cells see it load_delay input edges later.
-    Returns the fb rising edges (in input cycles) and, per cell, the cycles at which the cell
-    sampled its bits with A high."""
+    Returns the fb rising edges (in input cycles), per cell the cycles at which the cell
+    sampled its bits with A high, and per cell the cycles at which its modout rose."""
     cells = [Cell() for _ in range(CELLS)]
     requested = schedule[0]
     word = requested
     loads = []
-    fb_edges, reads = [], [[] for _ in range(CELLS)]
+    fb_edges, reads, rises = [], [[] for _ in range(CELLS)], [[] for _ in range(CELLS)]
     for step in range(cycles):
         requested = schedule.get(step, requested)
         while loads and loads[0][0] <= step:
             word = loads.pop(0)[1]
 
-        # ripple: cell i is clocked by the rising edge of cell i-1's output
-        old_m0 = cells[0].m
+        # ripple: cell i is clocked by the rising edge of cell i-1's out, so cells 2 and 3 by
+        # the falling edge of the A before them
         for index, cell in enumerate(cells):
             modin = cells[index + 1].m if index + 1 < CELLS else 0
             if cell.a:
                 reads[index].append(step)
-            was_low = cell.a == 0
+            out_before, m_before = cell.a ^ INVERTED_OUT[index], cell.m
             cell.clock((word >> 2 * index) & 1, (word >> 2 * index + 1) & 1, modin)
-            if not (was_low and cell.a):
+            if cell.m and not m_before:
+                rises[index].append(step)
+            if not (out_before == 0 and cell.a ^ INVERTED_OUT[index] == 1):
                 break
 
-        if old_m0 == 0 and cells[0].m == 1:
+        if rises[0] and rises[0][-1] == step:
             fb_edges.append(step)
             loads.append((step + 1 + load_delay, requested))
+    return fb_edges, reads, rises
+
+
+def run_chain(schedule, cycles, load_delay=0):
+    fb_edges, reads, _ = trace_chain(schedule, cycles, load_delay)
     return fb_edges, reads
 
 
@@ -97,17 +106,41 @@ def changes(old, new, load_delay):
 
 
 SAME_LENGTH = [(11, 12), (12, 11), (8, 15), (15, 8), (12, 8), (8, 12), (4, 7), (16, 31), (2, 3)]
+PRODUCT = [(old, new) for old in range(8, 13) for new in range(8, 13) if old != new]
+LENGTH_3 = [(old, new) for old in range(8, 16) for new in range(8, 16) if old != new]
+
+
+def clean(old, new, load_delay):
+    return all(set(measured) <= {old, new} for measured in changes(old, new, load_delay))
 
 
 @pytest.mark.parametrize("old,new", SAME_LENGTH)
-@pytest.mark.parametrize("load_delay", [0, 1, 4])
+@pytest.mark.parametrize("load_delay", [0, 1, 2])
 def test_change_within_length_never_glitches(old, new, load_delay):
-    for measured in changes(old, new, load_delay):
-        assert set(measured) <= {old, new}
+    assert clean(old, new, load_delay)
+
+
+# The cells must see the word by the fourth input edge after the one that raises fb for every
+# change within 8 to 12, and by the third for 8 to 15. One edge later must glitch.
+
+def test_product_changes_clean_by_fourth_edge():
+    assert all(clean(old, new, 3) for old, new in PRODUCT)
+
+
+def test_length_3_changes_clean_by_third_edge():
+    assert all(clean(old, new, 2) for old, new in LENGTH_3)
+
+
+def test_load_at_fifth_edge_glitches_in_product():
+    assert not clean(9, 12, 4)
+
+
+def test_load_at_fourth_edge_glitches_in_length_3():
+    assert not clean(8, 13, 3)
 
 
 def test_late_load_does_glitch():
-    # a load eight edges after fb reaches the top cell's read of the old period
+    # a load nine edges after fb reaches the top cell's read of the old period
     glitched = [set(measured) - {11, 12} for measured in changes(11, 12, 8)]
     assert any(glitched)
 
@@ -127,3 +160,13 @@ def test_last_read_is_first_cell_at_fb():
             before = [max(r for r in cell if r <= edge) for cell in reads[:3]]
             assert before[0] == edge
             assert before[0] >= max(before)
+
+
+def test_modout_rises_before_fb():
+    # cell 1 raises modout one input cycle before cell 0, cell 2 five (three if it took the
+    # rising edge of A); mmd.sv takes its read times from these counts
+    for n in range(8, 16):
+        edges, _, rises = trace_chain({0: word_for(n)}, 30 * n)
+        for edge in edges[2:-2]:
+            assert edge - max(r for r in rises[1] if r <= edge) == 1
+            assert edge - max(r for r in rises[2] if r <= edge) == 5
