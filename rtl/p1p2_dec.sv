@@ -9,7 +9,7 @@ module p1p2_dec (
     input  logic       fb_rst_n,
     output logic [7:0] p1p2,          // fb4 domain
     output logic       valid,         // n within 2 to 31
-    output logic       ready          // word in force matches n, no transfer pending
+    output logic       ready          // word in force is that of n, no transfer pending; low for a rejected n
 );
 
     localparam logic [7:0] WORD_RESET = 8'h30;   // n = 12
@@ -39,7 +39,7 @@ module p1p2_dec (
 
     // REQUEST SIDE
     assign busy = request != ack_sync;
-    assign ready = !busy && (word_hold == word || !valid);
+    assign ready = !busy && valid && word_hold == word;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
