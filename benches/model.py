@@ -82,6 +82,21 @@ def bandwidth(params, band, trim, icode, vctrl):
     return result | {"icp": icp, "kvco": kvco}
 
 
+# RANGE ERRORS
+# A case in which the ring or the pump was evaluated outside the vctrl range of the block
+# measurement prints its count of range errors in place of its figures, so their rows fail.
+
+def range_errors(result):
+    if "range_errors" not in result:
+        raise BenchError("the model printed no count of range errors")
+    return int(result["range_errors"])
+
+
+def case_figures(result, tag, figures):
+    errors = range_errors(result)
+    return ({} if errors else dict(figures)) | {f"range_errors_{tag}": errors}
+
+
 # RUNS
 
 def lock_runs(params_file, folder):
@@ -97,17 +112,25 @@ def lock_runs(params_file, folder):
     figures["lock_cal_fail"] = max(int(runs[n].get("lock_cal_fail", 1)) for n in RATIOS)
     figures["lock_hold_slips"] = sum(int(runs[n].get("hold_slips", 0)) for n in RATIOS)
     figures["lock_errors"] = sum(int(runs[n].get("lock_errors", 0)) for n in RATIOS)
-    return figures, runs
+
+    # every figure over all ratios goes with any one case that left the range
+    clean = {}
+    for n in RATIOS:
+        clean |= case_figures(runs[n], f"lock_n{n}", {f"lock_time_n{n}_us": figures.pop(f"lock_time_n{n}_us")})
+    if all(range_errors(runs[n]) == 0 for n in RATIOS):
+        clean |= figures
+    return clean, runs
 
 
 def ramp_run(params_file, folder):
     result = modelsim.run(params_file, RAMP, folder)
     if result.get("lock_locked") != 1:
         raise BenchError("no lock before the temperature ramp")
-    return {"ramp_slips": result["ramp_slips"], "ramp_error_ps": result["ramp_error"] * 1e12,
-            "ramp_trim_start": result["ramp_start_trim"], "ramp_trim_end": result["ramp_end_trim"],
-            "ramp_start_vctrl_v": result["ramp_start_vctrl"], "ramp_end_vctrl_v": result["ramp_end_vctrl"],
-            "ramp_lock_losses": result["ramp_lock_losses"], "ramp_trim_saturated": result["ramp_trim_saturated"]}
+    figures = {"ramp_slips": result["ramp_slips"], "ramp_error_ps": result["ramp_error"] * 1e12,
+               "ramp_trim_start": result["ramp_start_trim"], "ramp_trim_end": result["ramp_end_trim"],
+               "ramp_start_vctrl_v": result["ramp_start_vctrl"], "ramp_end_vctrl_v": result["ramp_end_vctrl"],
+               "ramp_lock_losses": result["ramp_lock_losses"], "ramp_trim_saturated": result["ramp_trim_saturated"]}
+    return case_figures(result, "ramp", figures)
 
 
 def change_run(params_file, folder):
@@ -116,9 +139,10 @@ def change_run(params_file, folder):
     result = modelsim.run(params_file, CHANGES, folder)
     relocked = [result.get(f"change_{n}_locked") == 1 for n in CHANGES["changes"]]
     times = [result[f"change_{n}_time_ns"] / 1e3 for n in CHANGES["changes"] if f"change_{n}_time_ns" in result]
-    return {"ratio_glitches": result["glitches"], "ratio_periods": result["periods_judged"],
-            "ratio_relocked": int(result.get("lock_locked") == 1 and all(relocked)),
-            "ratio_relock_us": max(times) if times else LOCK_LIMIT * 1e6}
+    figures = {"ratio_glitches": result["glitches"], "ratio_periods": result["periods_judged"],
+               "ratio_relocked": int(result.get("lock_locked") == 1 and all(relocked)),
+               "ratio_relock_us": max(times) if times else LOCK_LIMIT * 1e6}
+    return case_figures(result, "change", figures)
 
 
 def step_run(params_file, folder, band, trim, icode, params):
@@ -126,7 +150,7 @@ def step_run(params_file, folder, band, trim, icode, params):
                     vctrl_start=value(params, "vpre"), start_error=600e-12, first_edge=340e-9,
                     release=343e-9, step_cycle=68, step_size=1e-9, cycles_after=130)
     result = modelsim.run(params_file, scenario, folder)
-    return {"step_cpu_s": result["cpu_s"], "step_slips": result["slips_all"]}
+    return case_figures(result, "step", {"step_cpu_s": result["cpu_s"], "step_slips": result["slips_all"]})
 
 
 def child_cpu_s():
@@ -156,7 +180,7 @@ def main():
 
     model = folder / "model"
     figures, runs = lock_runs(params_file, model)
-    show(figures)
+    shown = show(figures)
     held = runs[N_BANDWIDTH]
     if held.get("lock_locked") != 1:
         raise BenchError(f"no lock at n = {N_BANDWIDTH}, so no lock point for the bandwidth")
@@ -166,16 +190,21 @@ def main():
     show({"bandwidth_mhz": small["bandwidth_hz"] / 1e6, "margin_deg": small["margin_deg"],
           "crossover_mhz": small["crossover_hz"] / 1e6, "peaking_db": small["peaking_db"],
           "bandwidth_icp_ua": small["icp"] * 1e6, "bandwidth_kvco_ghz_per_v": small["kvco"] / 1e9,
-          "bandwidth_band": band, "bandwidth_trim": trim, "bandwidth_vctrl_v": vctrl})
-    show(change_run(params_file, model))
-    show(step_run(params_file, model, band, trim, icode, params))
-    show(ramp_run(params_file, model))
+          "bandwidth_band": band, "bandwidth_trim": trim, "bandwidth_vctrl_v": vctrl}, held)
+    shown |= show(change_run(params_file, model))
+    shown |= show(step_run(params_file, model, band, trim, icode, params))
+    shown |= show(ramp_run(params_file, model))
+    show({"range_errors": sum(number for name, number in shown.items() if name.startswith("range_errors_"))})
     show({"blocks_cpu_s": blocks_cpu, "model_cpu_s": child_cpu_s() - start - blocks_cpu})
 
 
-def show(figures):
+def show(figures, case=None):
+    """Print the figures, none of them if they come from a case with range errors."""
+    if case is not None and range_errors(case):
+        return {}
     for name, number in figures.items():
         print(f"{name} = {number:.6g}", flush=True)
+    return dict(figures)
 
 
 if __name__ == "__main__":

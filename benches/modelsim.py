@@ -236,6 +236,8 @@ def run(params_file, scenario, folder):
     tag = scenario.get("tag", name)
     log = folder / f"{tag}_edges.txt"
     figures, cpu = simulate(image, folder, [f"+params={params_file}", f"+edges={log}", *plusargs], tag)
+    if "range_errors" not in figures:
+        raise ModelError(f"{tag}: the model printed no count of range errors")
 
     edges = read_log(log)
     ref_edges, errors = phase_errors(edges["ref"], edges["fb"])
@@ -269,7 +271,7 @@ def main():
     result = run(arguments.params, scenario, trace.parent / "model")
     if result.get("lock_locked") != 1:
         sys.exit(f"the model did not lock at n = {arguments.n}")
-    for key in ("lock_time_ns", "lock_band", "lock_trim", "lock_vctrl"):
+    for key in ("lock_time_ns", "lock_band", "lock_trim", "lock_vctrl", "range_errors"):
         print(f"{key} = {result[key]:.6g}")
 
 

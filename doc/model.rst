@@ -88,7 +88,8 @@ Simplifications
 * The ring reads the filter every four periods (about 1 ns). Reading it every period costs
   twice the CPU and moves the response to a 1 ns phase step by under 4 ps.
 * The pump current is taken at the switching edge and held through the pulse. Its fall outside
-  0.35 to 0.85 V is assumed, not measured, and serves only to keep vctrl between the rails.
+  0.35 to 0.85 V is assumed, not measured, and serves only to keep vctrl between the rails, and
+  the ring's end segments beyond the table are extensions. Both count as range errors (below).
 * The bias follows bias_en at once. The logic waits 1 us, against 231 ns measured at tt.
 * Temperature acts on the ring alone, piecewise linear about the corner's temperature. Each
   side is the chord from the corner to the end of the -40 to 125 C ramp on that side, taken in
@@ -128,12 +129,28 @@ loaded two fb edges before nor the one loaded three before, and a lock error for
 cycle with more than ``pfd_wide_s`` of phase error while lock is claimed. Glitches and lock errors
 are printed whenever they occur, slips only while lock is claimed.
 
+Range errors
+------------
+
+The block measurement covers vctrl from 0.35 to 0.85 V at every corner, the ring at five points
+and the pump at three. The model goes on beyond that range, so that a run still ends, but every
+evaluation there is a range error:
+
+* the ring, at each reading of vctrl (about every 1 ns) outside 0.35 to 0.85 V, except on the
+  approach from 0 V after the bias comes up and before vctrl first reaches 0.35 V, when only the
+  preset drives the filter and the logic reads no count,
+* the pump, at each switching event outside 0.35 to 0.85 V while up or dn drives the filter.
+
+The monitor prints the first one (``MODEL RANGE ERROR``) and closes every run with
+``range_errors``, split into ``range_errors_ring`` and ``range_errors_pump``, and where there
+were any, the time and vctrl of the first and the vctrl furthest outside the range.
+
 Runner
 ------
 
 ``benches/modelsim.py`` compiles the model (with the RTL where a case needs it) once per folder,
 runs vvp, and measures the edge log. It raises when Icarus is missing, the build or run fails, the
-run does not reach its end, or the log cannot be read. Phase errors are taken from the nearest fb
+run does not reach its end or prints no count of range errors, or the log cannot be read. Phase errors are taken from the nearest fb
 edge to each reference edge, positive when fb lags.
 
 .. list-table::
@@ -179,6 +196,12 @@ prints:
        search chose, N = 24, and R1, C1, C2 of the corner
    * - step_cpu_s, model_cpu_s
      - CPU of one step case and of every model run of the bench
+   * - range_errors_CASE, range_errors
+     - range errors of each case (lock_n8 to lock_n12, change, step, ramp) and their sum
+
+A case with range errors prints its count and none of its figures, so the rows that need them
+fail as missing. A figure over several cases goes with any one of them (lock_time_us with every
+lock case), and the bandwidth goes with the lock case at n = 12, whose lock point it takes.
 
 Results
 -------
@@ -213,6 +236,14 @@ it slows by 7.3% over the ramp. The trim covers 3.7% above mid-code, where the l
 and reaches code 63 at 63 C. vctrl takes up the rest and ends at 0.82 V, inside the pump's
 range. The same bench gives 81.3 ps at fast and 337.8 ps at slow, where the ring slows by 13%
 over the ramp (failure note "Temperature ramp at slow with the ring measured at both ends").
+
+With the parameter files of one block measurement at tt, slow and fast (schematic, the band tables
+under tests/cases) and the development file, the bench run alone (``benches/model.py --params``)
+leaves the measured range in one case only, the ramp at slow. There vctrl passes 0.85 V 577 us
+into the ramp (near 55 C) and reaches 0.993 V. The case counts 507,251 range errors (380,446 ring
+readings and 126,805 pump events) and prints none of its figures, where it printed 340.5 ps of
+ramp error before. Every other case at every corner has none, and ratio_glitches is 0 (6,818,
+5,750 and 7,191 periods at tt, slow and fast).
 
 With tests/faults/v2i_degeneration_half.patch applied to a copy of the tree (the V2I degeneration
 resistor halved), the same bench at tt gives a ring gain of 3.34 GHz/V in band 2 and a bandwidth of

@@ -36,6 +36,12 @@ module cp import isarclk_params::*; (
     return 1.0;
   endfunction
 
+  // Both falls are assumed, so a pulse that drives the filter from beyond the measured points
+  // is a range error.
+  always @(up, dn, active, icode)
+    if (active && (up || dn) && (vctrl < 0.35 || vctrl > 0.85))
+      check.range_error("pump", vctrl, 0.35, 0.85);
+
   // Each current is taken at the switching edge and held through the pulse.
   always @(up, dn, active, icode) begin
     i_up = interpolate(vctrl, 0.35, up_low, 0.6, up_mid, 0.85, up_high) + (icode - 1.0) * step;

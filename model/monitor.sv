@@ -114,4 +114,39 @@ module monitor import isarclk_params::*; (
   task automatic mark(input string name);
     if (log) $fdisplay(log, "m %.3f %s", $realtime, name);
   endtask
+
+  // RANGE ERRORS
+  // The ring and the pump report every evaluation outside the vctrl range that the block
+  // measurement covered, where their behaviour is assumed. The counts close every run.
+  integer range_errors = 0, ring_range_errors = 0, pump_range_errors = 0;
+  real range_first_ps = 0.0, range_first_v = 0.0, range_worst_v = 0.0, range_excess = 0.0;
+
+  function automatic void range_error(input string block, input real v, input real low, input real high);
+    real excess;
+    excess = v > high ? v - high : low - v;
+    if (range_errors == 0) begin
+      range_first_ps = $realtime;
+      range_first_v = v;
+      $display("MODEL RANGE ERROR at %.0f ps: %s at vctrl %.4f V, measured from %.2f to %.2f V",
+               $realtime, block, v, low, high);
+    end
+    if (excess > range_excess) begin
+      range_excess = excess;
+      range_worst_v = v;
+    end
+    range_errors++;
+    if (block == "ring") ring_range_errors++;
+    else pump_range_errors++;
+  endfunction
+
+  final begin
+    $display("range_errors = %0d", range_errors);
+    $display("range_errors_ring = %0d", ring_range_errors);
+    $display("range_errors_pump = %0d", pump_range_errors);
+    if (range_errors > 0) begin
+      $display("range_error_first_ns = %.3f", range_first_ps / 1e3);
+      $display("range_error_first_vctrl_v = %.4f", range_first_v);
+      $display("range_error_worst_vctrl_v = %.4f", range_worst_v);
+    end
+  end
 endmodule

@@ -71,6 +71,18 @@ module ring import isarclk_params::*; (
     return f > 1e8 ? f : 1e8;
   endfunction
 
+  // RANGE
+  // Readings outside the table are range errors, except on the approach from 0 V after the bias
+  // comes up. Until vctrl first enters the table from below, the preset alone drives the filter
+  // and the logic reads no count.
+  logic entered = 1'b0;
+
+  function real measured(input real v);
+    if (v >= vctrl_point[0] && v <= vctrl_point[4]) entered = 1'b1;
+    else if (entered || v > vctrl_point[4]) check.range_error("ring", v, vctrl_point[0], vctrl_point[4]);
+    return v;
+  endfunction
+
   // EDGES
   // The filter voltage changes between pump events, so it is read every four periods (about
   // 1 ns). Reading it every period costs twice the CPU and moves the response to a 1 ns phase
@@ -80,9 +92,10 @@ module ring import isarclk_params::*; (
   always begin
     if (!run) begin
       out = 1'b0;
+      entered = 1'b0;
       wait (run);
     end
-    frequency = hold_hz > 0.0 ? hold_hz : tuned(filter.vctrl_at($realtime));
+    frequency = hold_hz > 0.0 ? hold_hz : tuned(measured(filter.vctrl_at($realtime)));
     repeat (PERIODS_PER_READ) begin
       #(0.5e12 / frequency) out = 1'b1;
       #(0.5e12 / frequency) out = 1'b0;
