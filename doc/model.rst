@@ -237,6 +237,11 @@ and reaches code 63 at 63 C. vctrl takes up the rest and ends at 0.82 V, inside 
 range. The same bench gives 81.3 ps at fast and 337.8 ps at slow, where the ring slows by 13%
 over the ramp (failure note "Temperature ramp at slow with the ring measured at both ends").
 
+With cells 2 and 3 of the chain on the falling edge of A (doc/divider_chain.rst), a later run of
+``signoff sim signoff/isarclk.toml model --corner tt`` gave ratio_glitches 0 of 6,818 periods,
+lock_time_us 11.06, ramp_error_ps 85.3, bandwidth_mhz 3.05 and no range error in any case. Its
+block measurement put the word 565 ps late at cell 1 and 281 ps late at cell 2.
+
 With the parameter files of one block measurement at tt, slow and fast (schematic, the band tables
 under tests/cases) and the development file, the bench run alone (``benches/model.py --params``)
 leaves the measured range in one case only, the ramp at slow. There vctrl passes 0.85 V 577 us
