@@ -35,6 +35,8 @@ SPREAD_LIMIT = 5e-3             # one ring period against its window's mean, sta
 
 # PUMP, FILTER, PFD, CHAIN
 PUMP_LEVELS = (0.35, 0.6, 0.85)
+PUMP_CODES = 16
+PUMP_CODE_REF = 4               # the code of n = 12 at tt, 34 uA nominal
 FILTER_LOW = 10e3               # R1 and C1 from this decade range
 FILTER_HIGH = 100e6
 FILTER_MISFIT = 0.01
@@ -485,24 +487,27 @@ def read_table(path, columns):
 
 
 def pump_figures(rows):
-    """Up and dn currents at icode 1 at each pump level, and the mean current per code step at 0.6 V."""
+    """Up and dn currents at the reference code at each pump level, and at every code at 0.6 V."""
     currents = {(round(row["icode"]), round(row["vctrl_v"], 3)): (row["up_a"], row["dn_a"]) for row in rows}
-    figures = {}
+    figures = {"cp_code_ref": PUMP_CODE_REF}
     for volts in PUMP_LEVELS:
-        if (1, volts) not in currents:
-            raise BenchError(f"no pump currents at icode 1 and {volts} V")
-        up, dn = currents[(1, volts)]
+        if (PUMP_CODE_REF, volts) not in currents:
+            raise BenchError(f"no pump currents at icode {PUMP_CODE_REF} and {volts} V")
+        up, dn = currents[(PUMP_CODE_REF, volts)]
         if up <= 0 or dn <= 0:
             raise BenchError(f"pump current out of sense at {volts} V: up {up:.3g} A, dn {dn:.3g} A")
         figures[f"cp_up_v{round(volts * 1000)}"] = up
         figures[f"cp_dn_v{round(volts * 1000)}"] = dn
-    if (15, 0.6) not in currents:
-        raise BenchError("no pump currents at icode 15 and 0.6 V")
-    low, high = currents[(1, 0.6)], currents[(15, 0.6)]
-    step = ((high[0] - low[0]) + (high[1] - low[1])) / 2 / 14
-    if step <= 0:
-        raise BenchError(f"pump current falls with icode ({step:.3g} A a step)")
-    figures["cp_code_step"] = step
+    previous = (0.0, 0.0)
+    for code in range(PUMP_CODES):
+        if (code, 0.6) not in currents:
+            raise BenchError(f"no pump currents at icode {code} and 0.6 V")
+        up, dn = currents[(code, 0.6)]
+        if up <= previous[0] or dn <= previous[1]:
+            raise BenchError(f"pump current does not rise from icode {code - 1} to {code}")
+        previous = (up, dn)
+        figures[f"cp_up_c{code}"] = up
+        figures[f"cp_dn_c{code}"] = dn
     return figures
 
 

@@ -31,7 +31,7 @@ vpre pre_src 0 0
 ven_cp cp_en_src 0 {vdd}
 rpre pre_src pre 1k
 ren_cp cp_en_src cp_en 1k
-vicode0 icode0_src 0 {vdd}
+vicode0 icode0_src 0 0
 vicode1 icode1_src 0 0
 vicode2 icode2_src 0 0
 vicode3 icode3_src 0 0
@@ -68,7 +68,8 @@ echo "icode vctrl_v up_a dn_a" > pump_currents.txt
 
 * PUMP CURRENTS
 * Current into vctrl flows out of the sense source's + node, so up reads negative.
-foreach code 1 15
+* Every code is measured, since the DAC compresses towards code 15 at slow.
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bit0 = $code - 2*floor($code/2)
   let bit1 = floor($code/2) - 2*floor($code/4)
   let bit2 = floor($code/4) - 2*floor($code/8)

@@ -54,11 +54,16 @@ def value(params, key):
 # SMALL-SIGNAL LOOP AT THE LOCK POINT
 
 def pump_current(params, vctrl, icode):
-    """Mean of up and dn at vctrl, as the model interpolates them."""
+    """Mean of up and dn at vctrl, as the model takes them: the profile at the reference code
+    scaled by the current at icode against the current at the reference code, both at 0.6 V."""
     points = (0.35, 0.6, 0.85)
-    up = np.interp(vctrl, points, [value(params, f"cp_up_v{round(v * 1000)}") for v in points])
-    dn = np.interp(vctrl, points, [value(params, f"cp_dn_v{round(v * 1000)}") for v in points])
-    return float((up + dn) / 2 + (icode - 1) * value(params, "cp_code_step"))
+    reference = round(value(params, "cp_code_ref"))
+    currents = []
+    for side in ("up", "dn"):
+        profile = [value(params, f"cp_{side}_v{round(v * 1000)}") for v in points]
+        scale = value(params, f"cp_{side}_c{icode}") / value(params, f"cp_{side}_c{reference}")
+        currents.append(float(np.interp(vctrl, points, profile)) * scale)
+    return sum(currents) / 2
 
 
 def ring_gain(params, band, trim, vctrl):
@@ -74,10 +79,10 @@ def ring_gain(params, band, trim, vctrl):
     return float(np.polyval(slope, vctrl) * math.exp(params[nearest] * (trim - 32)))
 
 
-def bandwidth(params, band, trim, icode, vctrl):
+def bandwidth(params, band, trim, icode, vctrl, n=N_BANDWIDTH):
     icp = pump_current(params, vctrl, icode)
     kvco = ring_gain(params, band, trim, vctrl)
-    result = loop.closed_loop(icp, kvco, 2 * N_BANDWIDTH, value(params, "lpf_r1"), value(params, "lpf_c1"),
+    result = loop.closed_loop(icp, kvco, 2 * n, value(params, "lpf_r1"), value(params, "lpf_c1"),
                               value(params, "lpf_c2"))
     return result | {"icp": icp, "kvco": kvco}
 

@@ -5,8 +5,9 @@
 xnb ibias ibias vss vss sg13_lv_nmos w=0.5u l=8u m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1 uA units, gate at 0.51 V
 
 * PUMP CURRENT DAC
-* The DAC runs at half the pump current, 15 uA plus 2 uA a code step.
-xdac_base dacb ibias vss vss sg13_lv_nmos w=0.5u l=8u m=15 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 15 uA
+* The DAC runs at half the pump current, 9 uA plus 2 uA a code step, so the pump gives
+* 18 + 4 * icode uA nominal: code 0 covers fast with margin and code 15 slow.
+xdac_base dacb ibias vss vss sg13_lv_nmos w=0.5u l=8u m=9 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 9 uA
 xdac_b0 dac0 ibias vss vss sg13_lv_nmos w=0.5u l=8u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 2 uA
 xdac_b1 dac1 ibias vss vss sg13_lv_nmos w=0.5u l=8u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 4 uA
 xdac_b2 dac2 ibias vss vss sg13_lv_nmos w=0.5u l=8u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 8 uA

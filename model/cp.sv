@@ -9,7 +9,9 @@ module cp import isarclk_params::*; (
   input  real        vctrl,
   output real        i_out = 0.0
 );
-  real up_low, up_mid, up_high, dn_low, dn_mid, dn_high, step, vdd;
+  real up_low, up_mid, up_high, dn_low, dn_mid, dn_high, vdd;
+  real up_code[16], dn_code[16];
+  integer code_ref;
   real i_up, i_dn;
 
   initial begin
@@ -19,7 +21,11 @@ module cp import isarclk_params::*; (
     dn_low = param("cp_dn_v350");
     dn_mid = param("cp_dn_v600");
     dn_high = param("cp_dn_v850");
-    step = param("cp_code_step");
+    code_ref = $rtoi(param("cp_code_ref"));
+    for (int code = 0; code < 16; code++) begin
+      up_code[code] = param($sformatf("cp_up_c%0d", code));
+      dn_code[code] = param($sformatf("cp_dn_c%0d", code));
+    end
     vdd = param("vdd_v");
   end
 
@@ -38,8 +44,9 @@ module cp import isarclk_params::*; (
 
   // Each current is taken at the switching edge and held through the pulse.
   always @(up, dn, active, icode) begin
-    i_up = interpolate(vctrl, 0.35, up_low, 0.6, up_mid, 0.85, up_high) + (icode - 1.0) * step;
-    i_dn = interpolate(vctrl, 0.35, dn_low, 0.6, dn_mid, 0.85, dn_high) + (icode - 1.0) * step;
+    // The profile over vctrl is measured at the reference code and scaled to the code in force.
+    i_up = interpolate(vctrl, 0.35, up_low, 0.6, up_mid, 0.85, up_high) * up_code[icode] / up_code[code_ref];
+    i_dn = interpolate(vctrl, 0.35, dn_low, 0.6, dn_mid, 0.85, dn_high) * dn_code[icode] / dn_code[code_ref];
     i_up = i_up > 0.0 ? i_up * headroom(vctrl) : 0.0;
     i_dn = i_dn > 0.0 ? i_dn * footroom(vctrl) : 0.0;
     i_out = active ? (up ? i_up : 0.0) - (dn ? i_dn : 0.0) : 0.0;

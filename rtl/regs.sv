@@ -14,9 +14,11 @@ module regs (
     input  logic       trim_saturated,
     input  logic [2:0] band,
     input  logic [5:0] trim,
+    input  logic [3:0] icode,
     input  logic [2:0] state,
     output logic [7:0] n,
-    output logic [3:0] icode,
+    output logic       icode_override,
+    output logic [3:0] icode_forced,
     output logic       band_override,
     output logic [2:0] band_forced,
     output logic       trim_override,
@@ -25,7 +27,7 @@ module regs (
 );
 
     localparam logic [2:0] ADDR_N = 3'd0;
-    localparam logic [2:0] ADDR_ICODE = 3'd1;
+    localparam logic [2:0] ADDR_ICODE_OVERRIDE = 3'd1;
     localparam logic [2:0] ADDR_BAND_OVERRIDE = 3'd2;
     localparam logic [2:0] ADDR_TRIM_OVERRIDE = 3'd3;
     localparam logic [2:0] ADDR_STATUS = 3'd4;
@@ -46,7 +48,8 @@ module regs (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             n <= 8'd12;
-            icode <= 4'd1;
+            icode_override <= 1'b0;
+            icode_forced <= 4'd4;
             band_override <= 1'b0;
             band_forced <= 3'd0;
             trim_override <= 1'b0;
@@ -65,8 +68,10 @@ module regs (
                             n <= wdata;
                             restart <= 1'b1;
                         end
-                    ADDR_ICODE:
-                        icode <= wdata[3:0];
+                    ADDR_ICODE_OVERRIDE: begin
+                        icode_override <= wdata[7];
+                        icode_forced <= wdata[3:0];
+                    end
                     ADDR_BAND_OVERRIDE: begin
                         band_override <= wdata[7];
                         band_forced <= wdata[2:0];
@@ -97,11 +102,11 @@ module regs (
         else
             case (addr)
                 ADDR_N: rdata <= n;
-                ADDR_ICODE: rdata <= {4'b0000, icode};
+                ADDR_ICODE_OVERRIDE: rdata <= {icode_override, 3'b000, icode_forced};
                 ADDR_BAND_OVERRIDE: rdata <= {band_override, 4'b0000, band_forced};
                 ADDR_TRIM_OVERRIDE: rdata <= {trim_override, 1'b0, trim_forced};
                 ADDR_STATUS: rdata <= {3'b000, n_rejected, trim_saturated, cal_fail, loss_sticky, lock};
-                ADDR_BAND: rdata <= {5'b00000, band};
+                ADDR_BAND: rdata <= {icode, 1'b0, band};
                 ADDR_TRIM: rdata <= {2'b00, trim};
                 ADDR_CONTROL: rdata <= {1'b0, state, 4'b0000};
                 default: rdata <= '0;

@@ -276,26 +276,37 @@ def test_delay_after_known_and_limit():
 
 def pump_rows(up=34e-6, dn=33e-6, step=4e-6):
     rows = []
-    for code in (1, 15):
+    for code in range(16):
         for volts in blocks.PUMP_LEVELS:
-            rows.append({"icode": code, "vctrl_v": volts, "up_a": up + (code - 1) * step,
-                         "dn_a": dn + (code - 1) * step})
+            rows.append({"icode": code, "vctrl_v": volts, "up_a": up + (code - 4) * step + (volts - 0.6) * 1e-6,
+                         "dn_a": dn + (code - 4) * step - (volts - 0.6) * 1e-6})
     return rows
 
 
 def test_pump_known():
     figures = blocks.pump_figures(pump_rows())
-    assert figures["cp_up_v350"] == 34e-6 and figures["cp_dn_v850"] == 33e-6
-    assert figures["cp_code_step"] == pytest.approx(4e-6)
+    assert figures["cp_code_ref"] == 4
+    assert figures["cp_up_v350"] == pytest.approx(33.75e-6) and figures["cp_dn_v850"] == pytest.approx(32.75e-6)
+    assert figures["cp_up_c0"] == pytest.approx(18e-6) and figures["cp_dn_c15"] == pytest.approx(77e-6)
+    assert figures["cp_up_c4"] == figures["cp_up_v600"]
 
 
 def test_pump_wrong_sign_or_missing_fails():
     rows = pump_rows()
-    rows[1]["dn_a"] = -33e-6
+    rows[13]["dn_a"] = -33e-6
     with pytest.raises(BenchError):
         blocks.pump_figures(rows)
     with pytest.raises(BenchError):
-        blocks.pump_figures(pump_rows()[:4])
+        blocks.pump_figures(pump_rows()[:12])
+    with pytest.raises(BenchError):
+        blocks.pump_figures([row for row in pump_rows() if row["icode"] != 9])
+
+
+def test_pump_falling_with_code_fails():
+    rows = pump_rows()
+    rows[7 * 3 + 1]["up_a"], rows[8 * 3 + 1]["up_a"] = rows[8 * 3 + 1]["up_a"], rows[7 * 3 + 1]["up_a"]
+    with pytest.raises(BenchError):
+        blocks.pump_figures(rows)
 
 
 def test_preset_known_and_either_order():
