@@ -37,15 +37,15 @@ xd_dmy ib_dmy ib_dmy 0 0 sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=
 xd_win ib_win ib_win 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PFD WITH ITS PUMP, FILTER AND WIDE LOAD
-* icode 1, pump enabled, preset released.
+* icode 4 (34 uA nominal, the tt code for n = 12), pump enabled, preset released.
 xpfd ref fb up upb dn dnb wide vdd 0 pfd
 xcp up upb dn dnb vctrl pre vpre en icode0 icode1 icode2 icode3 ib_cp vdd 0 cp
 xlpf vctrl 0 lpf
 xwide_load wide_q wide vdrv 0 sg13g2_buf_1
 vpre pre 0 0
-vicode0 icode0 0 {vdd}
+vicode0 icode0 0 0
 vicode1 icode1 0 0
-vicode2 icode2 0 0
+vicode2 icode2 0 {vdd}
 vicode3 icode3 0 0
 .ic v(vctrl)=0.6 v(xlpf.nz)=0.6
 

@@ -8,8 +8,11 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "design"))
 from mmd_post import word_for  # noqa: E402
 import icarus  # noqa: E402
+import model  # noqa: E402
+import pump_code  # noqa: E402
 
 TESTBENCH = ROOT / "rtl" / "tb" / "tb_logic.sv"
 TABLES = {corner: ROOT / "tests" / "cases" / f"band_table_{corner}.txt" for corner in ("tt", "slow", "fast")}
@@ -30,6 +33,9 @@ STEP_INTERVAL_NS = 4000.0       # drift tracker, at most one trim step in this t
 VCTRL_POINTS = (0.35, 0.45, 0.6, 0.75, 0.85)
 RAMP_NS = 16000.0               # the testbench ramps the ring offset over this time
 RUN_SECONDS = 600               # a single case
+ICODE_RESET = 4
+ICODE_FORCED = 11
+BANDWIDTH_LOW, BANDWIDTH_HIGH = 2.4e6, 3.6e6
 
 SIGNALS = ("state", "lock", "band", "trim", "pre", "cp_en", "bias_en", "icode", "p1p2", "cal_fail", "rst_n",
            "slip", "model_slips", "offset")
@@ -118,20 +124,38 @@ def drift_offset(params, n, band, vctrl):
     return (2 * n * F_REF / f - 1) * 100
 
 
+def expected_icodes(tables):
+    """{(n, band): pump code} that the generator makes of the band tables."""
+    try:
+        return pump_code.table(pump_code.read_tables(tables))[0]
+    except (pump_code.TableError, model.BenchError, ValueError) as error:
+        raise BenchError(f"no pump code table from the band tables: {error}") from None
+
+
 # CASES
 def build_cases(tables):
     params = {corner: read_params(path) for corner, path in tables.items()}
+    icodes = expected_icodes(tables)
+
+    def codes(n, bands):
+        return {band: icodes[(n, band)] for band in bands}
+
     cases = []
     for corner in ("tt", "slow", "fast"):
         for n in range(8, 13):
-            cases.append(dict(name=f"lock_{corner}_n{n}", kind="lock", table=corner, n=n,
-                              bands=acceptable_bands(window_counts(params[corner], n)), stop_us=22))
+            bands = acceptable_bands(window_counts(params[corner], n))
+            cases.append(dict(name=f"lock_{corner}_n{n}", kind="lock", table=corner, n=n, bands=bands,
+                              icodes=codes(n, bands), stop_us=22))
+    for corner in ("tt", "slow", "fast"):
+        bands = acceptable_bands(window_counts(params[corner], 12))
+        cases.append(dict(name=f"pump_code_{corner}", kind="pump_code", table=corner, n=12, bands=bands,
+                          icodes=codes(12, bands), params=params[corner], stop_us=22))
     for corner in ("tt", "slow", "fast"):
         for fraction in (0.1, 0.5, 0.9):
             offset, below = band_step_offset(params[corner], 12, fraction)
             expected = {below} if fraction < 0.3 else {below + 1} if fraction > 0.7 else {below, below + 1}
             cases.append(dict(name=f"band_step_{corner}_{fraction:.1f}", kind="lock", table=corner, n=12,
-                              offset=offset, bands=expected, stop_us=22))
+                              offset=offset, bands=expected, icodes=codes(12, expected), stop_us=22))
     for end, band in (("high", 7), ("low", 0)):
         cases.append(dict(name=f"cal_fail_beyond_band{band}", kind="cal_fail", table="tt", n=12,
                           offset=beyond_offset(params["tt"], 12, end), bands={band}, stop_us=14))
@@ -153,7 +177,8 @@ def build_cases(tables):
                           bands=acceptable_bands(window_counts(params["tt"], second))))
     cases.append(dict(name="reset_mid_run", kind="reset_mid", table="tt", n=12, action="reset_mid",
                       stop_us=36, bands=acceptable_bands(window_counts(params["tt"], 12))))
-    cases.append(dict(name="registers", kind="registers", table="tt", n=12, action="registers", stop_us=18))
+    cases.append(dict(name="registers", kind="registers", table="tt", n=12, action="registers", stop_us=18,
+                      icodes=codes(12, range(BANDS))))
     return cases
 
 
@@ -236,9 +261,9 @@ def releases(log):
     return log.times("rst_n", 1)
 
 
-def check_lock(log, release, bands, failures, label=""):
-    """Lock within the limit of release, with the band of the search among the expected, no cal_fail,
-    and held to the end. Returns the lock time."""
+def check_lock(log, release, bands, failures, label="", icodes=None):
+    """Lock within the limit of release, with the band of the search among the expected and, if
+    icodes is given, the pump code of that band, no cal_fail, and held to the end. Returns the lock time."""
     locked = log.first("lock", 1, release)
     if locked is None or locked - release > LOCK_LIMIT_NS:
         failures.append(f"{label}no lock within {LOCK_LIMIT_NS / 1000:g} us of {release:.0f} ns")
@@ -247,6 +272,8 @@ def check_lock(log, release, bands, failures, label=""):
     band = log.at("band", tracked) if tracked is not None else None
     if bands is not None and band not in bands:
         failures.append(f"{label}band {band} at release, expected {sorted(bands)}")
+    if icodes is not None and band in icodes and log.at("icode", tracked) != icodes[band]:
+        failures.append(f"{label}icode {log.at('icode', tracked)} at release in band {band}, expected {icodes[band]}")
     if log.times("cal_fail", 1, release):
         failures.append(f"{label}cal_fail set")
     return locked
@@ -283,13 +310,15 @@ def judge(case, log):
         return ["reset never released"]
     kind = case["kind"]
 
-    if kind == "lock":
-        locked = check_lock(log, release[0], case["bands"], failures)
+    if kind in ("lock", "pump_code"):
+        locked = check_lock(log, release[0], case["bands"], failures, icodes=case.get("icodes"))
         if locked is not None:
             check_held_lock(log, locked, log.end, failures)
             check_vctrl(log, failures)
             if status_bit(final_read(log, 4), 0) != 1:
                 failures.append("status register does not read lock")
+        if locked is not None and kind == "pump_code":
+            failures += check_bandwidth(log, case)
 
     elif kind == "cal_fail":
         if not log.times("cal_fail", 1):
@@ -405,7 +434,8 @@ def judge(case, log):
             failures.append("no reset in mid-run")
         elif locked is not None:
             in_reset = [values for label, when, values in log.outputs if label == "in_reset" and when > locked]
-            expected = dict(bias_en=0, pre=1, cp_en=0, icode=1, band=4, trim=TRIM_MID, p1p2=WORD_RESET, lock=0)
+            expected = dict(bias_en=0, pre=1, cp_en=0, icode=ICODE_RESET, band=4, trim=TRIM_MID, p1p2=WORD_RESET,
+                            lock=0)
             if not in_reset or any(in_reset[0].get(name) != value for name, value in expected.items()):
                 failures.append(f"outputs in reset {in_reset[0] if in_reset else None}, expected {expected}")
             relocked = check_lock(log, release[1], case["bands"], failures, "after reset ")
@@ -415,7 +445,7 @@ def judge(case, log):
     elif kind == "registers":
         locked = check_lock(log, release[0], None, failures)
         if locked is not None:
-            failures += check_registers(log, locked)
+            failures += check_registers(log, locked, case["icodes"])
 
     else:
         raise BenchError(f"unknown case kind {kind}")
@@ -428,16 +458,34 @@ def judge(case, log):
     return failures
 
 
-def check_registers(log, locked):
+def check_bandwidth(log, case):
+    """Closed-loop bandwidth of the corner's band table at the band, trim, pump code and vctrl in lock."""
+    band, trim, icode = (log.at(name, log.end) for name in ("band", "trim", "icode"))
+    if None in (band, trim, icode):
+        return ["band, trim or icode unknown at the end"]
+    try:
+        width = model.bandwidth(case["params"], band, trim, icode, log.vctrl[-1][1], case["n"])["bandwidth_hz"]
+    except (model.BenchError, ValueError) as error:
+        return [f"no bandwidth at icode {icode}: {error}"]
+    if not BANDWIDTH_LOW <= width <= BANDWIDTH_HIGH:
+        return [f"bandwidth {width / 1e6:.2f} MHz at icode {icode} in band {band}, outside "
+                f"{BANDWIDTH_LOW / 1e6:g} to {BANDWIDTH_HIGH / 1e6:g} MHz"]
+    return []
+
+
+def check_registers(log, locked, icodes):
     failures = []
     reads = [(when, where, data) for when, where, data in log.reads if when > locked]
     outputs = {label: values for label, when, values in log.outputs if when > locked}
     band_at_lock = log.at("band", locked)
     forced_band = band_at_lock ^ 1
+    table_code = icodes.get(band_at_lock)
     expected = [
-        (0, 12), (1, 1), (2, 0), (3, TRIM_MID), (4, 1), (5, band_at_lock), (6, None), (7, STATE_TRACK << 4),
-        (1, 5), (2, 0x80 | forced_band), (5, forced_band), (3, 0x80 | 17), (6, 17), (3, TRIM_MID),
-        (4, None), (4, None), (7, None),
+        (0, 12), (1, ICODE_RESET), (2, 0), (3, TRIM_MID), (4, 1), (5, None), (6, None), (7, STATE_TRACK << 4),
+        (1, 0x80 | ICODE_FORCED), (5, ICODE_FORCED << 4 | band_at_lock),
+        (1, ICODE_FORCED), (5, None if table_code is None else table_code << 4 | band_at_lock),
+        (2, 0x80 | forced_band), (5, icodes.get(forced_band, 0) << 4 | forced_band),
+        (3, 0x80 | 17), (6, 17), (3, TRIM_MID), (4, None), (4, None), (7, None),
     ]
     if len(reads) < len(expected):
         return [f"{len(reads)} register reads, expected {len(expected)}"]
@@ -449,10 +497,14 @@ def check_registers(log, locked):
     trim_read = reads[6][2]
     if trim_read != log.at("trim", reads[6][0]):
         failures.append(f"trim register reads {trim_read}, output is {log.at('trim', reads[6][0])}")
-    if status_bit(reads[15][2], 1) != 0 or status_bit(reads[15][2], 4) != 0:
+    codes_read = reads[5][2]
+    in_force = (log.at("icode", reads[5][0]) or 0) << 4 | band_at_lock
+    if codes_read != in_force or (codes_read >> 4) != table_code:
+        failures.append(f"register 5 reads {codes_read}, expected icode {table_code} and band {band_at_lock}")
+    if status_bit(reads[18][2], 1) != 0 or status_bit(reads[18][2], 4) != 0:
         failures.append("status bits 1 and 4 not cleared by a write of 1")
-    for label, name, value in (("icode_5", "icode", 5), ("band_forced", "band", forced_band),
-                               ("trim_forced", "trim", 17)):
+    for label, name, value in (("icode_forced", "icode", ICODE_FORCED), ("icode_released", "icode", table_code),
+                               ("band_forced", "band", forced_band), ("trim_forced", "trim", 17)):
         if outputs.get(label, {}).get(name) != value:
             failures.append(f"output {name} {outputs.get(label, {}).get(name)} with the register set to {value}")
     restart = [when for when, where, data in log.writes if where == 7 and data == 1]

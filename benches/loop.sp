@@ -13,7 +13,7 @@
 .param ratio=24                       ; I/Q divider by 2, chain by n = 12
 .param f_target={ratio * f_ref}
 .param word=48                        ; 0b00110000: cell 2 is the last active cell and swallows, 8 + 4
-.param icode=1                        ; 34 uA: 2.9 MHz against the measured 2.2 GHz/V
+.param icode=4                        ; 34 uA, the logic's code for band 5 at n = 12 (rtl/pump_code.sv)
 .param band=5                         ; n = 12 at tt; the run corrects it from the ring's frequency
 .param trim=32
 .param band_ratio=1.11                ; frequency ratio of neighbouring bands

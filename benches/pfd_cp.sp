@@ -34,7 +34,7 @@ xlpf vctrl 0 lpf
 xwide_load widq widqn ref wide vdd vdd 0 sg13g2_dfrbp_1
 
 * CONTROL INPUTS
-* Pump code 5 for the nominal 50 uA. en holds both currents in the dump node through the operating
+* Pump code 9, which the logic picks at slow for n = 12 (54 uA nominal). en holds both currents in the dump node through the operating
 * point and the first reference cycle, whose edge pair clears the flops from whatever state they
 * power up in. The preset stays off, since its tail node recharges from vctrl for more than 60 ns
 * after a release (doc/failures/pfd_cp_preset_tail.rst).
@@ -43,8 +43,8 @@ vvpre vpre 0 0.6
 ven en 0 pwl(0 0 3n 0 3.03n {vdd})
 vicode0 icode0 0 {vdd}
 vicode1 icode1 0 0
-vicode2 icode2 0 {vdd}
-vicode3 icode3 0 0
+vicode2 icode2 0 0
+vicode3 icode3 0 {vdd}
 
 * BIAS STAND-IN
 ibias 0 ibias 20u

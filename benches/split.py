@@ -11,7 +11,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(ROOT / "design"))
 import loop  # noqa: E402
+import pump_code  # noqa: E402
 from loop import BenchError  # noqa: E402
 from measure import clock, waves  # noqa: E402
 
@@ -267,10 +269,18 @@ def ictl_map(env, folder):
     return [loop.printed(output, f"map_{round(volts * 1000)}") for volts in VCTRL_POINTS]
 
 
-def settle_deck(env, table, trim):
+def icode_for(band):
+    """The logic's pump code for a band at the loop's ratio, from the generated table."""
+    try:
+        return pump_code.read_rtl()[(loop.N_RATIO, band)]
+    except (OSError, KeyError, pump_code.TableError) as error:
+        raise BenchError(f"no pump code for band {band} at n = {loop.N_RATIO}: {error}") from None
+
+
+def settle_deck(env, table, trim, icode):
     values = {name: loop.PARAMS[name] for name in SHARED}
     values |= {"vdd": float(env["SIGNOFF_VDD"]), "vlogic": float(env["SIGNOFF_VDD"]), "vcc": float(env["SIGNOFF_VCC"]),
-               "trim": trim,
+               "trim": trim, "icode": icode,
                "t_ref": 1 / loop.F_REF, "t_align": T_ALIGN, "max_step": SETTLE_MAX_STEP, "lead_cycles": LEAD_CYCLES,
                "t_stop": T_ALIGN + (loop.PARAMS["settle_max"] + loop.PARAMS["after_max"] + 26) / loop.F_REF}
     values |= table
@@ -323,13 +333,14 @@ def model_agreement(folder, parameters_file, scenario, ref, errors):
 def settle_run(env, folder, parameters, band, trim):
     vdd = float(env["SIGNOFF_VDD"])
     table = oscillator_table(ictl_map(env, folder), ring_table(parameters, band))
-    output = loop.simulate(folder, "settle", settle_deck(env, table, trim))
+    icode = icode_for(band)
+    output = loop.simulate(folder, "settle", settle_deck(env, table, trim, icode))
     data = waves.read_wrdata(folder / "settle_wave.txt")
     ref, errors, release, step = loop.edges(data, vdd)
     values = settle_figures(ref, errors, step)
     values |= {f"settle_{name}": value for name, value in loop.step_figures(ref, errors, step).items()}
     cost = loop.run_cost(output)
-    values |= {"settle_band": band, "settle_trim": trim,
+    values |= {"settle_band": band, "settle_trim": trim, "settle_icode": icode,
                "settle_vctrl_lock_v": float(np.interp(step, data["time"], data["v(vctrl)"])),
                "settle_points": cost["points"], "settle_cpu_s": cost["cpu_s"]}
 
@@ -339,6 +350,7 @@ def settle_run(env, folder, parameters, band, trim):
     scenario = loop.model_scenario({"band": band, "trim": trim}, every_ref[LEAD_CYCLES], release, step,
                                    step_index - LEAD_CYCLES, cycles_after=len(every_ref) - 1 - step_index,
                                    lead_cycles=LEAD_CYCLES)
+    scenario["icode"] = icode
     return values, (scenario, ref, errors)
 
 
@@ -383,10 +395,10 @@ def ip_terminals(netlist_text):
     return terminals
 
 
-def cycles_deck(env, extra, band, trim, trim_step, vctrl):
+def cycles_deck(env, extra, band, trim, trim_step, vctrl, icode):
     """loop.sp with the cycles control, the codes, the filter's start and extra vectors on its save and wrdata lines."""
     schedule = " ".join(f"{name}={value:.6g}" for name, value in cycles_schedule().items())
-    text = loop.run_deck(env, CYCLES_CONTROL, f"vpreset={vctrl:.6g} {schedule}")
+    text = loop.run_deck(env, CYCLES_CONTROL, f"vpreset={vctrl:.6g} icode={icode} {schedule}")
     for command in ("save", "wrdata cycles_wave.txt"):
         pattern = rf"(?m)^{command} v\(ref\).*$"
         if len(re.findall(pattern, text)) != 1:
@@ -435,7 +447,8 @@ def cycles_run(env, folder, parameters):
     terminals = ip_terminals(netlist)
     fixed = ["v(ref)", "v(fb)", "v(cp_en)", "v(vctrl)", "v(xcore.xlpf.nz)", "v(xcore.ring_p)", "v(xcore.ring_n)"]
     extra = sorted({vector(node) for _, *pair in terminals for node in pair if vector(node)} - set(fixed))
-    output = loop.simulate(folder, "cycles", cycles_deck(env, extra, band, trim, trim_step, vctrl))
+    icode = icode_for(band)
+    output = loop.simulate(folder, "cycles", cycles_deck(env, extra, band, trim, trim_step, vctrl, icode))
     values = cycles_figures(output, waves.read_wrdata(folder / "cycles_wave.txt"), terminals,
                             filter_capacitors(netlist), float(env["SIGNOFF_VDD"]))
     points = [float(value) for value in re.findall(r"(?m)^Accepted timepoints\s*=\s*(\S+)", output)]
@@ -443,6 +456,7 @@ def cycles_run(env, folder, parameters):
     if len(seconds) != 2 or len(points) != 1:
         raise BenchError("ngspice printed no rusage at release and at the end")
     values |= {"cycles_band": loop.printed(output, "band_code"), "cycles_trim": loop.printed(output, "trim_code"),
+               "cycles_icode": icode,
                "cycles_ring_ghz": loop.printed(output, "f_preset_hz") / 1e9, "cycles_vctrl_start_v": vctrl,
                "cycles_points": points[0], "cycles_cpu_s": seconds[1], "cycles_power_up_cpu_s": seconds[0]}
     return values

@@ -14,6 +14,7 @@ bands, extended along the end pair and limited to 0 to 15.
 import argparse
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -151,6 +152,17 @@ def rtl(codes, used, paths):
     lines += ["            default: icode = 4'd" + str(codes[(12, 4)]) + ";", "        endcase", "",
               "endmodule", ""]
     return "\n".join(lines)
+
+
+def read_rtl(path=OUTPUT):
+    """{(n, band): code} from the generated RTL, as the logic looks it up."""
+    text = pathlib.Path(path).read_text()
+    codes = {(int(n), int(band)): int(code)
+             for n, band, code in re.findall(r"\{4'd(\d+), 3'd(\d)\}: icode = 4'd(\d+);", text)}
+    missing = [(n, band) for n in RATIOS for band in range(BANDS) if (n, band) not in codes]
+    if missing:
+        raise TableError(f"{path} has no code for n = {missing[0][0]}, band {missing[0][1]}")
+    return codes
 
 
 def main():

@@ -35,8 +35,6 @@ module isarclk_ctrl (
     logic [2:0] band_forced;
     logic       trim_override;
     logic [5:0] trim_forced;
-    logic       icode_override;
-    logic [3:0] icode_forced;
     logic [3:0] table_icode;
     logic       restart;
     logic       search_run;
@@ -81,8 +79,8 @@ module isarclk_ctrl (
         .clk(ctl_clk), .rst_n(ctl_rst_n),
         .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .lock(lock), .loss(loss), .cal_fail(cal_fail), .trim_saturated(trim_saturated),
-        .band(band), .trim(trim), .icode(icode), .state(state),
-        .n(n), .icode_override(icode_override), .icode_forced(icode_forced),
+        .band(band), .trim(trim), .table_icode(table_icode), .state(state),
+        .n(n), .icode(icode),
         .band_override(band_override), .band_forced(band_forced),
         .trim_override(trim_override), .trim_forced(trim_forced),
         .restart(restart)
@@ -124,13 +122,5 @@ module isarclk_ctrl (
     assign lock = lock_held && track;
     assign band = band_override ? band_forced : search_band;
     assign trim = trim_override ? trim_forced : drift_trim;
-
-    // The pump code follows the band in force, so it is the searched band's code from the
-    // release on. Registered to give the DAC switches one clean change.
-    always_ff @(posedge ctl_clk or negedge ctl_rst_n)
-        if (!ctl_rst_n)
-            icode <= 4'd4;
-        else
-            icode <= icode_override ? icode_forced : table_icode;
 
 endmodule

@@ -14,11 +14,10 @@ module regs (
     input  logic       trim_saturated,
     input  logic [2:0] band,
     input  logic [5:0] trim,
-    input  logic [3:0] icode,
+    input  logic [3:0] table_icode,
     input  logic [2:0] state,
     output logic [7:0] n,
-    output logic       icode_override,
-    output logic [3:0] icode_forced,
+    output logic [3:0] icode,           // the table's code for the band in force, or the override
     output logic       band_override,
     output logic [2:0] band_forced,
     output logic       trim_override,
@@ -38,9 +37,11 @@ module regs (
     localparam logic [7:0] N_MIN = 8'd8;
     localparam logic [7:0] N_MAX = 8'd12;
 
-    logic loss_sticky;
-    logic n_rejected;
-    logic n_legal;
+    logic       icode_override;
+    logic [3:0] icode_forced;
+    logic       loss_sticky;
+    logic       n_rejected;
+    logic       n_legal;
 
     assign n_legal = wdata >= N_MIN && wdata <= N_MAX;
 
@@ -48,6 +49,7 @@ module regs (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             n <= 8'd12;
+            icode <= 4'd4;
             icode_override <= 1'b0;
             icode_forced <= 4'd4;
             band_override <= 1'b0;
@@ -59,6 +61,8 @@ module regs (
             restart <= 1'b0;
         end else begin
             restart <= 1'b0;
+            // Registered, so the DAC switches see one change as the band settles.
+            icode <= icode_override ? icode_forced : table_icode;
             if (we)
                 case (addr)
                     ADDR_N:

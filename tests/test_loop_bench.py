@@ -119,7 +119,7 @@ def test_rusage_of_the_whole_run_is_the_last_one_and_its_absence_fails():
 def test_deck_numbers_come_from_loop_sp():
     assert loop.F_REF == pytest.approx(150e6)
     assert loop.PHASE_STEP == pytest.approx(1e-9)
-    assert loop.PARAMS["icode"] == 1 and loop.PARAMS["word"] == 48
+    assert loop.PARAMS["icode"] == 4 and loop.PARAMS["word"] == 48
     assert loop.T_TRIM == pytest.approx(loop.PARAMS["t_band"] + loop.PARAMS["code_settle"] + loop.PARAMS["count_window"])
 
 

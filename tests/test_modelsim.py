@@ -129,9 +129,11 @@ def test_glitches_rejects_unequal_lists():
 
 def linear_params(gain=2.0e9, f600=3.6e9):
     params = {f"ring_f_b5_v{mv}": f600 + gain * (mv / 1000 - 0.6) for mv in (350, 450, 600, 750, 850)}
-    params |= {"ring_trim_step_b5": 0.001, "cp_code_step": 4e-6}
+    params |= {"ring_trim_step_b5": 0.001, "cp_code_ref": 4}
     params |= {"cp_up_v350": 36e-6, "cp_up_v600": 35e-6, "cp_up_v850": 30e-6,
                "cp_dn_v350": 30e-6, "cp_dn_v600": 33e-6, "cp_dn_v850": 38e-6}
+    params |= {f"cp_up_c{code}": 35e-6 * (18 + 4 * code) / 34 for code in range(16)}
+    params |= {f"cp_dn_c{code}": 33e-6 * (18 + 4 * code) / 34 for code in range(16)}
     return params
 
 
@@ -150,8 +152,23 @@ def test_ring_gain_quadratic_table_and_trim():
 
 def test_pump_current_mean_and_code():
     params = linear_params()
-    assert model.pump_current(params, 0.6, 1) == pytest.approx(34e-6)
-    assert model.pump_current(params, 0.725, 3) == pytest.approx((32.5e-6 + 35.5e-6) / 2 + 8e-6)
+    assert model.pump_current(params, 0.6, 4) == pytest.approx(34e-6)
+    assert model.pump_current(params, 0.725, 4) == pytest.approx((32.5e-6 + 35.5e-6) / 2)
+    assert model.pump_current(params, 0.725, 9) == pytest.approx((32.5e-6 + 35.5e-6) / 2 * 54 / 34)
+    assert model.pump_current(params, 0.6, 0) == pytest.approx(18e-6)
+
+
+def test_pump_current_scales_up_and_dn_apart():
+    params = linear_params()
+    params["cp_dn_c2"] = 2 * params["cp_dn_c2"]
+    assert model.pump_current(params, 0.6, 2) == pytest.approx((35e-6 + 2 * 33e-6) * 26 / 34 / 2)
+
+
+def test_pump_current_missing_code_fails():
+    params = linear_params()
+    del params["cp_up_c7"]
+    with pytest.raises(model.BenchError):
+        model.pump_current(params, 0.6, 7)
 
 
 def test_missing_parameter_fails():

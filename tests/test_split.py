@@ -306,10 +306,19 @@ def test_cycles_schedule_keeps_the_loop_spacing():
 def test_cycles_deck_overrides_the_schedule_after_the_loop_deck():
     env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.14",
            "SIGNOFF_VCC": "2.375"}
-    text = split.cycles_deck(env, ["v(x)"], 7, 32, 0.001, 0.68)
+    text = split.cycles_deck(env, ["v(x)"], 7, 32, 0.001, 0.68, 9)
     lines = text.splitlines()
     override = [index for index, line in enumerate(lines) if line.startswith(".param vdd=1.14")]
     assert len(override) == 1
     assert override[0] > lines.index(f'.include "{split.loop.DECK}"')
+    assert "icode=9" in lines[override[0]].split()
     for name, value in split.cycles_schedule().items():
         assert f"{name}={value:.6g}" in lines[override[0]].split()
+
+
+def test_icode_follows_the_generated_table():
+    table = split.pump_code.read_rtl()
+    assert split.icode_for(5) == table[(12, 5)]
+    assert split.icode_for(7) == table[(12, 7)]
+    assert split.icode_for(3) == table[(12, 3)]
+    assert split.icode_for(7) > split.icode_for(5) > split.icode_for(3)

@@ -170,10 +170,14 @@ module tb_logic;
                     #50 rst_n = 1'b1;
                 end else if (action == "registers") begin
                     read_all();
-                    write_register(3'd1, 8'd5);
+                    write_register(3'd1, 8'h80 | 8'd11);
                     read_register(3'd1);
-                    outputs_now("icode_5");
-                    write_register(3'd1, 8'd1);
+                    read_register(3'd5);
+                    outputs_now("icode_forced");
+                    write_register(3'd1, 8'd11);
+                    read_register(3'd1);
+                    read_register(3'd5);
+                    outputs_now("icode_released");
                     write_register(3'd2, 8'h80 | 8'(band ^ 3'd1));
                     read_register(3'd2);
                     read_register(3'd5);

@@ -120,14 +120,21 @@ count more than 2 from 64. In lock the drift tracker moves the trim one code at 
 4 us when the window comparator's hi or lo has held for 64 cycles. Every accepted new n and
 a write of the restart bit restart the sequence at the preset.
 
+The pump code icode (18 + 4 * icode uA nominal) holds the loop bandwidth near 3.0 MHz at
+every corner. The band that the search finds tells the ring's corner, so icode is looked up
+by band in force and n in rtl/pump_code.sv, a table that design/pump_code.py generates from
+the block measurements of the three corners (doc/pump_code.rst). The code is registered and
+follows the band through the search, so the searched band's code is in force from the
+release on. Its override replaces the table's code at once, also in lock.
+
 | Address | Register | Access | Reset | Bits |
 |---|---|---|---|---|
 | 0 | n | read, write | 12 | ratio; a write outside 8 to 12 is rejected (status bit 4) and the old n kept; a new legal n restarts the sequence |
-| 1 | icode | read, write | 1 | [3:0] pump current code |
+| 1 | icode override | read, write | 0x04 | bit 7 enable, [3:0] icode; the table's code is replaced while enabled |
 | 2 | band override | read, write | 0 | bit 7 enable, [2:0] band; the band search is skipped while enabled |
 | 3 | trim override | read, write | 0x20 | bit 7 enable, [5:0] trim |
 | 4 | status | read, write 1 to clear | 0 | bit 0 lock, bit 1 sticky loss of lock, bit 2 cal_fail, bit 3 trim saturated, bit 4 n rejected |
-| 5 | band | read | | [2:0] band in force |
+| 5 | band and icode | read | | [2:0] band in force, [7:4] icode in force |
 | 6 | trim | read | | [5:0] trim in force |
 | 7 | control | write, read | 0 | write bit 0 restarts at the preset; read [6:4] is the sequencer state (0 off, 1 bias, 2 preset, 3 search, 4 track, 5 fail) |
 
