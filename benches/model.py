@@ -171,7 +171,7 @@ def main():
     show({"bandwidth_mhz": small["bandwidth_hz"] / 1e6, "margin_deg": small["margin_deg"],
           "crossover_mhz": small["crossover_hz"] / 1e6, "peaking_db": small["peaking_db"],
           "bandwidth_icp_ua": small["icp"] * 1e6, "bandwidth_kvco_ghz_per_v": small["kvco"] / 1e9,
-          "bandwidth_band": band, "bandwidth_trim": trim, "bandwidth_vctrl_v": vctrl})
+          "bandwidth_band": band, "bandwidth_trim": trim, "bandwidth_icode": icode, "bandwidth_vctrl_v": vctrl})
     show(change_run(params_file, model))
     show(step_run(params_file, model, band, trim, icode, params))
     show(ramp_run(params_file, model))

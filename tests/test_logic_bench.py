@@ -217,18 +217,73 @@ def test_drift_case_steps_too_often(cases):
     assert "trim stepped more often than every 4 us" in failures
 
 
+def registers_case():
+    icodes = {band: logic.pump_code.read_rtl()[(12, band)] for band in range(8)}
+    return dict(name="registers", kind="registers", table="tt", n=12, stop_us=18, icodes=icodes)
+
+
 def test_registers_case_passes(cases):
     log = logic.parse_log(read_case(cases, "logic_registers.log"))
-    assert logic.judge(dict(name="registers", kind="registers", table="tt", n=12, stop_us=18), log) == []
+    assert logic.judge(registers_case(), log) == []
 
 
 def test_registers_case_wrong_read(cases):
     text = read_case(cases, "logic_registers.log")
-    icode_read = next(line for line in text.splitlines() if line.startswith("read ") and line.endswith(" 1 5"))
-    text = text.replace(icode_read, icode_read[:-1] + "4")
-    failures = logic.judge(dict(name="registers", kind="registers", table="tt", n=12, stop_us=18),
-                           logic.parse_log(text))
-    assert any(failure.startswith("register 1 reads 4") for failure in failures)
+    forced_read = next(line for line in text.splitlines() if line.startswith("read ") and line.endswith(" 1 139"))
+    text = text.replace(forced_read, forced_read[:-3] + "138")
+    failures = logic.judge(registers_case(), logic.parse_log(text))
+    assert any(failure.startswith("register 1 reads 138") for failure in failures)
+
+
+def test_registers_case_override_not_followed(cases):
+    text = read_case(cases, "logic_registers.log").replace("icode=11 band=5", "icode=4 band=5")
+    failures = logic.judge(registers_case(), logic.parse_log(text))
+    assert "output icode 4 with the register set to 11" in failures
+
+
+def test_registers_case_icode_in_force_misread(cases):
+    text = read_case(cases, "logic_registers.log").replace("read 12242.109 5 69", "read 12242.109 5 5")
+    failures = logic.judge(registers_case(), logic.parse_log(text))
+    assert any(failure.startswith("register 5 reads 5") for failure in failures)
+
+
+# PUMP CODE
+def pump_code_case(cases, **extra):
+    params = logic.read_params(cases / "band_table_slow.txt")
+    case = dict(name="pump_code_slow", kind="pump_code", table="slow", n=12, bands={7},
+                icodes={7: logic.pump_code.read_rtl()[(12, 7)]}, params=params, stop_us=22)
+    case.update(extra)
+    return case
+
+
+def test_pump_code_case_passes(cases):
+    log = logic.parse_log(read_case(cases, "logic_pump_code_slow.log"))
+    assert logic.judge(pump_code_case(cases), log) == []
+
+
+def test_pump_code_case_wrong_code(cases):
+    log = logic.parse_log(read_case(cases, "logic_pump_code_slow.log"))
+    failures = logic.judge(pump_code_case(cases, icodes={7: 8}), log)
+    assert any("expected 8" in failure for failure in failures)
+
+
+def test_pump_code_case_bandwidth_off_with_half_the_pump(cases):
+    case = pump_code_case(cases)
+    case["params"] = {key: value / 2 if key.startswith(("cp_up", "cp_dn")) and "_v" in key else value
+                      for key, value in case["params"].items()}
+    failures = logic.judge(case, logic.parse_log(read_case(cases, "logic_pump_code_slow.log")))
+    assert any(failure.startswith("bandwidth") and "outside 2.4 to 3.6 MHz" in failure for failure in failures)
+
+
+def test_pump_code_case_unknown_code_fails(cases):
+    text = read_case(cases, "logic_pump_code_slow.log").replace("icode 5929.407 9", "icode 5929.407 x")
+    failures = logic.judge(pump_code_case(cases), logic.parse_log(text))
+    assert "band, trim or icode unknown at the end" in failures
+
+
+def test_expected_icodes_from_the_tables():
+    codes = logic.expected_icodes(logic.TABLES)
+    assert codes == logic.pump_code.read_rtl()
 
 
 def test_n_change_case_passes(cases):

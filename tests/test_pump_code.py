@@ -45,7 +45,7 @@ def test_ideal_code_brackets_the_target():
 def test_ideal_code_falls_with_twice_the_pump():
     params = readme()
     code, _ = pump_code.ideal_code(params, 5, 12)
-    for key in [key for key in params if key.startswith(("cp_up_c", "cp_dn_c"))]:
+    for key in [key for key in params if key.startswith(("cp_up_", "cp_dn_"))]:
         params[key] *= 2
     doubled, _ = pump_code.ideal_code(params, 5, 12)
     assert doubled < code - 3

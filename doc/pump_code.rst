@@ -1,0 +1,157 @@
+Pump code
+=========
+
+The loop bandwidth of the charge pump loop is close to Icp R1 Kv / (2 pi N), where N is the
+ring's division to the reference (2 n). With Kv written as (Kv/f) f and f = N f_ref, this is
+Icp R1 (Kv/f) f_ref / (2 pi), so the ratio drops out and the bandwidth follows Icp R1 (Kv/f).
+Kv/f depends mostly on the band and on where vctrl sits in it (at tt about 0.81/V in band 0
+down to 0.48/V in band 7), and it moves with the corner in the same band (0.55, 0.60 and
+0.65/V in band 5 at slow, tt and fast). The pump current and R1 move with the corner too.
+With one pump code the bandwidth at n = 12 was 2.10 MHz at slow, 3.05 MHz at tt and
+3.76 MHz at fast.
+
+The band that the search finds tells us where the ring sits against the reference, so the
+logic looks the pump code up by band in force and n. The band is the corner's fingerprint: at
+n = 12 the search finds band 7 at slow, band 5 at tt and band 3 at fast.
+
+Pump DAC
+--------
+
+The pump current is twice the DAC current, and the DAC gives 9 uA plus 2 uA a code step from
+1 uA units of the 20 uA bias input, so the pump gives 18 + 4 * icode uA nominal. Code 4 is the
+34 uA of the former code 1. The DAC compresses towards code 15 at slow (3.4 uA a step from
+code 0 to 4 and 2.4 uA from 14 to 15 in the blocks bench at slow, schematic), so the block
+measurement takes the current at every code at 0.6 V and the profile over vctrl at code 4. The model scales that profile by the current at
+the code in force (model/cp.sv, ``pump_current`` in benches/model.py).
+
+Table
+-----
+
+design/pump_code.py generates rtl/pump_code.sv from the block measurements of the three
+corners in tests/cases/band_table_{tt,slow,fast}.txt:
+
+* For each corner and n from 8 to 12, the band is the one nearest the target at the preset,
+  as the search counts it, and the lock vctrl is where that band reaches 2 n f_ref with the
+  trim at mid-code.
+* The closed form of the model bench (``bandwidth`` in benches/model.py) gives the bandwidth
+  at every code there, and the code that gives 3.0 MHz is found as a real number between the
+  two codes that bracket it, on the log of the bandwidth.
+* Two corners in the same band and n would be averaged. A band that no corner uses at a ratio
+  takes the code interpolated over the band between the nearest used bands, extended along
+  the end pair beyond them.
+* The code is rounded and limited to 0 to 15.
+
+The generated table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - n
+     - band 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - 8
+     - 1 (fast)
+     - 3 (tt)
+     - 3
+     - 4 (slow)
+     - 5
+     - 6
+     - 6
+     - 7
+   * - 9
+     - 1 (fast)
+     - 2
+     - 3 (tt)
+     - 4
+     - 5 (slow)
+     - 6
+     - 7
+     - 8
+   * - 10
+     - 1
+     - 2 (fast)
+     - 2
+     - 3 (tt)
+     - 4
+     - 5 (slow)
+     - 7
+     - 8
+   * - 11
+     - 0
+     - 1
+     - 2 (fast)
+     - 3
+     - 3 (tt)
+     - 5
+     - 7 (slow)
+     - 8
+   * - 12
+     - 0
+     - 0
+     - 1
+     - 2 (fast)
+     - 3
+     - 4 (tt)
+     - 6
+     - 9 (slow)
+
+The bandwidth of the closed form at the chosen codes, from the recorded block measurements
+(schematic, blocks bench inside the model bench at tt and slow, blocks.measure_pump on the
+same schematic at fast):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - n = 8
+     - 9
+     - 10
+     - 11
+     - 12
+   * - slow
+     - 2.99 MHz (code 4)
+     - 3.11 MHz (5)
+     - 2.87 MHz (5)
+     - 3.07 MHz (7)
+     - 3.10 MHz (9)
+   * - tt
+     - 3.18 MHz (3)
+     - 3.12 MHz (3)
+     - 3.03 MHz (3)
+     - 2.90 MHz (3)
+     - 3.06 MHz (4)
+   * - fast
+     - 2.93 MHz (1)
+     - 2.91 MHz (1)
+     - 3.09 MHz (2)
+     - 3.06 MHz (2)
+     - 3.01 MHz (2)
+
+One code is about 12% of the current near code 4, so the rounding leaves up to about 6% of
+bandwidth error. Fast uses code 1 and 2, which leaves two codes below it, and slow uses code 9
+at most, which leaves six codes above it.
+
+Timing and override
+-------------------
+
+The code is registered in regs and follows the band in force, so it changes with each trial
+band of the search while the pump is off, and the searched band's code is in force from the
+release on. When the search keeps the band of its third trial over the fourth, the code
+returns to it on the same ctl_clk edge as the release. The icode override register replaces
+the table's code on the next ctl_clk edge, also in lock, and the band register reads the code
+in force in its upper four bits.
+
+Regenerating
+------------
+
+When the ring's tables change, the band tables are recorded again from the blocks bench at
+each corner (blocks/model_params.txt of the model bench, with its run line), and
+``python3 design/pump_code.py`` writes rtl/pump_code.sv again. A unit test fails while the
+committed RTL differs from what the tables give, and the logic bench checks the code at
+release in every lock case and the closed-form bandwidth at each corner's code at n = 12.
