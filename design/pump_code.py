@@ -3,12 +3,10 @@
 For each corner and ratio the band that the search picks at the preset and the vctrl at which
 that band reaches the target are taken from the corner's table, and the code that puts the
 closed-loop bandwidth of the model's closed form at 3.0 MHz is found by interpolating the log
-of the bandwidth between codes. Codes found in the same band by two corners are averaged; a band
+of the bandwidth between codes. Codes found in the same band by two corners are averaged. A band
 that no corner uses at a ratio takes the code interpolated over the band from the nearest used
-bands, extended along the end pair and limited to 0 to 15.
-
-    python3 design/pump_code.py            writes rtl/pump_code.sv
-    python3 design/pump_code.py --check    fails if rtl/pump_code.sv is not what the tables give
+bands, extended along the end pair and limited to 0 to 15. With --check nothing is written and
+the run fails if rtl/pump_code.sv is not what the tables give.
 """
 
 import argparse

@@ -102,8 +102,7 @@ The generated table:
      - 9 (slow)
 
 The bandwidth of the closed form at the chosen codes, from the recorded block measurements
-(schematic, blocks bench inside the model bench at tt and slow, blocks.measure_pump on the
-same schematic at fast):
+(schematic, blocks bench inside the model bench at each corner):
 
 .. list-table::
    :header-rows: 1
@@ -136,6 +135,44 @@ same schematic at fast):
 One code is about 12% of the current near code 4, so the rounding leaves up to about 6% of
 bandwidth error. Fast uses code 1 and 2, which leaves two codes below it, and slow uses code 9
 at most, which leaves six codes above it.
+
+The model bench (``signoff sim signoff/isarclk.toml model``, model on the blocks measured on
+the schematic) with the table in the logic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - icode at n = 12
+     - bandwidth_mhz
+     - lock_time_us
+     - ramp_error_ps
+     - ramp_slips
+     - ratio_glitches
+   * - slow
+     - 9
+     - 3.10
+     - 11.1
+     - 338.7
+     - 0
+     - 0
+   * - tt
+     - 4
+     - 3.06
+     - 11.1
+     - 85.2
+     - 0
+     - 0
+   * - fast
+     - 2
+     - 3.01
+     - 11.2
+     - 95.5
+     - 0
+     - 0
+
+At slow the trim reaches code 63 during the temperature ramp and vctrl ends at 0.99 V, past
+the pump's measured range of 0.85 V, so the ramp row misses there for a reason the pump code does not reach.
 
 Timing and override
 -------------------
