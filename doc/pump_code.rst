@@ -174,6 +174,11 @@ the schematic) with the table in the logic:
 At slow the trim reaches code 63 during the temperature ramp and vctrl ends at 0.99 V, past
 the pump's measured range of 0.85 V, so the ramp row misses there for a reason the pump code does not reach.
 
+The static phase error bench (benches/pfd_cp.sp) runs the pump at code 9, the slow code at
+n = 12. At slow with 30 mismatch samples on the schematic (``signoff sim
+signoff/isarclk.toml pfd_cp --corner slow``) static_error_ps ran from -20.0 to 34.8 ps, with
+a mean of 2.5 ps and a sigma of 13.2 ps, inside the 50 ps limit.
+
 Timing and override
 -------------------
 

@@ -125,7 +125,7 @@ every corner. The band that the search finds tells the ring's corner, so icode i
 by band in force and n in rtl/pump_code.sv, a table that design/pump_code.py generates from
 the block measurements of the three corners (doc/pump_code.rst). The code is registered and
 follows the band through the search, so the searched band's code is in force from the
-release on. Its override replaces the table's code at once, also in lock.
+release on. Its override replaces the table's code from the next ctl_clk edge, also in lock.
 
 | Address | Register | Access | Reset | Bits |
 |---|---|---|---|---|
