@@ -35,6 +35,7 @@ module isarclk_ctrl (
     logic [2:0] band_forced;
     logic       trim_override;
     logic [5:0] trim_forced;
+    logic [3:0] table_icode;
     logic       restart;
     logic       search_run;
     logic       search_done;
@@ -78,7 +79,7 @@ module isarclk_ctrl (
         .clk(ctl_clk), .rst_n(ctl_rst_n),
         .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .lock(lock), .loss(loss), .cal_fail(cal_fail), .trim_saturated(trim_saturated),
-        .band(band), .trim(trim), .state(state),
+        .band(band), .trim(trim), .table_icode(table_icode), .state(state),
         .n(n), .icode(icode),
         .band_override(band_override), .band_forced(band_forced),
         .trim_override(trim_override), .trim_forced(trim_forced),
@@ -108,6 +109,8 @@ module isarclk_ctrl (
         .clk(ctl_clk), .rst_n(ctl_rst_n), .enable(track), .wide(wide), .count(count),
         .lock(lock_held), .loss(loss)
     );
+
+    pump_code u_pump_code (.n(n[3:0]), .band(band), .icode(table_icode));
 
     drift u_drift (
         .clk(ctl_clk), .rst_n(ctl_rst_n), .enable(track), .hi(hi), .lo(lo),
