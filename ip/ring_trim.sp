@@ -17,8 +17,24 @@ xnl vlat ictl vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnv vlat vlat vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * DAC REFERENCE
+* The unit follows the latch diode current as it was before the DAC added its share. The ring's step
+* per microampere grows as the latch tail shrinks, from corner to corner, so a unit that shrinks with
+* the latch tail keeps the step in frequency closer. Read at the vlat diode alone, the unit would also
+* fall with every code, so the replica of the switched bits puts a sixth of their current back.
+xnr3 punit vlat vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ copy of the vlat diode, 17 uA at tt and 0.6 V
+xnm punit rcopy vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ a sixth of the replica, as xnl takes a sixth of ictl from vlat
+xnq rcopy rcopy vss vss sg13_hv_nmos w=2u l=2u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpu punit punit vcc vcc sg13_hv_pmos w=0.5u l=4u m=73 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 0.26 uA unit at tt and 0.6 V, 0.165 % of frequency
+
+* MID-CODE CURRENT
+* Code 32 gives the flat 6.4 uA of the old 0.2 uA DAC, so the bands stay where they were. The sink takes
+* 32 units back out of ictl, which makes the DAC bipolar about mid-code.
 xnr2 pdac ibias vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpd pdac pdac vcc vcc sg13_hv_pmos w=0.5u l=4u m=100 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 0.2 uA unit, 0.12 % of frequency
+xpd pdac pdac vcc vcc sg13_hv_pmos w=0.5u l=4u m=100 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 0.2 uA, the old flat unit
+xpm ictl pdac vcc vcc sg13_hv_pmos w=0.5u l=4u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 6.4 uA
+xpk sink punit vcc vcc sg13_hv_pmos w=0.5u l=4u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 32 units
+xnk sink sink vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ long, as ictl sits 0.4 V above the diode
+xns ictl sink vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * BIT 0
 xi0 trimb0 trim0 vdd vss sg13g2_inv_1
@@ -26,8 +42,10 @@ xnu0 gate0 trim0 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd
 xnd0 hold0 trimb0 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpu0 gate0 hold0 vcc vcc sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak latch
 xph0 hold0 gate0 vcc vcc sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpc0 src0 pdac vcc vcc sg13_hv_pmos w=0.5u l=4u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpc0 src0 punit vcc vcc sg13_hv_pmos w=0.5u l=4u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xps0 ictl gate0 src0 vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xqc0 rsrc0 punit vcc vcc sg13_hv_pmos w=0.5u l=4u m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ replica into rcopy
+xqs0 rcopy gate0 rsrc0 vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * BIT 1
 xi1 trimb1 trim1 vdd vss sg13g2_inv_1
@@ -35,8 +53,10 @@ xnu1 gate1 trim1 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd
 xnd1 hold1 trimb1 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpu1 gate1 hold1 vcc vcc sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak latch
 xph1 hold1 gate1 vcc vcc sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpc1 src1 pdac vcc vcc sg13_hv_pmos w=0.5u l=4u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpc1 src1 punit vcc vcc sg13_hv_pmos w=0.5u l=4u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xps1 ictl gate1 src1 vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xqc1 rsrc1 punit vcc vcc sg13_hv_pmos w=0.5u l=4u m=2 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ replica into rcopy
+xqs1 rcopy gate1 rsrc1 vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * BIT 2
 xi2 trimb2 trim2 vdd vss sg13g2_inv_1
@@ -44,8 +64,10 @@ xnu2 gate2 trim2 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd
 xnd2 hold2 trimb2 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpu2 gate2 hold2 vcc vcc sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak latch
 xph2 hold2 gate2 vcc vcc sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpc2 src2 pdac vcc vcc sg13_hv_pmos w=0.5u l=4u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpc2 src2 punit vcc vcc sg13_hv_pmos w=0.5u l=4u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xps2 ictl gate2 src2 vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xqc2 rsrc2 punit vcc vcc sg13_hv_pmos w=0.5u l=4u m=4 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ replica into rcopy
+xqs2 rcopy gate2 rsrc2 vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * BIT 3
 xi3 trimb3 trim3 vdd vss sg13g2_inv_1
@@ -53,8 +75,10 @@ xnu3 gate3 trim3 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd
 xnd3 hold3 trimb3 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpu3 gate3 hold3 vcc vcc sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak latch
 xph3 hold3 gate3 vcc vcc sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpc3 src3 pdac vcc vcc sg13_hv_pmos w=0.5u l=4u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpc3 src3 punit vcc vcc sg13_hv_pmos w=0.5u l=4u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xps3 ictl gate3 src3 vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xqc3 rsrc3 punit vcc vcc sg13_hv_pmos w=0.5u l=4u m=8 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ replica into rcopy
+xqs3 rcopy gate3 rsrc3 vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * BIT 4
 xi4 trimb4 trim4 vdd vss sg13g2_inv_1
@@ -62,8 +86,10 @@ xnu4 gate4 trim4 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd
 xnd4 hold4 trimb4 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpu4 gate4 hold4 vcc vcc sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak latch
 xph4 hold4 gate4 vcc vcc sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpc4 src4 pdac vcc vcc sg13_hv_pmos w=0.5u l=4u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpc4 src4 punit vcc vcc sg13_hv_pmos w=0.5u l=4u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xps4 ictl gate4 src4 vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xqc4 rsrc4 punit vcc vcc sg13_hv_pmos w=0.5u l=4u m=16 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ replica into rcopy
+xqs4 rcopy gate4 rsrc4 vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * BIT 5
 xi5 trimb5 trim5 vdd vss sg13g2_inv_1
@@ -71,43 +97,54 @@ xnu5 gate5 trim5 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd
 xnd5 hold5 trimb5 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpu5 gate5 hold5 vcc vcc sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak latch
 xph5 hold5 gate5 vcc vcc sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpc5 src5 pdac vcc vcc sg13_hv_pmos w=0.5u l=4u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpc5 src5 punit vcc vcc sg13_hv_pmos w=0.5u l=4u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xps5 ictl gate5 src5 vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xqc5 rsrc5 punit vcc vcc sg13_hv_pmos w=0.5u l=4u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ replica into rcopy
+xqs5 rcopy gate5 rsrc5 vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * WIRE LOAD
 xw_ictl ictl vss cparasitic c=9f
 xw_vlat vlat vss cparasitic c=9.5f
 xw_ibias ibias vss cparasitic c=2f
 xw_pref pref vss cparasitic c=2.5f
-xw_pdac pdac vss cparasitic c=4.5f
+xw_pdac pdac vss cparasitic c=3f
+xw_punit punit vss cparasitic c=9f  $ 98 gates of the unit and the replica across the DAC
+xw_rcopy rcopy vss cparasitic c=5f  $ 7 terminals and the replica drains across the DAC
+xw_sink sink vss cparasitic c=1.5f
 xw_trim0 trim0 vss cparasitic c=1.5f
 xw_trimb0 trimb0 vss cparasitic c=1f
-xw_gate0 gate0 vss cparasitic c=2f
+xw_gate0 gate0 vss cparasitic c=2.5f
 xw_hold0 hold0 vss cparasitic c=1.5f
 xw_src0 src0 vss cparasitic c=1f
+xw_rsrc0 rsrc0 vss cparasitic c=1f
 xw_trim1 trim1 vss cparasitic c=1.5f
 xw_trimb1 trimb1 vss cparasitic c=1f
-xw_gate1 gate1 vss cparasitic c=2f
+xw_gate1 gate1 vss cparasitic c=2.5f
 xw_hold1 hold1 vss cparasitic c=1.5f
 xw_src1 src1 vss cparasitic c=1f
+xw_rsrc1 rsrc1 vss cparasitic c=1f
 xw_trim2 trim2 vss cparasitic c=1.5f
 xw_trimb2 trimb2 vss cparasitic c=1f
-xw_gate2 gate2 vss cparasitic c=2f
+xw_gate2 gate2 vss cparasitic c=2.5f
 xw_hold2 hold2 vss cparasitic c=1.5f
 xw_src2 src2 vss cparasitic c=1f
+xw_rsrc2 rsrc2 vss cparasitic c=1f
 xw_trim3 trim3 vss cparasitic c=1.5f
 xw_trimb3 trimb3 vss cparasitic c=1f
-xw_gate3 gate3 vss cparasitic c=2f
+xw_gate3 gate3 vss cparasitic c=2.5f
 xw_hold3 hold3 vss cparasitic c=1.5f
 xw_src3 src3 vss cparasitic c=1f
+xw_rsrc3 rsrc3 vss cparasitic c=1f
 xw_trim4 trim4 vss cparasitic c=1.5f
 xw_trimb4 trimb4 vss cparasitic c=1f
-xw_gate4 gate4 vss cparasitic c=2f
+xw_gate4 gate4 vss cparasitic c=2.5f
 xw_hold4 hold4 vss cparasitic c=1.5f
 xw_src4 src4 vss cparasitic c=1f
+xw_rsrc4 rsrc4 vss cparasitic c=1f
 xw_trim5 trim5 vss cparasitic c=1.5f
 xw_trimb5 trimb5 vss cparasitic c=1f
-xw_gate5 gate5 vss cparasitic c=2f
+xw_gate5 gate5 vss cparasitic c=2.5f
 xw_hold5 hold5 vss cparasitic c=1.5f
 xw_src5 src5 vss cparasitic c=1f
+xw_rsrc5 rsrc5 vss cparasitic c=1f
 .ends ring_trim
