@@ -26,11 +26,11 @@ xnm punit rcopy vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.6
 xnq rcopy rcopy vss vss sg13_hv_nmos w=2u l=2u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpu punit punit vcc vcc sg13_hv_pmos w=0.5u l=4u m=73 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 0.26 uA unit at tt and 0.6 V, 0.165 % of frequency
 
-* MID-CODE CURRENT
-* Code 32 gives the flat 6.4 uA of the old 0.2 uA DAC, so the bands stay where they were. The sink takes
+* DAC MID-CODE CURRENT
+* Code 32 adds a flat 6.4 uA, so the bands at mid-code do not depend on the unit. The sink takes
 * 32 units back out of ictl, which makes the DAC bipolar about mid-code.
 xnr2 pdac ibias vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpd pdac pdac vcc vcc sg13_hv_pmos w=0.5u l=4u m=100 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 0.2 uA, the old flat unit
+xpd pdac pdac vcc vcc sg13_hv_pmos w=0.5u l=4u m=100 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 0.2 uA flat unit
 xpm ictl pdac vcc vcc sg13_hv_pmos w=0.5u l=4u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 6.4 uA
 xpk sink punit vcc vcc sg13_hv_pmos w=0.5u l=4u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 32 units
 xnk sink sink vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ long, as ictl sits 0.4 V above the diode

@@ -2,7 +2,8 @@ Trim unit copied from the control current or the latch diode
 =============================================================
 
 The trim DAC's 0.2 uA unit was flat, and the ring bench read a mean step of
-0.102% at slow (band 7) against 0.135% at fast (band 3). A unit that scales
+0.102% at slow (band 7) and 0.124% at tt (band 5), and an earlier run read 0.135% at
+fast (band 3). A unit that scales
 with the ring's own currents was meant to close that gap. Two references
 failed before the one now in ring_trim. Both were sized on DC runs of
 ring_trim and the V-to-I alone (vctrl 0.35, 0.6 and 0.85 V, every code), and
@@ -42,4 +43,5 @@ drives a replica source into rcopy, and a sixth of that is pulled from the
 unit's diode beside the copy of the vlat diode. The unit then follows the
 latch current as it was before the DAC's share, and does not move with the
 code. The DC steps are even within 2.5%, except the carry into bit 5,
-which reads 6% low at slow and 0.35 V.
+which reads 5% low at slow and 0.35 V. The ring bench gives mean steps of 0.143% (slow),
+0.165% (tt) and 0.172% (fast), and its figures are in the note "Trim LSB".
