@@ -9,14 +9,14 @@ tt and 0.6 V. Bits 0 to 5 switch 1 to 32 units into ictl, and an always-on sink 
 takes them back out at mid-code.
 
 The unit follows the latch tail because the ring's step per microampere of ictl grows as the
-latch tail shrinks. With the flat unit the ring bench read a mean step of
-0.102% at slow (band 7), 0.124% at tt (band 5) and, in an earlier run, 0.135% at fast
-(band 3), while ictl at 0.6 V differs by only 13% between slow and fast. A unit copied from ictl therefore widens the spread, and a
-unit copied from the vlat diode alone falls with every code. The vlat copy is corrected by a
-replica of the switched bits, a sixth of which goes back into the unit's reference, as xnl
-takes a sixth of ictl out of the vlat diode. The unit then follows the latch current as it
-was before the DAC's share and does not move with the code (failure note "Trim unit copied
-from the control current or the latch diode").
+latch tail shrinks. With the flat unit the ring bench read a mean step of 0.102% at slow
+(band 7), 0.124% at tt (band 5) and, in an earlier run, 0.135% at fast (band 3), while ictl
+at 0.6 V differs by only 13% between slow and fast. A unit copied from ictl therefore widens
+the spread, and a unit copied from the vlat diode alone falls with every code. The vlat copy
+is corrected by a replica of the switched bits, a sixth of which goes back into the unit's
+reference, as xnl takes a sixth of ictl out of the vlat diode. The unit then follows the
+latch current as it was before the DAC's share and does not move with the code (failure note
+"Trim unit copied from the control current or the latch diode").
 
 The ring bench (``signoff sim signoff/isarclk.toml ring --corner X``, schematic) with the
 flat 0.2 uA unit and with the latch unit:
@@ -62,9 +62,9 @@ flat 0.2 uA unit and with the latch unit:
      - 3.6869 GHz
 
 The fast corner was not run with the flat unit in this tree. Every point of the band sweep
-at tt moved by -0.02 to -0.05%, and at slow by -0.03 to -0.07%. The steps fall by 5 to 9% from
-code 0 to code 63, which is the ring's own curvature, and the carry into bit 5 reads 3 to 4%
-below its neighbours.
+at tt moved by -0.02 to -0.05%, and at slow by -0.03 to -0.07%. The steps fall by 5 to 9%
+from code 0 to code 63, which is the ring's own curvature, and the carry into bit 5 reads 3
+to 4% below its neighbours.
 
 ring_trim alone, with the V-to-I on ictl and every code from its operating point (DC, vctrl
 0.35, 0.6 and 0.85 V), gives steps in ictl even within 2.5% of their mean, except the carry
@@ -100,16 +100,17 @@ Three benches have given three trim LSBs on the schematic at tt in the band near
 
 The ring bench prints its largest step (trim_lsb_max_pct), and the README and the whole-loop
 bench take that figure as the LSB. The steps are read over the same span after each
-operating point (failure note "Ring trim steps read over shifted windows"). With the flat unit
-the blocks bench read 5% below the ring bench, which lies in what the two benches set up
-differently (bias block, heated HBTs, loads) and which we have not separated.
+operating point (failure note "Ring trim steps read over shifted windows"). With the flat
+unit the blocks bench read 5% below the ring bench, which lies in what the two benches set
+up differently (bias block, heated HBTs, loads) and which we have not separated.
 
 Why the loop reads low
 ----------------------
 
 The runs of this section were made with the flat 0.2 uA unit. The ring does not settle
-within the loop bench's count window after a trim move. We ran the move of the loop bench
-in a running ring (benches/blocks_ring.sp, pass 3, through ``blocks.trim_step`` at tt, band 5, 0.6 V, trim 32 to 12 at 20 ns, run to 40 ns):
+within the loop bench's count window after a trim move. We ran the move of the loop bench in
+a running ring (benches/blocks_ring.sp, pass 3, through ``blocks.trim_step`` at tt, band 5,
+0.6 V, trim 32 to 12 at 20 ns, run to 40 ns):
 
 .. list-table::
    :header-rows: 1
@@ -152,12 +153,12 @@ with the internal nodes written shows where the time goes:
 ictl is in place within 2 ns. vlat, the latch-tail reference of ring_trim, is a single diode
 unit driving the gates of 68 tail units, and it takes the 5 ns. The HBT temperatures hardly
 move. Counted as the loop bench counts, the step gives 0.088% a code. Taken between the
-settled ends it gives 0.118%, the blocks bench's mean step. The loop's 0.091% is therefore an
-artefact of the count window, not a fault of the trim DAC.
+settled ends it gives 0.118%, the blocks bench's mean step. The loop's 0.091% is therefore
+an artefact of the count window, not a fault of the trim DAC.
 
-The slow vlat node also follows every vctrl change, so the ring's frequency answers ictl with
-a fast part and a part that lags by about 5 ns. At a 3 MHz loop bandwidth this costs a few
-degrees of phase at most.
+The slow vlat node also follows every vctrl change, so the ring's frequency answers ictl
+with a fast part and a part that lags by about 5 ns. At a 3 MHz loop bandwidth this costs a
+few degrees of phase at most.
 
 A similar slow approach follows every start from an operating point, even with the ring's
 HBTs held at heated temperatures. There vlat starts at its DC value, which lies about 6 mV
@@ -220,10 +221,10 @@ The -40 C run of the block measurement found its operating point with both DACs,
 ngspice's transient operating point after gmin and source stepping failed. It reads the ring
 2% faster with the latch unit, although ictl and vlat over its window agree with the flat
 DAC's run within 0.03%. The difference lies in the signal pairs' thermal nodes that the
-heating run hands on (failure note "Cold chord set by the heating run's pair imbalance"). With
-the flat unit's chord put into the latch unit's parameter file, the model reads 241.5 ps with
-no slip, the trim saturated and vctrl ending at 0.968 V (model, parameter file of the slow
-run). The ramp at slow still misses 200 ps.
+heating run hands on (failure note "Cold chord set by the heating run's pair imbalance").
+With the flat unit's chord put into the latch unit's parameter file, the model reads 241.5
+ps with no slip, the trim saturated and vctrl ending at 0.968 V (model, parameter file of
+the slow run). The ramp at slow still misses 200 ps.
 
 What follows
 ------------
