@@ -19,6 +19,16 @@ ribv vccl ibias_v2i 1meg
 iibd vccl ibias_div 20u
 ribd vccl ibias_div 1meg
 
+* PTAT STAND-IN
+* The bias block's PTAT output is four copies of a Q1 instance, 2 VT ln 8 / R1. The B-source puts
+* 2 VT ln 8 across an rppd of R1's size, so its current follows R1's corner and temperature, and
+* the F-source copies it into ictl. The gain of 1.02 is the bias block's output over 2 VT ln 8 / R1
+* at 1.2 V on the output (DC runs: 13.35 uA at tt, 15.92 uA at slow, 11.52 uA at fast, within 1%).
+bptat ptat_src 0 v = 2*ln(8)*1.380649e-23*(temper+273.15)/1.602177e-19
+vptat ptat_src ptat_r 0
+xr1_copy ptat_r 0 0 rppd w=0.5u l=15.92u
+fptat vccl ictl vptat 1.02
+
 * FILTER NODE
 vvctrl vctrl_src 0 dc 0.6
 rvctrl vctrl_src vctrl 1k

@@ -2,7 +2,7 @@
 * The including deck supplies vdd and vcc, and drives bias_en, vctrl and the trim pins.
 
 * BIAS
-xbias bias_en ib_cp ib_v2i ib_ring ib_iq ib_div ib_dmy ib_win vpre vwin_lo vwin_hi vcc vdd 0 bias
+xbias bias_en ib_cp ib_v2i ib_ring ib_iq ib_div ib_dmy ib_win ictl vpre vwin_lo vwin_hi vcc vdd 0 bias
 
 * BIAS OUTPUTS OF THE OSCILLATOR SIDE
 * The I/Q divider, chain and dummy end their bias inputs in these diodes.

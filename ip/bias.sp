@@ -1,4 +1,4 @@
-.subckt bias en ib_cp ib_v2i ib_ring ib_iq ib_div ib_dmy ib_win vpre vwin_lo vwin_hi vcc vdd vss
+.subckt bias en ib_cp ib_v2i ib_ring ib_iq ib_div ib_dmy ib_win ip_ring vpre vwin_lo vwin_hi vcc vdd vss
 
 * ENABLE LEVEL SHIFTER
 xinv enb_l en vdd vss sg13g2_inv_1
@@ -116,6 +116,17 @@ xm6c ib_dmy vbpc s_6 s_6 sg13_hv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u p
 xm7m s_7 vbp vcc vcc sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm7c ib_win vbpc s_7 s_7 sg13_hv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
+* PTAT OUTPUT
+* Each copy of a Q1 instance sits on the Q1 base and so carries half the core's PTAT current, the current of the Q2 array through R1.
+* The two pmos diodes hold the copies' collectors two gate voltages below vcc, well under BVCEO.
+xqp1 pc na vss vss npn13G2 Nx=1 selft=0  ; four copies, twice the PTAT branch, about 13 uA at 27 C
+xqp2 pc na vss vss npn13G2 Nx=1 selft=0
+xqp3 pc na vss vss npn13G2 Nx=1 selft=0
+xqp4 pc na vss vss npn13G2 Nx=1 selft=0
+xmpl pc pc pm pm sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; level shift only, wide with its bulk on its source so it drops about one threshold
+xmpd pm pm vcc vcc sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; long, so the output at 1.2 V copies the diode
+xmpo ip_ring pm vcc vcc sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; 1:1 into the ring's control diode
+
 * WIRE LOAD
 xw_en en vss cparasitic c=1f
 xw_enb_l enb_l vss cparasitic c=1f
@@ -165,4 +176,7 @@ xw_ib_iq ib_iq vss cparasitic c=6f
 xw_ib_div ib_div vss cparasitic c=6f
 xw_ib_dmy ib_dmy vss cparasitic c=6f
 xw_ib_win ib_win vss cparasitic c=6f
+xw_pc pc vss cparasitic c=3f
+xw_pm pm vss cparasitic c=3f
+xw_ip_ring ip_ring vss cparasitic c=6f
 .ends bias

@@ -6,7 +6,7 @@
 + bias_en vcc vdd vss
 
 * BIAS
-xbias bias_en ib_cp ib_v2i ib_ring ib_iq ib_div ib_dmy ib_win vpre vwin_lo vwin_hi
+xbias bias_en ib_cp ib_v2i ib_ring ib_iq ib_div ib_dmy ib_win ictl vpre vwin_lo vwin_hi
 + vcc vdd vss bias
 
 * PHASE DETECTOR, PUMP, FILTER

@@ -8,8 +8,9 @@ xpr pref pref vcc vcc sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * CONTROL DIODE AND OFFSET
 xnd ictl ictl vss vss sg13_hv_nmos w=2u l=1u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 6 units against 17 in each signal tail
-xpo ictl pref vcc vcc sg13_hv_pmos w=2u l=1u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 170 uA offset with xpf sets band 0 at 1.8 GHz
-xpf ictl pref vcc vcc sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The bias block's PTAT output also feeds ictl. The flat offset is 13 uA short of the former 170 uA, so at 27 C the sum is unchanged.
+xpo ictl pref vcc vcc sg13_hv_pmos w=2u l=1u m=7 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 157 uA offset with xpf, band 0 at 1.8 GHz with the PTAT share
+xpf ictl pref vcc vcc sg13_hv_pmos w=1.7u l=1u as=0.578p ad=0.578p ps=4.08u pd=4.08u  $ trimmed for the same ictl as before at tt and 27 C
 
 * LATCH TAIL REFERENCE
 xpt vlat pref vcc vcc sg13_hv_pmos w=2u l=1u m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 60 uA, 1 mA stage tail at 17:1
