@@ -139,6 +139,44 @@ current moves band 0 about 1.7 times as far as band 7, so the share was sized to
 two (doc/failures/ring_drift_band_spread.rst). What is left is a rise in band 0 and a fall in
 band 7 at every corner, and the nearest band falls at tt and slow and rises at fast.
 
+The ring bench, with the PTAT stand-in (``signoff sim signoff/isarclk.toml ring --corner X``,
+schematic), meets its rows at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+   * - range_low (at most 2.4 GHz)
+     - 1.649
+     - 1.439
+     - 1.970
+   * - range_high (at least 3.6 GHz)
+     - 4.988
+     - 3.771
+     - 6.466
+   * - band_overlap (at least 8%)
+     - 16.79
+     - 14.72
+     - 18.72
+   * - trim_lsb (at most 0.25%)
+     - 0.1306
+     - 0.1051
+     - 0.1438
+   * - trim_monotonic (at least 0)
+     - 0.1189
+     - 0.0948
+     - 0.1335
+   * - ring_vce (at most 1.6 V)
+     - 1.021
+     - 0.949
+     - 1.063
+
+The band for n = 12 is band 5 at 0.603 V at tt, band 7 at 0.742 V at slow and band 3 at
+0.592 V at fast.
+
 The bias start-up row stays met with the four copies on the Q1 base: 51.9 ns at slow and
 33.4 ns at fast (bias_ramp, schematic), against 42.9 and 33.2 ns before. That bench does not
 check the PTAT output.
