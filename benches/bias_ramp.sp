@@ -6,7 +6,7 @@ bias generator start-up after a supply ramp
 vvcc vcc 0 pwl(0 0 1n {vcc})
 vvdd vdd 0 pwl(0 0 1n {vdd})
 
-xdut vdd ib_cp ib_v2i ib_ring ib_iq ib_div ib_dmy ib_win ip_ring vpre vwin_lo vwin_hi vcc vdd 0 bias
+xdut vdd ib_cp ib_v2i ib_ring ib_iq ib_div ib_dmy ib_win ip_ring ip_band vpre vwin_lo vwin_hi vcc vdd 0 bias
 
 * CONSUMER DIODES
 vs_cp ib_cp d_cp 0
@@ -25,6 +25,8 @@ vs_win ib_win d_win 0
 xd_win d_win d_win 0 0 sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vs_ptat ip_ring d_ptat 0
 xd_ptat d_ptat d_ptat 0 0 sg13_hv_nmos w=2u l=1u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ like the ring's control diode
+vs_band ip_band d_band 0
+xd_band d_band d_band 0 0 sg13_hv_nmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ like the ring's band reference
 
 * REFERENCE LOADS
 xg_pre 0 vpre 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u

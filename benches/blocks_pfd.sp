@@ -28,7 +28,7 @@ xfb_drv2 fb fbin vdrv 0 sg13g2_inv_2
 * BIAS
 ven en_src 0 {vdd}
 ren en_src en 1k
-xbias en ib_cp ib_v2i ib_ring ib_iq ib_div ib_dmy ib_win ip_ring vpre vwin_lo vwin_hi vcc vdd 0 bias
+xbias en ib_cp ib_v2i ib_ring ib_iq ib_div ib_dmy ib_win ip_ring ip_band vpre vwin_lo vwin_hi vcc vdd 0 bias
 xd_v2i ib_v2i ib_v2i 0 0 sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xd_ring ib_ring ib_ring 0 0 sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xd_iq ib_iq ib_iq 0 0 sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -36,6 +36,7 @@ xd_div ib_div ib_div 0 0 sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=
 xd_dmy ib_dmy ib_dmy 0 0 sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xd_win ib_win ib_win 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xd_ptat ip_ring ip_ring 0 0 sg13_hv_nmos w=2u l=1u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ like the ring's control diode
+xd_band ip_band ip_band 0 0 sg13_hv_nmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ like the ring's band reference
 
 * PFD WITH ITS PUMP, FILTER AND WIDE LOAD
 * icode 1, pump enabled, preset released.

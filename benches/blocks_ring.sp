@@ -32,7 +32,7 @@ vvdd vdd 0 {vdd}
 * BIAS
 ven en_src 0 {vdd}
 ren en_src en 1k
-xbias en ib_cp ib_v2i ib_ring ib_iq ib_div ib_dmy ib_win ictl vpre vwin_lo vwin_hi vcc vdd 0 bias
+xbias en ib_cp ib_v2i ib_ring ib_iq ib_div ib_dmy ib_win ictl ip_band vpre vwin_lo vwin_hi vcc vdd 0 bias
 
 * Outputs whose block is not in this deck sink into a diode like the block's own input.
 xd_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=0.5u l=8u m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -65,7 +65,7 @@ rtrim5 trim5_src trim5 1k
 
 * OSCILLATOR
 xv2i vctrl ictl ib_v2i vcc 0 v2i
-xring outp outn ictl trim0 trim1 trim2 trim3 trim4 trim5 band0 band1 band2 ib_ring vcc vdd 0 ring
+xring outp outn ictl trim0 trim1 trim2 trim3 trim4 trim5 band0 band1 band2 ib_ring ip_band vcc vdd 0 ring
 
 .include ring_thermal.spice
 

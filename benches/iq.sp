@@ -23,6 +23,14 @@ ribi vccl ibias_i 1meg
 iibq vccl ibias_q 20u
 ribq vccl ibias_q 1meg
 
+* PTAT STAND-IN
+* As in the ring bench: the bias block's top band share into ictl and the band units' reference.
+bptat ptat_src 0 v = 2*ln(8)*1.380649e-23*(temper+273.15)/1.602177e-19
+vptat ptat_src ptat_r 0
+xr1_copy ptat_r 0 0 rppd w=0.5u l=15.92u
+fptat vccl ictl vptat 3.32
+fband vccl iptat vptat 1.02
+
 * FILTER NODE
 vvctrl vctrl_src 0 dc 0.6
 rvctrl vctrl_src vctrl 1k
@@ -49,7 +57,7 @@ rtrim5 trim5_src trim5 1k
 
 * OSCILLATOR
 xv2i vctrl ictl ibias_v2i vccl 0 v2i
-xring ckp ckn ictl trim0 trim1 trim2 trim3 trim4 trim5 band0 band1 band2 ibias_ring vccl vddl 0 ring
+xring ckp ckn ictl trim0 trim1 trim2 trim3 trim4 trim5 band0 band1 band2 ibias_ring iptat vccl vddl 0 ring
 
 * START-UP KICK
 ikick vccl ckp pulse(0 0.3m 20p 20p 20p 60p 1)

@@ -20,14 +20,15 @@ iibd vccl ibias_div 20u
 ribd vccl ibias_div 1meg
 
 * PTAT STAND-IN
-* The bias block's PTAT output is four copies of a Q1 instance, 2 VT ln 8 / R1. The B-source puts
-* 2 VT ln 8 across an rppd of R1's size, so its current follows R1's corner and temperature, and
-* the F-source copies it into ictl. The gain of 1.02 is the bias block's output over 2 VT ln 8 / R1
-* at 1.2 V on the output (DC runs: 13.35 uA at tt, 15.92 uA at slow, 11.52 uA at fast, within 1%).
+* The bias block's PTAT outputs copy four Q1 instances, 2 VT ln 8 / R1. The B-source puts 2 VT ln 8
+* across an rppd of R1's size, so its current follows R1's corner and temperature. One F-source gives
+* the top band's share (13 fingers of 3.3 uA) into ictl, the other the band units' reference (4 fingers).
+* The gains are the bias block's outputs over 2 VT ln 8 / R1 at the ring's node voltages.
 bptat ptat_src 0 v = 2*ln(8)*1.380649e-23*(temper+273.15)/1.602177e-19
 vptat ptat_src ptat_r 0
 xr1_copy ptat_r 0 0 rppd w=0.5u l=15.92u
-fptat vccl ictl vptat 1.02
+fptat vccl ictl vptat 3.32
+fband vccl iptat vptat 1.02
 
 * FILTER NODE
 vvctrl vctrl_src 0 dc 0.6
@@ -55,7 +56,7 @@ rtrim5 trim5_src trim5 1k
 
 * OSCILLATOR
 xv2i vctrl ictl ibias_v2i vcc 0 v2i
-xring outp outn ictl trim0 trim1 trim2 trim3 trim4 trim5 band0 band1 band2 ibias_ring vcc vdd 0 ring
+xring outp outn ictl trim0 trim1 trim2 trim3 trim4 trim5 band0 band1 band2 ibias_ring iptat vcc vdd 0 ring
 
 * START-UP KICK
 ikick vcc outp pulse(0 0.3m 20p 20p 20p 60p 1)

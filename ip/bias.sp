@@ -1,4 +1,4 @@
-.subckt bias en ib_cp ib_v2i ib_ring ib_iq ib_div ib_dmy ib_win ip_ring vpre vwin_lo vwin_hi vcc vdd vss
+.subckt bias en ib_cp ib_v2i ib_ring ib_iq ib_div ib_dmy ib_win ip_ring ip_band vpre vwin_lo vwin_hi vcc vdd vss
 
 * ENABLE LEVEL SHIFTER
 xinv enb_l en vdd vss sg13g2_inv_1
@@ -124,8 +124,9 @@ xqp2 pc na vss vss npn13G2 Nx=1 selft=0
 xqp3 pc na vss vss npn13G2 Nx=1 selft=0
 xqp4 pc na vss vss npn13G2 Nx=1 selft=0
 xmpl pc pc pm pm sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; level shift only, wide with its bulk on its source so it drops about one threshold
-xmpd pm pm vcc vcc sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; long, so the output at 1.2 V copies the diode
-xmpo ip_ring pm vcc vcc sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; 1:1 into the ring's control diode
+xmpd pm pm vcc vcc sg13_hv_pmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; long, so the outputs copy the diode, in fingers of 3.3 uA
+xmpo ip_ring pm vcc vcc sg13_hv_pmos w=4u l=2u m=13 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 13 fingers, 43 uA at 27 C, the top band's share in the ring's control diode
+xmpb ip_band pm vcc vcc sg13_hv_pmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1:1, reference of the ring's band units
 
 * WIRE LOAD
 xw_en en vss cparasitic c=1f
@@ -179,4 +180,5 @@ xw_ib_win ib_win vss cparasitic c=6f
 xw_pc pc vss cparasitic c=3f
 xw_pm pm vss cparasitic c=3f
 xw_ip_ring ip_ring vss cparasitic c=6f
+xw_ip_band ip_band vss cparasitic c=6f
 .ends bias

@@ -6,7 +6,7 @@
 + bias_en vcc vdd vss
 
 * BIAS
-xbias bias_en ib_cp ib_v2i ib_ring ib_iq ib_div ib_dmy ib_win ictl vpre vwin_lo vwin_hi
+xbias bias_en ib_cp ib_v2i ib_ring ib_iq ib_div ib_dmy ib_win ictl ip_band vpre vwin_lo vwin_hi
 + vcc vdd vss bias
 
 * PHASE DETECTOR, PUMP, FILTER
@@ -17,7 +17,7 @@ xwin vctrl vwin_lo vwin_hi hi lo ib_win vdd vss vwin
 
 * OSCILLATOR
 xv2i vctrl ictl ib_v2i vcc vss v2i
-xring ring_p ring_n ictl trim0 trim1 trim2 trim3 trim4 trim5 band0 band1 band2 ib_ring
+xring ring_p ring_n ictl trim0 trim1 trim2 trim3 trim4 trim5 band0 band1 band2 ib_ring ip_band
 + vcc vdd vss ring
 
 * QUADRATURE DIVIDER AND OUTPUT BUFFERS

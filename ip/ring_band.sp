@@ -85,11 +85,11 @@ xw_selb6 selb6 vss cparasitic c=1.5f
 xw_low7 low7 vss cparasitic c=1.5f
 xw_lowb7 lowb7 vss cparasitic c=1f
 xw_selb7 selb7 vss cparasitic c=1.5f
-xw_sel1 sel1 vss cparasitic c=13f  $ 3 terminals, 100 um to the four stages
-xw_sel2 sel2 vss cparasitic c=13f  $ 3 terminals, 100 um to the four stages
-xw_sel3 sel3 vss cparasitic c=13f  $ 3 terminals, 100 um to the four stages
-xw_sel4 sel4 vss cparasitic c=13f  $ 3 terminals, 100 um to the four stages
-xw_sel5 sel5 vss cparasitic c=13f  $ 3 terminals, 100 um to the four stages
-xw_sel6 sel6 vss cparasitic c=13f  $ 3 terminals, 100 um to the four stages
-xw_sel7 sel7 vss cparasitic c=13f  $ 3 terminals, 100 um to the four stages
+xw_sel1 sel1 vss cparasitic c=13.5f  $ 4 terminals, 100 um to the four stages and the trim block
+xw_sel2 sel2 vss cparasitic c=13.5f  $ 4 terminals, 100 um to the four stages and the trim block
+xw_sel3 sel3 vss cparasitic c=13.5f  $ 4 terminals, 100 um to the four stages and the trim block
+xw_sel4 sel4 vss cparasitic c=13.5f  $ 4 terminals, 100 um to the four stages and the trim block
+xw_sel5 sel5 vss cparasitic c=13.5f  $ 4 terminals, 100 um to the four stages and the trim block
+xw_sel6 sel6 vss cparasitic c=13.5f  $ 4 terminals, 100 um to the four stages and the trim block
+xw_sel7 sel7 vss cparasitic c=13.5f  $ 4 terminals, 100 um to the four stages and the trim block
 .ends ring_band

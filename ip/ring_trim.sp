@@ -1,5 +1,5 @@
 * Tail trim DAC and control-current distribution for the ring
-.subckt ring_trim ictl vlat trim0 trim1 trim2 trim3 trim4 trim5 ibias vcc vdd vss
+.subckt ring_trim ictl vlat trim0 trim1 trim2 trim3 trim4 trim5 ibias iptat sel1 sel2 sel3 sel4 sel5 sel6 sel7 vcc vdd vss
 
 * REFERENCE
 xnb ibias ibias vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 20 uA diode, about 0.9 V
@@ -8,9 +8,9 @@ xpr pref pref vcc vcc sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * CONTROL DIODE AND OFFSET
 xnd ictl ictl vss vss sg13_hv_nmos w=2u l=1u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 6 units against 17 in each signal tail
-* The bias block's PTAT output also feeds ictl. The flat offset is 13 uA short of the former 170 uA, so at 27 C the sum is unchanged.
-xpo ictl pref vcc vcc sg13_hv_pmos w=2u l=1u m=7 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 157 uA offset with xpf, band 0 at 1.8 GHz with the PTAT share
-xpf ictl pref vcc vcc sg13_hv_pmos w=1.7u l=1u as=0.578p ad=0.578p ps=4.08u pd=4.08u  $ trimmed for the same ictl as before at tt and 27 C
+* The bias block's PTAT output, the top band's share, also feeds ictl. The flat offset is that much short of the former 170 uA, so at 27 C the sum is unchanged.
+xpo ictl pref vcc vcc sg13_hv_pmos w=2u l=1u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 127 uA offset with xpf
+xpf ictl pref vcc vcc sg13_hv_pmos w=0.65u l=1u as=0.221p ad=0.221p ps=1.98u pd=1.98u  $ trimmed for the same ictl as before at tt and 27 C
 
 * LATCH TAIL REFERENCE
 xpt vlat pref vcc vcc sg13_hv_pmos w=2u l=1u m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 60 uA, 1 mA stage tail at 17:1
@@ -75,6 +75,35 @@ xph5 hold5 gate5 vcc vcc sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u p
 xpc5 src5 pdac vcc vcc sg13_hv_pmos w=0.5u l=4u m=32 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xps5 ictl gate5 src5 vcc sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* BAND TEMPERATURE UNITS
+* Unit k is on while capacitor k is in. It takes a PTAT current out of ictl and puts back the same flat current at 27 C,
+* so each band below the top keeps less of the PTAT share and its frequency at 27 C does not move.
+* While a switch is open its node sits at a rail and the unit carries the smaller of its two currents.
+xnp iptat iptat vss vss sg13_hv_nmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 13.4 uA PTAT at 27 C, 3.3 uA a finger
+xnf pband ibias vss vss sg13_hv_nmos w=2.05u l=1u as=0.697p ad=0.697p ps=4.78u pd=4.78u  $ 2.5% wide, so a flat finger equals a PTAT finger at tt and 27 C
+xpb pband pband vcc vcc sg13_hv_pmos w=2u l=1u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 20 uA over six fingers, 3.3 uA a finger like xnp
+xbp1 unit1 iptat vss vss sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ share steps in fingers of 3.3 uA, sized from the drift of each band
+xbf1 unit1 pband vcc vcc sg13_hv_pmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbs1 ictl sel1 unit1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ over 1 V of gate drive, carries only the net of a few uA
+xbp2 unit2 iptat vss vss sg13_hv_nmos w=2u l=1u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbf2 unit2 pband vcc vcc sg13_hv_pmos w=2u l=1u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbs2 ictl sel2 unit2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbp3 unit3 iptat vss vss sg13_hv_nmos w=2u l=1u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbf3 unit3 pband vcc vcc sg13_hv_pmos w=2u l=1u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbs3 ictl sel3 unit3 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbp4 unit4 iptat vss vss sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbf4 unit4 pband vcc vcc sg13_hv_pmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbs4 ictl sel4 unit4 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbp5 unit5 iptat vss vss sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbf5 unit5 pband vcc vcc sg13_hv_pmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbs5 ictl sel5 unit5 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbp6 unit6 iptat vss vss sg13_hv_nmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbf6 unit6 pband vcc vcc sg13_hv_pmos w=2u l=1u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbs6 ictl sel6 unit6 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbp7 unit7 iptat vss vss sg13_hv_nmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbf7 unit7 pband vcc vcc sg13_hv_pmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbs7 ictl sel7 unit7 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * WIRE LOAD
 xw_ictl ictl vss cparasitic c=9f
 xw_vlat vlat vss cparasitic c=9.5f
@@ -111,4 +140,13 @@ xw_trimb5 trimb5 vss cparasitic c=1f
 xw_gate5 gate5 vss cparasitic c=2f
 xw_hold5 hold5 vss cparasitic c=1.5f
 xw_src5 src5 vss cparasitic c=1f
+xw_iptat iptat vss cparasitic c=2f
+xw_pband pband vss cparasitic c=3f
+xw_unit1 unit1 vss cparasitic c=1f
+xw_unit2 unit2 vss cparasitic c=1f
+xw_unit3 unit3 vss cparasitic c=1f
+xw_unit4 unit4 vss cparasitic c=1f
+xw_unit5 unit5 vss cparasitic c=1f
+xw_unit6 unit6 vss cparasitic c=1f
+xw_unit7 unit7 vss cparasitic c=1f
 .ends ring_trim

@@ -2,8 +2,8 @@ Ring drift of opposite sign in band 0 and band 7
 ================================================
 
 The ring_drift row (at most 7% from -40 to 125 C at 0.6 V and trim 32 in bands 0, 7 and the
-band nearest 3.6 GHz) is not met. A PTAT share in the control current cannot meet it, because
-the ring's own drift at fixed currents has opposite signs at the two ends of the band range.
+band nearest 3.6 GHz) was not met with a PTAT share that is the same in every band, because the
+ring's own drift at fixed currents has opposite signs at the two ends of the band range.
 
 Before the change, with every band run at tt, slow and fast (doc/ring_drift.rst), band 7 fell
 by 12.3 to 12.9% from -40 to 125 C and band 0 rose by 4.0 to 5.0%. Band 1 fell by only 0.4 to
@@ -22,6 +22,11 @@ one way and band 7 the other.
 The best share for the row balances the rise of band 0 against the fall of band 7, about
 14 uA at 27 C, which the linear fit put at 10.7% in both. The bias block's four Q1 copies give
 13.3 uA at 27 C at tt and the bench reads 10.7% at slow, 10.9% at tt and 11.8% at fast, in
-band 0 at tt and fast and band 7 at slow. Meeting 7% in every band needs a correction that depends on the band, or a band 0 capacitor
-path that does not speed up with temperature (its switch's resistance rising is the likely
-cause, not yet separated), both in ring_stage or ring_band.
+band 0 at tt and fast and band 7 at slow.
+
+The fix is a share that depends on the band. ring_trim has a band unit for each band
+capacitor, switched by the same sel_k, which trades PTAT fingers of 3.3 uA for equal flat
+fingers at 27 C, and the bias block's PTAT output now carries the band 7 share (13 fingers).
+Band 0 keeps one finger less than nothing and band 7 all 13, so ictl at 27 C is the same in
+every band. The bench now reads 2.91% at tt, 2.82% at slow and 3.21% at fast, and every band
+stays within 3.3% at every corner (doc/ring_drift.rst).
