@@ -11,24 +11,18 @@ vvdd vdd 0 {vdd}
 vvccl vccl 0 {vcc}
 vvddl vddl 0 {vdd}
 
-* BIAS STAND-INS
-iibr vccl ibias_ring 20u
-ribr vccl ibias_ring 1meg
-iibv vccl ibias_v2i 20u
-ribv vccl ibias_v2i 1meg
-iibd vccl ibias_div 20u
-ribd vccl ibias_div 1meg
+* BIAS
+* The bias block itself feeds the ring, V-to-I and divider, as in the loop, so the flat and PTAT
+* currents follow the corner and temperature as the loop's do.
+ven en_src 0 {vdd}
+ren en_src en 1k
+xbias en ib_cp ibias_v2i ibias_ring ibias_div ib_chain ib_dmy ib_win ictl iptat vpre vwin_lo vwin_hi vccl vddl 0 bias
 
-* PTAT STAND-IN
-* The bias block's PTAT outputs copy four Q1 instances, 2 VT ln 8 / R1. The B-source puts 2 VT ln 8
-* across an rppd of R1's size, so its current follows R1's corner and temperature. One F-source gives
-* the top band's share (13 fingers of 3.3 uA) into ictl, the other the band units' reference (4 fingers).
-* The gains are the bias block's outputs over 2 VT ln 8 / R1 at the ring's node voltages.
-bptat ptat_src 0 v = 2*ln(8)*1.380649e-23*(temper+273.15)/1.602177e-19
-vptat ptat_src ptat_r 0
-xr1_copy ptat_r 0 0 rppd w=0.5u l=15.92u
-fptat vccl ictl vptat 3.32
-fband vccl iptat vptat 1.02
+* Outputs whose block is not in this deck sink into a diode like the block's own input.
+xd_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=0.5u l=8u m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd_win ib_win ib_win 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd_chain ib_chain ib_chain 0 0 sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xd_dmy ib_dmy ib_dmy 0 0 sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * FILTER NODE
 vvctrl vctrl_src 0 dc 0.6

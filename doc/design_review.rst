@@ -6,7 +6,7 @@ it and read only the requirements and the plan. A second reading of the plan
 added four cases (S1 to S4). Each finding below is a failing case worked by
 hand, with its severity, the fix taken into the design, and the test or run
 that covers it. Cases L1 to L8 come from the review of the first whole loop,
-and C1 to C5 from the runs at every corner that followed.
+and C1 to C14 from the runs at every corner that followed.
 A run that does not yet cover every corner says so, and its rows stand in
 ``signoff/pending``.
 
@@ -48,7 +48,8 @@ A run that does not yet cover every corner says so, and its rows stand in
      - high
      - 50 uA at 1.5 GHz/V with 4 kohm, 65 pF and 5.2 pF (2.9 MHz, 59
        degrees). The ring measures 2.19 GHz/V at tt, so the pump runs at
-       icode 1 (34 uA) with the same filter: 2.90 MHz, 59 degrees.
+       34 uA (icode 4 of the wider DAC, C12) with the same filter: 2.90 MHz,
+       59 degrees.
      - bandwidth unit test on this case and with the gain doubled
        (tests/test_loop.py); behavioural loop (``make behavioural``); model
        bench bandwidth row at tt (3.08 MHz); the planted fault
@@ -302,3 +303,71 @@ A run that does not yet cover every corner says so, and its rows stand in
        (doc/failures/blocks_ring_carry_window.rst).
      - block measurement at tt, slow and fast against the runs before the
        change.
+   * - C9
+     - In the -40 to 125 C ramp at slow the ring at fixed codes and vctrl
+       fell by a factor of 1.148. Every tail current came from the flat
+       bandgap current while the V-to-I's output fell by 10 to 11.5%, so
+       the trim saturated at code 63, vctrl reached 0.99 V past the pump's
+       measured range, and ramp_error read 340 ps against 200 ps. The drift
+       also depends on the band (+4.5% in band 0, -12.6% in band 7 at tt),
+       so a uniform PTAT share left 10.7 to 11.8%.
+     - high
+     - A PTAT share from the bias core's Q1 copies feeds ictl, and seven
+       band units, switched by the band capacitors' thermometer, each trade
+       PTAT current for the same flat current at 27 C, so the share grows
+       from band 0 to band 7 and the bands at 27 C do not move
+       (doc/ring_drift.rst, doc/failures/ring_drift_band_spread.rst).
+     - ring_drift bench at tt, slow and fast (own row, at most 7%: 2.89,
+       2.80 and 3.19%); the planted fault
+       tests/faults/ring_ptat_share_missing.patch (21.9% at slow); model
+       bench ramp_error at every corner (97.5, 94.3 and 1.6 ps).
+   * - C10
+     - The trim unit was a fixed 0.2 uA, so its step was 0.097% at slow and
+       0.141% at fast; a unit 1.58 times larger reached 0.272% at fast.
+     - medium
+     - The unit is 1/73 of the latch diode current, with a replica of the
+       switched bits so that it does not move with the code, and the DAC is
+       bipolar about code 32 (doc/trim_lsb.rst). With the PTAT share the
+       step still spreads with the corner (largest 0.100% at slow, 0.157% at
+       tt, 0.189% at fast, ring bench); the ramp at slow uses 20 of its 31
+       codes above mid-code.
+     - ring bench trim_lsb and trim_monotonic at every corner; model bench
+       ramp_error at every corner.
+   * - C11
+     - The model extended the ring's table and assumed a straight fall of
+       the pump current past 0.85 V, and the slow ramp's figure was read
+       from there.
+     - medium
+     - Every evaluation of the ring or pump outside the measured 0.35 to
+       0.85 V is counted, and a case with any prints no other figure
+       (doc/failures/model_ramp_range.rst).
+     - own row model_range (model.range_errors, at most 0) at every
+       corner; tests/test_model_range.py.
+   * - C12
+     - The logic left icode at its reset value, so the bandwidth at n = 12
+       was 2.10 MHz at slow and 3.76 MHz at fast, and icode 0 still gave
+       3.40 MHz at fast.
+     - high
+     - The logic looks icode up by band and n after the band search, from a
+       table that design/pump_code.py generates from the band tables of the
+       three corners, and the pump DAC gives 18 + 4 * code uA in place of
+       30 + 4 * code (doc/pump_code.rst).
+     - model bench bandwidth at every corner (3.05, 2.98 and 3.02 MHz);
+       logic bench pump_code cases for each corner's band table and the
+       override; tests/test_pump_code.py.
+   * - C13
+     - The chain model clocked every cell on the rise of the previous
+       cell's A, while TSPC cells 2 and 3 run on its fall, so the late-word
+       margin was stated two input edges too generous.
+     - medium
+     - model/div23.sv and the cycle-level check follow the netlist's edges;
+       word changes within 8 to 12 stay clean up to the fourth input edge
+       after fb, within 8 to 15 up to the third
+       (doc/failures/model_chain_edges.rst).
+     - tests/test_divider_word.py, both limits from both sides; model bench
+       ratio_glitches at every corner.
+   * - C14
+     - p1p2_dec's ready was 1 for a rejected n, against its port comment.
+     - low
+     - ready is low for a rejected n (doc/failures/p1p2_ready_rejected.rst).
+     - logic bench and reset test.

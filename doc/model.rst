@@ -26,9 +26,11 @@ Blocks
    * - cp.sv
      - cp
      - I = up I_up(vctrl) - dn I_dn(vctrl). Each current is interpolated through 0.35, 0.6 and
-       0.85 V at icode 1 and moves by ``cp_code_step`` a code. Past 0.85 V the up current falls
-       linearly to zero at vdd, and below 0.35 V the dn current to zero at 0 V. No current unless
-       cp_en and bias_en are high and pre is low.
+       0.85 V at the reference code ``cp_code_ref`` and scaled by the current measured at 0.6 V
+       at the code in force over that at the reference code (``cp_up_c0`` to ``cp_dn_c15``).
+       Past 0.85 V the up current falls linearly to zero at vdd, and below 0.35 V the dn current
+       to zero at 0 V, but a pulse that drives the filter from there is counted as a range
+       error. No current unless cp_en and bias_en are high and pre is low.
    * - lpf.sv
      - lpf, preset buffer
      - Exact state of C1 and C2 from one input change to the next. With the pump alone the total
