@@ -25,7 +25,7 @@ the end by the lock error that ngspice measured in the run, but that
 measurement read the feedback edge one or two periods off, so the run
 always went on to its caps, about 1.86 us.
 
-* After a 1 ns step the small-signal loop at tt (icode 1, 2.19 GHz/V,
+* After a 1 ns step the small-signal loop at tt (34 uA, icode 4 since the wider DAC; 2.19 GHz/V,
   4 kohm, 65 pF, 5.2 pF) overshoots by about 21% and then decays with the
   filter zero (R1 C1 = 260 ns). It enters the 100 ps settling band of
   ``measure/agree.py`` about 72 cycles (480 ns) after the step, and the

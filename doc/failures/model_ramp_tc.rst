@@ -253,3 +253,48 @@ unit that grows towards slow and hot, or a ramp that starts further inside the w
 close the ramp with margin on the trim_lsb row. The 0.32 uA unit missed trim_lsb at fast and
 did not close the ramp at slow, so ring_trim keeps its 0.2 uA unit and the ramp at slow stays
 open.
+
+Third attempt: the drift cut at its source
+------------------------------------------
+
+The drift came from the ring's currents, not from the trim. Every tail current derived from
+the flat bandgap current while the V-to-I's output fell over temperature, and the ring's own
+drift at fixed currents differs by band (+4.5% in band 0 to -12.6% in band 7 at tt). The
+control current now carries a PTAT share that grows with the band code, and the trim unit
+follows the latch diode current (doc/ring_drift.rst, doc/trim_lsb.rst). At fixed codes and
+0.6 V the ring moves by at most 2.89% (tt), 2.80% (slow) and 3.19% (fast) from -40 to 125 C in
+bands 0, 7 and the band nearest 3.6 GHz (ring_drift bench, schematic). The model bench
+(block measurement on the schematic, then the model, ``signoff sim signoff/isarclk.toml model
+--corner X``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - ramp_error_ps, ramp_slips
+     - 97.5, 0
+     - 94.3, 0
+     - 1.6, 0
+   * - ring chords, cold and hot (/K)
+     - +1.99e-4, -1.30e-4
+     - -1.63e-4
+     - +4.10e-5
+   * - ramp start, trim and vctrl
+     - 32, near the window edge
+     - 32, 0.748 V
+     - 32, 0.456 V
+   * - ramp end, trim and vctrl
+     - not saturated
+     - 52, 0.756 V
+     - 32, 0.447 V
+   * - range errors
+     - 0
+     - 0
+     - 0
+
+The ramp at slow now stays inside the pump's measured range, with 11 codes to spare. At fast
+the ring rises by about 0.7% over the ramp, which vctrl takes up without a trim step, so the
+ramp there exercises no trim step.

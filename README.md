@@ -32,12 +32,12 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 
 | Row | Figure | Limit | Result | Source, bench, corners |
 |---|---|---|---|---|
-| range_low | lowest band at 0.35 V | at most 2.4 GHz | 2.02 GHz (fast) | schematic, ring, tt slow fast |
-| range_high | highest band at 0.85 V | at least 3.6 GHz | 3.74 GHz (slow) | schematic, ring, tt slow fast |
-| band_overlap | smallest overlap of neighbouring bands | at least 8% | 15.0% (slow) | schematic, ring, tt slow fast |
-| trim_lsb | largest trim step | at most 0.25% | 0.141% (fast) | schematic, ring, tt slow fast |
-| trim_monotonic | smallest trim step | at least 0 | 0.097% (slow) | schematic, ring, tt slow fast |
-| ring_vce | largest VCE in the ring | at most 1.6 V | 1.06 V (fast) | schematic, ring, tt slow fast |
+| range_low | lowest band at 0.35 V | at most 2.4 GHz | 2.01 GHz (fast) | schematic, ring, tt slow fast |
+| range_high | highest band at 0.85 V | at least 3.6 GHz | 4.06 GHz (slow) | schematic, ring, tt slow fast |
+| band_overlap | smallest overlap of neighbouring bands | at least 8% | 13.1% (slow) | schematic, ring, tt slow fast |
+| trim_lsb | largest trim step | at most 0.25% | 0.189% (fast) | schematic, ring, tt slow fast |
+| trim_monotonic | smallest trim step | at least 0 | 0.090% (slow) | schematic, ring, tt slow fast |
+| ring_vce | largest VCE in the ring | at most 1.6 V | 1.07 V (fast) | schematic, ring, tt slow fast |
 | static_phase_error | offset at zero net pump charge | -50 to 50 ps | -21.0 to +35.3 ps, 30 samples | schematic, pfd_cp, slow |
 | iq_phase | largest deviation from 90 degrees | at most 4 deg | 3.90 deg, 30 samples | schematic, iq (ring-driven), tt |
 | duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 49.7 to 51.0%, 30 samples | schematic, iq, tt |
@@ -52,12 +52,15 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 2.7%, 1.5% (tt); 8.4%, 6.4% (slow); 11.2%, 7.6% (fast) | model and schematic, split, tt slow fast |
 | cycles_count, cycles_sign | ten cycles on transistors from lock | 0, 1 | 0 at every corner; sign 1 at every corner (+90.3, +61.9 and +87.3 fC) | schematic, split, tt slow fast |
 | loop_vce | largest VCE in the whole IP | at most 1.6 V | 1.159 V (tt), 1.091 V (slow), 1.222 V (fast) | schematic, split, tt slow fast |
-| lock_time | reset to lock, worst of n = 8 to 12 | at most 20 us | 11.1 us (tt), 11.2 us (slow), 11.1 us (fast) | model, model, tt slow fast |
-| ramp_slips, ramp_error | -40 to 125 C over 1 ms | 0, at most 200 ps | 0 at every corner; 85.3 ps (tt), 80.1 ps (fast), not met at slow (340 ps) | model, model, tt slow fast |
-| ratio_glitches | periods of neither ratio across changes of n | 0 | 0 at every corner (6793, 5706 and 7235 periods) | model, model, tt slow fast |
-| bandwidth | closed loop at n = 12 | 2.7 to 3.3 MHz | 3.05 MHz (59.3 deg); 2.10 MHz at slow and 3.76 MHz at fast (stretch row) | model, model, tt |
+| lock_time | reset to lock, worst of n = 8 to 12 | at most 20 us | 11.1 us (tt), 11.1 us (slow), 11.1 us (fast) | model, model, tt slow fast |
+| ramp_slips, ramp_error | -40 to 125 C over 1 ms | 0, at most 200 ps | 0 at every corner; 97.5 ps (tt), 94.3 ps (slow), 1.6 ps (fast) | model, model, tt slow fast |
+| ratio_glitches | periods of neither ratio across changes of n | 0 | 0 at every corner (6835, 6430 and 7151 periods) | model, model, tt slow fast |
+| bandwidth | closed loop at n = 12 | 2.7 to 3.3 MHz | 3.05 MHz (59.3 deg), icode 4 in band 5 | model, model, tt |
+| bandwidth_corners | closed loop at n = 12 | 2.4 to 3.6 MHz | 3.05 MHz (tt, icode 4), 2.98 MHz (slow, icode 9), 3.02 MHz (fast, icode 2) | model, model, tt slow fast |
+| model_range (own) | model evaluations outside the measured vctrl range | 0 | 0 at every corner | model, model, tt slow fast |
+| ring_drift (own) | ring from -40 to 125 C at 0.6 V and trim 32, bands 0, 7 and nearest 3.6 GHz | at most 7% | 2.89% (tt), 2.80% (slow), 3.19% (fast) | schematic, ring_drift, tt slow fast |
 | reset_test | outputs unknown after reset | 0 | 0 of 34 bits | RTL, reset (Icarus) |
-| logic_bench, logic_cases | self-checking logic bench | 0 failures, at least 6 cases | 0 failures in 37 cases | RTL and model, logic (band tables of the block measurement at tt, slow and fast) |
+| logic_bench, logic_cases | self-checking logic bench | 0 failures, at least 6 cases | 0 failures in 40 cases | RTL and model, logic (band tables of the block measurement at tt, slow and fast) |
 | wide_large_error (own) | wide set for a 3 ns error, fb lagging and leading | 1 | 1 at each corner | schematic, pfd_wide, tt slow fast |
 | wide_small_error (own) | wide set for a 200 ps error | 0 | 0 at each corner | schematic, pfd_wide, tt slow fast |
 | bias_startup (own) | bias settled after a 1 ns supply ramp | at most 100 ns | 42.2 ns (tt), 42.9 ns (slow), 33.2 ns (fast) | schematic, bias_ramp, tt slow fast |
@@ -74,28 +77,29 @@ split bench's settling run keeps the PFD, pump, filter, window comparator, V-to-
 transistors and replaces the ring and dividers with an XSPICE oscillator fitted to the block
 measurement, as the specification allows for that run. At fast band 0 runs at 2.46 GHz at
 the preset, 1.7 counts above n = 8, because its band capacitor is larger than the others
-(doc/design_review.rst, C5). At slow the temperature ramp takes the ring about 14% slower from
--40 to 125 C, more than the trim and the vctrl window can take up (ramp_error).
+(doc/design_review.rst, C5). The ring's control current carries a PTAT share that grows
+with the band code (doc/ring_drift.rst), so at fixed codes and vctrl the ring moves by 2.8 to
+3.2% at most from -40 to 125 C, and in the temperature ramp at slow the drift tracker steps the
+trim from 32 to 52 with vctrl at 0.75 to 0.76 V. The logic sets the pump code from the band
+and n after the band search (doc/pump_code.rst).
 
-Other figures of the same CI run: the ring bench gives 1.66 to 5.00 GHz at tt in eight
-bands, bands 1 to 7 about 11% apart and band 0 about 19% below band 1, with a tuning gain of
-2.19 GHz/V in band 5 near 0.60 V for 3.6 GHz.
-The model bench at tt runs the pump at icode 1 (35.2 uA measured) with the model's gain of
-2.25 GHz/V in band 5 at 0.55 V, for a closed-loop bandwidth of 3.05 MHz with the filter as
-the corner gives it (3.98 kohm, 65.1 pF, 5.22 pF). In the model the IP locks 10.7 to 11.1 us
-after reset for n = 8 to 12 at tt. In
-the temperature ramp at tt the ring slows by about 7.4% over 165 K (chords from 27 C to -40
-and to 125 C), the drift tracker steps the trim from 32 to 63, where it saturates, and vctrl
-takes up the rest (0.82 V at 125 C). The trim LSB
+The ring, ring_drift, model and logic figures above come from
+`signoff sim signoff/isarclk.toml BENCH --corner X` on the tree as committed. The model bench
+at tt runs the pump at icode 4 (35.2 uA measured) with the model's gain of 2.24 GHz/V in band 5
+at 0.55 V, for a closed-loop bandwidth of 3.05 MHz with the filter as the corner gives it. In
+the model the IP locks 10.5 to 11.1 us after reset for n = 8 to 12 at tt. The trim LSB
 that the whole-loop bench measures in the running ring reads low because the trim DAC's
-latch-tail node settles over about 5 ns (doc/trim_lsb.rst).
+latch-tail node settles over about 5 ns (doc/trim_lsb.rst). The ring bench feeds the ring from
+the bias block itself, as the loop does; its earlier ideal 20 uA stand-ins with 1 Mohm beside
+them ran every flat current about 8% high, and at slow 19% above the bias block's 18.2 uA.
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 ![Lock from reset in the model at tt](doc/plots/model_lock_tt.png)
 ![Model against the split bench's settling run on the 1 ns step at tt](doc/plots/model_step_tt.png)
 
-The lock transient plot is from the first loop run. The model's lock from reset uses the
+The lock transient plot is from the first loop run, and the ring tuning plot was made before
+the PTAT share and the new trim DAC. The model's lock from reset uses the
 block parameters of the model bench at tt, and its band search runs through bands 4, 6, 5, 4
 and 5 before lock at 11.1 us. The step plot compares the model with the split bench's
 settling run at tt (schematic PFD, pump, filter and V-to-I with the fitted oscillator); it was
@@ -103,8 +107,8 @@ made before the model's PFD took the measured reset release, when the two agreed
 and 6.3%, and has not been made again.
 
 Not built yet, and listed in `signoff/pending`: the jitter budget, the drawn ring stage, the
-logic's OpenROAD flow, the logic in the transistor runs (d_cosim), the datasheet, a second
-circuit fault and the layout fault.
+logic's OpenROAD flow, the logic in the transistor runs (d_cosim), the datasheet and the
+layout fault.
 
 ## Control logic
 
