@@ -283,11 +283,11 @@ bands 0, 7 and the band nearest 3.6 GHz (ring_drift bench, schematic). The model
      - -1.63e-4
      - +4.10e-5
    * - ramp start, trim and vctrl
-     - 32, near the window edge
+     - 32, 0.457 V
      - 32, 0.748 V
      - 32, 0.456 V
    * - ramp end, trim and vctrl
-     - not saturated
+     - 26, 0.470 V
      - 52, 0.756 V
      - 32, 0.447 V
    * - range errors
@@ -295,6 +295,6 @@ bands 0, 7 and the band nearest 3.6 GHz (ring_drift bench, schematic). The model
      - 0
      - 0
 
-The ramp at slow now stays inside the pump's measured range, with 11 codes to spare. At fast
+The ramp at slow now stays inside the pump's measured range, with 11 codes to spare. At tt the ring ends faster than it starts, so the trim steps down. At fast
 the ring rises by about 0.7% over the ramp, which vctrl takes up without a trim step, so the
 ramp there exercises no trim step.
