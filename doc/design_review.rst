@@ -371,3 +371,12 @@ A run that does not yet cover every corner says so, and its rows stand in
      - low
      - ready is low for a rejected n (doc/failures/p1p2_ready_rejected.rst).
      - logic bench and reset test.
+   * - C15
+     - Devices added to the ring ahead of the I/Q divider in the iq bench
+       reshuffled the mismatch draws, and iq_phase went from 3.90 to 4.83
+       degrees (3 of 30 samples over 4) with the divider and buffers
+       unchanged. Mismatch of the buffers' lv devices sets it.
+     - high
+     - None yet. Three attempts on the buffer sizes gave no margin; a buffer
+       redesign is needed (doc/failures/iq_phase_mismatch_margin.rst).
+     - iq bench at tt, 30 samples; iq_phase stands in ``signoff/pending``.

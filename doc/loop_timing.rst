@@ -119,16 +119,13 @@ held every core, and it ran at full speed after that.
 CI run
 ------
 
-A clean-clone run of ``.ci/run`` with an empty HOME on this 8-core machine
-gave the figures below (CPU seconds of each ngspice or Icarus run as the
-benches print them, schematic). The block measurement runs its ring deck
-with ngspice's sparse solver (doc/failures/blocks_ring_klu_nan.rst); it
-now takes the ring at both ends of the model's temperature ramp and has
-lost its settling runs and carry points
-(doc/failures/blocks_ring_carry_window.rst). The ten cycles on
-transistors are released after the pump has settled
-(doc/failures/split_cycles_pump_settling.rst), and most of their time is
-now the power-up before release.
+A clean-clone run of ``.ci/run`` with an empty HOME on this 8-core machine, with the PTAT share
+in the ring's control current, the latch-referenced trim DAC and the pump code chosen by band
+and n, gave the figures below (CPU seconds of each ngspice or Icarus run as the benches print
+them, schematic). The block measurement runs its ring deck with ngspice's sparse solver
+(doc/failures/blocks_ring_klu_nan.rst), and the ten cycles on transistors are released after
+the pump has settled (doc/failures/split_cycles_pump_settling.rst), so most of their time is the
+power-up before release.
 
 .. list-table::
    :header-rows: 1
@@ -138,44 +135,40 @@ now the power-up before release.
      - slow
      - fast
    * - model: block measurement, every band
-     - 644
-     - 653
-     - 1,027
+     - 639
+     - 681
+     - 1,155
    * - model: the model's runs
-     - 42
-     - 42
-     - 42
+     - 37
+     - 38
+     - 38
    * - split: block measurement near 3.6 GHz
-     - 489
-     - 468
-     - 698
+     - 445
+     - 422
+     - 729
    * - split: settling run (accepted points)
-     - 539 (35,131)
-     - 654 (40,831)
-     - 440 (31,241)
+     - 437 (34,290)
+     - 440 (33,991)
+     - 464 (34,800)
    * - split: ten cycles on transistors, of which power-up (accepted points)
-     - 1,638, 1,356 (71,653)
-     - 1,618, 1,345 (71,970)
-     - 2,081, 1,709 (72,234)
-   * - loop: block measurement near 3.6 GHz
-     - 504
-     -
-     -
+     - 1,526, 1,222 (71,847)
+     - 1,490, 1,185 (72,338)
+     - 2,025, 1,653 (72,144)
    * - loop (accepted points)
-     - 3,938 (161,671)
+     - 3,412 (161,844)
      -
      -
+   * - ring_drift
+     - 100
+     - 79
+     - 95
 
-The loop bench reached lock_error 66.6 ps, start_error 616 ps, a reference
-spur of -74.1 dBc and 25.3 mW in band 5 at trim 0. The whole run of
-``.ci/run`` took 74.4 minutes of wall time and 368 CPU minutes (user and
-system time of all its processes), over the 240 CPU minutes planned. One
-other bench (split at tt) ran on the machine for the first 26 minutes,
-which raises the CPU time of each run somewhat. The later release of the ten cycles
-added about 40 CPU minutes over three corners, and the block measurement
-takes about 66 CPU minutes in the model and split benches. The mmd
-schedule is 3.8% shorter in accepted points (doc/failures/mmd_bench_length.rst)
-and the ring bench about 30% shorter, with the same figures.
+The ring_drift times are those of the design runs (``signoff sim``); its planted fault reruns
+it at every corner. The loop bench reached lock_error 21.8 ps, start_error 524 ps, a reference
+spur of -77.1 dBc and 25.6 mW at 3.600 GHz with icode 4. The whole run of ``.ci/run`` took
+58.9 minutes of wall time and 359 CPU minutes (user and system time of all its processes,
+21,593 s), against 74.4 minutes and 368 CPU minutes before. It ended SIGNOFF FAIL on iq_phase
+alone (doc/failures/iq_phase_mismatch_margin.rst), which now stands in ``signoff/pending``.
 
 What follows from it
 --------------------

@@ -38,20 +38,20 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | trim_lsb | largest trim step | at most 0.25% | 0.189% (fast) | schematic, ring, tt slow fast |
 | trim_monotonic | smallest trim step | at least 0 | 0.090% (slow) | schematic, ring, tt slow fast |
 | ring_vce | largest VCE in the ring | at most 1.6 V | 1.07 V (fast) | schematic, ring, tt slow fast |
-| static_phase_error | offset at zero net pump charge | -50 to 50 ps | -21.0 to +35.3 ps, 30 samples | schematic, pfd_cp, slow |
-| iq_phase | largest deviation from 90 degrees | at most 4 deg | 3.90 deg, 30 samples | schematic, iq (ring-driven), tt |
-| duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 49.7 to 51.0%, 30 samples | schematic, iq, tt |
-| iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.21 V (fast) | schematic, iq, tt slow fast |
+| static_phase_error | offset at zero net pump charge | -50 to 50 ps | -20.0 to +34.8 ps, 30 samples (icode 9) | schematic, pfd_cp, slow |
+| iq_phase | largest deviation from 90 degrees | at most 4 deg | not met: 4.83 deg, 3 of 30 samples outside (doc/failures/iq_phase_mismatch_margin.rst) | schematic, iq (ring-driven), tt |
+| duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 49.5 to 51.0%, 30 samples | schematic, iq, tt |
+| iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.24 V (fast) | schematic, iq, tt slow fast |
 | chain_glitches | divided periods of neither ratio | 0 | 0 of 89 periods at each corner | schematic, mmd, tt slow fast |
-| lock_typical | largest phase error, ten cycles before the step | at most 100 ps | 66.6 ps | schematic, loop, tt |
-| lock_start | phase error at release | at least 500 ps | 616 ps | schematic, loop, tt |
-| ref_spur | reference spur at the ring output | at most -35 dBc | -74.1 dBc | schematic, loop, tt |
-| power | both supplies in lock, 3.6 GHz | at most 40 mW | 25.3 mW | schematic, loop, tt |
-| agree_peak, agree_settle | model against transistors on the 1 ns step | at most 20% | pending: the run ends 20 cycles after the step, before it settles; a run at an 11 ps step limit gave 21.5% and 9.3% but had not converged (doc/failures/loop_step_time_limit.rst) | model and schematic, loop, tt |
-| lock_corners, lock_corners_start | settling run, last ten cycles and start | 100 ps, 500 ps | 42.6 ps (tt), 27.8 ps (slow), 41.5 ps (fast); at least 566 ps | schematic front end with fitted oscillator, split, tt slow fast |
-| agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 2.7%, 1.5% (tt); 8.4%, 6.4% (slow); 11.2%, 7.6% (fast) | model and schematic, split, tt slow fast |
-| cycles_count, cycles_sign | ten cycles on transistors from lock | 0, 1 | 0 at every corner; sign 1 at every corner (+90.3, +61.9 and +87.3 fC) | schematic, split, tt slow fast |
-| loop_vce | largest VCE in the whole IP | at most 1.6 V | 1.159 V (tt), 1.091 V (slow), 1.222 V (fast) | schematic, split, tt slow fast |
+| lock_typical | largest phase error, ten cycles before the step | at most 100 ps | 21.8 ps | schematic, loop, tt |
+| lock_start | phase error at release | at least 500 ps | 524 ps | schematic, loop, tt |
+| ref_spur | reference spur at the ring output | at most -35 dBc | -77.1 dBc | schematic, loop, tt |
+| power | both supplies in lock, 3.6 GHz | at most 40 mW | 25.6 mW | schematic, loop, tt |
+| agree_peak, agree_settle | model against transistors on the 1 ns step | at most 20% | pending: the run ends 20 cycles after the step, before it settles (no figure printed in the latest run); a run at an 11 ps step limit gave 21.5% and 9.3% but had not converged (doc/failures/loop_step_time_limit.rst) | model and schematic, loop, tt |
+| lock_corners, lock_corners_start | settling run, last ten cycles and start | 100 ps, 500 ps | 41.3 ps (tt), 44.8 ps (slow), 34.5 ps (fast); at least 567 ps | schematic front end with fitted oscillator, split, tt slow fast |
+| agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 3.7%, 5.4% (tt); 10.5%, 5.9% (slow); 9.4%, 1.0% (fast) | model and schematic, split, tt slow fast |
+| cycles_count, cycles_sign | ten cycles on transistors from lock | 0, 1 | 0 at every corner; sign 1 at every corner (+93.3, +126.0 and +63.2 fC) | schematic, split, tt slow fast |
+| loop_vce | largest VCE in the whole IP | at most 1.6 V | 1.158 V (tt), 1.090 V (slow), 1.222 V (fast) | schematic, split, tt slow fast |
 | lock_time | reset to lock, worst of n = 8 to 12 | at most 20 us | 11.1 us (tt), 11.1 us (slow), 11.1 us (fast) | model, model, tt slow fast |
 | ramp_slips, ramp_error | -40 to 125 C over 1 ms | 0, at most 200 ps | 0 at every corner; 97.5 ps (tt), 94.3 ps (slow), 1.6 ps (fast) | model, model, tt slow fast |
 | ratio_glitches | periods of neither ratio across changes of n | 0 | 0 at every corner (6835, 6430 and 7151 periods) | model, model, tt slow fast |
@@ -83,8 +83,10 @@ with the band code (doc/ring_drift.rst), so at fixed codes and vctrl the ring mo
 trim from 32 to 52 with vctrl at 0.75 to 0.76 V. The logic sets the pump code from the band
 and n after the band search (doc/pump_code.rst).
 
-The ring, ring_drift, model and logic figures above come from
-`signoff sim signoff/isarclk.toml BENCH --corner X` on the tree as committed. The model bench
+The loop, split, iq and pfd_cp figures come from a clean-clone run of `.ci/run` with the PTAT
+share, trim DAC and pump code in place, and the ring, ring_drift, model and logic figures from
+`signoff sim signoff/isarclk.toml BENCH --corner X` on the same tree; the model figures of that
+CI run are the same. The model bench
 at tt runs the pump at icode 4 (35.2 uA measured) with the model's gain of 2.24 GHz/V in band 5
 at 0.55 V, for a closed-loop bandwidth of 3.05 MHz with the filter as the corner gives it. In
 the model the IP locks 10.5 to 11.1 us after reset for n = 8 to 12 at tt. The trim LSB
