@@ -164,7 +164,9 @@ power-up before release.
      - 95
 
 The ring_drift times are those of the design runs (``signoff sim``); its planted fault reruns
-it at every corner. The loop bench reached lock_error 21.8 ps, start_error 524 ps, a reference
+it at every corner. The ring bench at fast took 24.7 minutes of wall time in a design run beside
+seven other simulations, and a second clean-clone CI run stopped it at the default 30 minutes, so
+the bench now has 60 minutes, twice a loaded run. The loop bench reached lock_error 21.8 ps, start_error 524 ps, a reference
 spur of -77.1 dBc and 25.6 mW at 3.600 GHz with icode 4. The whole run of ``.ci/run`` took
 58.9 minutes of wall time and 359 CPU minutes (user and system time of all its processes,
 21,593 s), against 74.4 minutes and 368 CPU minutes before. It ended SIGNOFF FAIL on iq_phase
