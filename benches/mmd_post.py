@@ -3,6 +3,7 @@
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -19,6 +20,8 @@ FIRST_CELL = "xdut.xcell0."
 AT_RISK = {"mo": "v(xdut.xcell0.mo)", "s": "v(xdut.xcell0.s)"}  # converter input, hv switch gate
 TOLERANCE = 0.2  # of an input period
 SETTLE = 5e-9  # supplies and drivers ramp up before this
+LOW_FROM = 12e-9  # first fb edges of the 1.2 GHz case come by then
+CASES = 2  # the deck appends one lv list after each case
 
 
 def word_for(n):
@@ -99,33 +102,74 @@ def steady_missed(edges, period, schedule, t_start, ratios=PRODUCT):
     return sum(1 for n in ratios if not seen[n] or any(abs(cycles - n) > TOLERANCE for cycles in seen[n]))
 
 
-def lv_voltages(path):
-    """Largest voltage of each terminal pair from the deck's list, keyed by the pair."""
+def lv_voltages(path, cases=CASES, holds=len(mmd_lv.HOLDS)):
+    """Peak and held voltages of each terminal pair, the largest over the cases, keyed by the pair.
+    Every pair must appear once for each case, with a peak and one held level for each hold time,
+    each no higher than the one before."""
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such file")
-    found = {}
+    found, count = {}, {}
     for line in path.read_text().splitlines():
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != 2 or not fields[0].startswith("v("):
+        if len(fields) != 2 + holds or not fields[0].startswith("v("):
             raise ValueError(f"{path}: garbled line {line!r}")
-        value = float(fields[1])
-        if not np.isfinite(value) or value < 0:
-            raise ValueError(f"{path}: {value} V across {fields[0]}")
-        found[fields[0]] = value
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise ValueError(f"{path}: garbled line {line!r}") from None
+        if not all(np.isfinite(value) and value >= 0 for value in values):
+            raise ValueError(f"{path}: {values} V across {fields[0]}")
+        if any(later > earlier * (1 + 1e-6) + 1e-9 for earlier, later in zip(values, values[1:])):
+            raise ValueError(f"{path}: a held level above the peak or a shorter hold across {fields[0]}")
+        old = found.get(fields[0], (0.0,) * len(values))
+        found[fields[0]] = tuple(max(a, b) for a, b in zip(old, values))
+        count[fields[0]] = count.get(fields[0], 0) + 1
     if not found:
         raise ValueError(f"{path}: no pair")
+    short = sorted(pair for pair, times in count.items() if times != cases)
+    if short:
+        raise ValueError(f"{path}: {short[0]} listed {count[short[0]]} times, need {cases}")
     return found
 
 
-def lv_worst(found, inside=""):
-    """Largest voltage and its pair, over the pairs that name a node under the prefix inside."""
-    chosen = {pair: value for pair, value in found.items() if f"v({inside}" in pair}
+def lv_worst(found, inside="", which=0):
+    """Largest voltage and its pair, over the pairs that name a node under the prefix inside;
+    which is 0 for the peak and 1 on for the held levels."""
+    chosen = {pair: values[which] for pair, values in found.items() if f"v({inside}" in pair}
     if not chosen:
         raise ValueError(f"no pair under {inside!r}")
     pair = max(chosen, key=chosen.get)
     return chosen[pair], pair
+
+
+def fb4_errors(fb_edges, fb4_edges, t_start):
+    """Periods of fb4 after t_start that do not hold exactly four fb rising edges, and the periods
+    missing against a quarter of the fb edges, so that a stuck fb4 counts as well."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    fb_edges = fb_edges[fb_edges >= t_start]
+    fb4_edges = np.asarray(fb4_edges, dtype=float)
+    fb4_edges = fb4_edges[fb4_edges >= t_start]
+    if len(fb_edges) < 9:
+        raise ValueError(f"{len(fb_edges)} fb edges after {t_start}, need 9 or more")
+    wrong = 0
+    for first, second in zip(fb4_edges[:-1], fb4_edges[1:]):
+        if np.count_nonzero((fb_edges >= first) & (fb_edges < second)) != 4:
+            wrong += 1
+    expected = (len(fb_edges) - 1) // 4 - 1
+    return wrong + max(0, expected - max(0, len(fb4_edges) - 1))
+
+
+def cpu_seconds(path, ticks=None):
+    """CPU seconds of ngspice, user and system, from the /proc stat line the deck prints last."""
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    found = re.findall(r"\(ngspice\) [A-Z] ((?:-?\d+ ){12})", path.read_text(errors="replace"))
+    if not found:
+        raise ValueError(f"{path}: no stat line of ngspice")
+    fields = [int(field) for field in found[-1].split()]
+    return (fields[10] + fields[11]) / (ticks or os.sysconf("SC_CLK_TCK"))
 
 
 def offsets_missed(edges, period, schedule):
@@ -177,6 +221,22 @@ def delays(edges, clock_edges, first_cell_edges, cell_edges):
     return float(np.median(fb_delay) * 1e12), reads
 
 
+def low_case(folder, level):
+    """Glitches, ratios missed and fb4 errors of the 1.2 GHz case."""
+    data = waves.read_wrdata(folder / "mmd_low_wave.txt")
+    t = data["time"]
+    differential = data["v(ip)"] - data["v(in)"]
+    period = 1 / clock.frequency(t, differential, 0.0, t_start=t[0] + 5e-9)
+    fb_edges = clock.crossings(t, data["v(fb)"], level)
+    schedule = requests(t, [data[f"v(p{bit})"] for bit in range(BITS)], level, SETTLE)
+    if len(schedule) < 2:
+        raise ValueError("the word never changes in the 1.2 GHz case")
+    _, glitches = classify(fb_edges, period, schedule, LOW_FROM)
+    missed = steady_missed(fb_edges, period, schedule, LOW_FROM)
+    fb4 = fb4_errors(fb_edges, clock.crossings(t, data["v(fb4)"], level), LOW_FROM)
+    return 1 / period, glitches, missed, fb4
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -202,11 +262,16 @@ def main():
                              [clock.crossings(t, data[f"v(xdut.mod{cell})"], level)
                               for cell in (1, 2)])
     missed_ratios = steady_missed(fb_edges, period, schedule, t_start)
+    fb4 = fb4_errors(fb_edges, clock.crossings(t, data["v(fb4)"], level), t_start)
+    low_frequency, low_glitches, low_missed, low_fb4 = low_case(folder, level)
+
     found = lv_voltages(folder / "mmd_lv.txt")
     expected = {mmd_lv.item(pair) for pair in mmd_lv.pairs()}
     if set(found) != expected:
         raise ValueError(f"mmd_lv.txt holds {len(found)} pairs, the chain has {len(expected)}")
-    lv_max, lv_pair = lv_worst(found)
+    overshoot, overshoot_pair = lv_worst(found)
+    steady, steady_pair = lv_worst(found, which=1)
+    longer = [lv_worst(found, which=index + 2)[0] for index in range(len(mmd_lv.HOLDS) - 1)]
     lv_cell0, lv_cell0_pair = lv_worst(found, FIRST_CELL)
     watts = (power.average_mw(t, data["i(vvcc)"], vcc, t_start, settled[-1])
              + power.average_mw(t, data["i(vvddm)"], vdd, t_start, settled[-1]))
@@ -215,16 +280,25 @@ def main():
     print(f"periods_counted = {counted}")
     print(f"offsets_missed = {missed}")
     print(f"n_missed = {missed_ratios}")
-    print(f"lv_max_v = {lv_max:.4f}")
+    print(f"fb4_errors = {fb4 + low_fb4}")
+    print(f"low_input_ghz = {low_frequency / 1e9:.3f}")
+    print(f"low_glitches = {low_glitches}")
+    print(f"low_n_missed = {low_missed}")
+    print(f"lv_steady_v = {steady:.4f}")
+    print(f"lv_overshoot_v = {overshoot:.4f}")
+    for hold, value in zip(mmd_lv.HOLDS[1:], longer):
+        print(f"lv_held_{hold * 1e9:g}ns_v = {value:.4f}")
     print(f"lv_cell0_max_v = {lv_cell0:.4f}")
     for name, pair in AT_RISK.items():
-        print(f"{name}_max_v = {found[pair]:.4f}")
-    print(f"largest lv voltage across {lv_pair}, in the first cell across {lv_cell0_pair}")
+        print(f"{name}_max_v = {found[pair][0]:.4f}")
+    print(f"largest lv voltage held across {steady_pair}, peak across {overshoot_pair}, "
+          f"in the first cell across {lv_cell0_pair}")
     print(f"power_mw = {watts:.3f}")
     print(f"fb_delay_ps = {fb_delay:.1f}")
     print(f"read_cell0_ps = {-fb_delay:.1f}")
     print(f"read_cell1_ps = {reads[0]:.1f}")
     print(f"read_cell2_ps = {reads[1]:.1f}")
+    print(f"cpu_s = {cpu_seconds(folder / 'run.log'):.1f}")
 
 
 if __name__ == "__main__":

@@ -131,6 +131,22 @@ cell has read its bits for that cycle before fb rises. The eight tspc_dff retimi
 fb and load the word there, so the cells read the new word only from the next cycle on, and every
 divided period is either the old or the new ratio.
 
+Cell 0 is the exception. Its B flop takes s through the or2, the and2 and a 20 um hv switch gate, and
+where s arrives too late for the edge that raises M, B takes it two input edges later, after fb. Over
+a band of input periods, which at the fast corner includes 1.2 GHz, cell 0 then read P1 after w0 had
+changed (doc/failures/mmd_word_early_low_input.rst). Its two bits therefore pass a second rank of
+tspc_dff, clocked by ck1 through a kit inverter. The second rank loads at a falling edge of ck1, which
+follows A of cell 0:
+
+- The fall at the edge that raises M comes before fb, so the second rank keeps the old word there.
+- The next fall comes one input cycle after the rise of ck1 that drops cell 1's modout, so e of cell 0
+  is already low and cell 0 has no read left in the cycle.
+
+Both margins hold at any input frequency. Cell 0's bits change at least three input edges after the fb
+edge that loaded them, and its next read is at the end of the following cycle, so the ratio still
+changes one whole period after the load. The block measurement's word_delay_s is still taken on w0, the
+first rank.
+
 The reads of a cycle run from the last active cell, a few input cycles after an fb edge, down to cell 0
 at the next fb edge, and the swallows they cause fall after them. A word loaded at fb edge j is
 therefore read between edges j and j+1 and sets the length of the period from edge j+1 to edge j+2.
@@ -158,8 +174,10 @@ change that moves the end of the chain to another cell restarts the cells after 
 state, so it may give one period of another length before the new ratio holds. The product stays within
 n = 8 to 12, which is one length.
 
-TSPC cells hold their state as charge for about 120 ns at ff and 125 C. The slowest clock in the chain
-is cell 3 at n = 31, about 17 ns a period at 1.8 GHz, so no node is left floating for long.
+TSPC cells hold their state as charge for about 120 ns at ff and 125 C, as long as no node shares its
+charge with a floating one. The slowest clock in the chain is cell 3 at n = 31, about 17 ns a period at
+1.8 GHz, so no node is left floating for long. The longest phase that matters is the clock of cell 2
+held high through cell 1's divide-by-three cycle, 2.6 ns at 1.8 GHz and 3.9 ns at 1.2 GHz.
 
 Circuits
 --------
@@ -178,6 +196,11 @@ than its final value, and the skewed inverter (threshold near 0.4 V) is what let
 supplies ramp, the mirror gives far more than 150 uA, so a diode-connected npn13G2 holds the node near
 one VBE (0.87 V at most at the fast corner, ramp included) to keep the sg13_lv inverter under 1.32 V.
 
+The npn pair of the converter saturates while it conducts. Its hv PMOS diode load drops about 1.5 V at
+150 uA, so the collector of xqc1 sits near 0.98 V under a base of 1.75 V at tt. This stretches the mo
+pulse by about 90 ps. The read times, fb_delay and the -40 C peak of mo were all measured with it, and
+the diode keeps its size.
+
 The cell draws about 1.15 mA from vcc at tt (2.9 mW).
 
 cml_div23_dummy holds the input followers and six clock pairs on one tail, biased as in the cell, so the
@@ -187,8 +210,17 @@ cell's data pairs hold theirs. That keeps the pairs' VCE near 1 V at the fast co
 cell's base-collector bias.
 
 tspc_div23 builds each flop as a TSPC flop whose first stage is a clocked NAND, with the control gates
-from kit cells. tspc_dff is the plain nine-transistor TSPC flop with an output inverter, and tspc_div4
-is two TSPC toggle flops in series.
+from kit cells. The static bit of each control gate (P2 in the or2, P1 in the and2) drives the device
+at the rail end of its series stack, and the switching input the device at the output end. tspc_dff is
+the plain nine-transistor TSPC flop with an output inverter, and tspc_div4 is two TSPC toggle flops in
+series.
+
+In every first stage the clocked PMOS is placed next to the output node, and the data PMOS sit between
+it and vdd. The node between them is charged by the data devices and can never reach the floating
+output while the clock is high. With the order reversed, that node dumped its charge onto the output
+when the data fell in a long clock-high phase, and at ff and 125 C the leaky NMOS of the next stage then
+drained its precharged node, so cell 2 counted an extra cycle and tspc_div4 divided by two
+(doc/failures/tspc_charge_sharing.rst).
 
 Ports
 -----
@@ -221,8 +253,8 @@ Bench
 benches/mmd.sp drives the I and Q pairs at 1.8 GHz with 350 mV CML swings and 25 ps edges through 440
 ohm, the load resistance of the I/Q divider latch. fb drives the clock pin of an sg13g2_dfrbp_1, as the
 PFD does, and a tspc_div4. The word bits come from kit inverters. Both supplies and the bias currents
-ramp from zero in 1 ns at the start of each run. A first 28.5 ns run finds the first fb rising edge
-after 22 ns (t0), with 11 settled, and the whole run then places one word request in every period, half
+ramp from zero in 1 ns at the start of each run. A first 40.5 ns run finds the first fb rising edge
+after 34 ns (t0), with 11 settled, and the whole run then places one word request in every period, half
 an input period inside input cycle k counted from the last fb edge. The pairs 11 and 12, 8 and 12, and 8
 and 15 alternate in that order while k steps through every input cycle of the period. Because of the
 one-period latency above, a request for ratio b falls in a period of ratio b, so each direction meets
@@ -232,10 +264,33 @@ three periods between the second and third pair, and 9 and 10 after the third, s
 the product has at least one settled period and the last change shows in a whole period. The last change
 falls 512 ns after t0 and the last fb edge 527.2 ns after it, and the run ends at 528.5 ns.
 
-After the run, the deck takes every pair of terminals of every sg13_lv device under the chain and the
-divide-by-four, 712 node pairs in all, and writes the largest voltage across each over the run, supply
-ramp included. benches/mmd_lv.py flattens the netlists and writes that list into the deck, and a unit
-test checks that the deck holds the list for the current cells.
+A second case then runs the same deck at a 1.2 GHz input, the bottom of the product's range, where the
+cells' clock phases are longest and a leaky dynamic node has the most time to lose its charge. It holds
+8 from the start, and 9, 10, 11 and 12 each for five of their own periods from 36 ns on, and ends at
+213 ns. t0 is moved beyond the run, so the vw sources hold the word of 11, and the vl sources in series
+with them add the difference to the requested word, scaled by the parameter low (0 in the first case).
+benches/mmd_words.py writes both sets. The requests of this case fall at fixed times, not at chosen
+offsets in the period.
+
+In both cases fb4 is counted against fb. Every fb4 period must hold exactly four fb rising edges, and a
+stuck fb4 counts the periods it misses against a quarter of the fb edges.
+
+After each case, the deck takes every pair of terminals of every sg13_lv device under the chain and the
+divide-by-four, 771 node pairs in all. For each pair it writes the largest voltage over the run, supply
+ramp included (peak), and the largest level the voltage holds without a break for 200 ps, 1 ns and 5 ns
+from 10 ns after the supplies start (held). The deck resamples each pair on the 5 ps analysis step with
+linearize and takes the running minimum over the window by doubling shifts. The peak is judged against
+the 1.6 V limit that the kit's PSP cards for sg13_lv_nmos and sg13_lv_pmos give every terminal pair
+(VGS_MAX, VGD_MAX, VGB_MAX, VDS_MAX, VDB_MAX and VSB_MAX). The 200 ps held level is judged against the
+steady maximum of 1.32 V, the devices' 1.2 V supply plus 10%. 200 ps is longer than the overshoot of a
+switching edge and shorter than the fastest clock phase (278 ps at 1.8 GHz), and 10 ns lets the 1 ns
+supply ramp and cml2cmos's input bias settle (its gates stay under 0.93 V after 5 ns). The 1 ns and 5 ns
+levels are printed to show how long a level lasts. benches/mmd_lv.py flattens the netlists and writes
+the block into the deck, and a unit test checks that the deck holds it for the current cells. Its deck,
+top instances, cells and list file are arguments, so the same check can be written into another bench.
+
+The deck ends by printing ngspice's own /proc stat line, from which the post takes the CPU seconds
+(ngspice's rusage gives only wall time).
 
 benches/mmd_post.py prints:
 
@@ -255,10 +310,21 @@ benches/mmd_post.py prints:
    * - n_missed
      - ratios from 8 to 12 with no settled period, or with a settled period of another length (a
        period is settled when one ratio was requested at its two edges and at the edge before)
-   * - lv_max_v
-     - largest voltage across two terminals of any sg13_lv device in the chain
+   * - fb4_errors
+     - fb4 periods that do not hold exactly four fb periods, and fb4 periods missing against a quarter
+       of the fb edges, in both cases
+   * - low_input_ghz
+     - input frequency of the second case
+   * - low_glitches, low_n_missed
+     - ratio_glitches and n_missed of the second case
+   * - lv_steady_v
+     - largest level held for 200 ps across two terminals of any sg13_lv device in the chain and fb/4
+   * - lv_held_1ns_v, lv_held_5ns_v
+     - the same for 1 ns and 5 ns
+   * - lv_overshoot_v
+     - largest instantaneous voltage across two terminals of any sg13_lv device, ramp included
    * - lv_cell0_max_v
-     - the same over the pairs that name a node inside cml_div23
+     - the largest instantaneous voltage over the pairs that name a node inside cml_div23
    * - mo_max_v, s_max_v
      - largest voltage of the converter node mo and of the hv switch gate s of cml_div23
    * - power_mw
@@ -272,9 +338,14 @@ benches/mmd_post.py prints:
 Results
 -------
 
-The mmd bench on the schematic, through signoff sim, with the final cells and the present word
-schedule. The first and the whole run together took 79,872 accepted time points at tt, and 654, 600 and
-711 CPU seconds at tt, slow and fast on a loaded machine:
+The mmd bench on the schematic, with cell 0's bits through the second rank and the control gates of
+tspc_div23 in their present pin order, both cases and the lv check with three hold times. Every column
+is one run of `signoff sim -j 1 signoff/isarclk.toml mmd --corner CORNER` on this tree (fast_hot_low with
+`--corner fast --at temp=125 --at vdd=1.14 --at vcc=2.375`), on a machine loaded by other runs. tt, fast
+and fast_hot_low ran with t0 taken after 22 ns, before the bench moved it to 34 ns
+(doc/failures/mmd_bench_power_up_window.rst), and slow ran on the present bench. cpu_s is the CPU time
+of ngspice for both cases and the lv check. The runs took 15 to 19 minutes of wall time against the
+bench's 40 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -283,15 +354,9 @@ schedule. The first and the whole run together took 79,872 accepted time points 
      - tt
      - slow
      - fast
+     - fast_hot_low
    * - ratio_glitches
      - 0
-     - 0
-     - 0
-   * - periods_counted
-     - 89
-     - 89
-     - 89
-   * - offsets_missed
      - 0
      - 0
      - 0
@@ -299,58 +364,226 @@ schedule. The first and the whole run together took 79,872 accepted time points 
      - 0
      - 0
      - 0
+     - 0
+   * - offsets_missed
+     - 0
+     - 0
+     - 0
+     - 0
+   * - fb4_errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - low_glitches
+     - 0
+     - 0
+     - 0
+     - 0
+   * - low_n_missed
+     - 0
+     - 0
+     - 0
+     - 0
+   * - lv_steady_v
+     - 1.380
+     - 1.317
+     - 1.457
+     - 1.274
+   * - lv_held_1ns_v
+     - 1.377
+     - 1.289
+     - 1.454
+     - 1.251
+   * - lv_held_5ns_v
+     - 1.354
+     - 1.267
+     - 1.423
+     - 1.209
+   * - lv_overshoot_v
+     - 1.482
+     - 1.461
+     - 1.518
+     - 1.366
    * - mo_max_v
      - 0.80
      - 0.70
      - 0.87
+     - 0.70
    * - s_max_v
      - 1.25
-     - 1.17
+     - 1.18
      - 1.30
-   * - lv_cell0_max_v
-     - 1.38
-     - 1.29
-     - 1.45
-   * - lv_max_v
-     - 1.49
-     - 1.47
-     - 1.52
+     - 1.18
    * - power_mw
-     - 3.74
-     - 3.54
-     - 4.24
+     - 3.78
+     - 3.57
+     - 4.28
+     - 4.23
    * - fb_delay_ps
-     - 505
+     - 504
      - 639
      - 528
+     - 445
    * - read_cell1_ps
-     - -1612
-     - -1568
-     - -1771
+     - -1608
+     - -1563
+     - -1769
+     - -1600
    * - read_cell2_ps
-     - -3544
-     - -3367
-     - -3793
+     - -3546
+     - -3370
+     - -3794
+     - -3573
+   * - cpu_s
+     - 933
+     - 1012
+     - 955
+     - 1021
 
-Every ratio from 8 to 12 divides correctly on transistors at every corner, in its settled periods and
-through the changes of the three pairs at every input cycle of the period. The npn clamp holds mo to
-0.87 V at most, where it reached 1.94 V during the supply ramp without it, and it adds 40 to 50 ps to
-fb_delay.
+The crossings below ran on the tree before the second rank and the present gate order, and were not
+run again after them. The crossings of signoff/crossings/isarclk_crossings.toml, run once outside CI, and tt at 125 C
+(`signoff sim signoff/isarclk.toml mmd --corner tt --at temp=125`, run on the bench before the 1 ns and
+5 ns hold times were added, so it has no figure for them). fast_hot_low comes from the twin rows of
+signoff/isarclk.toml (`--corner fast --at temp=125 --at vdd=1.14 --at vcc=2.375`), which give the same
+corner:
 
-The largest voltage across lv terminals is not met at any corner. Three kinds of node exceed 1.32 V:
+.. list-table::
+   :header-rows: 1
 
-- dynamic TSPC nodes that are left floating for a clock phase and are pushed above vdd by their
-  neighbours' edges (kb and xb of flop B in cell 2 reach 1.52 V at the fast corner, and bbar in
-  cells 1 to 3 holds above 1.4 V until the next clock edge),
-- the series node inside kit cells with stacked NMOS (and2, nand2), which swings about 0.2 V below
-  vss while the output stays high, up to 1.49 V across one device,
-- the AC-coupled inputs ga and gb of cml2cmos, which follow the CML common mode up during the supply
-  ramp (1.52 V at the fast corner, 1.49 V at tt).
+   * - Figure
+     - tt, 125 C
+     - slow_cold
+     - fast_hot_low
+     - mos_ss_passives_bcs
+     - mos_ff_passives_wcs
+   * - ratio_glitches
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - n_missed
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - offsets_missed
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - fb4_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - low_glitches
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - low_n_missed
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - lv_steady_v
+     - 1.366
+     - 1.361
+     - 1.277
+     - 1.326
+     - 1.482
+   * - lv_held_1ns_v
+     - n/a
+     - 1.361
+     - 1.231
+     - 1.321
+     - 1.474
+   * - lv_held_5ns_v
+     - n/a
+     - 1.361
+     - 1.209
+     - 1.302
+     - 1.440
+   * - lv_overshoot_v
+     - 1.526
+     - 1.373
+     - 1.374
+     - 1.424
+     - 1.528
+   * - mo_max_v
+     - 0.70
+     - 0.86
+     - 0.70
+     - 0.68
+     - 0.88
+   * - s_max_v
+     - 1.24
+     - 1.19
+     - 1.17
+     - 1.18
+     - 1.31
+   * - power_mw
+     - 4.25
+     - 2.73
+     - 4.19
+     - 3.55
+     - 4.21
+   * - fb_delay_ps
+     - 519
+     - 703
+     - 445
+     - 684
+     - 460
+   * - read_cell1_ps
+     - -1604
+     - -1637
+     - -1603
+     - -1680
+     - -1646
+   * - read_cell2_ps
+     - -3534
+     - -3457
+     - -3575
+     - -3512
+     - -3656
+   * - cpu_s
+     - 856
+     - 1217
+     - 707
+     - 794
+     - 968
 
-At slow, six pairs exceed 1.32 V: ga of cml2cmos (1.47 V), the TSPC node kb (1.34 V) and one kit
-stack node (1.32 V). Ordinary gate outputs overshoot vdd by 30 to 90 mV at the fast
-corner as well, so a bound of 1.32 V cannot hold for every pair at vdd = 1.26 V. The s node, an
-ordinary kit gate output, peaks at 1.30 V at the fast corner.
+Every ratio from 8 to 12 divides correctly at every corner and crossing, in its settled periods and
+through the changes of the three pairs at every input cycle of the period at 1.8 GHz, and in the held
+words at 1.2 GHz. fb4 is exactly a quarter of fb everywhere. Before the stack-order fix, fast_hot_low
+gave 14 wrong periods of 91 (18 for 10 and 15 for 11), and tspc_div4 divided by two at ff and 125 C.
+Before the second rank, the 1.2 GHz case at fast gave a period of 8 at the change from 9 to 10 and one
+of 10 at 11 to 12 (doc/failures/mmd_word_early_low_input.rst).
+
+chain_lv_overshoot is met at every run. Its largest figure is still the AC-coupled input of cml2cmos
+in the supply ramp. chain_lv_steady is met at slow and fast_hot_low only. The held levels above 1.32 V
+come from floating nodes that a gate edge pushes 0.13 to 0.2 V beyond a rail, where they stay until
+the next edge. At -40 C almost nothing leaks them back:
+
+- the series node of the NMOS stack inside kit gates (the and2 that drives s in cell 1, after its P1
+  falls at a word change, and the gates that drive s and sb in cell 0), up to 1.457 V at fast,
+- the stack and first-stage nodes of the TSPC cells, retiming flops and tspc_div4, up to 1.42 V at
+  fast.
+
+The 5 ns levels stay within 35 mV of the 200 ps ones, so a longer hold would not meet the row either.
+The attempts on these nodes are recorded in doc/failures/chain_lv_steady_floating_nodes.rst. bbar of
+cells 1 to 3, which held 1.46 V for 40 to 60% of the time before the TSPC stack-order fix, holds
+1.357 V for 200 ps and 0.91 V for 1 ns at fast.
+
+The npn clamp holds mo to 0.88 V at most, where it reached 1.94 V during the supply ramp without it, and
+it adds 40 to 50 ps to fb_delay. The s node, an ordinary kit gate output, peaks at 1.31 V.
 
 In earlier hand runs at tt with the first converter version and the word held for four periods of
 each ratio, the chain settled to the requested ratio for n = 13 to 15 and for n = 2, 3,

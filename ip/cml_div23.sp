@@ -118,7 +118,10 @@ xmsn msn ibias vss vss sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=1
 xqc1 dpos msp tc vss npn13G2
 xqc2 dneg msn tc vss npn13G2
 xmc tc ibias vss vss sg13_hv_nmos w=30u l=0.5u as=10.2p ad=10.2p ps=60.68u pd=60.68u $ 150 uA
-xmpd dpos dpos vcc vcc sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ collector near 1.5 V, clear of saturation
+* The diode drop at 150 uA puts the collector of xqc1 near 1.0 V under a 1.75 V base (tt), so it
+* saturates and stretches the mo pulse by about 90 ps. The read times and the -40 C peak of mo were
+* measured with that pulse, and the diode keeps its size.
+xmpd dpos dpos vcc vcc sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1 with the mirror xmpm
 xmpn dneg dneg vcc vcc sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpm mo dpos vcc vcc sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmbl dpos ibias vss vss sg13_hv_nmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 4 uA keeps the diode awake with a low idle level on mo

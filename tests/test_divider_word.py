@@ -26,21 +26,25 @@ class Cell:
         )
 
 
-def trace_chain(schedule, cycles, load_delay=0):
+def trace_chain(schedule, cycles, load_delay=0, second_rank=True, cell0_changes=None):
     """Clock the chain for a number of input cycles. schedule maps an input cycle to the word
     requested from then on. The retiming flops load the requested word on each rising edge of
-    the first cell's modout (fb), and the cells see it load_delay input edges later.
+    the first cell's modout (fb), and the cells see it load_delay input edges later. With
+    second_rank, cell 0 takes its bits from a second rank loaded at each fall of its A, and
+    cell0_changes collects the cycles at which they change.
     Returns the fb rising edges (in input cycles), per cell the cycles at which the cell
     sampled its bits with A high, and per cell the cycles at which its modout rose."""
     cells = [Cell() for _ in range(CELLS)]
     requested = schedule[0]
-    word = requested
-    loads = []
+    word = word0 = first_rank = used0 = requested
+    loads, outputs = [], []
     fb_edges, reads, rises = [], [[] for _ in range(CELLS)], [[] for _ in range(CELLS)]
     for step in range(cycles):
         requested = schedule.get(step, requested)
         while loads and loads[0][0] <= step:
             word = loads.pop(0)[1]
+        while outputs and outputs[0][0] <= step:
+            first_rank = outputs.pop(0)[1]
 
         # ripple: cell i is clocked by the rising edge of cell i-1's out, so cells 2 and 3 by
         # the falling edge of the A before them
@@ -49,7 +53,12 @@ def trace_chain(schedule, cycles, load_delay=0):
             if cell.a:
                 reads[index].append(step)
             out_before, m_before = cell.a ^ INVERTED_OUT[index], cell.m
-            cell.clock((word >> 2 * index) & 1, (word >> 2 * index + 1) & 1, modin)
+            bits = word0 if index == 0 and second_rank else word
+            if index == 0 and (bits ^ used0) & 0b11 and cell0_changes is not None:
+                cell0_changes.append(step)
+            if index == 0:
+                used0 = bits
+            cell.clock((bits >> 2 * index) & 1, (bits >> 2 * index + 1) & 1, modin)
             if cell.m and not m_before:
                 rises[index].append(step)
             if not (out_before == 0 and cell.a ^ INVERTED_OUT[index] == 1):
@@ -58,11 +67,17 @@ def trace_chain(schedule, cycles, load_delay=0):
         if rises[0] and rises[0][-1] == step:
             fb_edges.append(step)
             loads.append((step + 1 + load_delay, requested))
+            outputs.append((step + 1, requested))
+
+        # the second rank samples the first rank's output at each fall of A of cell 0, which at
+        # the edge that raises fb comes before that output changes
+        if reads[0] and reads[0][-1] == step:
+            word0 = first_rank
     return fb_edges, reads, rises
 
 
-def run_chain(schedule, cycles, load_delay=0):
-    fb_edges, reads, _ = trace_chain(schedule, cycles, load_delay)
+def run_chain(schedule, cycles, load_delay=0, second_rank=True):
+    fb_edges, reads, _ = trace_chain(schedule, cycles, load_delay, second_rank)
     return fb_edges, reads
 
 
@@ -93,12 +108,13 @@ def test_out_of_range_rejected(n):
         word_for(n)
 
 
-def changes(old, new, load_delay):
+def changes(old, new, load_delay, second_rank=True):
     """Request the new word at every input-cycle offset of a period, return the periods seen."""
     seen = []
     for offset in range(max(old, new)):
         change = 10 * old + offset
-        edges, _ = run_chain({0: word_for(old), change: word_for(new)}, change + 10 * max(old, new), load_delay)
+        edges, _ = run_chain({0: word_for(old), change: word_for(new)}, change + 10 * max(old, new), load_delay,
+                             second_rank)
         measured = periods(edges)[2:]
         assert measured[-1] == new
         seen.append(measured)
@@ -110,14 +126,51 @@ PRODUCT = [(old, new) for old in range(8, 13) for new in range(8, 13) if old != 
 LENGTH_3 = [(old, new) for old in range(8, 16) for new in range(8, 16) if old != new]
 
 
-def clean(old, new, load_delay):
-    return all(set(measured) <= {old, new} for measured in changes(old, new, load_delay))
+def clean(old, new, load_delay, second_rank=True):
+    return all(set(measured) <= {old, new} for measured in changes(old, new, load_delay, second_rank))
 
 
 @pytest.mark.parametrize("old,new", SAME_LENGTH)
 @pytest.mark.parametrize("load_delay", [0, 1, 2])
-def test_change_within_length_never_glitches(old, new, load_delay):
-    assert clean(old, new, load_delay)
+@pytest.mark.parametrize("second_rank", [True, False])
+def test_change_within_length_never_glitches(old, new, load_delay, second_rank):
+    assert clean(old, new, load_delay, second_rank)
+
+
+# Cell 0 may make its read of P1 at the second A-high edge after the one that raises fb, two
+# input edges later, so its bits must not change before then.
+
+def cell0_lead(old, new, second_rank):
+    """Fewest input edges from an fb edge to the change of cell 0's bits, over every offset."""
+    leads = []
+    for offset in range(max(old, new)):
+        change = 10 * old + offset
+        found = []
+        edges, _, _ = trace_chain({0: word_for(old), change: word_for(new)}, change + 10 * max(old, new),
+                                  second_rank=second_rank, cell0_changes=found)
+        assert len(found) == 1
+        leads.append(found[0] - max(edge for edge in edges if edge < found[0]))
+    return min(leads)
+
+
+@pytest.mark.parametrize("old,new", [(9, 10), (11, 12), (8, 9), (12, 11), (5, 4), (16, 17), (30, 31)])
+def test_cell0_bits_change_after_its_late_read(old, new):
+    assert cell0_lead(old, new, True) >= 3
+
+
+@pytest.mark.parametrize("old,new", [(9, 10), (11, 12)])
+def test_cell0_bits_change_at_next_edge_without_second_rank(old, new):
+    assert cell0_lead(old, new, False) == 1
+
+
+def test_cell0_bits_follow_the_first_rank_within_a_period():
+    # the second rank must not hold the word back by a period: the ratio still changes one whole
+    # period after the load
+    for old, new in PRODUCT:
+        edges, _ = run_chain({0: word_for(old), 10 * old: word_for(new)}, 30 * max(old, new))
+        with_rank = periods(edges)
+        edges, _ = run_chain({0: word_for(old), 10 * old: word_for(new)}, 30 * max(old, new), second_rank=False)
+        assert with_rank == periods(edges)
 
 
 # The cells must see the word by the fourth input edge after the one that raises fb for every
