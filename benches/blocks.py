@@ -1,5 +1,6 @@
 """Block measurements at one corner that give the real-number model its parameters."""
 
+import argparse
 import json
 import math
 import os
@@ -13,10 +14,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
-import loop  # noqa: E402
 import mmd_post  # noqa: E402
-from loop import BenchError  # noqa: E402
 from measure import clock, waves  # noqa: E402
+from spice_run import BenchError, band_table_path, kit_cells, printed, read_band_table, settings, simulate  # noqa: E402
+
+MODEL = ROOT / "model"
+SIM_RUNS = ROOT / "build" / "signoff" / "isarclk.sim.model" / "spec" / "model"
 
 # RING TABLE
 VCTRL_POINTS = (0.35, 0.45, 0.6, 0.75, 0.85)
@@ -50,14 +53,6 @@ CHAIN_BACK = 28e-9              # and back, more than one fb period later
 CHAIN_STOP = 40e-9              # the chain starts up to 4 ns later at slow
 
 KIT_CELLS = ["sg13g2_buf_4", "sg13g2_buf_1", "sg13g2_inv_2", "sg13g2_dfrbp_1"]
-
-
-def settings(env):
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_TEMP"]
-    missing = [name for name in names if not env.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; run the bench through signoff")
-    return {name: env[name] for name in names} | {"SIGNOFF_CORNER": env.get("SIGNOFF_CORNER", "")}
 
 
 # DECKS
@@ -95,7 +90,7 @@ def compose(env, name, values=None, temp=None):
 def run_deck(folder, env, name, values=None, temp=None):
     """ngspice output of one deck and the CPU seconds it took."""
     cost = {}
-    output = loop.simulate(folder, f"blocks_{name}", compose(env, name, values, temp), cost)
+    output = simulate(folder, f"blocks_{name}", compose(env, name, values, temp), cost)
     return output, cost["cpu_s"]
 
 
@@ -325,8 +320,8 @@ def measure_ring(folder, env, bands):
     if bands == "all" and swept != list(range(BANDS)):
         raise BenchError(f"bands all swept only {swept}")
     near = nearest_band(swept, grid)
-    if int(loop.printed(output, "near_band")) != near:
-        raise BenchError(f"the deck chose band {loop.printed(output, 'near_band'):g}, the table gives {near}")
+    if int(printed(output, "near_band")) != near:
+        raise BenchError(f"the deck chose band {printed(output, 'near_band'):g}, the table gives {near}")
     trim_bands = [band for band in (near - 1, near, near + 1) if band in swept]
     steps = trim_steps(trims, trim_bands)
 
@@ -358,8 +353,8 @@ def measure_ring(folder, env, bands):
                 raise BenchError(f"the ring run for {temp_end:g} C is not at that temperature")
             other = waves.read_wrdata(folder / "ring_temp.txt")
             f_ends[temp_end], _ = window_frequency(other["time"], other["v(outp)"] - other["v(outn)"],
-                                                   loop.printed(output, "temp_start"),
-                                                   loop.printed(output, "temp_end"))
+                                                   printed(output, "temp_start"),
+                                                   printed(output, "temp_end"))
     finally:
         thermal.write_text(held)
     f_base = grid[swept.index(near)][VCTRL_POINTS.index(0.6)]
@@ -434,7 +429,7 @@ def trim_step(folder, env, band=5, codes=(32, 12), at=20e-9, end=40e-9):
     folder = pathlib.Path(folder)
     env = settings(env)
     netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
-    (folder / "kit_cells.spice").write_text(loop.kit_cells(netlist, KIT_CELLS) + "\n")
+    (folder / "kit_cells.spice").write_text(kit_cells(netlist, KIT_CELLS) + "\n")
     temp_c = float(env["SIGNOFF_TEMP"])
     values = {"temp_base": f"{temp_c:g}"}
     heat(folder, env, values)
@@ -749,7 +744,7 @@ def measure(folder, env, bands="all"):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
-    (folder / "kit_cells.spice").write_text(loop.kit_cells(netlist, KIT_CELLS) + "\n")
+    (folder / "kit_cells.spice").write_text(kit_cells(netlist, KIT_CELLS) + "\n")
 
     params = {"temp_c": float(env["SIGNOFF_TEMP"]), "vdd_v": float(env["SIGNOFF_VDD"]),
               "vcc_v": float(env["SIGNOFF_VCC"])}
@@ -770,8 +765,96 @@ def measure(folder, env, bands="all"):
     return params
 
 
+# BAND TABLES
+
+def model_keys(table):
+    """Every key the model reads from a parameter file: the fixed names in model/*.sv, the pump at
+    every code, the ring at every point of the measured bands, and the trim steps of the bands
+    around the nearest one, which the bands further out take."""
+    keys = {key for path in MODEL.glob("*.sv") for key in re.findall(r'param\("(\w+)"\)', path.read_text())}
+    if not keys:
+        raise BenchError(f"no parameter key found in {MODEL}")
+    try:
+        first, last, near = (int(round(table[key])) for key in ("ring_band_first", "ring_band_last", "ring_band_near"))
+    except KeyError as error:
+        raise BenchError(f"the table has no {error.args[0]}") from None
+    if not 0 <= first <= near <= last < BANDS:
+        raise BenchError(f"bands {first} to {last} with band {near} nearest are out of order")
+    keys |= {f"cp_{side}_c{code}" for side in ("up", "dn") for code in range(PUMP_CODES)}
+    keys |= {f"ring_f_b{band}_v{round(volts * 1000)}" for band in range(first, last + 1) for volts in VCTRL_POINTS}
+    keys |= {f"ring_trim_step_b{min(max(band, near - 1, 0), near + 1, BANDS - 1)}" for band in range(BANDS)}
+    return keys
+
+
+def table_mismatch(measured, committed):
+    """Largest relative difference in percent between two parameter tables, over every key the
+    model reads from either, and the key where it lies. Each difference is taken against the
+    smaller of the two magnitudes, so the order of the tables does not matter."""
+    keys = set()
+    for name, table in (("measured", measured), ("committed", committed)):
+        needed = model_keys(table)
+        missing = sorted(needed - set(table))
+        if missing:
+            raise BenchError(f"the {name} table has no {', '.join(missing[:4])}"
+                             + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+        keys |= needed
+
+    # A moved near band reads other trim steps, which one table may lack; ring_band_near then differs.
+    keys &= set(measured) & set(committed)
+    worst, where = 0.0, None
+    for key in sorted(keys):
+        first, second = measured[key], committed[key]
+        if first == second:
+            continue
+        smaller = min(abs(first), abs(second))
+        if smaller == 0:
+            raise BenchError(f"{key} is {first:g} in the measured table and {second:g} in the committed one")
+        difference = abs(first - second) / smaller * 100
+        if difference > worst:
+            worst, where = difference, key
+    return worst, where
+
+
+def record(corner, run=None):
+    """Copy model_params.txt of a model bench run at a corner into that corner's committed band
+    table, under a first line that names the run."""
+    folder = pathlib.Path(run) if run else SIM_RUNS / corner
+    detail_file, params_file = folder / "blocks" / "blocks.json", folder / "blocks" / "model_params.txt"
+    target = band_table_path(corner)
+    if not detail_file.is_file():
+        raise BenchError(f"{detail_file}: no such file; run signoff sim signoff/isarclk.toml model --corner {corner}")
+    detail = json.loads(detail_file.read_text())
+    if detail.get("corner") != corner or detail.get("bands") != "all":
+        raise BenchError(f"{folder} holds corner {detail.get('corner')!r} with bands {detail.get('bands')!r}, "
+                         f"not corner {corner!r} with every band")
+    params = read_band_table(params_file)
+    missing = sorted(model_keys(params) - set(params))
+    if missing:
+        raise BenchError(f"{params_file} has no {', '.join(missing)}")
+    try:
+        source = folder.resolve().relative_to(ROOT)
+    except ValueError:
+        source = folder.resolve()
+    header = (f"# run: blocks bench, corner {corner}, ring stage extracted from its layout and the other blocks "
+              f"schematic ip/*.sp, bands all (benches/blocks.py measure "
+              f"inside the model bench through signoff sim, copied from {source} by benches/blocks.py --record)")
+    target.write_text(header + "\n" + params_file.read_text())
+    return target
+
+
 def main():
-    """As a command bench: every figure at the corner, printed for signoff."""
+    """As a command bench: every figure at the corner, printed for signoff. With --record, the
+    committed band table of a corner from a model bench run."""
+    parser = argparse.ArgumentParser(description=main.__doc__)
+    parser.add_argument("--record", metavar="CORNER", help="copy a model bench run's model_params.txt to tests/cases")
+    parser.add_argument("--run", metavar="FOLDER", help="run folder of the model bench (default: signoff sim's)")
+    arguments = parser.parse_args()
+    if arguments.record:
+        print(f"wrote {record(arguments.record, arguments.run)}")
+        return
+    if arguments.run:
+        parser.error("--run goes with --record")
+
     bands = os.environ.get("BLOCKS_BANDS", "all")
     params = measure(os.environ["SIGNOFF_DIR"], os.environ, bands)
     detail = json.loads((pathlib.Path(os.environ["SIGNOFF_DIR"]) / "blocks.json").read_text())

@@ -117,6 +117,9 @@ if pass = 1
   quit
 end
 
+* Every later pass reads the ring and the I pair alone, so only they are kept.
+save v(outp) v(outn) v(ip) v(in)
+
 * PASS 3
 * With step_from equal to step_to it is a plain run that shows how far an operating-point start
 * lies from the settled ring.

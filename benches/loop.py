@@ -1,7 +1,5 @@
 """Whole transistor loop at one corner: power-up in preset, settling from a phase error, a reference phase step."""
 
-import concurrent.futures
-import json
 import os
 import pathlib
 import re
@@ -16,29 +14,15 @@ BENCHES = ROOT / "benches"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
 from measure import agree, clock, power, spectrum, waves  # noqa: E402
+from spice_run import BenchError, deck_params, kit_cells, printed, run_cost, run_deck, settings, simulate  # noqa: E402
 
 DECK = BENCHES / "loop.sp"
 CONTROL = BENCHES / "loop_control.sp"
 SLICE = BENCHES / "loop_slice.sp"
-KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"),
-                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+TABLES = ROOT / "tests" / "cases"
 LOCK_CYCLES = 10
 N_RATIO = 12
-
-
-class BenchError(Exception):
-    pass
-
-
-def deck_params(path=DECK):
-    """The plain numbers of the deck's .param lines; expressions are left to ngspice."""
-    values = {}
-    for line in pathlib.Path(path).read_text().splitlines():
-        if not line.lower().startswith(".param"):
-            continue
-        for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|;|$)", line.split(";")[0]):
-            values[name] = float(value)
-    return values
+MODEL_STEP_CYCLE = 150        # the model's release has settled to under 1 ps by then
 
 
 PARAMS = deck_params()
@@ -47,81 +31,6 @@ T_REF = 1 / F_REF
 PHASE_STEP = PARAMS["phase_step"]
 F_TARGET = PARAMS["ratio"] * F_REF
 T_TRIM = PARAMS["t_band"] + PARAMS["code_settle"] + PARAMS["count_window"]
-
-
-def settings():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_TEMP"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; run the bench through signoff")
-    return {name: value for name, value in os.environ.items() if name.startswith("SIGNOFF_")}
-
-
-# RUN DECK
-
-def kit_cells(netlist_text, wanted):
-    """Kit standard cells that the testbench uses and the cells' netlist does not already hold."""
-    held = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
-    text = KIT_CELLS.read_text()
-    parts = []
-    for name in wanted:
-        if name.lower() in held:
-            continue
-        match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
-        if not match:
-            raise BenchError(f"no {name} in {KIT_CELLS}")
-        parts.append(match[0])
-    return "\n".join(parts)
-
-
-def run_deck(env, control, overrides=""):
-    """Corner, loop.sp and a control file, with the corner's supplies set after loop.sp's defaults."""
-    return "\n".join([
-        "isarclk whole transistor loop",
-        f'.include "{env["SIGNOFF_HEADER"]}"',
-        f'.include "{env["SIGNOFF_NETLIST"]}"',
-        '.include "kit_cells.spice"',
-        f'.include "{DECK}"',
-        f'.param vdd={env["SIGNOFF_VDD"]} vcc={env["SIGNOFF_VCC"]} {overrides}'.rstrip(),
-        control.read_text(),
-        ".end",
-    ])
-
-
-def simulate(folder, name, text, cost=None):
-    """ngspice output of one deck; cost, if given, receives the run's own CPU seconds."""
-    (folder / f"{name}.sp").write_text(text + "\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-        # wait4 gives this child's own CPU time, which stays right while other runs go on beside it
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    if cost is not None:
-        cost["cpu_s"] = usage.ru_utime + usage.ru_stime
-    output = log.read_text(errors="replace")
-    # a control line that fails only warns and the run goes on, so its messages count as errors too
-    bad = re.findall(r"(?m)^.*(?:Error|error:|Timestep too small|simulation\(s\) aborted|Unable to open|failed!"
-                     r"|alter:|checkvalid|no such variable|too many args|in the past).*$", output)
-    if process.returncode or bad:
-        raise BenchError(f"ngspice failed in {name}: {(bad or ['exit ' + str(process.returncode)])[0].strip()}; see {log}")
-    return output
-
-
-def printed(output, name):
-    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", output)
-    if not match:
-        raise BenchError(f"ngspice printed no {name}")
-    return float(match[1])
-
-
-def run_cost(output):
-    """Accepted time points and CPU seconds of the whole transient, from ngspice's last rusage."""
-    points = re.findall(r"(?m)^Accepted timepoints\s*=\s*(\S+)", output)
-    seconds = re.findall(r"(?m)^Total analysis time \(seconds\)\s*=\s*(\S+)", output)
-    if not points or not seconds:
-        raise BenchError("ngspice printed no rusage")
-    return {"points": float(points[-1]), "cpu_s": float(seconds[-1])}
 
 
 # FIGURES
@@ -213,53 +122,85 @@ def model_scenario(codes, first_edge, release, step, step_cycle, start_error=Non
     }
 
 
-def block_parameters(folder, env):
-    """Block measurement near 3.6 GHz at the corner; the path of its model_params.txt."""
+def table_values(path):
+    values = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and not line.startswith("#"):
+            try:
+                values[fields[0]] = float(fields[1])
+            except ValueError:
+                raise BenchError(f"{path}: {fields[0]} = {fields[1]} is not a number") from None
+    return values
+
+
+def model_trim(params, band, f_preset):
+    """Trim code at which the model's ring runs nearest f_preset at the preset voltage, as
+    model/ring.sv reads its table."""
+    values = table_values(params)
+    band = int(band)
+    near = int(values.get("ring_band_near", band))
+    step_band = min(max(band, near - 1), near + 1)
+    millivolts = [350, 450, 600, 750, 850]
     try:
-        import blocks
-    except ImportError as error:
-        raise BenchError(f"model cannot run: {error}") from None
-    blocks.measure(folder / "blocks", env, bands="near")
-    params = folder / "blocks" / "model_params.txt"
+        points = [values[f"ring_f_b{band}_v{mv}"] for mv in millivolts]
+        step = values[f"ring_trim_step_b{step_band}"]
+        vpre = values["vpre"]
+    except KeyError as error:
+        raise BenchError(f"{params} holds no {error.args[0]}") from None
+    volts = [mv / 1000 for mv in millivolts]
+    k = 0
+    while k < 3 and vpre > volts[k + 1]:
+        k += 1
+    f_mid = points[k] + (points[k + 1] - points[k]) * (vpre - volts[k]) / (volts[k + 1] - volts[k])
+    if not (f_mid > 0 and f_preset > 0 and step > 0):
+        raise BenchError(f"no model trim for band {band} at {f_preset:g} Hz")
+    return int(min(max(32 + round(np.log(f_preset / f_mid) / step), 0), 63))
+
+
+def block_parameters(folder, env):
+    """The committed block measurement of the model bench at the run's corner, checked against
+    the run's temperature and supplies."""
+    corner = env.get("SIGNOFF_CORNER", "")
+    params = TABLES / f"band_table_{corner}.txt"
     if not params.is_file():
-        raise BenchError(f"the block measurement wrote no {params}")
+        raise BenchError(f"no band table {params} for corner {corner!r}")
+    values = table_values(params)
+    for key, name in (("temp_c", "SIGNOFF_TEMP"), ("vdd_v", "SIGNOFF_VDD"), ("vcc_v", "SIGNOFF_VCC")):
+        if key not in values or name not in env:
+            raise BenchError(f"cannot compare {params} with the run: no {key} or {name}")
+        if abs(values[key] - float(env[name])) > 1e-6 * max(1.0, abs(values[key])):
+            raise BenchError(f"{params} has {key} {values[key]:g}, the run {env[name]}")
     return params
 
 
-def model_agreement(folder, env, scenario, ref, errors, params=None):
-    """The model on the same step from the block parameters at the corner, and the comparison."""
+def model_agreement(folder, env, scenario, ref, errors, params=None, step=None):
+    """The model on the same step from the band table at the corner, and the comparison. step is
+    the transistor run's step time when the model takes its step at another edge."""
     try:
         import modelsim
     except ImportError as error:
         raise BenchError(f"model cannot run: {error}") from None
-    start = child_cpu_s()
     if params is None:
         params = block_parameters(folder, env)
-    middle = child_cpu_s()
+    start = child_cpu_s()
     result = modelsim.run(params, scenario, folder / "model")
     end = child_cpu_s()
     for key in ("ref_edges", "errors"):
         if key not in result:
             raise BenchError(f"the model returned no {key}")
+    step = scenario["step_time"] if step is None else step
     try:
         model = agree.step_response(result["ref_edges"], result["errors"], scenario["step_time"])
-        match = agree.agree(result["ref_edges"], result["errors"], ref, errors, scenario["step_time"])
+        match = agree.agree(result["ref_edges"], result["errors"], ref, errors, scenario["step_time"], step)
     except ValueError as error:
         raise BenchError(f"model comparison: {error}") from None
     values = {"model_overshoot_ps": model["overshoot"] * 1e12, "model_settle_ns": model["settle"] * 1e9,
               "agree_peak_pct": match["peak_pct"], "agree_settle_pct": match["settle_pct"],
-              "blocks_cpu_s": blocks_cpu_s(params, middle - start), "model_cpu_s": end - middle}
+              "model_trim": scenario["trim"], "model_cpu_s": end - start}
     if "cpu_s" in result:
         values["model_run_cpu_s"] = float(result["cpu_s"])
     return values
-
-
-def blocks_cpu_s(params, measured):
-    """CPU seconds of the block measurement, from its own record where it left one."""
-    record = pathlib.Path(params).parent / "blocks.json"
-    if not record.is_file():
-        return measured
-    return float(json.loads(record.read_text())["cpu_s_total"])
 
 
 def child_cpu_s():
@@ -298,11 +239,13 @@ def main():
         slice_cost(env, folder, float(os.environ["LOOP_SLICE_NS"]))
         return
 
-    # transistors, with the block measurement for the model beside them
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        measured = pool.submit(block_parameters, folder, env)
-        output = simulate(folder, "loop", run_deck(env, CONTROL))
-        measured_error = measured.exception()
+    # The model reads the model bench's committed band table at the corner instead of measuring
+    # the blocks again here. The model bench compares that table with its own fresh measurement,
+    # so a stale table fails there.
+    params = block_parameters(folder, env)
+
+    # transistors
+    output = simulate(folder, "loop", run_deck(env, CONTROL))
     data = waves.read_wrdata(folder / "loop_wave.txt")
     values = figures(data, vdd)
     codes = {"band": printed(output, "band_code"), "trim": printed(output, "trim_code")}
@@ -322,13 +265,14 @@ def main():
         ref, errors, release, step = edges(data, vdd)
         for name, value in step_figures(ref, errors, step).items():
             print(f"{name} = {value:.6g}")
-        if measured_error is not None:
-            raise BenchError(f"block measurement: {measured_error}")
         every_ref = clock.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
-        step_cycle = int(np.argmin(np.abs(every_ref - step)))
-        scenario = model_scenario(codes, every_ref[0], release, step, step_cycle, printed(output, "start_offset_s"))
-        params = folder / "blocks" / "model_params.txt"
-        for name, value in model_agreement(folder, env, scenario, ref, errors, params).items():
+        # The model starts at the transistors' preset frequency, which its table gives at another
+        # trim code, and takes the step once its own release has settled, since it costs nothing.
+        model_codes = dict(codes, trim=model_trim(params, codes["band"], printed(output, "f_preset_hz")))
+        model_step = every_ref[0] + MODEL_STEP_CYCLE * T_REF - PHASE_STEP
+        scenario = model_scenario(model_codes, every_ref[0], release, model_step, MODEL_STEP_CYCLE,
+                                  printed(output, "start_offset_s"))
+        for name, value in model_agreement(folder, env, scenario, ref, errors, params, step).items():
             print(f"{name} = {value:.6g}")
     except BenchError as error:
         print(f"no step or agreement figures: {error}")

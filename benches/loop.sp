@@ -13,8 +13,8 @@
 .param ratio=24                       ; I/Q divider by 2, chain by n = 12
 .param f_target={ratio * f_ref}
 .param word=48                        ; 0b00110000: cell 2 is the last active cell and swallows, 8 + 4
-.param icode=4                        ; 34 uA, the logic's code for band 5 at n = 12 (rtl/pump_code.sv)
-.param band=5                         ; n = 12 at tt; the run corrects it from the ring's frequency
+.param icode=4                        ; 34 uA, the logic's code for band 6 at n = 12 (rtl/pump_code.sv)
+.param band=6                         ; n = 12 at tt on the extracted stage; the run corrects it from the ring's frequency
 .param trim=32
 .param band_ratio=1.11                ; frequency ratio of neighbouring bands
 .param trim_lsb=0.00137               ; first guess, measured again in the run
@@ -34,8 +34,9 @@
 .param t_refine={t_trim + code_settle + count_window}
 .param t_align={t_refine + code_settle + count_window}
 .param start_error=600e-12            ; fb lags or leads the first reference edge after release by this
-.param step_cycle=92                  ; the release transient stays under 100 ps from about cycle 75 at tt
-.param after_cycles=20                ; the overshoot of the step, not its settling (doc/loop_timing.rst)
+.param lag_limit=500e-12              ; largest lag at release, under the PFD's reset release of about 610 ps
+.param step_cycle=34                  ; the release transient stays under 60 ps from about cycle 24 at tt
+.param after_cycles=78                ; the step settles into the 100 ps band about 72 cycles after it
 .param phase_step=1e-9                ; the reference moves this much earlier
 .param t_stop={t_align + (step_cycle + after_cycles + 8) * t_ref}
 * The split bench's settling run reads these five.
@@ -68,6 +69,7 @@
 .csparam count_window={count_window}
 .csparam count_cycles={count_cycles}
 .csparam start_error={start_error}
+.csparam lag_limit={lag_limit}
 .csparam step_cycle={step_cycle}
 .csparam after_cycles={after_cycles}
 .csparam phase_step={phase_step}

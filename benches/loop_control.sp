@@ -106,9 +106,14 @@ let f_preset = count_cycles / (preset_last - preset_first)
 * The first reference edge after release meets the third feedback edge after fb_last,
 * predicted from the ring's frequency, start_error before it.
 meas tran fb_last when v(fb)=$&half rise=last
-* fb lags when the ring runs slow in preset and leads when it runs fast, so the start error and
-* the frequency error do not work against each other and swing the error through zero.
+* fb leads when the ring runs fast in preset and lags when it runs slow, so the slow tail of the
+* start error has the opposite sign to that of the frequency error. A lag is held under
+* lag_limit, because the PFD takes a later fb edge for the next reference cycle and pumps the
+* wrong way.
 let offset = start_error
+if offset > lag_limit
+  let offset = lag_limit
+end
 if f_preset > f_target
   let offset = -start_error
 end

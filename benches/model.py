@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -12,8 +11,10 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
 import modelsim  # noqa: E402
 from measure import loop  # noqa: E402
+from spice_run import BenchError, child_cpu_s, corner_band_table, read_band_table  # noqa: E402
 
 RATIOS = range(8, 13)
 LOCK_LIMIT = 40e-6              # a run that has not locked by then prints this
@@ -22,10 +23,6 @@ RAMP = dict(name="ramp", n=12, temp_start=-40.0, temp_end=125.0, ramp_time=1e-3,
 CHANGES = dict(name="change", n=11, changes=[12, 8, 12], limit=LOCK_LIMIT)
 N_BANDWIDTH = 12
 VCTRL_POINTS = (0.35, 0.45, 0.6, 0.75, 0.85)
-
-
-class BenchError(Exception):
-    pass
 
 
 # PARAMETER FILE
@@ -158,9 +155,18 @@ def step_run(params_file, folder, band, trim, icode, params):
     return case_figures(result, "step", {"step_cpu_s": result["cpu_s"], "step_slips": result["slips_all"]})
 
 
-def child_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def table_figures(params_file, env):
+    """The block measurement against the committed band table of the corner, which the split and
+    logic benches read in its place."""
+    try:
+        measured, committed = read_band_table(params_file), read_band_table(corner_band_table(env))
+        mismatch, key = blocks.table_mismatch(measured, committed)
+    except BenchError as error:
+        print(f"no table_mismatch_pct: {error}")
+        return {}
+    if key is not None:
+        print(f"# band table: largest difference at {key}, {measured[key]:.9g} measured, {committed[key]:.9g} committed")
+    return {"table_mismatch_pct": mismatch}
 
 
 def main():
@@ -175,11 +181,11 @@ def main():
         params_file = pathlib.Path(arguments.params).resolve()
         print("note: block parameters taken from", params_file)
     else:
-        import blocks
         blocks.measure(folder / "blocks", dict(os.environ), bands="all")
         params_file = folder / "blocks" / "model_params.txt"
         if not params_file.is_file():
             raise BenchError(f"the block benches wrote no {params_file}")
+        show(table_figures(params_file, os.environ))
     params = read_params(params_file)
     blocks_cpu = child_cpu_s() - start
 

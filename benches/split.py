@@ -1,6 +1,5 @@
 """Split runs of the closed loop at one corner: a settling run with a behavioural oscillator and ten cycles on transistors."""
 
-import os
 import pathlib
 import re
 import sys
@@ -14,13 +13,16 @@ sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(ROOT / "design"))
 import loop  # noqa: E402
 import pump_code  # noqa: E402
-from loop import BenchError  # noqa: E402
-from measure import clock, waves  # noqa: E402
+from measure import agree, clock, waves  # noqa: E402
+from spice_run import (BenchError, child_cpu_s, corner_band_table, kit_cells, printed, run_cost,  # noqa: E402
+                       run_deck, settings, simulate)
 
 SETTLE_DECK = BENCHES / "split_settle.sp"
 SETTLE_CONTROL = BENCHES / "split_settle_control.sp"
 MAP_DECK = BENCHES / "split_map.sp"
 CYCLES_CONTROL = BENCHES / "split_cycles_control.sp"
+POWER_UP_CONTROL = BENCHES / "split_cycles_power_up.sp"
+RELEASE_CONTROL = BENCHES / "split_cycles_release.sp"
 
 # SETTLING RUN
 VCTRL_POINTS = (0.35, 0.45, 0.6, 0.75, 0.85)
@@ -265,8 +267,8 @@ def ictl_map(env, folder):
         f'.param vdd={env["SIGNOFF_VDD"]} vcc={env["SIGNOFF_VCC"]}',
         *control, ".endc", ".end",
     ])
-    output = loop.simulate(folder, "settle_map", deck)
-    return [loop.printed(output, f"map_{round(volts * 1000)}") for volts in VCTRL_POINTS]
+    output = simulate(folder, "settle_map", deck)
+    return [printed(output, f"map_{round(volts * 1000)}") for volts in VCTRL_POINTS]
 
 
 def icode_for(band):
@@ -314,17 +316,17 @@ def model_agreement(folder, parameters_file, scenario, ref, errors):
         import modelsim
     except ImportError as error:
         raise BenchError(f"model cannot run: {error}") from None
-    start = loop.child_cpu_s()
+    start = child_cpu_s()
     try:
         result = modelsim.run(parameters_file, scenario, folder)
     except modelsim.ModelError as error:
         raise BenchError(f"model: {error}") from None
-    cpu = loop.child_cpu_s() - start
+    cpu = child_cpu_s() - start
     for key in ("ref_edges", "errors"):
         if key not in result:
             raise BenchError(f"the model returned no {key}")
     try:
-        match = loop.agree.agree(result["ref_edges"], result["errors"], ref, errors, scenario["step_time"])
+        match = agree.agree(result["ref_edges"], result["errors"], ref, errors, scenario["step_time"])
     except ValueError as error:
         raise BenchError(f"model comparison: {error}") from None
     return {"agree_peak_pct": match["peak_pct"], "agree_settle_pct": match["settle_pct"], "settle_model_cpu_s": cpu}
@@ -334,12 +336,12 @@ def settle_run(env, folder, parameters, band, trim):
     vdd = float(env["SIGNOFF_VDD"])
     table = oscillator_table(ictl_map(env, folder), ring_table(parameters, band))
     icode = icode_for(band)
-    output = loop.simulate(folder, "settle", settle_deck(env, table, trim, icode))
+    output = simulate(folder, "settle", settle_deck(env, table, trim, icode))
     data = waves.read_wrdata(folder / "settle_wave.txt")
     ref, errors, release, step = loop.edges(data, vdd)
     values = settle_figures(ref, errors, step)
     values |= {f"settle_{name}": value for name, value in loop.step_figures(ref, errors, step).items()}
-    cost = loop.run_cost(output)
+    cost = run_cost(output)
     values |= {"settle_band": band, "settle_trim": trim, "settle_icode": icode,
                "settle_vctrl_lock_v": float(np.interp(step, data["time"], data["v(vctrl)"])),
                "settle_points": cost["points"], "settle_cpu_s": cost["cpu_s"]}
@@ -359,13 +361,103 @@ def settle_run(env, folder, parameters, band, trim):
 # and 250 ns at tt, while the whole loop reads its band at 80 ns. Released that early, the pump starved
 # its up current, so the ten cycles read the band, trim and release after it.
 CYCLES_T_BAND = 290e-9
+# The power-up runs on its own up to the hand-over, with the ring held by a 1 ohm resistor across its
+# output pair, so that nothing switches and the step limit need not resolve the ring. At 50 and 100 ps
+# the bias start-up or the dummy divider's HBTs stopped it with a NaN temperature. Released at the
+# hand-over, the ring starts from its latched stages and has 36 ns, with its HBTs heating up, before
+# the first count. The trim run then ends at t_refine and the release run starts from its last point,
+# because a second resume in the trim run stopped with a time step too small at an mmd HBT.
+CYCLES_T_HANDOVER = 260e-9
+POWER_UP_MAX_STEP = 20e-12
+RING_HOLD = "rhold xcore.ring_p xcore.ring_n 1"
 
 
 def cycles_schedule():
-    """Band read, trim and alignment times of the cycles run, spaced as in the whole loop."""
+    """Band read, trim and alignment times of the cycles run from power-up, spaced as in the whole loop."""
     step = loop.PARAMS["code_settle"] + loop.PARAMS["count_window"]
     return {"t_band": CYCLES_T_BAND, "t_trim": CYCLES_T_BAND + step, "t_refine": CYCLES_T_BAND + 2 * step,
             "t_align": CYCLES_T_BAND + 3 * step}
+
+
+def read_last_point(path):
+    """Node voltages at the last point of an ngspice raw file (binary or ascii), by node name, and
+    its time; device-internal nodes and branch currents are left out."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    blob = path.read_bytes()
+    binary = blob.find(b"Binary:\n")
+    text = blob[:binary].decode(errors="replace") if binary >= 0 else blob.decode(errors="replace")
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path}: not an ngspice raw file") from None
+    names = [line.split()[1] for line in lines[start:start + count] if len(line.split()) >= 3]
+    if count < 2 or points < 1 or len(names) != count:
+        raise BenchError(f"{path}: {len(names)} variable names for {count} variables")
+    if binary >= 0:
+        data = blob[binary + len(b"Binary:\n"):]
+        if len(data) != points * count * 8:
+            raise BenchError(f"{path}: {len(data)} bytes for {points} points of {count} variables")
+        last = np.frombuffer(data[-count * 8:], dtype="<f8")
+    else:
+        if "Values:" not in lines:
+            raise BenchError(f"{path}: no values")
+        numbers = " ".join(lines[lines.index("Values:") + 1:]).split()
+        if len(numbers) != points * (count + 1):
+            raise BenchError(f"{path}: {len(numbers)} numbers for {points} points of {count} variables")
+        try:
+            last = np.array(numbers[-count:], dtype=float)
+        except ValueError:
+            raise BenchError(f"{path}: not a number in the values") from None
+    voltages = {}
+    for name, value in zip(names, last):
+        match = re.fullmatch(r"v\(([^()#]+)\)", name.lower())
+        if not match:
+            continue
+        if not np.isfinite(value):
+            raise BenchError(f"{path}: {name} is not finite at the last point")
+        voltages[match[1]] = float(value)
+    if names[0] != "time" or not voltages:
+        raise BenchError(f"{path}: no time axis or no node voltage")
+    return float(last[0]), voltages
+
+
+def handover_lines(voltages):
+    """.ic lines that start every node of the cycles run where the power-up left it."""
+    if not voltages:
+        raise BenchError("no node voltage to hand over")
+    return [f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items())]
+
+
+def deck_lets(text, values):
+    """A deck with let lines for each value at the start of its single .control block."""
+    if text.count(".control\n") != 1:
+        raise BenchError("the deck needs exactly one .control line")
+    lines = "".join(f"let {name} = {value:.9g}\n" for name, value in values.items())
+    return text.replace(".control\n", ".control\n" + lines)
+
+
+def power_up_deck(env, codes):
+    """loop.sp from zero supplies to the hand-over, with the codes of the cycles run and the ring held."""
+    text = run_deck(env, POWER_UP_CONTROL, f"vpreset={codes['vctrl']:.6g} icode={codes['icode']}")
+    text = deck_lets(text, {"band": codes["band"], "trim": codes["trim"], "t_handover": CYCLES_T_HANDOVER,
+                            "power_up_step": POWER_UP_MAX_STEP})
+    return text.replace(".control\n", RING_HOLD + "\n.control\n")
+
+
+def power_up(env, folder, codes):
+    """Node voltages at the hand-over, with the accepted points and CPU seconds of the power-up."""
+    (folder / "power_up.raw").unlink(missing_ok=True)
+    output = simulate(folder, "power_up", power_up_deck(env, codes))
+    t_last, voltages = read_last_point(folder / "power_up.raw")
+    if abs(t_last - CYCLES_T_HANDOVER) > 1e-12:
+        raise BenchError(f"the power-up ended at {t_last:.6g} s, not at the hand-over")
+    cost = run_cost(output)
+    return voltages, cost["points"], cost["cpu_s"]
 
 
 def filter_capacitors(netlist_text):
@@ -395,24 +487,35 @@ def ip_terminals(netlist_text):
     return terminals
 
 
-def cycles_deck(env, extra, band, trim, trim_step, vctrl, icode):
-    """loop.sp with the cycles control, the codes, the filter's start and extra vectors on its save and wrdata lines."""
-    schedule = " ".join(f"{name}={value:.6g}" for name, value in cycles_schedule().items())
-    text = loop.run_deck(env, CYCLES_CONTROL, f"vpreset={vctrl:.6g} icode={icode} {schedule}")
+def cycles_deck(env, band, trim, trim_step, vctrl, icode, handover):
+    """loop.sp with the trim control from the hand-over, the codes and the power-up's node voltages
+    as .ic lines."""
+    times = {name: value - CYCLES_T_HANDOVER for name, value in cycles_schedule().items()}
+    schedule = " ".join(f"{name}={value:.6g}" for name, value in times.items())
+    text = run_deck(env, CYCLES_CONTROL, f"vpreset={vctrl:.6g} icode={icode} {schedule}")
+    text = deck_lets(text, {"band": band, "trim": trim, "trim_step": trim_step, "icode": icode,
+                            "word": loop.PARAMS["word"], "supply_high": float(env["SIGNOFF_VCC"])})
+    # after loop.sp, whose own .ic on the filter they replace
+    return text.replace(".control\n", "\n".join(handover) + "\n.control\n")
+
+
+def release_deck(env, extra, codes, times, handover):
+    """loop.sp with the release control from the end of the trim run, its codes, times and node
+    voltages, and extra vectors on its save and wrdata lines."""
+    text = run_deck(env, RELEASE_CONTROL, f"vpreset={codes['vctrl']:.6g} icode={codes['icode']}")
     for command in ("save", "wrdata cycles_wave.txt"):
         pattern = rf"(?m)^{command} v\(ref\).*$"
         if len(re.findall(pattern, text)) != 1:
-            raise BenchError(f"the cycles control needs exactly one '{command} v(ref) ...' line")
+            raise BenchError(f"the release control needs exactly one '{command} v(ref) ...' line")
         text = re.sub(pattern, lambda match: match[0] + " " + " ".join(extra), text)
-    codes = f".control\nlet band = {band}\nlet trim = {trim}\nlet trim_step = {trim_step:.6g}\n"
-    if text.count(".control\n") != 1:
-        raise BenchError("the cycles deck needs exactly one .control line")
-    return text.replace(".control\n", codes)
+    text = deck_lets(text, {"band": codes["band"], "trim": codes["trim"], "icode": codes["icode"],
+                            "word": loop.PARAMS["word"], "supply_high": float(env["SIGNOFF_VCC"])} | times)
+    return text.replace(".control\n", "\n".join(handover) + "\n.control\n")
 
 
 def cycles_figures(output, data, terminals, capacitors, vdd):
-    cycles, offset = int(loop.printed(output, "cycles_count")), loop.printed(output, "cycles_offset")
-    t_release, t_end = loop.printed(output, "cycles_t_release"), loop.printed(output, "cycles_t_end")
+    cycles, offset = int(printed(output, "cycles_count")), printed(output, "cycles_offset")
+    t_release, t_end = printed(output, "cycles_t_release"), printed(output, "cycles_t_end")
     t = data["time"]
     ref = clock.crossings(t, data["v(ref)"], vdd / 2, "rise")
     fb = clock.crossings(t, data["v(fb)"], vdd / 2, "rise")
@@ -448,35 +551,49 @@ def cycles_run(env, folder, parameters):
     fixed = ["v(ref)", "v(fb)", "v(cp_en)", "v(vctrl)", "v(xcore.xlpf.nz)", "v(xcore.ring_p)", "v(xcore.ring_n)"]
     extra = sorted({vector(node) for _, *pair in terminals for node in pair if vector(node)} - set(fixed))
     icode = icode_for(band)
-    output = loop.simulate(folder, "cycles", cycles_deck(env, extra, band, trim, trim_step, vctrl, icode))
+
+    # power-up, trim, then release and the cycles, each run from the last point of the one before
+    codes = {"band": band, "trim": trim, "icode": icode, "vctrl": vctrl}
+    voltages, power_up_points, power_up_cpu = power_up(env, folder, codes)
+    (folder / "cycles_trim.raw").unlink(missing_ok=True)
+    trimmed = simulate(folder, "cycles_trim", cycles_deck(env, band, trim, trim_step, vctrl, icode,
+                                                          handover_lines(voltages)))
+    t_last, voltages = read_last_point(folder / "cycles_trim.raw")
+    (folder / "cycles_trim.raw").unlink()
+    t_refine = cycles_schedule()["t_refine"] - CYCLES_T_HANDOVER
+    if abs(t_last - t_refine) > 1e-12:
+        raise BenchError(f"the trim run ended at {t_last:.6g} s, not at {t_refine:.6g} s")
+    codes["trim"] = int(printed(trimmed, "trim_code"))
+    times = {"t_first": printed(trimmed, "cycles_t_first") - t_last,
+             "t_release": printed(trimmed, "cycles_t_release") - t_last, "offset": printed(trimmed, "cycles_offset")}
+    if times["t_first"] < 0.4e-9:
+        raise BenchError(f"the first reference edge falls {times['t_first']:.3g} s after the trim run's end")
+    output = simulate(folder, "cycles", release_deck(env, extra, codes, times, handover_lines(voltages)))
+
     values = cycles_figures(output, waves.read_wrdata(folder / "cycles_wave.txt"), terminals,
                             filter_capacitors(netlist), float(env["SIGNOFF_VDD"]))
-    points = [float(value) for value in re.findall(r"(?m)^Accepted timepoints\s*=\s*(\S+)", output)]
-    seconds = [float(value) for value in re.findall(r"(?m)^Total analysis time \(seconds\)\s*=\s*(\S+)", output)]
-    if len(seconds) != 2 or len(points) != 1:
-        raise BenchError("ngspice printed no rusage at release and at the end")
-    values |= {"cycles_band": loop.printed(output, "band_code"), "cycles_trim": loop.printed(output, "trim_code"),
-               "cycles_icode": icode,
-               "cycles_ring_ghz": loop.printed(output, "f_preset_hz") / 1e9, "cycles_vctrl_start_v": vctrl,
-               "cycles_points": points[0], "cycles_cpu_s": seconds[1], "cycles_power_up_cpu_s": seconds[0]}
+    trim_cost, release_cost = run_cost(trimmed), run_cost(output)
+    values |= {"cycles_band": printed(trimmed, "band_code"), "cycles_trim": codes["trim"], "cycles_icode": icode,
+               "cycles_ring_ghz": printed(trimmed, "f_preset_hz") / 1e9, "cycles_vctrl_start_v": vctrl,
+               "cycles_handover_nodes": len(voltages),
+               "cycles_power_up_points": power_up_points, "cycles_power_up_cpu_s": power_up_cpu,
+               "cycles_trim_points": trim_cost["points"], "cycles_trim_cpu_s": trim_cost["cpu_s"],
+               "cycles_release_points": release_cost["points"], "cycles_release_cpu_s": release_cost["cpu_s"],
+               "cycles_cpu_s": power_up_cpu + trim_cost["cpu_s"] + release_cost["cpu_s"]}
     return values
 
 
 def main():
-    env = loop.settings()
+    env = settings()
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     (folder / "kit_cells.spice").write_text(
-        loop.kit_cells(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text(), ["sg13g2_buf_4", "sg13g2_buf_1"]) + "\n")
+        kit_cells(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text(), ["sg13g2_buf_4", "sg13g2_buf_1"]) + "\n")
 
-    # block measurement at the corner
-    try:
-        import blocks
-    except ImportError as error:
-        raise BenchError(f"no block measurement: {error}") from None
-    start = loop.child_cpu_s()
-    blocks.measure(folder / "blocks", dict(os.environ), bands="near")
-    print(f"blocks_cpu_s = {loop.child_cpu_s() - start:.6g}")
-    parameters_file = folder / "blocks" / "model_params.txt"
+    # committed band table of the corner
+    # The model bench measures every block at the corner and compares the result with this table
+    # in the band_tables row, so a table that no longer matches the circuit fails there.
+    parameters_file = corner_band_table(env)
+    print(f"# block parameters from {parameters_file.relative_to(ROOT)}")
     parameters = read_parameters(parameters_file)
     band, trim = preset_codes(parameters)
 

@@ -6,7 +6,8 @@ in model/, and runs in Icarus (``iverilog -g2012``) around the unchanged control
 Time is in picoseconds with a 1 fs precision, so ring half-periods are not rounded. Every figure
 comes from the block benches at the same corner: benches/blocks.py writes ``model_params.txt``
 (``name value`` a line), and each block reads its keys at time 0 from the file named by
-``+params=FILE``. A missing file, key or number stops the run.
+``+params=FILE``. A missing file, key or number stops the run. The model bench measures the
+blocks itself, while the split and logic benches read the committed band tables (below).
 
 Blocks
 ------
@@ -179,8 +180,8 @@ edge to each reference edge, positive when fb lags.
 Model bench
 -----------
 
-``benches/model.py`` runs the block benches at the corner with every band, then the model, and
-prints:
+``benches/model.py`` runs the block benches at the corner with every band, compares their
+parameters with the committed band table of the corner, runs the model, and prints:
 
 .. list-table::
    :header-rows: 1
@@ -200,10 +201,52 @@ prints:
      - CPU of one step case and of every model run of the bench
    * - range_errors_CASE, range_errors
      - range errors of each case (lock_n8 to lock_n12, change, step, ramp) and their sum
+   * - table_mismatch_pct
+     - largest difference between the block parameters and the committed band table (below)
 
 A case with range errors prints its count and none of its figures, so the rows that need them
 fail as missing. A figure over several cases goes with any one of them (lock_time_us with every
 lock case), and the bandwidth goes with the lock case at n = 12, whose lock point it takes.
+
+Band tables
+-----------
+
+A CI run measures the blocks once a corner, with every band, in the model bench. The split and
+logic benches read the committed band tables ``tests/cases/band_table_tt.txt``, ``_slow.txt`` and
+``_fast.txt`` instead. Each is a copy of the model bench's ``blocks/model_params.txt`` at that
+corner under a first line that names the run. The split bench checks that the table's
+temperature and supplies are those of its corner.
+
+The model bench prints ``table_mismatch_pct``, the largest difference between its own
+measurement and the table of its corner, relative to the smaller of the two values. It covers
+every entry the model reads:
+
+* the fixed names in model/\*.sv,
+* the pump currents at every code,
+* the ring at every point of the measured bands,
+* the trim steps of the three bands around the nearest one, which the other bands take.
+
+Entries that only the block measurement uses, such as ``ring_settle_v350``, are left out. A
+table that lacks a key the model would read from it, or a value that is zero in one table and not
+in the other, leaves the figure unprinted, so the row fails. Where the nearest band has moved, the
+trim steps that only one table holds are skipped, and ``ring_band_near`` differs instead. The band_tables row holds the figure to 0.01%. The measurement is
+deterministic, so an unchanged circuit gives 0, and a change that the block benches see fails
+the row until the tables are recorded again. ``signoff sim signoff/isarclk.toml model --corner tt``
+on this tree gives 0 against the committed tt table (schematic), with every other figure of the
+bench as it was before the comparison was added. The same bench on a copy of the tree with
+tests/faults/v2i_degeneration_half.patch applied gives 278% (``ring_tc_hot_per_k``, with the
+nearest band moved from 5 to 2). After such a change, each corner's table is
+recorded from a design run of the model bench:
+
+.. code-block:: sh
+
+   signoff sim signoff/isarclk.toml model --corner tt
+   python3 benches/blocks.py --record tt
+
+The second command copies ``build/signoff/isarclk.sim.model/spec/model/tt/blocks/model_params.txt``
+(another run folder with ``--run FOLDER``) and refuses a run of another corner or one that measured
+only the bands near 3.6 GHz. The logic's pump code table is generated from the band tables, so
+``python3 design/pump_code.py`` follows once all three are recorded (doc/pump_code.rst).
 
 Results
 -------

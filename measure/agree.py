@@ -70,15 +70,16 @@ def step_response(t_ref_edges, errors, step_time):
     return {"step": float(step), "overshoot": overshoot, "settle": float(t_settle - t[index]), "step_index": index}
 
 
-def agree(t_ref_edges_a, errors_a, t_ref_edges_b, errors_b, step_time):
+def agree(t_ref_edges_a, errors_a, t_ref_edges_b, errors_b, step_time, step_time_b=None):
     """Absolute percentages of run a (the model) against run b (the transistors).
 
-    Both runs take the same step within a period of step_time. Returns peak_pct,
-    the overshoot of a against that of b, and settle_pct, the settling time of a against
-    that of b, each as |a - b| / b in percent.
+    Both runs take the same step, run a within a period of step_time and run b within a
+    period of step_time_b (step_time if not given). Returns peak_pct, the overshoot of a
+    against that of b, and settle_pct, the settling time of a against that of b, each as
+    |a - b| / b in percent.
     """
     a = step_response(t_ref_edges_a, errors_a, step_time)
-    b = step_response(t_ref_edges_b, errors_b, step_time)
+    b = step_response(t_ref_edges_b, errors_b, step_time if step_time_b is None else step_time_b)
     return {
         "peak_pct": abs(a["overshoot"] - b["overshoot"]) / b["overshoot"] * 100.0,
         "settle_pct": abs(a["settle"] - b["settle"]) / b["settle"] * 100.0,

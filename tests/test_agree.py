@@ -127,6 +127,21 @@ def test_ring_gain_scaled_by_0p7_fails_in_both_orders():
         assert max(match["peak_pct"], match["settle_pct"]) > 20
 
 
+def test_steps_at_different_edges_compare_with_two_step_times():
+    t_chip, errors_chip, step = charge_pump_loop()
+    t_model, errors_model, _ = charge_pump_loop(kvco=0.7 * 2.19e9)
+    shift = 90 * T
+    match = agree.agree(t_chip + shift, errors_chip, t_chip, errors_chip, step + shift, step)
+    assert match["peak_pct"] == pytest.approx(0, abs=1e-9)
+    assert match["settle_pct"] == pytest.approx(0, abs=1e-9)
+    for first, second, times in (((t_model + shift, errors_model), (t_chip, errors_chip), (step + shift, step)),
+                                 ((t_chip + shift, errors_chip), (t_model, errors_model), (step + shift, step))):
+        match = agree.agree(*first, *second, *times)
+        assert max(match["peak_pct"], match["settle_pct"]) > 20
+    with pytest.raises(ValueError, match="no reference edge"):
+        agree.agree(t_chip + shift, errors_chip, t_chip, errors_chip, step)
+
+
 # BAD INPUT
 
 def test_run_that_ends_before_settling_fails():

@@ -1,6 +1,8 @@
+import json
 import math
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -8,6 +10,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import blocks
+import spice_run
 from blocks import BenchError
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -517,3 +520,147 @@ def test_settling_from_a_point_that_runs_on():
     assert windows[0] < windows[1] < windows[2] < f_settled
     with pytest.raises(BenchError, match="before"):
         blocks.settling(part[t < 10e-9], 3.6e9)
+
+
+# BAND TABLES
+
+
+def committed(corner="tt"):
+    return spice_run.read_band_table(CASES / f"band_table_{corner}.txt")
+
+
+def test_blocks_and_loop_do_not_import_each_other():
+    benches = pathlib.Path(__file__).resolve().parents[1] / "benches"
+    code = f"import sys; sys.path.insert(0, {str(benches)!r}); import blocks; print('loop' in sys.modules)"
+    done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True)
+    assert done.stdout.strip() == "False"
+    assert "import blocks" not in (benches / "spice_run.py").read_text()
+
+
+def test_model_keys_follow_the_near_band():
+    table = committed()
+    keys = blocks.model_keys(table)
+    assert {"vpre", "ring_tc_hot_per_k", "cp_up_c15", "cp_dn_c0", "ring_f_b0_v350", "ring_f_b7_v850"} <= keys
+    assert {key for key in keys if key.startswith("ring_trim_step")} == {"ring_trim_step_b5", "ring_trim_step_b6",
+                                                                         "ring_trim_step_b7"}
+    assert "ring_settle_v350" not in keys
+    edge = dict(table, ring_band_near=0)
+    assert {key for key in blocks.model_keys(edge) if key.startswith("ring_trim_step")} == {
+        "ring_trim_step_b0", "ring_trim_step_b1"}
+    with pytest.raises(BenchError):
+        blocks.model_keys(dict(table, ring_band_near=9))
+    with pytest.raises(BenchError):
+        blocks.model_keys({key: value for key, value in table.items() if key != "ring_band_last"})
+
+
+def test_identical_tables_give_zero():
+    assert blocks.table_mismatch(committed(), committed()) == (0.0, None)
+
+
+@pytest.mark.parametrize("key", ["cp_up_c7", "ring_f_b3_v750", "read_cell2_s", "ring_trim_step_b6"])
+def test_one_entry_moved_by_one_percent_in_either_order(key):
+    table = committed()
+    moved = dict(table, **{key: table[key] * 1.01})
+    assert blocks.table_mismatch(moved, table) == (pytest.approx(1.0, rel=1e-9), key)
+    assert blocks.table_mismatch(table, moved) == (pytest.approx(1.0, rel=1e-9), key)
+
+
+def test_worst_entry_wins_in_either_order():
+    table = committed()
+    for small, large in (("lpf_c1", "pfd_wide_s"), ("pfd_wide_s", "lpf_c1")):
+        moved = dict(table, **{small: table[small] * 0.99, large: table[large] * 1.03})
+        figure, key = blocks.table_mismatch(table, moved)
+        assert key == large and figure == pytest.approx(3.0, rel=1e-9)
+
+
+def test_entries_the_model_does_not_read_are_left_out():
+    table = committed()
+    assert blocks.table_mismatch(dict(table, ring_settle_v350=2.0), table) == (0.0, None)
+
+
+@pytest.mark.parametrize("key", ["vpre", "cp_dn_c15", "ring_f_b7_v350", "ring_trim_step_b5"])
+def test_a_missing_key_fails_in_either_table(key):
+    table = committed()
+    short = {name: value for name, value in table.items() if name != key}
+    for pair in ((short, table), (table, short)):
+        with pytest.raises(BenchError, match=key):
+            blocks.table_mismatch(*pair)
+
+
+def test_a_moved_near_band_gives_a_figure_in_either_order():
+    table = committed()
+    moved = {key: value for key, value in table.items() if not key.startswith("ring_trim_step")}
+    moved |= {"ring_band_near": 2.0, "ring_trim_step_b1": 0.0017, "ring_trim_step_b2": 0.0016,
+              "ring_trim_step_b3": 0.0015}
+    assert blocks.table_mismatch(moved, table) == (pytest.approx(200.0), "ring_band_near")
+    assert blocks.table_mismatch(table, moved) == (pytest.approx(200.0), "ring_band_near")
+
+
+def test_zero_against_a_value_fails():
+    table = committed()
+    with pytest.raises(BenchError, match="read_cell1_s"):
+        blocks.table_mismatch(dict(table, read_cell1_s=0.0), table)
+
+
+@pytest.mark.parametrize("text", ["", "# run: header only\n", "vpre 0.6 V\n", "vpre zero\n", "vpre nan\n",
+                                  "vpre 0.6\nvpre 0.61\n", "Vpre 0.6\n"])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "band_table_tt.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        spice_run.read_band_table(path)
+    with pytest.raises(BenchError):
+        spice_run.read_band_table(tmp_path / "none.txt")
+
+
+CORNERS = {"tt": ("27", "1.2", "2.5"), "slow": ("125", "1.14", "2.375"), "fast": ("-40", "1.26", "2.625")}
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_corner_table_matches_its_corner(corner):
+    temp, vdd, vcc = CORNERS[corner]
+    env = {"SIGNOFF_CORNER": corner, "SIGNOFF_TEMP": temp, "SIGNOFF_VDD": vdd, "SIGNOFF_VCC": vcc}
+    assert spice_run.corner_band_table(env) == CASES / f"band_table_{corner}.txt"
+    with pytest.raises(BenchError, match="temp_c"):
+        spice_run.corner_band_table(env | {"SIGNOFF_TEMP": "0"})
+    with pytest.raises(BenchError, match="vcc_v"):
+        spice_run.corner_band_table(env | {"SIGNOFF_VCC": "2.4"})
+
+
+@pytest.mark.parametrize("corner", ["", "ss_hot", "nokit"])
+def test_no_table_for_another_corner(corner):
+    with pytest.raises(BenchError, match="no band table"):
+        spice_run.corner_band_table({"SIGNOFF_CORNER": corner, "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.2",
+                                     "SIGNOFF_VCC": "2.5"})
+
+
+def model_run(folder, corner="tt", bands="all"):
+    (folder / "blocks").mkdir(parents=True)
+    params = "".join(line + "\n" for line in (CASES / "band_table_tt.txt").read_text().splitlines()[1:])
+    (folder / "blocks" / "model_params.txt").write_text(params)
+    (folder / "blocks" / "blocks.json").write_text(json.dumps({"corner": corner, "bands": bands}))
+    return params
+
+
+def test_record_copies_the_run_under_a_header(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice_run, "BAND_TABLES", tmp_path / "cases")
+    (tmp_path / "cases").mkdir()
+    params = model_run(tmp_path / "run")
+    target = blocks.record("tt", tmp_path / "run")
+    first, rest = target.read_text().split("\n", 1)
+    assert target == tmp_path / "cases" / "band_table_tt.txt"
+    assert first.startswith("# run: blocks bench, corner tt, ring stage extracted from its layout and the other "
+                            "blocks schematic ip/*.sp, bands all")
+    assert "--record" in first and rest == params
+    assert spice_run.read_band_table(target) == committed()
+
+
+@pytest.mark.parametrize("corner, bands", [("slow", "all"), ("tt", "near")])
+def test_record_refuses_another_run(tmp_path, monkeypatch, corner, bands):
+    monkeypatch.setattr(spice_run, "BAND_TABLES", tmp_path)
+    model_run(tmp_path / "run", corner, bands)
+    with pytest.raises(BenchError, match="not corner"):
+        blocks.record("tt", tmp_path / "run")
+    with pytest.raises(BenchError, match="no such file"):
+        blocks.record("tt", tmp_path / "elsewhere")
+    assert not (tmp_path / "band_table_tt.txt").exists()

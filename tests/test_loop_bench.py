@@ -167,69 +167,103 @@ def test_step_that_has_not_settled_fails():
 
 # MODEL
 
-class Blocks:
-    def __init__(self, write=True):
-        self.write = write
-        self.calls = []
-
-    def measure(self, folder, env, bands="all"):
-        self.calls.append(bands)
-        folder.mkdir(parents=True, exist_ok=True)
-        if self.write:
-            (folder / "model_params.txt").write_text("lpf_r1 4000\n")
-        return {}
+TT = {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.2", "SIGNOFF_VCC": "2.5"}
 
 
 class Model:
-    def __init__(self, kvco_scale=1.0, keys=("ref_edges", "errors")):
+    def __init__(self, kvco_scale=1.0, keys=("ref_edges", "errors"), shift=0.0):
         self.kvco_scale = kvco_scale
         self.keys = keys
+        self.shift = shift
         self.scenario = None
 
     def run(self, params_file, scenario, folder):
         assert pathlib.Path(params_file).is_file()
         self.scenario = scenario
         ref, errors, _ = loop_edges(self.kvco_scale)
-        result = {"ref_edges": ref, "errors": errors, "fb_edges": ref + errors}
+        result = {"ref_edges": ref + self.shift, "errors": errors, "fb_edges": ref + self.shift + errors}
         return {key: result[key] for key in self.keys}
 
 
-def agreement(monkeypatch, tmp_path, blocks, model):
-    monkeypatch.setitem(sys.modules, "blocks", blocks)
+def agreement(monkeypatch, tmp_path, model, env=TT, shift=0.0):
     monkeypatch.setitem(sys.modules, "modelsim", model)
     ref, errors, step = loop_edges()
-    scenario = loop.model_scenario({"band": 5.0, "trim": 3.0}, ref[0], ref[0] + 3e-9, step, 10)
-    return loop.model_agreement(tmp_path, {}, scenario, ref, errors)
+    scenario = loop.model_scenario({"band": 5.0, "trim": 3.0}, ref[0], ref[0] + 3e-9, step + shift, 10)
+    return loop.model_agreement(tmp_path, env, scenario, ref, errors, step=step)
 
 
 def test_model_with_the_same_loop_agrees(monkeypatch, tmp_path):
-    blocks, model = Blocks(), Model()
-    values = agreement(monkeypatch, tmp_path, blocks, model)
+    model = Model()
+    values = agreement(monkeypatch, tmp_path, model)
     assert values["agree_peak_pct"] == pytest.approx(0, abs=1e-6)
     assert values["agree_settle_pct"] == pytest.approx(0, abs=1e-6)
-    assert blocks.calls == ["near"]
     assert model.scenario["name"] == "step" and model.scenario["n"] == 12 and model.scenario["band"] == 5
     assert model.scenario["step_size"] == pytest.approx(1e-9) and model.scenario["step_cycle"] == 10
 
 
+def test_model_step_at_another_edge_agrees(monkeypatch, tmp_path):
+    shift = 90 * T
+    values = agreement(monkeypatch, tmp_path, Model(shift=shift), shift=shift)
+    assert values["agree_peak_pct"] == pytest.approx(0, abs=1e-6)
+    assert values["agree_settle_pct"] == pytest.approx(0, abs=1e-6)
+
+
 def test_model_with_0p7_ring_gain_disagrees(monkeypatch, tmp_path):
-    values = agreement(monkeypatch, tmp_path, Blocks(), Model(kvco_scale=0.7))
+    values = agreement(monkeypatch, tmp_path, Model(kvco_scale=0.7))
     assert values["agree_settle_pct"] > 20
 
 
 def test_missing_model_fails(monkeypatch, tmp_path):
     with pytest.raises(loop.BenchError, match="model cannot run"):
-        agreement(monkeypatch, tmp_path, None, Model())
-
-
-def test_block_run_without_parameters_fails(monkeypatch, tmp_path):
-    with pytest.raises(loop.BenchError, match="model_params"):
-        agreement(monkeypatch, tmp_path, Blocks(write=False), Model())
+        agreement(monkeypatch, tmp_path, None)
 
 
 def test_model_without_errors_fails(monkeypatch, tmp_path):
     with pytest.raises(loop.BenchError, match="errors"):
-        agreement(monkeypatch, tmp_path, Blocks(), Model(keys=("ref_edges", "fb_edges")))
+        agreement(monkeypatch, tmp_path, Model(keys=("ref_edges", "fb_edges")))
+
+
+# BAND TABLE
+
+def test_band_table_of_the_corner_is_read():
+    assert loop.block_parameters(None, TT) == loop.TABLES / "band_table_tt.txt"
+
+
+@pytest.mark.parametrize("change", [{"SIGNOFF_CORNER": "nocorner"}, {"SIGNOFF_CORNER": ""},
+                                    {"SIGNOFF_VDD": "1.14"}, {"SIGNOFF_VCC": "2.375"}, {"SIGNOFF_TEMP": "125"}])
+def test_band_table_of_another_corner_or_missing_fails(change):
+    with pytest.raises(loop.BenchError):
+        loop.block_parameters(None, dict(TT, **change))
+
+
+def test_band_table_without_supplies_fails(monkeypatch, tmp_path):
+    (tmp_path / "band_table_tt.txt").write_text("temp_c 27\nvdd_v 1.2\n")
+    monkeypatch.setattr(loop, "TABLES", tmp_path)
+    with pytest.raises(loop.BenchError, match="vcc_v"):
+        loop.block_parameters(None, TT)
+
+
+def test_model_trim_known_answers():
+    table = loop.TABLES / "band_table_tt.txt"
+    vpre = loop.table_values(table)["vpre"]
+    assert 0.58 < vpre < 0.61
+    # band 6 reads about 3.76 GHz at vpre and trim 32, 0.1457% a code
+    middle = 3.43969447e9 + (3.77204e9 - 3.43969447e9) * (vpre - 0.45) / 0.15
+    assert loop.model_trim(table, 6, middle) == 32
+    assert loop.model_trim(table, 6, 3.6e9) == 3
+    assert loop.model_trim(table, 6, middle * np.exp(0.00145688705 * 10.4)) == 42
+    assert loop.model_trim(table, 6, 3.0e9) == 0
+    assert loop.model_trim(table, 6, 4.5e9) == 63
+    # band 4 takes the trim step of band 5
+    low = 2.7612896e9 + (3.06484619e9 - 2.7612896e9) * (vpre - 0.45) / 0.15
+    assert loop.model_trim(table, 4, low * np.exp(-0.00157906464 * 5)) == 27
+
+
+def test_model_trim_without_the_band_fails(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text("vpre 0.6\nring_band_near 5\nring_trim_step_b5 0.0015\n")
+    with pytest.raises(loop.BenchError, match="ring_f_b5"):
+        loop.model_trim(table, 5, 3.6e9)
 
 
 @pytest.mark.parametrize("message", ["alter: too many args.",

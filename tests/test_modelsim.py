@@ -268,3 +268,33 @@ def test_trace_path_is_absolute():
     plus = modelsim.loop_plusargs(dict(name="lock", n=12, hold=1e-6, trace="trace.txt"))
     assert f"+trace={pathlib.Path('trace.txt').resolve()}" in plus
     assert not any(item.startswith("+trace") for item in modelsim.loop_plusargs(dict(name="lock", n=12, hold=1e-6)))
+
+
+# BAND TABLE FIGURE
+
+TT = {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.2", "SIGNOFF_VCC": "2.5"}
+
+
+def measured_table(tmp_path, cases, **moved):
+    lines = (cases / "band_table_tt.txt").read_text().splitlines()[1:]
+    values = dict(line.split() for line in lines)
+    values |= {key: f"{float(values[key]) * factor:.9g}" for key, factor in moved.items()}
+    path = tmp_path / "model_params.txt"
+    path.write_text("".join(f"{key} {value}\n" for key, value in values.items()))
+    return path
+
+
+def test_table_figure_reads_zero_against_the_same_table(tmp_path, cases):
+    assert model.table_figures(measured_table(tmp_path, cases), TT) == {"table_mismatch_pct": 0.0}
+
+
+def test_table_figure_names_the_moved_entry(tmp_path, cases, capsys):
+    figures = model.table_figures(measured_table(tmp_path, cases, cp_dn_c9=0.98), TT)
+    assert figures["table_mismatch_pct"] == pytest.approx(100 * 0.02 / 0.98, rel=1e-6)
+    assert "largest difference at cp_dn_c9" in capsys.readouterr().out
+
+
+def test_table_figure_is_withheld_at_a_corner_without_a_table(tmp_path, cases, capsys):
+    assert model.table_figures(measured_table(tmp_path, cases), TT | {"SIGNOFF_CORNER": "ss_hot"}) == {}
+    assert "no table_mismatch_pct" in capsys.readouterr().out
+    assert model.table_figures(tmp_path / "none.txt", TT) == {}

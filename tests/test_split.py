@@ -303,17 +303,118 @@ def test_cycles_schedule_keeps_the_loop_spacing():
     assert times["t_band"] > split.loop.PARAMS["t_band"]
 
 
+ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.14",
+       "SIGNOFF_VCC": "2.375"}
+
+
 def test_cycles_deck_overrides_the_schedule_after_the_loop_deck():
-    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.14",
-           "SIGNOFF_VCC": "2.375"}
-    text = split.cycles_deck(env, ["v(x)"], 7, 32, 0.001, 0.68, 9)
+    text = split.cycles_deck(ENV, 7, 32, 0.001, 0.68, 9, [".ic v(a)=0.5"])
     lines = text.splitlines()
     override = [index for index, line in enumerate(lines) if line.startswith(".param vdd=1.14")]
     assert len(override) == 1
     assert override[0] > lines.index(f'.include "{split.loop.DECK}"')
     assert "icode=9" in lines[override[0]].split()
     for name, value in split.cycles_schedule().items():
-        assert f"{name}={value:.6g}" in lines[override[0]].split()
+        assert f"{name}={value - split.CYCLES_T_HANDOVER:.6g}" in lines[override[0]].split()
+    assert lines.index(".ic v(a)=0.5") > override[0]
+    assert "let supply_high = 2.375" in lines
+    assert "let icode = 9" in lines and "let trim = 32" in lines
+
+
+def test_release_deck_takes_the_trim_run_codes_and_times():
+    codes = {"band": 5, "trim": 20, "icode": 4, "vctrl": 0.6}
+    times = {"t_first": 1.2e-9, "t_release": 4.2e-9, "offset": 2e-10}
+    lines = split.release_deck(ENV, ["v(x)", "v(y)"], codes, times, [".ic v(a)=0.5"]).splitlines()
+    assert "let trim = 20" in lines and "let t_first = 1.2e-09" in lines and "let t_release = 4.2e-09" in lines
+    assert lines.index(".ic v(a)=0.5") < lines.index(".control")
+    saves = [line for line in lines if line.startswith("save v(ref)")]
+    assert len(saves) == 1 and saves[0].endswith(" v(x) v(y)")
+    assert [line for line in lines if line.startswith("wrdata cycles_wave.txt")][0].endswith(" v(x) v(y)")
+
+
+def test_cycles_schedule_counts_after_the_handover():
+    times = split.cycles_schedule()
+    assert times["t_trim"] - split.loop.PARAMS["count_window"] - split.CYCLES_T_HANDOVER > 20e-9
+
+
+def test_power_up_holds_the_ring_and_ends_at_the_handover():
+    codes = {"band": 5, "trim": 32, "icode": 4, "vctrl": 0.6}
+    lines = split.power_up_deck(ENV, codes).splitlines()
+    assert lines.index(split.RING_HOLD) < lines.index(".control")
+    assert f"let t_handover = {split.CYCLES_T_HANDOVER:.9g}" in lines
+    assert "let band = 5" in lines and "let trim = 32" in lines
+    assert "vpreset=0.6" in lines[[line.startswith(".param vdd=") for line in lines].index(True)].split()
+
+
+RAW = """Title: test
+Plotname: Transient Analysis
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xcore.a)\tvoltage
+\t2\tv(b)\tvoltage
+\t3\ti(vvdd)\tcurrent
+\t4\tv(xcore.q1#dt)\tvoltage
+Values:
+ 0\t1.0e-9
+\t0.1
+\t0.2
+\t-1e-3
+\t5.0
+
+ 1\t1.1e-9
+\t0.3
+\t1.2
+\t-2e-3
+\t6.0
+"""
+
+
+def test_last_point_of_a_raw_file(tmp_path):
+    path = tmp_path / "power_up.raw"
+    path.write_text(RAW)
+    time, voltages = split.read_last_point(path)
+    assert time == pytest.approx(1.1e-9)
+    assert voltages == {"xcore.a": pytest.approx(0.3), "b": pytest.approx(1.2)}
+    assert split.handover_lines(voltages) == [".ic v(b)=1.2", ".ic v(xcore.a)=0.3"]
+
+
+def binary_raw(values):
+    return RAW.split("Values:")[0].encode() + b"Binary:\n" + np.asarray(values, dtype="<f8").tobytes()
+
+
+def test_last_point_of_a_binary_raw_file(tmp_path):
+    path = tmp_path / "power_up.raw"
+    path.write_bytes(binary_raw([1.0e-9, 0.1, 0.2, -1e-3, 5.0, 1.1e-9, 0.3, 1.2, -2e-3, 6.0]))
+    time, voltages = split.read_last_point(path)
+    assert time == pytest.approx(1.1e-9)
+    assert voltages == {"xcore.a": pytest.approx(0.3), "b": pytest.approx(1.2)}
+
+
+@pytest.mark.parametrize("values", [[1.0e-9, 0.1, 0.2, -1e-3, 5.0, 1.1e-9, 0.3, 1.2, -2e-3],
+                                    [1.0e-9, 0.1, 0.2, -1e-3, 5.0, 1.1e-9, 0.3, float("nan"), -2e-3, 6.0]])
+def test_last_point_garbled_binary_raises(tmp_path, values):
+    path = tmp_path / "power_up.raw"
+    path.write_bytes(binary_raw(values))
+    with pytest.raises(split.BenchError):
+        split.read_last_point(path)
+
+
+@pytest.mark.parametrize("text", [RAW.replace("\t1.2\n", ""), RAW.replace("No. Points: 2", "No. Points: 3"),
+                                  RAW.replace("\t1.2\n", "\tnan\n"), RAW.split("Values:")[0], ""])
+def test_last_point_garbled_raises(tmp_path, text):
+    path = tmp_path / "power_up.raw"
+    path.write_text(text)
+    with pytest.raises(split.BenchError):
+        split.read_last_point(path)
+
+
+def test_last_point_missing_file_raises(tmp_path):
+    with pytest.raises(split.BenchError):
+        split.read_last_point(tmp_path / "none.raw")
+    with pytest.raises(split.BenchError):
+        split.handover_lines({})
 
 
 def test_icode_follows_the_generated_table():

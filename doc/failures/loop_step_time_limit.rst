@@ -41,6 +41,15 @@ before the step moved from 78.8 to 95.8 ps with the step limit alone: the
 run at 11 ps has not converged, so its 27% larger overshoot cannot be told
 apart from integration error. At 5.5 ps the same 90 cycles would take the
 ngspice run to about 5,000 CPU s and the bench past an hour and a half of
-wall time, longer than CI allows. The loop bench therefore stays at
-5.5 ps and 20 cycles after the step, and the split bench's settling runs
-carry the comparison at every corner.
+wall time, longer than CI allows. The loop bench therefore stayed at
+5.5 ps and 20 cycles after the step.
+
+A later attempt kept 5.5 ps and took the step earlier, at cycle 60 with 88
+cycles after it, behind a larger lead at release. It met both agreement
+rows but missed lock_typical and did not fit either (failure note
+"Whole-loop release tail set by a trim at its end").
+
+A third attempt kept the 600 ps lead and took the step at cycle 34 with 78
+cycles after it. It met lock_typical (46.4 ps) and both agreement rows
+(12.0% and 7.7%) with 160,900 accepted points, and it is the bench's
+schedule (failure note "Whole-loop release tail set by a trim at its end").
