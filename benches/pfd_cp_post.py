@@ -10,7 +10,19 @@ from measure import clock, power, waves  # noqa: E402
 
 LEVELS = ("0.35", "0.6", "0.85")
 SETTLE_CYCLES = 1
-MEASURED_CYCLES = 3
+MEASURED_CYCLES = 4
+# Pump code that the logic picks for the band near 3.6 GHz at n = 12, by MOS process
+LOOP_CODES = {"tt": 4, "ss": 9, "ff": 2}
+
+
+def pump_code(data, process):
+    """The code the deck ran, which must be the loop's code for the process."""
+    if process not in LOOP_CODES:
+        raise ValueError(f"no loop pump code for process {process!r}")
+    codes = np.unique(np.round(data["v(code)"], 6))
+    if len(codes) != 1 or codes[0] != LOOP_CODES[process]:
+        raise ValueError(f"deck ran pump code {codes.tolist()}, the loop uses {LOOP_CODES[process]} at {process}")
+    return LOOP_CODES[process]
 
 
 def cycle_charges(data, vdd):
@@ -61,9 +73,11 @@ def zero_offset(offsets, charges):
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    process = os.environ["SIGNOFF_PROCESS"]
     errors = {}
     for level in LEVELS:
         data = waves.read_wrdata(folder / f"pfd_cp_{level}.txt")
+        code = pump_code(data, process)
         rows = cycle_charges(data, vdd)
         errors[level] = zero_offset(rows[:, 0], rows[:, 1])
         if level == "0.6":
@@ -73,6 +87,7 @@ def main():
     for level, error in errors.items():
         print(f"error_{round(float(level) * 1000)}mv_ps = {error * 1e12:.2f}")
     print(f"power_mw = {power_mw:.4f}")
+    print(f"icode = {code}")
 
 
 if __name__ == "__main__":

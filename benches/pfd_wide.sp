@@ -2,6 +2,10 @@ PFD wide output with the feedback lagging and leading the reference
 
 .param vdd=1.2 period=6.6667n edge=25p offset=0
 
+* 0.1 nS from every node to ground lets the operating point converge at ss and -40 C, where the
+* preset buffer's switched-off source nodes carry only femtoamps.
+.options rshunt=1e10
+
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvdrv vdrv 0 {vdd}

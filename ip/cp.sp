@@ -71,11 +71,19 @@ xdb_nl2 vdump dbp vss vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=
 xdb_cap vdump vss cap_cmim w=36u l=36u ; 2 pF holds the dump node through a 1 ns unbalanced pulse
 
 * PRESET BUFFER
-* Biased only while pre is high. The pull-up holds the output device off so that no current leaks into vctrl.
-xpre_n1 pren vpre pret vss sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xpre_n2 vctrl vctrl pret vss sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* Biased only while pre is high. xpre_n2 has its gate and drain on vctrl, so it is cut off at its
+* source: with pre low, pret is pulled to vdd and both source switches have their gate 0.35 V or
+* more below either end. xpre_son cuts the mirror output, with its inner end pulled to vss. About
+* 1.5 nA still reaches vctrl at 125 C through the drain junction of xpre_son.
+xpre_n1 pren vpre pres1 vss sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xpre_n2 vctrl vctrl pres2 vss sg13_lv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xpre_s1 pres1 pre pret vss sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; matches xpre_s2
+xpre_s2 pres2 pre pret vss sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; 8 um slowed the preset, 32 um keeps it within 2.4 mV
+xpre_pu pret pre vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; carries only switch leakage
 xpre_pl1 pren pren vdd vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xpre_pl2 vctrl pren vdd vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; sources up to 160 uA into the filter
+xpre_pl2 preo pren vdd vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; sources up to 160 uA into the filter
+xpre_son vctrl preb preo vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; as wide as xpre_pl2, since a narrower one lowers the preset level
+xpre_pd preo preb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpre_sw pret pre pretail vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xpre_tail pretail prebias vss vss sg13_lv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; 160 uA, twice the 0.6 V / 4 kohm peak into C1
 * The tail has its own diode, so its gate charge, which changes as the switch opens,
@@ -134,6 +142,9 @@ xw_dbp dbp vss cparasitic c=2f
 xw_dbpt dbpt vss cparasitic c=1.5f
 xw_pren pren vss cparasitic c=2f
 xw_pret pret vss cparasitic c=1.5f
+xw_pres1 pres1 vss cparasitic c=1f
+xw_pres2 pres2 vss cparasitic c=1f
+xw_preo preo vss cparasitic c=1.5f
 xw_pretail pretail vss cparasitic c=1f
 xw_prebias prebias vss cparasitic c=1.5f
 xw_preb preb vss cparasitic c=1f
