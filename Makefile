@@ -5,9 +5,9 @@ NGSPICE ?= ngspice
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all behavioural loop test unit signoff plots slices rtl-check crossings clean
+.PHONY: all behavioural layout loop test unit signoff plots slices rtl-check crossings clean
 
-all: behavioural loop
+all: behavioural layout loop
 
 # BEHAVIOURAL LOOP
 # Plan values only, no transistors: checks bandwidth, margin and settling.
@@ -18,8 +18,15 @@ build/behavioural/loop_behavioural.txt: design/loop_behavioural.sp
 	mkdir -p build/behavioural
 	cd build/behavioural && $(NGSPICE) -b $(CURDIR)/$< > ngspice.log 2>&1 || { tail -20 ngspice.log; exit 1; }
 
+# LAYOUT
+# The ring stage's GDS; every bench that holds the ring simulates its extraction.
+layout: build/gds/ring_stage.gds
+
+build/gds/ring_stage.gds: layout/ring_stage.py
+	$(PYTHON) layout/ring_stage.py $@
+
 # WHOLE TRANSISTOR LOOP AT TT
-loop:
+loop: layout
 	$(SIGNOFF) sim signoff/isarclk.toml loop --corner tt
 
 # TESTS
@@ -28,7 +35,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "--- signoff/pending"; cat signoff/pending; echo "---"
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
@@ -39,9 +46,10 @@ LOOP_RUN  := build/signoff/isarclk.sim.loop/spec/loop/tt
 MODEL_RUN := build/signoff/isarclk.sim.model/spec/model/tt
 TRACE     := build/plots/model_lock_tt.txt
 
-plots: $(RING_RUN)/ring_tuning.csv $(LOOP_RUN)/loop_wave.txt $(TRACE)
+plots: $(RING_RUN)/ring_tuning.csv $(LOOP_RUN)/loop_wave.txt $(TRACE) build/gds/ring_stage.gds
 	$(PYTHON) doc/plots/make_plots.py --tuning $(RING_RUN)/ring_tuning.csv --wave $(LOOP_RUN)/loop_wave.txt \
 		--trace $(TRACE) --step $(LOOP_RUN)/loop_wave.txt
+	$(PYTHON) doc/plots/layout_plot.py build/gds/ring_stage.gds doc/plots/ring_stage_layout.png
 
 $(TRACE): $(MODEL_RUN)/blocks/model_params.txt
 	$(PYTHON) benches/modelsim.py $< $@
@@ -62,13 +70,13 @@ rtl-check:
 	yosys -q -p "read_slang rtl/*.sv; synth -top isarclk_ctrl; check -assert"
 
 # CROSSINGS
-# Each block's shortest bench at the crossings of the specification's ranges, once, outside CI;
-# the results are written up in doc/crossings.rst.
+# The block benches at the crossings of the specification's ranges, once, outside CI.
+# The ring bench still loses four trim codes to failed operating points at mos_ss_passives_bcs.
 CROSSINGS := slow_cold,fast_hot_low,mos_ss_passives_bcs,mos_ff_passives_wcs
 
 crossings:
-	$(SIGNOFF) sim signoff/crossings/isarclk_crossings.toml pfd_wide bias_ramp vwin pfd_cp iq mmd ring \
-		--corner $(CROSSINGS) --samples 0 --out build/crossings
+	$(SIGNOFF) sim signoff/crossings/isarclk_crossings.toml ring mmd iq pfd_cp pfd_wide ring_drift \
+		bias_ramp bias vwin --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # LOOP SLICE TIMING
 # A 20 ns slice of the whole deck after power-up, at each corner.

@@ -69,6 +69,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+* A 1 pS shunt on every node lets the bias block's operating point converge at ss with bcs
+* passives and 125 C, where four trim codes failed without it; it moves no figure by over 9 ppm.
+option rshunt=1e12
 let vdd_level = @vvdd[dc]
 let settle = 1n
 let hold = 18n

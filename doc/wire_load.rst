@@ -25,3 +25,12 @@ The rule
 The elements are named ``xw_<net>``. Hierarchy levels (``ring``, ``mmd``,
 ``isarclk_core``) hold only instances, so every estimate lives in a leaf and
 disappears with it once the leaf's extracted netlist replaces the schematic.
+
+The drawn ring stage
+--------------------
+
+The ring stage is drawn and extracted (doc/ring_stage_layout.rst), so its
+schematic carries no estimate. The routes between the stages and the tail
+lines across them are outside the drawn cell, and their estimate stands in
+the leaf ``ip/ring_route.sp`` by the rule above (6 fF a stage output for
+about 60 um, 12 fF on each of ictl and vlat for about 120 um).

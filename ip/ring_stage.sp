@@ -19,8 +19,8 @@ xms es ictl vss vss sg13_hv_nmos w=2u l=1u m=17 as=0.68p ad=0.68p ps=4.68u pd=4.
 xml el vlat vss vss sg13_hv_nmos w=2u l=1u m=17 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 17:1 of the vlat diode
 
 * FIXED LOAD
-xcp0 outp vss cap_cmim w=4.32u l=4.32u  $ 28 fF sets the top band
-xcn0 outn vss cap_cmim w=4.32u l=4.32u
+xcp0 outp vss cap_cmim w=3.7u l=3.7u  $ 20.5 fF sets the top band beside 19 fF of extracted wiring
+xcn0 outn vss cap_cmim w=3.7u l=3.7u
 
 * BAND CAPACITORS
 * Sized from simulation for 11 % between bands 1 to 7. The delay grows faster than the load, so the steps are nearly equal.
@@ -57,34 +57,4 @@ xsn6 cn6 sel6 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.
 xsp7 cp7 sel7 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsn7 cn7 sel7 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* WIRE LOAD
-xw_outp outp vss cparasitic c=12f  $ 12 terminals and a 60 um route to the next stage
-xw_outn outn vss cparasitic c=12f  $ same terminals and route as outp
-xw_inp inp vss cparasitic c=1f
-xw_inn inn vss cparasitic c=1f
-xw_es es vss cparasitic c=1.5f
-xw_el el vss cparasitic c=1.5f
-xw_ictl ictl vss cparasitic c=1f
-xw_vlat vlat vss cparasitic c=1f
-xw_cp1 cp1 vss cparasitic c=1f
-xw_cn1 cn1 vss cparasitic c=1f
-xw_cp2 cp2 vss cparasitic c=1f
-xw_cn2 cn2 vss cparasitic c=1f
-xw_cp3 cp3 vss cparasitic c=1f
-xw_cn3 cn3 vss cparasitic c=1f
-xw_cp4 cp4 vss cparasitic c=1f
-xw_cn4 cn4 vss cparasitic c=1f
-xw_cp5 cp5 vss cparasitic c=1f
-xw_cn5 cn5 vss cparasitic c=1f
-xw_cp6 cp6 vss cparasitic c=1f
-xw_cn6 cn6 vss cparasitic c=1f
-xw_cp7 cp7 vss cparasitic c=1f
-xw_cn7 cn7 vss cparasitic c=1f
-xw_sel1 sel1 vss cparasitic c=1f
-xw_sel2 sel2 vss cparasitic c=1f
-xw_sel3 sel3 vss cparasitic c=1f
-xw_sel4 sel4 vss cparasitic c=1f
-xw_sel5 sel5 vss cparasitic c=1f
-xw_sel6 sel6 vss cparasitic c=1f
-xw_sel7 sel7 vss cparasitic c=1f
 .ends ring_stage
