@@ -5,9 +5,13 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from measure import clock, power, waves
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import mmd_lv  # noqa: E402
+import mmd_post  # noqa: E402
+from measure import clock, power, waves  # noqa: E402
 
-SETTLE = 8e-9   # divider bias and coupling caps settled
+SETTLE = 80e-9   # t_settle of the deck
+WINDOW = 6e-9   # measured from SETTLE on
 RING_HZ = (3.5e9, 3.7e9)   # the ring's 3.6 GHz operating point, with its start-up drift
 
 # COLLECTOR AND EMITTER OF EVERY DIVIDER HBT
@@ -23,11 +27,27 @@ HBT_NODES = [
 PHASES = ["v(out_i)", "v(out_q)", "v(out_ib)", "v(out_qb)"]
 
 
+BUFFERS = ("xbuf_i", "xbuf_ib", "xbuf_q", "xbuf_qb")
+LV_CELLS = ["cml2cmos"]
+
+
+def buffer_lv(path, deck=pathlib.Path(__file__).resolve().parent / "iq.sp"):
+    """Overshoot and steady lv figures of the four output buffers, with the pairs that set them."""
+    found = mmd_post.lv_voltages(path, cases=1)
+    expected = {mmd_lv.item(pair) for pair in mmd_lv.pairs(deck.read_text(), mmd_lv.cell_texts(LV_CELLS), BUFFERS)}
+    if set(found) != expected:
+        raise ValueError(f"{path} holds {len(found)} pairs, the buffers have {len(expected)}")
+    return mmd_post.lv_worst(found), mmd_post.lv_worst(found, which=1)
+
+
 def main():
-    wave = waves.read_wrdata(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "iq_wave.txt")
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    wave = waves.read_wrdata(folder / "iq_wave.txt")
     t = wave["time"]
-    level = float(np.mean(wave["v(vdd)"])) / 2
     settled = t >= SETTLE
+    if t[-1] < SETTLE + WINDOW:
+        raise ValueError(f"the record ends at {t[-1] * 1e9:.2f} ns, before {(SETTLE + WINDOW) * 1e9:g} ns")
+    level = float(np.mean(wave["v(vdd)"][settled])) / 2
 
     # RING
     ring_hz = clock.frequency(t, wave["v(ckp)"] - wave["v(ckn)"], 0.0, SETTLE)
@@ -51,6 +71,12 @@ def main():
     print(f"duty_max_pct = {max(duties):.3f}")
     print(f"vce_max_v = {vce:.4f}")
     print(f"power_mw = {total:.3f}")
+
+    # LV DEVICES OF THE OUTPUT BUFFERS
+    (overshoot, overshoot_pair), (steady, steady_pair) = buffer_lv(folder / "iq_lv.txt")
+    print(f"lv_overshoot_v = {overshoot:.4f}")
+    print(f"lv_steady_v = {steady:.4f}")
+    print(f"buffer lv peak across {overshoot_pair}, held level across {steady_pair}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,8 @@ it and read only the requirements and the plan. A second reading of the plan
 added four cases (S1 to S4). Each finding below is a failing case worked by
 hand, with its severity, the fix taken into the design, and the test or run
 that covers it. Cases L1 to L8 come from the review of the first whole loop,
-and C1 to C14 from the runs at every corner that followed.
+C1 to C33 from the runs at every corner and at the crossings that followed, and D1 to D4
+from the drawn ring stage.
 A run that does not yet cover every corner says so, and its rows stand in
 ``signoff/pending``.
 
@@ -158,8 +159,8 @@ A run that does not yet cover every corner says so, and its rows stand in
        mismatch then spreads the divider's input duty, so the divider's
        clock input is AC coupled and the buffers are twice as wide.
      - iq bench, 30 samples at tt (3.92 deg). The real first chain cell
-       finds no operating point with the ring in that deck, so the I pair
-       carries the cell's dummy input stage (pending as iq_chain_input).
+       first found no operating point with the ring in that deck; the bench
+       now starts from zero supplies with the real cell on the I pair (C22).
    * - L3
      - The trim LSB measured 0.091% in the loop against 0.137% in the ring
        bench.
@@ -174,8 +175,7 @@ A run that does not yet cover every corner says so, and its rows stand in
      - medium
      - An npn13G2 diode clamps mo (0.87 V at fast). s peaks at 1.30 V.
      - mmd bench rows chain_modout_voltage and chain_switch_gate_voltage at
-       every corner; chain_lv_voltage over every lv device of the chain is
-       not met (1.52 V at fast) and pending.
+       every corner; the lv rows over every lv device of the chain are C17.
    * - L5
      - The ring bench read its frequency 1.5 ns after start, about 1% low.
      - low
@@ -242,7 +242,8 @@ A run that does not yet cover every corner says so, and its rows stand in
        which read as pump charge at 0.85 V (2.6 to 5.6 ps).
      - medium
      - The pump is held by en through the first edge pair instead, and the
-       sweep is three cycles at 40 ps (doc/failures/pfd_cp_preset_tail.rst).
+       sweep was three cycles at 40 ps (doc/failures/pfd_cp_preset_tail.rst),
+       now four from -65 to +55 ps (C20).
      - pfd_cp at slow, 30 samples.
    * - C5
      - With the bands about 11% apart, band 0 ran at 2.70 GHz at fast at
@@ -380,3 +381,218 @@ A run that does not yet cover every corner says so, and its rows stand in
      - None yet. Three attempts on the buffer sizes gave no margin; a buffer
        redesign is needed (doc/failures/iq_phase_mismatch_margin.rst).
      - iq bench at tt, 30 samples; iq_phase stands in ``signoff/pending``.
+   * - C16
+     - At ff and 125 C the TSPC first stages of tspc_div23 and tspc_div4, with
+       the clocked pmos at vdd and the data pmos below it, shared the stack
+       node's charge onto the floating output when the data fell during a
+       long clock-high phase. n = 10 divided by 18 and n = 11 by 15 at
+       fast_hot_low, and tspc_div4 divided fb by 2.
+     - high
+     - The clocked pmos sits next to the output node in every first stage, as
+       in tspc_dff (doc/failures/tspc_charge_sharing.rst).
+     - mmd bench at 1.8 and 1.2 GHz at every corner, with fb/4 counted
+       against fb (chain_fb4), and the twins chain_glitches_hot_low,
+       chain_ratios_hot_low, chain_fb4_hot_low and chain_ratios_low_hot_low
+       on the fast corner at 125 C, 1.14 V and 2.375 V; all crossings 0.
+   * - C17
+     - One instantaneous bound of 1.32 V across any two terminals of the
+       chain's lv devices (chain_lv_voltage) cannot hold for kit logic,
+       whose own and2 reaches 1.48 V inside at 1.26 V.
+     - medium
+     - Two rows from the kit's limits: chain_lv_steady (1.32 V, the level held
+       for 200 ps from 10 ns on) and chain_lv_overshoot (1.6 V, the VGS_MAX to
+       VSB_MAX of the lv PSP cards, ramp included).
+     - mmd bench at every corner. chain_lv_overshoot is met (1.513 V at
+       fast); chain_lv_steady is not (1.480 V at fast, 1.404 V at tt, from
+       floating stack nodes of kit gates and TSPC cells,
+       doc/failures/chain_lv_steady_floating_nodes.rst) and is pending.
+   * - C18
+     - At a 1.2 GHz input at fast the word changes 9 to 10 and 11 to 12 each
+       gave one period of a third ratio.
+     - medium
+     - None yet; the cause is not diagnosed
+       (doc/failures/mmd_word_early_low_input.rst).
+     - mmd bench 1.2 GHz case, own row chain_glitches_low (2 at fast),
+       pending.
+   * - C19
+     - With pre low the preset buffer acted as a follower and leaked up to
+       294 nA into vctrl at ff and 125 C, which moved the zero-charge point
+       to about -39 ps at fast_hot_low, outside the pfd_cp sweep.
+     - high
+     - Source switches and an output switch cut the buffer off vctrl while pre
+       is low; about 2 nA is left (doc/failures/pump_preset_leak.rst).
+     - cp_dc bench at ff and ss, 125 C; pfd_cp at slow, 30 samples
+       (-20.2 to +31.1 ps); pfd_cp at the four crossings.
+   * - C20
+     - The pfd_cp bench ran one pump code at every corner, while the logic
+       chooses the code by corner.
+     - medium
+     - The bench runs the logic's code for the corner's process (4 at tt, 9 at
+       ss, 2 at ff) and sweeps four measured cycles
+       (doc/failures/pfd_cp_sweep_bracket.rst).
+     - pfd_cp at slow with 30 samples; tests/test_pfd_cp_post.py checks
+       the code against the process.
+   * - C21
+     - A halved V-to-I degeneration resistor was caught only by the model
+       bench, too long to rerun for a fault.
+     - medium
+     - Own row v2i_gain (80 to 140 uA/V) on a DC bench of the V-to-I
+       (benches/v2i.sp).
+     - v2i bench at every corner (107.2, 90.3 and 124.0 uA/V);
+       [[fault]] tests/faults/v2i_degeneration_half.patch fails v2i_gain
+       (192.8, 158.9 and 224.9 uA/V).
+   * - C22
+     - The iq bench loaded the I pair with cml_div23_dummy, so iq_phase did
+       not judge the asymmetry that the dummy cancels.
+     - medium
+     - The real cml_div23 is on the I pair and the bench starts from zero
+       supplies (doc/failures/iq_zero_supply_search.rst). The dummy cancels
+       the load to 0.01 deg without mismatch.
+     - iq bench at tt with 30 samples: iq_phase 5.28 deg, pending
+       (doc/failures/iq_phase_mismatch_margin.rst).
+   * - C23
+     - The split, loop and logic benches used block parameters that no
+       check compared with the circuit once they were committed, and the
+       block measurement ran seven times in a CI run.
+     - medium
+     - The model bench measures once a corner and compares the result with
+       the committed band table (own row band_tables, at most 0.01%); the
+       split and loop benches read the tables.
+     - model bench at every corner; with the V-to-I fault on a copy the
+       figure is 278%; tests/test_blocks.py.
+   * - C24
+     - The whole loop at tt took its 1 ns step at cycle 92 and ended 20
+       cycles later, so the agreement rows had no figure, and the model
+       started from the transistors' trim code ran 1.8% slow because its
+       table reads band 5 1.9% below the whole loop.
+     - high
+     - The model starts at the trim that gives the transistors' preset
+       frequency and takes its own step after its release has settled;
+       with the 600 ps lead the step comes at cycle 34 with 78 cycles after
+       it (doc/failures/loop_release_tail.rst).
+     - loop bench at tt: agree_peak 12.0%, agree_settle 7.7%, lock_typical
+       46.4 ps; tests/test_agree.py (ring gain scaled by 0.7 fails, R6) and
+       tests/test_loop_bench.py.
+   * - C25
+     - range_low and band_overlap are tighter at fast_hot_low than at any
+       sign-off corner, and the ring bench lost four trim codes to failed
+       operating points at ss with bcs passives.
+     - medium
+     - Twins range_low_hot_low and band_overlap_hot_low on the fast corner at
+       125 C, 1.14 V and 2.375 V; a 1 pS shunt in the ring bench
+       (doc/failures/ring_crossing_operating_point.rst).
+     - ring bench at the fast corner with the twins' conditions in CI;
+       the crossings runs (doc/crossings.rst).
+   * - C26
+     - The four output buffers use the same cml2cmos cell as the chain and
+       had no lv check.
+     - medium
+     - Own rows buffer_lv_steady and buffer_lv_overshoot on the iq bench,
+       written by benches/mmd_lv.py.
+     - iq bench at every corner: buffer_lv_steady met (1.13 to 1.26 V);
+       buffer_lv_overshoot not met (C30).
+   * - C27
+     - The comment of the modout converter's HBT in cml_div23 said it stays
+       out of saturation, while its collector sits at 0.98 V under a 1.75 V
+       base at tt, which stretches mo by about 90 ps.
+     - low
+     - The comment now says so and why; the device was not resized, which
+       would move the read times and the cold mo peak.
+     - mmd bench chain_modout_voltage at every corner.
+   * - C28
+     - At a 1.2 GHz input and the fast corner, a word change gave one period
+       of a third ratio (8 and 10): cell 0's M and B read modin at different
+       edges, and B took the late s of the old count at the edge after the
+       new w0 had arrived, so cell 0 acted on the new word and cells 1 and 2
+       on the old.
+     - high
+     - Cell 0's two bits pass a second rank of tspc_dff clocked on the
+       falling edge of ck1 (ip/mmd.sp), 0.39 ns after the first rank's latest
+       change and 0.54 ns before cell 1's modout drops e, at any input
+       frequency (doc/failures/mmd_word_early_low_input.rst).
+     - mmd bench at tt, slow, fast and fast_hot_low: chain_glitches_low and
+       chain_glitches 0 at 1.8 and 1.2 GHz; tests/test_divider_word.py.
+   * - C29
+     - The mmd bench counted a power-up period at 12.1 ns at slow as a
+       glitch, before any word request, while the chain settled after
+       cml2cmos began to clock.
+     - low
+     - The count starts after 34 ns instead of 22 ns; every request keeps
+       its place in its period (doc/failures/mmd_bench_power_up_window.rst).
+     - mmd bench at slow: ratio_glitches 0.
+   * - C30
+     - The output buffers' input gates reached 1.97 to 2.09 V in the 1 ns
+       supply ramp, where the coupling capacitors carry the I/Q divider's
+       rising common mode onto gates whose bias follows in about 8 ns.
+     - medium
+     - An npn13G2 clamp from ga and gb to vss in cml2cmos, with the bases on
+       a common-mode pick-off of the inputs (2 x 24 fF, 100 kohm), which
+       sits at zero base-emitter voltage in operation
+       (doc/failures/iq_buffer_gate_overshoot.rst).
+     - iq bench at tt, slow, fast and the four crossings: buffer_lv_overshoot
+       1.155 to 1.282 V. The clamp stopped the chain's fb at fast with a
+       1.2 GHz input (mmd bench in CI) and was taken out again, so the row
+       is open (doc/failures/iq_buffer_gate_overshoot.rst).
+   * - C31
+     - The iq bench's band search read the ring 5 ns after switching band
+       capacitors in, while the band decoder's weak pull-up takes about 12 ns
+       at fast_hot_low, so that crossing gave no figure.
+     - medium
+     - The check after a lower band waits 12 ns, and checks run until 62 ns
+       (doc/failures/iq_band_capacitor_settling.rst).
+     - iq bench at fast_hot_low: 3.644 GHz and every figure.
+   * - C32
+     - With the longer wait the search toggled between bands 6 and 7 at
+       mos_ff_passives_wcs.
+     - low
+     - A single step back to the band just left becomes a vctrl step.
+     - iq bench at mos_ff_passives_wcs: 3.602 GHz.
+   * - C33
+     - The ten cycles on transistors spent 1,185 to 1,653 CPU s powering up
+       at the 5.5 ps step limit; coarser limits stopped with a NaN HBT
+       temperature, and a second resume after an .ic hand-over stopped with
+       timestep too small.
+     - medium
+     - The power-up is a run of its own at 20 ps with the ring held by
+       1 ohm, followed by a trim run and a release run, each started from the
+       previous run's last point through .ic lines
+       (doc/failures/split_power_up_step.rst).
+     - split bench at tt, slow and fast (cycles_count_error 0,
+       cycles_correction_ok 1 at each corner in design runs).
+   * - D1
+     - The estimated wire loads understated the stage outputs: the drawn
+       stage puts 18.8 fF of wiring on outp against the 12 fF estimated for
+       terminals and route together, and the route between stages comes on
+       top. With the extracted stage and no other change, band 7 at 0.85 V
+       ran at 3.542 GHz at slow, under range_high's 3.6 GHz.
+     - high
+     - The fixed load capacitor went from 28 to 20.5 fF. The route between
+       stages is estimated in its own leaf (ip/ring_route.sp, 6 fF an
+       output).
+     - ring bench on the extracted stage at tt, slow and fast
+       (range_high 3.875 GHz at slow in a design run, 7.6% of margin).
+   * - D2
+     - A quiet line beside one output only loads the pair unequally; the
+       first drawing had ictl beside outp and nothing beside outn (0.60 fF
+       against 0.04 fF), and an unequal load on the ring's pair moves its
+       crossings, which the I/Q divider turns into quadrature error.
+     - medium
+     - ictl and vlat run the whole height, one beside each output. The
+       outputs now differ by 0.29 fF, from the crossing of the
+       cross-coupled bases.
+     - pex of signoff/ring_stage.toml (doc/ring_stage_layout.rst).
+   * - D3
+     - A band switch whose drain via stack is missing leaves its capacitor
+       floating. The band still switches, but its step is gone, and no
+       schematic run can show it.
+     - high
+     - LVS of the drawn stage against ip/ring_stage.sp.
+     - fault tests/faults/ring_stage_switch_via.patch (the stack of band
+       capacitor 4 left out), caught by lvs in signoff/ring_stage.toml.
+   * - D4
+     - The kit's npn13G2 generator writes a GDS that the kit's DRC deck
+       refuses.
+     - medium
+     - The HBTs are the kit's npn13G2 cell from sg13g2_pr.gds, copied into
+       the layout by layout/ring_stage.py.
+     - drc of signoff/ring_stage.toml (zero errors).

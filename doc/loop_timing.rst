@@ -17,37 +17,39 @@ final frequency about 25 ns after it starts. The bench reads the band at
 (6 ns for the code to settle, 10 ns to count 24 ring cycles). The loop is
 released about 10 ns later.
 
-The 1 ns step comes at reference edge ``step_cycle`` (92) counted from the
-first reference edge after release, and the run ends ``after_cycles`` (20)
-edges after it, which covers the step's overshoot but not its settling.
+The 1 ns step comes at reference edge ``step_cycle`` (34) counted from the
+first reference edge after release, and the run ends ``after_cycles`` (78)
+edges after it, which covers the step's settling and the five edges that the
+comparison needs inside the band. Until this schedule the step came at edge 92
+and the run ended 20 edges later, before the step had settled.
 Both are fixed in ``benches/loop.sp``. A first version placed the step and
 the end by the lock error that ngspice measured in the run, but that
 measurement read the feedback edge one or two periods off, so the run
 always went on to its caps, about 1.86 us.
 
-* After a 1 ns step the small-signal loop at tt (34 uA, icode 4 since the wider DAC; 2.19 GHz/V,
+* After a 1 ns step the small-signal loop at tt (34 uA, icode 4; 2.19 GHz/V,
   4 kohm, 65 pF, 5.2 pF) overshoots by about 21% and then decays with the
   filter zero (R1 C1 = 260 ns). It enters the 100 ps settling band of
-  ``measure/agree.py`` about 72 cycles (480 ns) after the step, and the
-  comparison needs five more edges inside the band.
-* The ring in preset sets the release transient. Band 5 reads 3.772 GHz
-  at trim 32 at tt, more than the trim can take off, so the trim ends at
-  code 0 and the ring runs at 3.630 GHz, 0.83% fast. The pump's
-  proportional path holds the frequency within a few cycles, with a phase
-  error of about 900 ps, and that error then decays with the filter zero
-  (a time constant of about 26 cycles). With fb lagging by 600 ps at
-  release the error swung through zero to about -1 ns (table below). The
-  bench now lets fb lead when the ring runs fast in preset and lag when it
-  runs slow, so the two errors add instead of swinging through zero. A
-  short run with the step at cycle 14 gave -617 ps at the first edge and
-  a peak of -924 ps at cycle 11. With the 26-cycle decay of the lagging
-  run, that is an estimate of under 100 ps from about cycle 70 and about
-  65 ps at cycle 82, the first of the ten cycles that lock_typical judges;
-  the CI run below gives the measured figure.
-* A run on until the step settles needs about 80 cycles after it, which
-  would take the bench to about 1.35 us and 100 CPU minutes. It does not
-  fit CI, so the agreement rows of the loop bench stay open and the split
-  bench's settling run carries the comparison.
+  ``measure/agree.py`` 65 to 78 cycles after the step, and the comparison
+  needs five more edges inside the band.
+* The ring in preset sets the release transient. At tt the trim ends at
+  code 0 with the ring at 3.624 GHz, 0.68% fast, because the trim range of
+  band 5 does not reach 3.6 GHz at the preset voltage. fb leads by 600 ps
+  when the ring runs fast, so the slow tails of the start error and the
+  frequency error have opposite signs.
+* With the 600 ps lead the transistors' error stays under 72 ps from
+  cycle 20 (CI run below). A step at cycle 30 to 35 with 80 cycles after it
+  would settle inside about the present 112 cycles, but it has not been
+  run, so the agreement rows of the loop bench stay open (failure note
+  "Whole-loop release tail set by a trim at its end").
+* The model reads the model bench's committed band table at the corner and
+  no longer measures the blocks beside the transistor run, which saves
+  about 504 CPU s in the bench. The model bench compares its fresh block
+  measurement with that table, so a stale table fails there.
+* The model starts at the trim code that gives the transistors' preset
+  frequency in its table (17 for 3.624 GHz at tt), because the table reads
+  band 5 1.9% below the whole loop's ring at the same codes. It takes its
+  step at cycle 150, after its own release has settled.
 
 Every transient uses trapezoidal integration with a 5.5 ps step limit,
 50 points a cycle at 3.6 GHz, and KLU.
@@ -172,6 +174,188 @@ spur of -77.1 dBc and 25.6 mW at 3.600 GHz with icode 4. The whole run of ``.ci/
 21,593 s), against 74.4 minutes and 368 CPU minutes before. It ended SIGNOFF FAIL on iq_phase
 alone (doc/failures/iq_phase_mismatch_margin.rst), which now stands in ``signoff/pending``.
 
+The block measurement now runs once a corner. The model bench measures every band and compares
+the result with the committed band table of its corner (section Band tables of the real-number
+model notes), and the split bench reads that table in place of its own measurement near 3.6 GHz.
+That takes the split bench's 1,596 CPU s of block benches in the table above (445, 422 and 729)
+out of a CI run, which by this table puts it at about 332 CPU minutes. This is an estimate, and
+no CI run has been made since. The loop bench reads the committed tt table too, and the ten cycles still spend most of their time in the power-up. On this
+tree, ``signoff sim signoff/isarclk.toml split --corner tt`` printed every split figure of the
+CI run above to the last digit (schematic). Its settling run took 478 CPU s and its ten cycles
+2,604 CPU s, 2,270 of them before release, on a machine loaded with about 14 runs, so these CPU
+seconds are well above those of the table.
+
+Step at cycle 34
+----------------
+
+With the 600 ps lead the release settles to under 54 ps from cycle 25 at tt,
+so the step comes at cycle 34 and the run still ends 112 cycles after
+release. The run at tt (``signoff sim signoff/isarclk.toml loop --corner tt``,
+schematic) took 3,981 CPU s for 160,900 accepted points beside a CI run, and
+gave lock_error 46.4 ps over cycles 24 to 33, start_error 547 ps, a spur of
+-68.4 dBc, 25.6 mW, agree_peak 12.0% and agree_settle 7.7% (failure note
+"Whole-loop release tail set by a trim at its end").
+
+Step at cycle 60
+----------------
+
+A run at tt (``signoff sim signoff/isarclk.toml loop --corner tt``,
+schematic) with fb leading by 1.2 ns, the step at cycle 60 and 88 cycles
+after it reached the release at 144.6 ns after 606 CPU s and ended after
+5,808 CPU s for 205,590 accepted points, beside up to 14 other simulations.
+It met agree_peak (12.6%) and agree_settle (8.8%), but its lock error was
+129.6 ps, so it was not kept. The CI run with the present schedule ran at
+the same time and took 5,472 CPU s for 161,844 points, against 3,412 s for
+the same points on a quieter machine, so these CPU figures follow the load
+and the accepted points are the figure to compare.
+
+Bench costs after the crossings repairs
+---------------------------------------
+
+The design runs of this round (``signoff sim``, schematic, on a machine shared with other
+simulations) give these costs. The block measurement now runs once a corner and the loop bench
+reads the committed table, which takes about 2,100 CPU s out of a CI run. Other benches grew:
+
+* The iq bench starts from zero supplies with the real chain cell on the I pair and its band
+  search inside the transient, at 132 to 211 CPU s a run (5,065 s for the 30 samples at tt),
+  so its 32 runs take about 95 CPU minutes.
+* The mmd bench holds a 1.2 GHz case beside the 1.8 GHz one, at 774 to 998 CPU s a corner, and
+  its fast_hot_low twins add one run at fast (707 s).
+* The ring twins at fast_hot_low add one ring run at fast (647 s).
+* The loop with the step at cycle 34 took 3,981 CPU s for 160,900 points beside a CI run.
+
+With these, a CI run takes more than the 300 CPU minutes aimed at. The largest items are the
+iq samples and the ten cycles' power-up (1,185 to 1,653 CPU s at each corner), which ngspice
+cannot run at a coarser step limit within the same transient.
+
+Ten cycles from a hand-over
+---------------------------
+
+The ten cycles on transistors now run as three ngspice runs, each started from the last point of
+the one before through one ``.ic`` line a node (failure note "Power-up of the ten cycles at a
+coarse step limit"):
+
+* The power-up runs from zero supplies to 260 ns at a 20 ps step limit, with the ring held by
+  1 ohm across ``ring_p`` and ``ring_n``. Nothing switches, and the bias, pump and filter settle
+  as before.
+* The trim run releases the ring at 260 ns, counts it and trims it at 306 ns, and ends at
+  t_refine (322 ns), after its count of the trimmed ring and the reference placement.
+* The release run places the reference and releases the pump, and runs the ten cycles, at the
+  5.5 ps step limit like the trim run.
+
+The ring then runs for 36 ns before its first count instead of about 280 ns. The hand-over
+times and step limits do not depend on the ring's frequency. The runs below are
+``signoff sim signoff/isarclk.toml split --corner tt`` and ``--corner slow,fast -j 2`` on this tree
+(schematic), with the machine shared by about 18 other simulations.
+
+.. list-table:: Accepted points and CPU s of the ten cycles on transistors
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - slow
+     - fast
+   * - power-up, 20 ps, ring held
+     - 13,015, 369
+     - 13,015, 384
+     - 13,020, 479
+   * - trim run
+     - 11,289, 263
+     - 11,289, 323
+     - 11,289, 448
+   * - release run
+     - 13,029, 296
+     - 13,063, 438
+     - 13,248, 488
+   * - total
+     - 37,333, 928
+     - 37,367, 1,145
+     - 37,557, 1,414
+   * - single run (CI run above)
+     - 71,847, 1,526
+     - 72,338, 1,490
+     - 72,144, 2,025
+
+The points of every run are set by its step limit, so they hardly move with the corner. The CPU
+seconds follow the load. A CI run that went on beside these runs still had the single run, and it
+took 4,527 CPU s for 72,014 points at tt and 4,464 s for 71,691 points at slow. Against the CI run in the
+table the ten cycles take 23% to 39% less CPU time on this loaded machine, and about half the
+accepted points. The trim run saves every node for its hand-over, a raw file of about 240 MB that
+the bench deletes once it has read the last point.
+
+The figures of the ten cycles stay within their limits and near those of the single run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - cycles_count_error
+     - 0
+     - 0
+     - 0
+   * - cycles_correction_ok (charge)
+     - 1 (+101.2 fC, +93.3 before)
+     - 1 (+134.7 fC, +126.0 before)
+     - 1 (+88.7 fC, +63.2 before)
+   * - cycles_vce_max_v
+     - 1.158 V
+     - 1.090 V
+     - 1.222 V
+   * - error at the first and last edge
+     - 286 ps, 193 ps
+     - 268 ps, 236 ps
+     - 266 ps, 162 ps
+   * - trim code, ring before release
+     - 20, 3.621 GHz
+     - 8, 3.620 GHz
+     - 25, 3.619 GHz
+
+The largest VCE is at the I/Q divider's clock followers (``xqfp1`` at tt and fast, ``xqfn1`` at
+slow). The settling run of the split bench is unchanged. At tt, slow and fast it gave
+settle_lock_error 41.5, 46.5 and 34.7 ps, settle_start_error 637, 692 and 598 ps, agree_peak
+3.76%, 9.87% and 9.36%, and agree_settle 5.64%, 5.48% and 0.51%, in 677, 612 and 660 CPU s. Every
+row of the split bench is met at the three corners.
+
+Scaled by the accepted points at the CI run's cost a point, the three corners would take about 40
+CPU minutes less in a CI run. Against the CI table on this loaded machine they took about 26
+minutes less. Neither figure has been checked by a CI run.
+
+Block measurement at tt
+-----------------------
+
+The model bench at tt (``signoff sim signoff/isarclk.toml model --corner tt``, schematic) spent its
+block measurement as below, on the same loaded machine. The ring deck now keeps only the ring and
+I pair vectors after the heating run, which leaves the table exactly as it was (table_mismatch_pct
+0 against the committed tt table). Its effect on the CPU time cannot be told apart from the load
+(752.6 CPU s against 646 s in the earlier design run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU s
+   * - pump
+     - 53.6
+   * - pfd
+     - 86.9
+   * - chain
+     - 60.5
+   * - ring, heating run
+     - 47.4
+   * - ring, 46 points of every band and the trim codes
+     - 474.4
+   * - ring, -40 C and 125 C
+     - 20.6, 9.3
+   * - total
+     - 752.6
+
+The 46 ring points take two thirds of the measurement. They run on the sparse solver because of
+the KLU failures at slow (doc/failures/blocks_ring_klu_nan.rst). KLU at tt and fast would save
+about a quarter of that deck, but it was not run at those corners in this round.
+
 What follows from it
 --------------------
 
@@ -182,6 +366,41 @@ What follows from it
 * A loop run at an 11 ps step limit with 90 cycles after the step took
   3,553 CPU s for 123,260 points, but moved the lock error from 78.8 to
   95.8 ps, so the bench stays at 5.5 ps (doc/failures/loop_step_time_limit.rst).
-* ``signoff/isarclk.toml`` gives the bench 180 minutes, which such a run
-  fits on a loaded machine with about an hour to spare. The model itself
+* ``signoff/isarclk.toml`` gives the bench 180 minutes. The run with the
+  step at cycle 60 took 100 minutes of wall time on the loaded machine. The model itself
   took 0.08 CPU s on a step of the same length.
+
+Extracted ring stage
+--------------------
+
+The clean-clone CI run on commit bc276d9, the first with the extracted ring stage in every
+bench that holds the ring, took 84.1 minutes of wall time and 561 CPU minutes (user and system
+time of ``.ci/run``). Its figures of cost:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - slow
+     - fast
+   * - model: block measurement (CPU s)
+     - 1,755
+     - 1,000
+     - 928
+   * - split: settling run (CPU s, points)
+     - 511 (34,451)
+     - 554 (37,015)
+     - 587 (35,790)
+   * - split: ten cycles in three runs (CPU s)
+     - 1,254
+     - 1,189
+     - 1,460
+   * - loop (CPU s, points)
+     - 4,808 (160,723)
+     -
+     -
+
+The CPU minutes are far over the aim of 300. In that run the loop bench ran band 5, which the
+extracted stage no longer brings to 3.6 GHz, so its figures failed; the bench now presets
+band 6 and has not been run since.

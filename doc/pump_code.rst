@@ -57,52 +57,53 @@ The generated table:
      - 7
    * - 8
      - 1 (fast)
-     - 3 (tt)
-     - 3
-     - 4 (slow)
-     - 5
-     - 6
-     - 6
-     - 7
-   * - 9
-     - 1 (fast)
      - 2
      - 3 (tt)
-     - 4
-     - 5 (slow)
+     - 4 (slow)
      - 6
      - 7
-     - 8
-   * - 10
+     - 9
+     - 10
+   * - 9
      - 1
      - 2 (fast)
      - 2
      - 3 (tt)
-     - 4
      - 5 (slow)
      - 7
+     - 9
+     - 11
+   * - 10
+     - 1
+     - 1
+     - 2 (fast)
+     - 2
+     - 3 (tt)
+     - 6 (slow)
      - 8
+     - 11
    * - 11
+     - 0
      - 0
      - 1
      - 2 (fast)
      - 3
      - 3 (tt)
-     - 5
      - 7 (slow)
-     - 8
+     - 11
    * - 12
+     - 0
      - 0
      - 0
      - 1
      - 2 (fast)
      - 3
      - 4 (tt)
-     - 6
      - 9 (slow)
 
 The bandwidth of the closed form at the chosen codes, from the recorded block measurements
-(schematic, blocks bench inside the model bench at each corner):
+(blocks bench inside the model bench at each corner, on the extracted ring stage and the
+other blocks' schematics):
 
 .. list-table::
    :header-rows: 1
@@ -114,22 +115,22 @@ The bandwidth of the closed form at the chosen codes, from the recorded block me
      - 11
      - 12
    * - slow
-     - 2.99 MHz (code 4)
-     - 3.11 MHz (5)
-     - 2.87 MHz (5)
-     - 3.07 MHz (7)
-     - 3.10 MHz (9)
+     - 2.96 MHz (code 4)
+     - 3.06 MHz (5)
+     - 3.07 MHz (6)
+     - 2.99 MHz (7)
+     - 2.96 MHz (9)
    * - tt
-     - 3.18 MHz (3)
-     - 3.12 MHz (3)
-     - 3.03 MHz (3)
-     - 2.90 MHz (3)
-     - 3.06 MHz (4)
+     - 3.16 MHz (3)
+     - 3.10 MHz (3)
+     - 3.00 MHz (3)
+     - 2.87 MHz (3)
+     - 3.00 MHz (4)
    * - fast
-     - 2.93 MHz (1)
-     - 2.91 MHz (1)
+     - 2.87 MHz (1)
      - 3.09 MHz (2)
-     - 3.06 MHz (2)
+     - 3.08 MHz (2)
+     - 3.05 MHz (2)
      - 3.01 MHz (2)
 
 One code is about 12% of the current near code 4, so the rounding leaves up to about 6% of
@@ -174,10 +175,39 @@ the schematic) with the table in the logic:
 At slow the trim reaches code 63 during the temperature ramp and vctrl ends at 0.99 V, past
 the pump's measured range of 0.85 V, so the ramp row misses there for a reason the pump code does not reach.
 
-The static phase error bench (benches/pfd_cp.sp) runs the pump at code 9, the slow code at
-n = 12. At slow with 30 mismatch samples on the schematic (``signoff sim
-signoff/isarclk.toml pfd_cp --corner slow``) static_error_ps ran from -20.0 to 34.8 ps, with
-a mean of 2.5 ps and a sigma of 13.2 ps, inside the 50 ps limit.
+The static phase error bench (benches/pfd_cp.sp) runs the pump at the code that the logic picks
+at n = 12 for the corner's process: 4 at tt, 9 at ss and 2 at ff. No corner parameter names
+the process, so the deck reads the kit's oxide factor for the lv nmos, and the post script
+fails the run when the code does not match the corner. At the crossings the code follows the
+MOS process alone, although the band that the search finds there may differ.
+
+The figures below are from the schematic after the preset buffer was cut off vctrl
+(doc/failures/pump_preset_leak.rst), with the sweep of four measured cycles and the deck as it
+stands (a reset before each level and the 0.1 nS node shunt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - icode
+     - static_error_ps
+     - 0.35, 0.6, 0.85 V (ps)
+     - Run
+   * - slow, 30 samples
+     - 9
+     - -20.2 to +31.1
+     - mean +4.0, sigma 13.9
+     - ``signoff sim signoff/isarclk.toml pfd_cp --corner slow``
+   * - tt
+     - 4
+     - +20.25
+     - +20.25, +5.2, -8.6
+     - ``--corner tt --samples 0``
+
+A nominal run at fast (code 2) gave +24.0 ps (+24.0, +10.1 and -20.7 ps at the three levels)
+before the node shunt was added. Only slow is run with mismatch, because the row names slow, and
+tt and fast were not run with samples. The 30 samples take 699 CPU s of analysis in ngspice
+(about 23 s a sample).
 
 Timing and override
 -------------------

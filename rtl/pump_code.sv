@@ -8,65 +8,65 @@ module pump_code (
 );
 
     // Corners behind the table, code for 3.0 MHz as a real number:
-    //   n =  8, band 0: fast, 1.26 at 0.560 V
-    //   n =  8, band 1: tt, 2.55 at 0.563 V
-    //   n =  8, band 3: slow, 4.18 at 0.534 V
-    //   n =  9, band 0: fast, 1.27 at 0.704 V
-    //   n =  9, band 2: tt, 2.72 at 0.585 V
-    //   n =  9, band 4: slow, 4.85 at 0.553 V
-    //   n = 10, band 1: fast, 1.80 at 0.614 V
-    //   n = 10, band 3: tt, 2.96 at 0.588 V
-    //   n = 10, band 5: slow, 5.78 at 0.562 V
-    //   n = 11, band 2: fast, 1.84 at 0.607 V
-    //   n = 11, band 4: tt, 3.34 at 0.573 V
-    //   n = 11, band 6: slow, 7.08 at 0.561 V
-    //   n = 12, band 3: fast, 1.95 at 0.583 V
-    //   n = 12, band 5: tt, 3.84 at 0.546 V
-    //   n = 12, band 7: slow, 9.12 at 0.534 V
+    //   n =  8, band 0: fast, 1.33 at 0.660 V
+    //   n =  8, band 2: tt, 2.57 at 0.542 V
+    //   n =  8, band 3: slow, 4.14 at 0.635 V
+    //   n =  9, band 1: fast, 1.78 at 0.615 V
+    //   n =  9, band 3: tt, 2.73 at 0.565 V
+    //   n =  9, band 4: slow, 4.81 at 0.658 V
+    //   n = 10, band 2: fast, 1.82 at 0.629 V
+    //   n = 10, band 4: tt, 3.00 at 0.568 V
+    //   n = 10, band 5: slow, 5.72 at 0.670 V
+    //   n = 11, band 3: fast, 1.89 at 0.625 V
+    //   n = 11, band 5: tt, 3.42 at 0.554 V
+    //   n = 11, band 6: slow, 7.04 at 0.674 V
+    //   n = 12, band 4: fast, 1.98 at 0.612 V
+    //   n = 12, band 6: tt, 3.99 at 0.522 V
+    //   n = 12, band 7: slow, 9.25 at 0.658 V
 
     always_comb
         case ({n, band})
             {4'd8, 3'd0}: icode = 4'd1;
-            {4'd8, 3'd1}: icode = 4'd3;
+            {4'd8, 3'd1}: icode = 4'd2;
             {4'd8, 3'd2}: icode = 4'd3;
             {4'd8, 3'd3}: icode = 4'd4;
-            {4'd8, 3'd4}: icode = 4'd5;
-            {4'd8, 3'd5}: icode = 4'd6;
-            {4'd8, 3'd6}: icode = 4'd7;
-            {4'd8, 3'd7}: icode = 4'd7;
+            {4'd8, 3'd4}: icode = 4'd6;
+            {4'd8, 3'd5}: icode = 4'd7;
+            {4'd8, 3'd6}: icode = 4'd9;
+            {4'd8, 3'd7}: icode = 4'd10;
             {4'd9, 3'd0}: icode = 4'd1;
             {4'd9, 3'd1}: icode = 4'd2;
-            {4'd9, 3'd2}: icode = 4'd3;
-            {4'd9, 3'd3}: icode = 4'd4;
+            {4'd9, 3'd2}: icode = 4'd2;
+            {4'd9, 3'd3}: icode = 4'd3;
             {4'd9, 3'd4}: icode = 4'd5;
-            {4'd9, 3'd5}: icode = 4'd6;
-            {4'd9, 3'd6}: icode = 4'd7;
-            {4'd9, 3'd7}: icode = 4'd8;
+            {4'd9, 3'd5}: icode = 4'd7;
+            {4'd9, 3'd6}: icode = 4'd9;
+            {4'd9, 3'd7}: icode = 4'd11;
             {4'd10, 3'd0}: icode = 4'd1;
-            {4'd10, 3'd1}: icode = 4'd2;
+            {4'd10, 3'd1}: icode = 4'd1;
             {4'd10, 3'd2}: icode = 4'd2;
-            {4'd10, 3'd3}: icode = 4'd3;
-            {4'd10, 3'd4}: icode = 4'd4;
+            {4'd10, 3'd3}: icode = 4'd2;
+            {4'd10, 3'd4}: icode = 4'd3;
             {4'd10, 3'd5}: icode = 4'd6;
-            {4'd10, 3'd6}: icode = 4'd7;
-            {4'd10, 3'd7}: icode = 4'd9;
+            {4'd10, 3'd6}: icode = 4'd8;
+            {4'd10, 3'd7}: icode = 4'd11;
             {4'd11, 3'd0}: icode = 4'd0;
-            {4'd11, 3'd1}: icode = 4'd1;
-            {4'd11, 3'd2}: icode = 4'd2;
-            {4'd11, 3'd3}: icode = 4'd3;
+            {4'd11, 3'd1}: icode = 4'd0;
+            {4'd11, 3'd2}: icode = 4'd1;
+            {4'd11, 3'd3}: icode = 4'd2;
             {4'd11, 3'd4}: icode = 4'd3;
-            {4'd11, 3'd5}: icode = 4'd5;
+            {4'd11, 3'd5}: icode = 4'd3;
             {4'd11, 3'd6}: icode = 4'd7;
-            {4'd11, 3'd7}: icode = 4'd9;
+            {4'd11, 3'd7}: icode = 4'd11;
             {4'd12, 3'd0}: icode = 4'd0;
             {4'd12, 3'd1}: icode = 4'd0;
-            {4'd12, 3'd2}: icode = 4'd1;
-            {4'd12, 3'd3}: icode = 4'd2;
-            {4'd12, 3'd4}: icode = 4'd3;
-            {4'd12, 3'd5}: icode = 4'd4;
-            {4'd12, 3'd6}: icode = 4'd6;
+            {4'd12, 3'd2}: icode = 4'd0;
+            {4'd12, 3'd3}: icode = 4'd1;
+            {4'd12, 3'd4}: icode = 4'd2;
+            {4'd12, 3'd5}: icode = 4'd3;
+            {4'd12, 3'd6}: icode = 4'd4;
             {4'd12, 3'd7}: icode = 4'd9;
-            default: icode = 4'd3;
+            default: icode = 4'd2;
         endcase
 
 endmodule

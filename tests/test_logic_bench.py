@@ -236,15 +236,15 @@ def test_registers_case_wrong_read(cases):
 
 
 def test_registers_case_override_not_followed(cases):
-    text = read_case(cases, "logic_registers.log").replace("icode=11 band=5", "icode=4 band=5")
+    text = read_case(cases, "logic_registers.log").replace("icode=11 band=6", "icode=4 band=6")
     failures = logic.judge(registers_case(), logic.parse_log(text))
     assert "output icode 4 with the register set to 11" in failures
 
 
 def test_registers_case_icode_in_force_misread(cases):
-    text = read_case(cases, "logic_registers.log").replace("read 12242.109 5 69", "read 12242.109 5 5")
+    text = read_case(cases, "logic_registers.log").replace("read 12255.441 5 70", "read 12255.441 5 6")
     failures = logic.judge(registers_case(), logic.parse_log(text))
-    assert any(failure.startswith("register 5 reads 5") for failure in failures)
+    assert any(failure.startswith("register 5 reads 6,") for failure in failures)
 
 
 # PUMP CODE

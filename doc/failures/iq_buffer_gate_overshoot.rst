@@ -1,0 +1,119 @@
+Output buffer gates pulled above 2 V in the supply ramp
+=======================================================
+
+buffer_lv_overshoot read 2.04 V at tt, 1.97 V at slow and 2.09 V at fast against 1.6 V, at
+the input gates ga and gb of all four output buffers. The iq bench raises both supplies from
+zero in 1 ns. The divider's outputs follow vcc, since its tails are not biased yet, and the
+400 fF coupling capacitors carry that step onto the gates. The 20 kOhm feedback resistors
+follow with a time constant of about 8 ns, so the gates reached 1.97 V at the end of the ramp
+and stayed above 1.6 V for about 4 ns. About 1 mA flows through each coupling capacitor during
+the ramp, and whatever holds the gate down has to sink it.
+
+Attempts
+--------
+
+The first four were run by hand on a copy of the iq deck cut to its first 12 ns, at tt and
+without mismatch (schematic). The clamp devices are hv MOS or HBTs, so the lists of lv terminal
+pairs in the iq and mmd benches did not change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Largest lv voltage at tt
+   * - 1: hv nmos (10/0.45 um) from each gate to its inverter output, its gate on a 200 fF and
+       50 kOhm high-pass of vdd
+     - 1.77 V
+   * - 2: hv pmos (10/0.45 um) from each gate to its inverter output, its gate on a 50 kOhm and
+       200 fF low-pass of vdd
+     - 1.57 V
+   * - 3: hv nmos (4/0.45 um) as in 1, its gate on a node driven by 24 fF from each input and
+       held at vss by 100 kOhm
+     - 1.61 V
+   * - 4: npn13G2 from each gate to its inverter output, base on the node of attempt 3
+     - 1.20 V
+
+With vdd alone as its drive, attempt 1 had about 1 V of gate voltage, where the hv nmos carries
+about 30 uA/um. Attempt 2 only just met the limit and held the gates above 1 V for 3 ns. In
+attempt 3 the common-mode step gave the switch 1.4 V of gate drive, but the hv nmos carries
+only about 90 uA/um there, so holding the 1 mA would take a 16 um device whose gate needs
+100 fF pick-offs on the divider outputs. An HBT needs only a few microamperes of base current
+for the same collector current, so the 24 fF pick-offs are enough.
+
+Fix
+---
+
+Each buffer now has an npn13G2 from ga and from gb to vss. Both bases sit on one node (kick)
+that is driven by 24 fF from each input and held at vss by 100 kOhm. The two inputs move in
+opposite directions in operation, so kick sees only their common mode and stays at vss, where
+the npn is off with zero base-emitter voltage. The clamp pulls the gates to about 0.1 V until
+kick has decayed, about 5 ns after the ramp, and the feedback returns them to the trip point
+by 10 ns. The emitter was moved from the inverter output (attempt 4) to vss, because with the
+emitter on a1 the base-emitter junction would be reverse biased by the whole a1 swing in
+operation. No static current is added.
+
+Figures of ``signoff sim signoff/isarclk.toml iq --corner X --samples 0`` on this tree
+(schematic, no mismatch), with the figures before the change in brackets. The largest lv
+voltage is now across the balance inverter's pmos or at an output, near the supply. The band
+search at fast took another path with the new bench schedule (failure note "I/Q bench search
+read band capacitors before they were in"), which moved its ring frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - buffer_lv_overshoot (V)
+     - buffer_lv_steady (V)
+     - Ring (GHz)
+     - Phase error (deg)
+     - Duty (%)
+     - Power (mW)
+   * - tt
+     - 1.229 (2.04)
+     - 1.198
+     - 3.588 (3.589)
+     - 0.008 (0.010)
+     - 50.64 (50.39 to 50.40)
+     - 9.261 (9.234)
+   * - slow
+     - 1.170 (1.97)
+     - 1.132
+     - 3.604 (3.604)
+     - 0.023 (0.025)
+     - 49.98 to 49.99 (50.01)
+     - 8.574
+   * - fast
+     - 1.282 (2.09)
+     - 1.259
+     - 3.583 (3.610)
+     - 0.003 (0.004)
+     - 50.47 (50.37)
+     - 11.06
+
+The extra capacitance on the gates moved the duty cycle by up to 0.25 points at tt and the
+power by 0.3%. The figures before the change are those of the crossings runs and, for tt,
+of the former deck and cell run by hand and read by the same post script. Power was not
+recorded before the change at slow and fast.
+
+With a 10 ns supply ramp the coupled current is ten times smaller. On the first 30 ns of the
+iq deck run by hand at tt, the largest lv voltage of the buffers is 1.345 V without the clamp
+and 1.295 V with it, where it sits on the second stage's gates. Slower ramps were not run.
+
+The chain's own buffer has the same clamp. ``signoff sim signoff/isarclk.toml mmd --corner tt``
+on this tree gives chain_lv_overshoot 1.408 V, now inside a kit gate of cell 3, and
+chain_lv_steady 1.404 V as before (861 CPU s). The chain's other rows read zero errors, missed
+ratios and glitches at tt.
+
+The clamp taken out again
+-------------------------
+
+The same cml2cmos cell drives the divider chain's first TSPC cell. In the clean-clone CI run
+with the clamp, the mmd bench's 1.2 GHz case at the fast corner (ff, -40 C) lost fb after the
+first word change: fb toggled until 48 ns and then stayed low to the end of the run, while
+mod1 and mod2 went on toggling, so the post script found 6 fb edges where it needs 9 and the
+bench gave no figure. A hand run of that corner's deck, cut to the first 75 ns of the 1.2 GHz
+case, gave the same stall, and the same run with the clamp's two npn left out kept fb running
+(13 edges). The mmd bench at tt, the only chain run made with the clamp before, had passed.
+The clamp was taken out, so buffer_lv_overshoot is open again. A start-up clamp has to be
+shown on the chain's buffer at every corner and at 1.2 GHz before it comes back. Why the
+kick node turns the npn on in operation at -40 C has not been found.

@@ -23,7 +23,9 @@ CMOS and logic.
 The analog figures below come from the schematic (hand-written SPICE with estimated wire
 loads, doc/wire_load.rst) in ngspice, and the model figures from the real-number model
 (model/, doc/model.rst) in Icarus with the block parameters that its bench measures on the
-schematic at the same corner. Nothing is drawn or extracted yet.
+schematic at the same corner. The ring stage is drawn (layout/ring_stage.py,
+doc/ring_stage_layout.rst), and every bench that holds the ring simulates its capacitance-only
+extraction in all four positions; the other blocks are schematic.
 
 The runs are `signoff run signoff/isarclk.toml` (CI) and, for one bench at one corner,
 `signoff sim signoff/isarclk.toml BENCH --corner CORNER`, which give the same figures.
@@ -38,16 +40,16 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | trim_lsb | largest trim step | at most 0.25% | 0.189% (fast) | schematic, ring, tt slow fast |
 | trim_monotonic | smallest trim step | at least 0 | 0.090% (slow) | schematic, ring, tt slow fast |
 | ring_vce | largest VCE in the ring | at most 1.6 V | 1.07 V (fast) | schematic, ring, tt slow fast |
-| static_phase_error | offset at zero net pump charge | -50 to 50 ps | -20.0 to +34.8 ps, 30 samples (icode 9) | schematic, pfd_cp, slow |
-| iq_phase | largest deviation from 90 degrees | at most 4 deg | not met: 4.83 deg, 3 of 30 samples outside (doc/failures/iq_phase_mismatch_margin.rst) | schematic, iq (ring-driven), tt |
-| duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 49.5 to 51.0%, 30 samples | schematic, iq, tt |
-| iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.24 V (fast) | schematic, iq, tt slow fast |
-| chain_glitches | divided periods of neither ratio | 0 | 0 of 89 periods at each corner | schematic, mmd, tt slow fast |
-| lock_typical | largest phase error, ten cycles before the step | at most 100 ps | 21.8 ps | schematic, loop, tt |
-| lock_start | phase error at release | at least 500 ps | 524 ps | schematic, loop, tt |
-| ref_spur | reference spur at the ring output | at most -35 dBc | -77.1 dBc | schematic, loop, tt |
+| static_phase_error | offset at zero net pump charge | -50 to 50 ps | -20.2 to +31.1 ps, 30 samples (icode 9, the logic's code at slow) | schematic, pfd_cp, slow |
+| iq_phase | largest deviation from 90 degrees | at most 4 deg | 3.68 deg in the CI run with the buffers' clamp, 4.007 and 5.28 deg with other draws; not run since the clamp was taken out (doc/failures/iq_phase_mismatch_margin.rst) | extracted ring stage, schematic divider and buffers, iq, tt |
+| duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 49.87 to 50.98%, 30 samples | schematic, iq, tt |
+| iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.23 V (tt, 30 samples), 1.21 V (fast) | schematic, iq, tt slow fast |
+| chain_glitches | divided periods of neither ratio | 0 | 0 at each corner and at fast_hot_low (twin chain_glitches_hot_low) | schematic, mmd, tt slow fast, fast at 125 C, 1.14 V, 2.375 V |
+| lock_typical | largest phase error, ten cycles before the step | at most 100 ps | not met on the extracted stage: 372.6 ps in the CI run on commit bc276d9, where the bench's preset band 5 ended at trim 63 and 3.589 GHz; the bench now presets band 6, the band that the tables give at tt, and has not been run since (46.4 ps on the schematic before) | extracted ring stage, loop, tt |
+| lock_start | phase error at release | at least 500 ps | not met in that run: 456 ps (547 ps on the schematic before) | extracted ring stage, loop, tt |
+| ref_spur | reference spur at the ring output | at most -35 dBc | -68.4 dBc | schematic, loop, tt |
 | power | both supplies in lock, 3.6 GHz | at most 40 mW | 25.6 mW | schematic, loop, tt |
-| agree_peak, agree_settle | model against transistors on the 1 ns step | at most 20% | pending: the run ends 20 cycles after the step, before it settles (no figure printed in the latest run); a run at an 11 ps step limit gave 21.5% and 9.3% but had not converged (doc/failures/loop_step_time_limit.rst) | model and schematic, loop, tt |
+| agree_peak, agree_settle | model against transistors on the 1 ns step | at most 20% | 12.0%, 7.7% (step at cycle 34, 78 cycles after it) | model and schematic, loop, tt |
 | lock_corners, lock_corners_start | settling run, last ten cycles and start | 100 ps, 500 ps | 41.3 ps (tt), 44.8 ps (slow), 34.5 ps (fast); at least 567 ps | schematic front end with fitted oscillator, split, tt slow fast |
 | agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 3.7%, 5.4% (tt); 10.5%, 5.9% (slow); 9.4%, 1.0% (fast) | model and schematic, split, tt slow fast |
 | cycles_count, cycles_sign | ten cycles on transistors from lock | 0, 1 | 0 at every corner; sign 1 at every corner (+93.3, +126.0 and +63.2 fC) | schematic, split, tt slow fast |
@@ -63,12 +65,20 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | logic_bench, logic_cases | self-checking logic bench | 0 failures, at least 6 cases | 0 failures in 40 cases | RTL and model, logic (band tables of the block measurement at tt, slow and fast) |
 | wide_large_error (own) | wide set for a 3 ns error, fb lagging and leading | 1 | 1 at each corner | schematic, pfd_wide, tt slow fast |
 | wide_small_error (own) | wide set for a 200 ps error | 0 | 0 at each corner | schematic, pfd_wide, tt slow fast |
-| bias_startup (own) | bias settled after a 1 ns supply ramp | at most 100 ns | 42.2 ns (tt), 42.9 ns (slow), 33.2 ns (fast) | schematic, bias_ramp, tt slow fast |
+| bias_startup (own) | bias settled after a 1 ns supply ramp | at most 100 ns | 46.2 ns (tt), 56.3 ns (slow), 34.0 ns (fast) | schematic, bias_ramp, tt slow fast |
 | chain_ratios (own) | ratios 8 to 12 without a settled period | 0 | 0 at each corner | schematic, mmd, tt slow fast |
 | chain_offsets (own) | word-change offsets not exercised, of 66 | 0 | 0 at each corner | schematic, mmd, tt slow fast |
 | chain_modout_voltage (own) | first cell's converter node | at most 1.32 V | 0.87 V (fast) | schematic, mmd, tt slow fast |
 | chain_switch_gate_voltage (own) | first cell's switch-gate node | at most 1.32 V | 1.30 V (fast) | schematic, mmd, tt slow fast |
-| chain_lv_voltage (own) | any two terminals of any sg13_lv device in the chain | at most 1.32 V | not met: 1.52 V (fast) | schematic, mmd, tt slow fast |
+| chain_lv_steady (own) | level held 200 ps across any two terminals of any sg13_lv device in the chain | at most 1.32 V | not met: 1.457 V (fast), 1.380 V (tt), 1.317 V (slow), three attempts | schematic, mmd, tt slow fast |
+| chain_lv_overshoot (own) | peak across any two terminals of any sg13_lv device in the chain, ramp included | at most 1.6 V | 1.513 V (fast) | schematic, mmd, tt slow fast |
+| chain_fb4, chain_ratios_low (own) | fb/4 periods not a quarter of fb; ratios without a settled period at a 1.2 GHz input | 0, 0 | 0 at each corner and at fast_hot_low | schematic, mmd, tt slow fast, twins at fast_hot_low |
+| chain_glitches_low (own) | periods of neither ratio at a 1.2 GHz input | 0 | 0 at each corner and at fast_hot_low | schematic, mmd, tt slow fast |
+| buffer_lv_steady (own) | level held 200 ps across any lv device of the four output buffers | at most 1.32 V | 1.26 V (fast) | schematic, iq, tt slow fast |
+| buffer_lv_overshoot (own) | peak across any lv device of the four output buffers, ramp included | at most 1.6 V | not met: 2.09 V (fast), at the input gates in the 1 ns supply ramp; the start-up clamp that met it stopped the chain at fast (doc/failures/iq_buffer_gate_overshoot.rst) | schematic, iq, tt slow fast |
+| range_low_hot_low, band_overlap_hot_low (own) | range_low and band_overlap at fast_hot_low | at most 2.4 GHz, at least 8% | 2.156 GHz, 12.82% | schematic, ring, fast at 125 C, 1.14 V, 2.375 V |
+| v2i_gain (own) | V-to-I transconductance over the control range | 80 to 140 uA/V | 107.2 (tt), 90.3 (slow), 124.0 (fast) uA/V | schematic, v2i, tt slow fast |
+| band_tables (own) | largest difference of the block measurement from the committed band table | at most 0.01% | 0 at each corner after recording | schematic, model, tt slow fast |
 
 The loop, model and split figures come from the loop, model and split benches of a
 clean-clone run of `.ci/run` (the same figures as
@@ -83,10 +93,13 @@ with the band code (doc/ring_drift.rst), so at fixed codes and vctrl the ring mo
 trim from 32 to 52 with vctrl at 0.75 to 0.76 V. The logic sets the pump code from the band
 and n after the band search (doc/pump_code.rst).
 
-The loop, split, iq and pfd_cp figures come from a clean-clone run of `.ci/run` with the PTAT
-share, trim DAC and pump code in place, and the ring, ring_drift, model and logic figures from
-`signoff sim signoff/isarclk.toml BENCH --corner X` on the same tree; the model figures of that
-CI run are the same. The model bench
+The loop figures come from `signoff sim signoff/isarclk.toml loop --corner tt` with the step at
+cycle 34 (doc/loop_timing.rst). The mmd, iq, pfd_cp, v2i and crossings figures come from
+`signoff sim` runs made with the TSPC reorder, the pump's preset switches and the real chain
+cell on the I/Q divider (doc/divider_chain.rst, doc/crossings.rst), and the model and logic
+figures from `signoff sim` on the tree with the band tables recorded again. The split figures
+and the ring figures at the sign-off corners are those of the clean-clone CI run before these
+changes; the split bench now reads the committed band tables. The model bench
 at tt runs the pump at icode 4 (35.2 uA measured) with the model's gain of 2.24 GHz/V in band 5
 at 0.55 V, for a closed-loop bandwidth of 3.05 MHz with the filter as the corner gives it. In
 the model the IP locks 10.5 to 11.1 us after reset for n = 8 to 12 at tt. The trim LSB
@@ -108,9 +121,8 @@ settling run at tt (schematic PFD, pump, filter and V-to-I with the fitted oscil
 made before the model's PFD took the measured reset release, when the two agreed within 11.2%
 and 6.3%, and has not been made again.
 
-Not built yet, and listed in `signoff/pending`: the jitter budget, the drawn ring stage, the
-logic's OpenROAD flow, the logic in the transistor runs (d_cosim), the datasheet and the
-layout fault.
+Not built yet, and listed in `signoff/pending`: the jitter budget, the logic's OpenROAD flow,
+the logic in the transistor runs (d_cosim) and the datasheet.
 
 ## Control logic
 
@@ -157,13 +169,15 @@ The project needs:
   pending list.
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT`.
 - Icarus Verilog (iverilog and vvp, `-g2012`) for the logic's benches and the real-number model.
-- Python 3 with numpy (and pytest for the tests; matplotlib only for `make plots`).
+- Python 3 with numpy and the klayout module, which draws the ring stage with the kit's PCells
+  (pytest for the tests; matplotlib only for `make plots`).
 - Verilator and Yosys with read_slang, only for `make rtl-check`.
 
 ## Use
 
 ```
-make          # behavioural loop check, then the whole transistor loop at tt
+make          # behavioural loop check, the ring stage's GDS, then the whole transistor loop at tt
+make layout   # build/gds/ring_stage.gds from layout/ring_stage.py
 make test     # unit tests, then signoff run on every configuration in signoff/
 make rtl-check  # Verilator lint and Yosys synthesis of the logic
 make crossings  # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
@@ -178,11 +192,12 @@ benches run with `signoff sim signoff/isarclk.toml BENCH --corner tt`.
 | Path | What |
 |---|---|
 | ip/ | one leaf block a file; `ring.sp`, `mmd.sp` and `isarclk_core.sp` hold only instances |
+| layout/ | `ring_stage.py`, which draws the ring stage (doc/ring_stage_layout.rst) |
 | rtl/ | the control logic, one module a file, and its testbenches in rtl/tb/ |
 | model/ | the real-number model, one block a file, and its testbenches |
 | benches/ | ngspice decks and their scripts; `blocks.py` measures the model's parameters, `loop.py` runs the whole IP, `split.py` the split runs, `model.py`, `logic.py` and `reset.py` the model and logic benches |
 | measure/ | measurement code used by the benches, with tests in tests/ |
 | design/ | the behavioural loop check of the plan values |
 | doc/ | divider chain logic, model, trim LSB, design review, wire-load rule, loop timing, crossings, failures |
-| signoff/ | sign-off configuration, the locked limits and the pending list; crossings/ holds the corners of `make crossings` |
+| signoff/ | sign-off configurations (`isarclk.toml` for the IP, `ring_stage.toml` for the drawn stage), the locked limits and the pending list; crossings/ holds the corners of `make crossings` |
 | tests/ | unit tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
