@@ -110,18 +110,21 @@ while finished = 0
 
     * Both temperatures read the same window after the operating point, so the ring's early
     * self-heating and vlat settling move both readings alike. A run sized from band 0 at a floor of
-    * 1.3 GHz and 10% a band above it ends at least a period after the last counted rise.
+    * 1.0 GHz and 10% a band above it ends at least a period after the last counted rise. Band 0
+    * runs near 2.3 GHz at fast and 1.7 GHz at slow; the low floor keeps a ring that has lost its
+    * temperature compensation (1.02 GHz at slow and 125 C) inside the window, so that its
+    * drift is read rather than left unread.
     let side = 0
     while side < 2
       if side = 0
         option temp=$&temp_cold
-        let f_floor = 1.3e9
+        let f_floor = 1.0e9
         if band > 0
           let f_floor = f_cold[0] * 1.1^band
         end
       else
         option temp=$&temp_hot
-        let f_floor = 1.3e9
+        let f_floor = 1.0e9
         if band > 0
           let f_floor = f_hot[0] * 1.1^band
         end
