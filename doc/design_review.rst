@@ -320,7 +320,9 @@ A run that does not yet cover every corner says so, and its rows stand in
        (doc/ring_drift.rst, doc/failures/ring_drift_band_spread.rst).
      - ring_drift bench at tt, slow and fast (own row, at most 7%: 2.89,
        2.80 and 3.19%); the planted fault
-       tests/faults/ring_ptat_share_missing.patch (21.9% at slow); model
+       tests/faults/ring_ptat_share_missing.patch (21.9% at slow on the
+       schematic stage; 22.0% on the extracted stage once band 0's window
+       reached down to 1.0 GHz, doc/failures/ring_drift_fault_window.rst); model
        bench ramp_error at every corner (97.5, 94.3 and 1.6 ps).
    * - C10
      - The trim unit was a fixed 0.2 uA, so its step was 0.097% at slow and
