@@ -99,3 +99,11 @@ margin is still not the fifth that a mismatch figure should carry.
 That run had the buffers' start-up clamp, which has since been taken out
 (doc/failures/iq_buffer_gate_overshoot.rst), so the draws of the present tree have not been
 run and the row stays open.
+
+Without the clamp, on the extracted stage, ``signoff sim signoff/isarclk.toml iq --corner tt``
+(30 samples, extracted ring stage, schematic divider and buffers) gives 0.651 to 3.886 degrees,
+worst at sample 18, with duty cycles of 49.86 to 50.83%. iq_phase is met there with 0.11 degrees
+of margin and leaves ``signoff/pending``. Across the four sets of draws that this circuit of the
+divider and buffers has seen, its worst sample read 5.28, 4.007, 3.679 and 3.886 degrees, so the
+row is met on the present draws only; a fifth of margin (3.2 degrees) needs the buffers' and
+the latch pairs' mismatch cut, which has not been done.

@@ -41,8 +41,8 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | trim_monotonic | smallest trim step | at least 0 | 0.090% (slow) | schematic, ring, tt slow fast |
 | ring_vce | largest VCE in the ring | at most 1.6 V | 1.07 V (fast) | schematic, ring, tt slow fast |
 | static_phase_error | offset at zero net pump charge | -50 to 50 ps | -20.2 to +31.1 ps, 30 samples (icode 9, the logic's code at slow) | schematic, pfd_cp, slow |
-| iq_phase | largest deviation from 90 degrees | at most 4 deg | 3.68 deg in the CI run with the buffers' clamp, 4.007 and 5.28 deg with other draws; not run since the clamp was taken out (doc/failures/iq_phase_mismatch_margin.rst) | extracted ring stage, schematic divider and buffers, iq, tt |
-| duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 49.87 to 50.98%, 30 samples | schematic, iq, tt |
+| iq_phase | largest deviation from 90 degrees | at most 4 deg | 3.886 deg, 30 samples (0.11 deg of margin on these draws; 3.68, 4.007 and 5.28 deg with the draws of earlier circuits, doc/failures/iq_phase_mismatch_margin.rst) | extracted ring stage, schematic divider and buffers, iq, tt |
+| duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 49.86 to 50.83%, 30 samples | extracted ring stage, schematic divider and buffers, iq, tt |
 | iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.23 V (tt, 30 samples), 1.21 V (fast) | schematic, iq, tt slow fast |
 | chain_glitches | divided periods of neither ratio | 0 | 0 at each corner and at fast_hot_low (twin chain_glitches_hot_low) | schematic, mmd, tt slow fast, fast at 125 C, 1.14 V, 2.375 V |
 | lock_typical | largest phase error, ten cycles before the step | at most 100 ps | not met on the extracted stage: 372.6 ps in the CI run on commit bc276d9, where the bench's preset band 5 ended at trim 63 and 3.589 GHz; the bench now presets band 6, the band that the tables give at tt, and has not been run since (46.4 ps on the schematic before) | extracted ring stage, loop, tt |
