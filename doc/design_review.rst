@@ -382,7 +382,9 @@ A run that does not yet cover every corner says so, and its rows stand in
      - high
      - None yet. Three attempts on the buffer sizes gave no margin; a buffer
        redesign is needed (doc/failures/iq_phase_mismatch_margin.rst).
-     - iq bench at tt, 30 samples; iq_phase stands in ``signoff/pending``.
+     - iq bench at tt, 30 samples; iq_phase 3.886 deg on the extracted
+       stage without the buffers' clamp, met on these draws with 0.11 deg
+       of margin; the fifth of margin is not reached.
    * - C16
      - At ff and 125 C the TSPC first stages of tspc_div23 and tspc_div4, with
        the clocked pmos at vdd and the data pmos below it, shared the stack
@@ -450,7 +452,8 @@ A run that does not yet cover every corner says so, and its rows stand in
      - The real cml_div23 is on the I pair and the bench starts from zero
        supplies (doc/failures/iq_zero_supply_search.rst). The dummy cancels
        the load to 0.01 deg without mismatch.
-     - iq bench at tt with 30 samples: iq_phase 5.28 deg, pending
+     - iq bench at tt with 30 samples: iq_phase 5.28 deg on the schematic
+       stage, 3.886 deg on the extracted stage
        (doc/failures/iq_phase_mismatch_margin.rst).
    * - C23
      - The split, loop and logic benches used block parameters that no
