@@ -69,12 +69,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-* A 10 pS shunt on every node lets the bias block's operating point converge at slow (ss, 125 C,
-* low supplies): 1 pS left four trim codes without one on the schematic stage and trim code 60 of
-* band 7 on the extracted stage (doc/failures/ring_bench_operating_point.rst). 10 pS at 1 V is
-* 10 pA against the bias block's 18 uA branches; trim code 60 at slow reads 3.60116 GHz with it and
-* 3.60122 GHz with 1 pS and reltol 1e-4 instead.
-option rshunt=1e11
+* A 100 pS shunt on every node lets the bias block's operating point converge at slow (ss,
+* 125 C, low supplies) at every band, vctrl and trim code of the run list. 1 pS and 10 pS each
+* left a run without one on the extracted stage (doc/failures/ring_bench_operating_point.rst).
+* 100 pS at 1 V is 100 pA, against the bias block's 18 uA branches and a 0.2 uA trim unit.
+option rshunt=1e10
 let vdd_level = @vvdd[dc]
 let settle = 1n
 let hold = 18n
