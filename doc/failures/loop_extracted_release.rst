@@ -1,0 +1,78 @@
+Whole-loop release on the extracted stage
+=========================================
+
+On the schematic stage the loop bench at tt ended its trim at code 0 with
+the ring 0.68% fast, placed fb 600 ps early, and met lock_typical (46.4 ps),
+lock_start (547 ps), agree_peak (12.0%) and agree_settle (7.7%). On the
+extracted stage it misses them.
+
+Runs
+----
+
+* The clean-clone CI run of the first extracted-stage tree (bench preset
+  band 5; it still had the buffers' start-up clamp): band 5, trim 63, ring
+  at 3.589 GHz in preset, lock_typical 372.6 ps, lock_start 456 ps, no
+  agreement figures.
+* ``signoff sim signoff/isarclk.toml loop --corner tt`` with the bench
+  preset at band 6 (extracted stage, the other blocks schematic, 5,264 CPU s,
+  161,057 points): the ring ran at 3.833 GHz in band 6 at power-up, the run
+  moved it to band 5 (3.6 GHz lies 6.5% below band 6 and 4.2% above band 5
+  in log scale), the trim went to 63 and the ring read 3.591 GHz in preset.
+  lock_typical 367.5 ps, lock_start 447.4 ps, ref_spur -58.3 dBc, power
+  25.8 mW, no agreement figures.
+
+What the second run shows
+-------------------------
+
+At 0.6 V the trim range of band 5 ends at about 3.59 GHz and that of band 6
+starts at about 3.66 GHz, so no code puts the preset ring within a trim step
+of 3.6 GHz at tt on the extracted stage. The ring, read in 4 ns windows of
+the written waveform with vctrl held near 0.594 V, was still settling after
+the last trim change at 112 ns: 3.582, 3.586, 3.592, 3.595, 3.597, 3.599 GHz
+at 112 to 136 ns, about a 10 ns time constant, so the preset count (118 to
+128 ns) read it 0.25% slow when it ran at about 3.600 GHz at release.
+
+The bench therefore placed fb late, and held the lag to 447 ps under its
+500 ps cap. The phase error at each reference edge after release (fb minus
+ref, ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - 0
+     - 4
+     - 8
+     - 12
+     - 13
+     - 16
+     - 20
+     - 24
+     - 28
+     - 32
+   * - Error
+     - 447
+     - 425
+     - 261
+     - 45
+     - -5
+     - -138
+     - -233
+     - -323
+     - -357
+     - -367
+
+vctrl rose from 0.594 to 0.609 V by edge 9 and came back to 0.594 V by
+edge 33, where the ring ran at 3.6007 GHz. The error crossed zero at edge 13
+and went on to -367 ps, far beyond the 21% overshoot of the small-signal
+loop at tt, so the lag start drives the loop outside its small-signal
+response. The cause of that (the PFD's handling of a late fb near its reset
+release, or the pump at its limits) has not been found.
+
+Status
+------
+
+lock_typical, lock_start, agree_peak and agree_settle stand in
+``signoff/pending`` with these figures. A start with fb leading whichever
+way the preset ring errs, and a trim settling time long enough for the
+10 ns tail, are the next attempts; neither has been run to its end.
