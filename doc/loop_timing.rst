@@ -373,8 +373,8 @@ What follows from it
 Extracted ring stage
 --------------------
 
-The clean-clone CI run on commit bc276d9, the first with the extracted ring stage in every
-bench that holds the ring, took 84.1 minutes of wall time and 561 CPU minutes (user and system
+The first clean-clone CI run with the extracted ring stage in every bench that holds the ring
+(a tree that still had the buffers' start-up clamp), took 84.1 minutes of wall time and 561 CPU minutes (user and system
 time of ``.ci/run``). Its figures of cost:
 
 .. list-table::

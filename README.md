@@ -45,11 +45,11 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 49.86 to 50.83%, 30 samples | extracted ring stage, schematic divider and buffers, iq, tt |
 | iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.23 V (tt, 30 samples), 1.21 V (fast) | schematic, iq, tt slow fast |
 | chain_glitches | divided periods of neither ratio | 0 | 0 at each corner and at fast_hot_low (twin chain_glitches_hot_low) | schematic, mmd, tt slow fast, fast at 125 C, 1.14 V, 2.375 V |
-| lock_typical | largest phase error, ten cycles before the step | at most 100 ps | not met on the extracted stage: 372.6 ps in the CI run on commit bc276d9, where the bench's preset band 5 ended at trim 63 and 3.589 GHz; the bench now presets band 6, the band that the tables give at tt, and has not been run since (46.4 ps on the schematic before) | extracted ring stage, loop, tt |
-| lock_start | phase error at release | at least 500 ps | not met in that run: 456 ps (547 ps on the schematic before) | extracted ring stage, loop, tt |
-| ref_spur | reference spur at the ring output | at most -35 dBc | -68.4 dBc | schematic, loop, tt |
-| power | both supplies in lock, 3.6 GHz | at most 40 mW | 25.6 mW | schematic, loop, tt |
-| agree_peak, agree_settle | model against transistors on the 1 ns step | at most 20% | 12.0%, 7.7% (step at cycle 34, 78 cycles after it) | model and schematic, loop, tt |
+| lock_typical | largest phase error, ten cycles before the step | at most 100 ps | not met on the extracted stage: 367.5 ps; the run ends in band 5 at trim 63 with the ring 0.25% slow in preset and places fb late (doc/failures/loop_extracted_release.rst); 46.4 ps on the schematic stage | extracted ring stage, loop, tt |
+| lock_start | phase error at release | at least 500 ps | not met: 447.4 ps in the same run (547 ps on the schematic stage) | extracted ring stage, loop, tt |
+| ref_spur | reference spur at the ring output | at most -35 dBc | -58.3 dBc | extracted ring stage, loop, tt |
+| power | both supplies in lock, 3.6 GHz | at most 40 mW | 25.8 mW | extracted ring stage, loop, tt |
+| agree_peak, agree_settle | model against transistors on the 1 ns step | at most 20% | not printed on the extracted stage, since the release does not settle before the step; 12.0%, 7.7% on the schematic stage | model and extracted ring stage, loop, tt |
 | lock_corners, lock_corners_start | settling run, last ten cycles and start | 100 ps, 500 ps | 41.3 ps (tt), 44.8 ps (slow), 34.5 ps (fast); at least 567 ps | schematic front end with fitted oscillator, split, tt slow fast |
 | agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 3.7%, 5.4% (tt); 10.5%, 5.9% (slow); 9.4%, 1.0% (fast) | model and schematic, split, tt slow fast |
 | cycles_count, cycles_sign | ten cycles on transistors from lock | 0, 1 | 0 at every corner; sign 1 at every corner (+93.3, +126.0 and +63.2 fC) | schematic, split, tt slow fast |
