@@ -6,7 +6,7 @@ it and read only the requirements and the plan. A second reading of the plan
 added four cases (S1 to S4). Each finding below is a failing case worked by
 hand, with its severity, the fix taken into the design, and the test or run
 that covers it. Cases L1 to L8 come from the review of the first whole loop,
-C1 to C33 from the runs at every corner and at the crossings that followed, and D1 to D4
+C1 to C33 from the runs at every corner and at the crossings that followed, and D1 to D6
 from the drawn ring stage.
 A run that does not yet cover every corner says so, and its rows stand in
 ``signoff/pending``.
@@ -601,3 +601,22 @@ A run that does not yet cover every corner says so, and its rows stand in
      - The HBTs are the kit's npn13G2 cell from sg13g2_pr.gds, copied into
        the layout by layout/ring_stage.py.
      - drc of signoff/ring_stage.toml (zero errors).
+   * - D5
+     - On the extracted stage the ring bench at slow found no operating
+       point in one run of its list (band 7, trim 60, and with a 10 pS
+       shunt band 3 at 0.85 V), and every ring row at slow went unread.
+     - high
+     - Every node of the ring bench carries 100 pS (option rshunt=1e10),
+       chosen by an operating-point screen of all 88 settings of the run
+       list at slow, tt, fast and fast_hot_low
+       (doc/failures/ring_bench_operating_point.rst).
+     - ring bench at tt, slow and fast and the fast_hot_low twins.
+   * - D6
+     - At tt on the extracted stage 3.6 GHz lies between the trim ranges of
+       bands 5 and 6 at the preset vctrl. The loop bench ends in band 5 at
+       trim 63 with the ring read 0.25% slow while its trim still settles,
+       places fb late, and the release swings to -367 ps by the step.
+     - high
+     - None yet (doc/failures/loop_extracted_release.rst).
+     - loop bench at tt: lock_typical 367.5 ps, lock_start 447.4 ps, no
+       agreement figures; the four rows stand in ``signoff/pending``.
