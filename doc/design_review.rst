@@ -617,6 +617,7 @@ A run that does not yet cover every corner says so, and its rows stand in
        trim 63 with the ring read 0.25% slow while its trim still settles,
        places fb late, and the release swings to -367 ps by the step.
      - high
-     - None yet (doc/failures/loop_extracted_release.rst).
+     - None yet; placing fb early (third run) gave 232.3 ps
+       (doc/failures/loop_extracted_release.rst).
      - loop bench at tt: lock_typical 367.5 ps, lock_start 447.4 ps, no
        agreement figures; the four rows stand in ``signoff/pending``.

@@ -404,3 +404,46 @@ time of ``.ci/run``). Its figures of cost:
 The CPU minutes are far over the aim of 300. In that run the loop bench ran band 5, which the
 extracted stage no longer brings to 3.6 GHz, so its figures failed; the bench now presets
 band 6 and has not been run since.
+
+Clean-clone CI run on the extracted stage without the clamp
+-----------------------------------------------------------
+
+The clean-clone run of ``.ci/run`` with an empty HOME on the tree with the extracted ring stage,
+the buffers' start-up clamp taken out, the loop bench preset at band 6 and the ring bench's
+100 pS node shunt ended SIGNOFF OPEN for isarclk (every failed row in ``signoff/pending``) and
+SIGNOFF PASS for ring_stage. It took 92.2 minutes of wall time and 558 CPU minutes (33,490 s of
+user and system time), with one whole-loop design run (5,203 CPU s) on the same machine beside
+it, so the wall time is above the 90 minutes aimed at and an idle machine should take less. The
+CPU seconds of the transistor runs as the benches printed them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - slow
+     - fast
+   * - model: block measurement
+     - 1,877
+     - 959
+     - 828
+   * - model: the model's runs
+     - 45
+     - 40
+     - 37
+   * - split: settling run
+     - 526
+     - 567
+     - 582
+   * - split: ten cycles (power-up, trim, release)
+     - 1,316 (396, 394, 526)
+     - 1,315 (374, 391, 550)
+     - 1,694 (504, 520, 670)
+   * - loop
+     - 5,135
+     -
+     -
+
+The loop bench, the critical path, took 5,135 CPU s, about 86 minutes on its own core. The CPU minutes are still
+far above the 300 aimed at; the largest items are the loop, the 31 iq runs and the block
+measurement at tt.

@@ -69,10 +69,23 @@ loop at tt, so the lag start drives the loop outside its small-signal
 response. The cause of that (the PFD's handling of a late fb near its reset
 release, or the pump at its limits) has not been found.
 
+Third run: fb placed early
+--------------------------
+
+A copy of the bench in which fb is placed 600 ps early whichever way the
+preset ring errs (``signoff sim signoff/isarclk.toml loop --corner tt``,
+extracted stage, 5,203 CPU s, 161,260 points, beside a CI run) ended in the
+same band, trim and preset frequency. It gave lock_start 653.5 ps (met),
+lock_typical 232.3 ps (not met), ref_spur -64.6 dBc, 25.8 mW and no
+agreement figures. The lead halves the error before the step but does not
+bring it under 100 ps, so the change was not taken into the bench.
+
 Status
 ------
 
 lock_typical, lock_start, agree_peak and agree_settle stand in
-``signoff/pending`` with these figures. A start with fb leading whichever
-way the preset ring errs, and a trim settling time long enough for the
-10 ns tail, are the next attempts; neither has been run to its end.
+``signoff/pending`` with these figures, after three recorded runs. The next
+step is in the preset rather than in the placement: a trim settling time
+long enough for the 10 ns tail, so that the preset count reads the ring as it
+runs at release, and a preset vctrl or band choice that puts the ring within
+a trim step of 3.6 GHz.

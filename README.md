@@ -20,12 +20,12 @@ CMOS and logic.
 
 ## Results
 
-The analog figures below come from the schematic (hand-written SPICE with estimated wire
-loads, doc/wire_load.rst) in ngspice, and the model figures from the real-number model
-(model/, doc/model.rst) in Icarus with the block parameters that its bench measures on the
-schematic at the same corner. The ring stage is drawn (layout/ring_stage.py,
-doc/ring_stage_layout.rst), and every bench that holds the ring simulates its capacitance-only
-extraction in all four positions; the other blocks are schematic.
+The analog figures below come from ngspice runs in which the ring stage is drawn
+(layout/ring_stage.py, doc/ring_stage_layout.rst) and simulated from its capacitance-only
+extraction in all four positions of every bench that holds the ring; the other blocks are the
+hand-written SPICE schematics, with the route between ring stages estimated in its own leaf
+(doc/wire_load.rst). The model figures come from the real-number model (model/, doc/model.rst)
+in Icarus with the block parameters that its bench measures on that netlist at the same corner.
 
 The runs are `signoff run signoff/isarclk.toml` (CI) and, for one bench at one corner,
 `signoff sim signoff/isarclk.toml BENCH --corner CORNER`, which give the same figures.
@@ -34,33 +34,33 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 
 | Row | Figure | Limit | Result | Source, bench, corners |
 |---|---|---|---|---|
-| range_low | lowest band at 0.35 V | at most 2.4 GHz | 2.01 GHz (fast) | schematic, ring, tt slow fast |
-| range_high | highest band at 0.85 V | at least 3.6 GHz | 4.06 GHz (slow) | schematic, ring, tt slow fast |
-| band_overlap | smallest overlap of neighbouring bands | at least 8% | 13.1% (slow) | schematic, ring, tt slow fast |
-| trim_lsb | largest trim step | at most 0.25% | 0.189% (fast) | schematic, ring, tt slow fast |
-| trim_monotonic | smallest trim step | at least 0 | 0.090% (slow) | schematic, ring, tt slow fast |
-| ring_vce | largest VCE in the ring | at most 1.6 V | 1.07 V (fast) | schematic, ring, tt slow fast |
+| range_low | lowest band at 0.35 V | at most 2.4 GHz | 1.594 (tt), 1.386 (slow), 1.855 GHz (fast) | extracted ring stage, ring, tt slow fast |
+| range_high | highest band at 0.85 V | at least 3.6 GHz | 4.707 (tt), 3.876 (slow, 7.7% of margin), 5.584 GHz (fast) | extracted ring stage, ring, tt slow fast |
+| band_overlap | smallest overlap of neighbouring bands | at least 8% | 19.3% (tt), 14.0% (slow), 24.9% (fast) | extracted ring stage, ring, tt slow fast |
+| trim_lsb | largest trim step | at most 0.25% | 0.152% (tt), 0.105% (slow), 0.190% (fast) | extracted ring stage, ring, tt slow fast |
+| trim_monotonic | smallest trim step | at least 0 | 0.139% (tt), 0.096% (slow), 0.178% (fast) | extracted ring stage, ring, tt slow fast |
+| ring_vce | largest VCE in the ring | at most 1.6 V | 1.01 (tt), 0.92 (slow), 1.07 V (fast) | extracted ring stage, ring, tt slow fast |
 | static_phase_error | offset at zero net pump charge | -50 to 50 ps | -20.2 to +31.1 ps, 30 samples (icode 9, the logic's code at slow) | schematic, pfd_cp, slow |
 | iq_phase | largest deviation from 90 degrees | at most 4 deg | 3.886 deg, 30 samples (0.11 deg of margin on these draws; 3.68, 4.007 and 5.28 deg with the draws of earlier circuits, doc/failures/iq_phase_mismatch_margin.rst) | extracted ring stage, schematic divider and buffers, iq, tt |
 | duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 49.86 to 50.83%, 30 samples | extracted ring stage, schematic divider and buffers, iq, tt |
-| iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.23 V (tt, 30 samples), 1.21 V (fast) | schematic, iq, tt slow fast |
+| iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.19 V (tt, 30 samples), 1.16 V (slow), 1.21 V (fast) | extracted ring stage, schematic divider, iq, tt slow fast |
 | chain_glitches | divided periods of neither ratio | 0 | 0 at each corner and at fast_hot_low (twin chain_glitches_hot_low) | schematic, mmd, tt slow fast, fast at 125 C, 1.14 V, 2.375 V |
-| lock_typical | largest phase error, ten cycles before the step | at most 100 ps | not met on the extracted stage: 367.5 ps; the run ends in band 5 at trim 63 with the ring 0.25% slow in preset and places fb late (doc/failures/loop_extracted_release.rst); 46.4 ps on the schematic stage | extracted ring stage, loop, tt |
-| lock_start | phase error at release | at least 500 ps | not met: 447.4 ps in the same run (547 ps on the schematic stage) | extracted ring stage, loop, tt |
+| lock_typical | largest phase error, ten cycles before the step | at most 100 ps | not met on the extracted stage: 367.5 ps; the run ends in band 5 at trim 63 with the ring read 0.25% slow in preset and places fb late; a start with fb leading gave 232.3 ps (doc/failures/loop_extracted_release.rst); 46.4 ps on the schematic stage | extracted ring stage, loop, tt |
+| lock_start | phase error at release | at least 500 ps | not met: 447.4 ps (653.5 ps in the run with fb leading; 547 ps on the schematic stage) | extracted ring stage, loop, tt |
 | ref_spur | reference spur at the ring output | at most -35 dBc | -58.3 dBc | extracted ring stage, loop, tt |
 | power | both supplies in lock, 3.6 GHz | at most 40 mW | 25.8 mW | extracted ring stage, loop, tt |
 | agree_peak, agree_settle | model against transistors on the 1 ns step | at most 20% | not printed on the extracted stage, since the release does not settle before the step; 12.0%, 7.7% on the schematic stage | model and extracted ring stage, loop, tt |
-| lock_corners, lock_corners_start | settling run, last ten cycles and start | 100 ps, 500 ps | 41.3 ps (tt), 44.8 ps (slow), 34.5 ps (fast); at least 567 ps | schematic front end with fitted oscillator, split, tt slow fast |
-| agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 3.7%, 5.4% (tt); 10.5%, 5.9% (slow); 9.4%, 1.0% (fast) | model and schematic, split, tt slow fast |
-| cycles_count, cycles_sign | ten cycles on transistors from lock | 0, 1 | 0 at every corner; sign 1 at every corner (+93.3, +126.0 and +63.2 fC) | schematic, split, tt slow fast |
-| loop_vce | largest VCE in the whole IP | at most 1.6 V | 1.158 V (tt), 1.090 V (slow), 1.222 V (fast) | schematic, split, tt slow fast |
-| lock_time | reset to lock, worst of n = 8 to 12 | at most 20 us | 11.1 us (tt), 11.1 us (slow), 11.1 us (fast) | model, model, tt slow fast |
-| ramp_slips, ramp_error | -40 to 125 C over 1 ms | 0, at most 200 ps | 0 at every corner; 97.5 ps (tt), 94.3 ps (slow), 1.6 ps (fast) | model, model, tt slow fast |
+| lock_corners, lock_corners_start | settling run, last ten cycles and start | 100 ps, 500 ps | 43.2 ps (tt), 45.7 ps (slow), 33.5 ps (fast); 653.8, 517.2 and 591.6 ps | schematic front end with fitted oscillator, split, tt slow fast |
+| agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 3.8%, 9.4% (tt); 5.7%, 14.5% (slow); 10.6%, 0.06% (fast) | model and schematic front end, split, tt slow fast |
+| cycles_count, cycles_sign | ten cycles on transistors from lock | 0, 1 | 0 and 1 at every corner | extracted ring stage, split, tt slow fast |
+| loop_vce | largest VCE in the whole IP | at most 1.6 V | 1.160 V (tt), 1.087 V (slow), 1.222 V (fast) | extracted ring stage, split, tt slow fast |
+| lock_time | reset to lock, worst of n = 8 to 12 | at most 20 us | 11.12 us (tt), 11.10 us (slow), 11.06 us (fast) | model, model, tt slow fast |
+| ramp_slips, ramp_error | -40 to 125 C over 1 ms | 0, at most 200 ps | 0 at every corner; 95.8 ps (tt), 75.9 ps (slow), 113.8 ps (fast) | model, model, tt slow fast |
 | ratio_glitches | periods of neither ratio across changes of n | 0 | 0 at every corner (6835, 6430 and 7151 periods) | model, model, tt slow fast |
-| bandwidth | closed loop at n = 12 | 2.7 to 3.3 MHz | 3.05 MHz (59.3 deg), icode 4 in band 5 | model, model, tt |
-| bandwidth_corners | closed loop at n = 12 | 2.4 to 3.6 MHz | 3.05 MHz (tt, icode 4), 2.98 MHz (slow, icode 9), 3.02 MHz (fast, icode 2) | model, model, tt slow fast |
+| bandwidth | closed loop at n = 12 | 2.7 to 3.3 MHz | 3.00 MHz | model, model, tt |
+| bandwidth_corners | closed loop at n = 12 | 2.4 to 3.6 MHz | 3.00 MHz (tt), 2.96 MHz (slow), 3.01 MHz (fast) | model, model, tt slow fast |
 | model_range (own) | model evaluations outside the measured vctrl range | 0 | 0 at every corner | model, model, tt slow fast |
-| ring_drift (own) | ring from -40 to 125 C at 0.6 V and trim 32, bands 0, 7 and nearest 3.6 GHz | at most 7% | 2.89% (tt), 2.80% (slow), 3.19% (fast) | schematic, ring_drift, tt slow fast |
+| ring_drift (own) | ring from -40 to 125 C at 0.6 V and trim 32, bands 0, 7 and nearest 3.6 GHz | at most 7% | 2.39% (tt), 2.54% (slow), 2.48% (fast) | extracted ring stage, ring_drift, tt slow fast |
 | reset_test | outputs unknown after reset | 0 | 0 of 34 bits | RTL, reset (Icarus) |
 | logic_bench, logic_cases | self-checking logic bench | 0 failures, at least 6 cases | 0 failures in 40 cases | RTL and model, logic (band tables of the block measurement at tt, slow and fast) |
 | wide_large_error (own) | wide set for a 3 ns error, fb lagging and leading | 1 | 1 at each corner | schematic, pfd_wide, tt slow fast |
@@ -74,39 +74,25 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | chain_lv_overshoot (own) | peak across any two terminals of any sg13_lv device in the chain, ramp included | at most 1.6 V | 1.513 V (fast) | schematic, mmd, tt slow fast |
 | chain_fb4, chain_ratios_low (own) | fb/4 periods not a quarter of fb; ratios without a settled period at a 1.2 GHz input | 0, 0 | 0 at each corner and at fast_hot_low | schematic, mmd, tt slow fast, twins at fast_hot_low |
 | chain_glitches_low (own) | periods of neither ratio at a 1.2 GHz input | 0 | 0 at each corner and at fast_hot_low | schematic, mmd, tt slow fast |
-| buffer_lv_steady (own) | level held 200 ps across any lv device of the four output buffers | at most 1.32 V | 1.26 V (fast) | schematic, iq, tt slow fast |
-| buffer_lv_overshoot (own) | peak across any lv device of the four output buffers, ramp included | at most 1.6 V | not met: 2.09 V (fast), at the input gates in the 1 ns supply ramp; the start-up clamp that met it stopped the chain at fast (doc/failures/iq_buffer_gate_overshoot.rst) | schematic, iq, tt slow fast |
-| range_low_hot_low, band_overlap_hot_low (own) | range_low and band_overlap at fast_hot_low | at most 2.4 GHz, at least 8% | 2.156 GHz, 12.82% | schematic, ring, fast at 125 C, 1.14 V, 2.375 V |
+| buffer_lv_steady (own) | level held 200 ps across any lv device of the four output buffers | at most 1.32 V | 1.20 V (tt), 1.13 V (slow), 1.26 V (fast) | schematic, iq, tt slow fast |
+| buffer_lv_overshoot (own) | peak across any lv device of the four output buffers, ramp included | at most 1.6 V | not met: 2.04 V (tt), 1.97 V (slow), 2.09 V (fast), at the input gates in the 1 ns supply ramp; the start-up clamp that met it stopped the chain at fast (doc/failures/iq_buffer_gate_overshoot.rst) | schematic, iq, tt slow fast |
+| range_low_hot_low, band_overlap_hot_low (own) | range_low and band_overlap at fast_hot_low | at most 2.4 GHz, at least 8% | 1.976 GHz, 14.29% | extracted ring stage, ring, fast at 125 C, 1.14 V, 2.375 V |
 | v2i_gain (own) | V-to-I transconductance over the control range | 80 to 140 uA/V | 107.2 (tt), 90.3 (slow), 124.0 (fast) uA/V | schematic, v2i, tt slow fast |
 | band_tables (own) | largest difference of the block measurement from the committed band table | at most 0.01% | 0 at each corner after recording | schematic, model, tt slow fast |
 
-The loop, model and split figures come from the loop, model and split benches of a
-clean-clone run of `.ci/run` (the same figures as
-`signoff sim signoff/isarclk.toml model --corner X`), all on the schematic as it stands. The
-split bench's settling run keeps the PFD, pump, filter, window comparator, V-to-I and bias on
-transistors and replaces the ring and dividers with an XSPICE oscillator fitted to the block
-measurement, as the specification allows for that run. At fast band 0 runs at 2.46 GHz at
-the preset, 1.7 counts above n = 8, because its band capacitor is larger than the others
-(doc/design_review.rst, C5). The ring's control current carries a PTAT share that grows
-with the band code (doc/ring_drift.rst), so at fixed codes and vctrl the ring moves by 2.8 to
-3.2% at most from -40 to 125 C, and in the temperature ramp at slow the drift tracker steps the
-trim from 32 to 52 with vctrl at 0.75 to 0.76 V. The logic sets the pump code from the band
-and n after the band search (doc/pump_code.rst).
-
-The loop figures come from `signoff sim signoff/isarclk.toml loop --corner tt` with the step at
-cycle 34 (doc/loop_timing.rst). The mmd, iq, pfd_cp, v2i and crossings figures come from
-`signoff sim` runs made with the TSPC reorder, the pump's preset switches and the real chain
-cell on the I/Q divider (doc/divider_chain.rst, doc/crossings.rst), and the model and logic
-figures from `signoff sim` on the tree with the band tables recorded again. The split figures
-and the ring figures at the sign-off corners are those of the clean-clone CI run before these
-changes; the split bench now reads the committed band tables. The model bench
-at tt runs the pump at icode 4 (35.2 uA measured) with the model's gain of 2.24 GHz/V in band 5
-at 0.55 V, for a closed-loop bandwidth of 3.05 MHz with the filter as the corner gives it. In
-the model the IP locks 10.5 to 11.1 us after reset for n = 8 to 12 at tt. The trim LSB
-that the whole-loop bench measures in the running ring reads low because the trim DAC's
-latch-tail node settles over about 5 ns (doc/trim_lsb.rst). The ring bench feeds the ring from
-the bias block itself, as the loop does; its earlier ideal 20 uA stand-ins with 1 Mohm beside
-them ran every flat current about 8% high, and at slow 19% above the bias block's 18.2 uA.
+Every figure in the table comes from the clean-clone run of `.ci/run` with an empty HOME on
+this tree (signoff run signoff/isarclk.toml, SIGNOFF OPEN with every open row in
+`signoff/pending`), except the lock_typical and lock_start figures of the run with fb leading,
+which is a `signoff sim signoff/isarclk.toml loop --corner tt` run of a changed bench that is
+not in the tree. `signoff run signoff/ring_stage.toml` in the same run ended SIGNOFF PASS: DRC
+zero, LVS match, capacitance-only extraction and stage_fmax at every corner.
+The split bench's settling run keeps the PFD, pump, filter, window comparator, V-to-I and bias
+on transistors and replaces the ring and dividers with an XSPICE oscillator fitted to the block
+measurement, as the specification allows for that run. The ring's control current carries a
+PTAT share that grows with the band code (doc/ring_drift.rst), and the logic sets the pump code
+from the band and n after the band search (doc/pump_code.rst). On the extracted stage at tt,
+3.6 GHz lies between the trim ranges of bands 5 and 6 at the preset vctrl, and the whole loop
+does not settle its release before the step (doc/failures/loop_extracted_release.rst).
 
 ![Ring tuning at tt](doc/plots/ring_tuning_tt.png)
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
@@ -114,12 +100,15 @@ them ran every flat current about 8% high, and at slow 19% above the bias block'
 ![Model against the split bench's settling run on the 1 ns step at tt](doc/plots/model_step_tt.png)
 
 The lock transient plot is from the first loop run, and the ring tuning plot was made before
-the PTAT share and the new trim DAC. The model's lock from reset uses the
-block parameters of the model bench at tt, and its band search runs through bands 4, 6, 5, 4
-and 5 before lock at 11.1 us. The step plot compares the model with the split bench's
-settling run at tt (schematic PFD, pump, filter and V-to-I with the fitted oscillator); it was
-made before the model's PFD took the measured reset release, when the two agreed within 11.2%
-and 6.3%, and has not been made again.
+the PTAT share and the new trim DAC; both are of the schematic stage and have not been made
+again on the extracted one. The model's lock from reset was made with the block parameters of
+an earlier model bench at tt (schematic stage), when its band search ran through bands 4, 6, 5,
+4 and 5 before lock at 11.1 us. The step plot compares the model with the split bench's settling
+run at tt (schematic PFD, pump, filter and V-to-I with the fitted oscillator); it was made before
+the model's PFD took the measured reset release, when the two agreed within 11.2% and 6.3%, and
+has not been made again. The layout plot is of the drawn ring stage.
+
+![Ring stage layout](doc/plots/ring_stage_layout.png)
 
 Not built yet, and listed in `signoff/pending`: the jitter budget, the logic's OpenROAD flow,
 the logic in the transistor runs (d_cosim) and the datasheet.
