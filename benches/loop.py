@@ -3,8 +3,6 @@
 import os
 import pathlib
 import re
-import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -14,7 +12,7 @@ BENCHES = ROOT / "benches"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
 from measure import agree, clock, power, spectrum, waves  # noqa: E402
-from spice_run import BenchError, deck_params, kit_cells, printed, run_cost, run_deck, settings, simulate  # noqa: E402
+from spice_run import BenchError, child_cpu_s, deck_params, kit_cells, printed, run_cost, run_deck, settings, simulate  # noqa: E402
 
 DECK = BENCHES / "loop.sp"
 CONTROL = BENCHES / "loop_control.sp"
@@ -201,12 +199,6 @@ def model_agreement(folder, env, scenario, ref, errors, params=None, step=None):
     if "cpu_s" in result:
         values["model_run_cpu_s"] = float(result["cpu_s"])
     return values
-
-
-def child_cpu_s():
-    """CPU seconds of every finished child process so far (ngspice, Icarus)."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # SLICE

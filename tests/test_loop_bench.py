@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
+import spice_run  # noqa: E402
 
 VDD = 1.2
 T = loop.T_REF
@@ -286,8 +287,8 @@ def fake_ngspice(monkeypatch, printed, status=0, cpu=(0.75, 0.25)):
         return Process()
 
     usage = resource.struct_rusage(cpu + (0,) * 14)
-    monkeypatch.setattr(loop.subprocess, "Popen", fake_popen)
-    monkeypatch.setattr(loop.os, "wait4", lambda pid, options: (pid, status, usage))
+    monkeypatch.setattr(spice_run.subprocess, "Popen", fake_popen)
+    monkeypatch.setattr(spice_run.os, "wait4", lambda pid, options: (pid, status, usage))
 
 
 def test_clean_run_gives_its_own_cpu_time(tmp_path, monkeypatch):

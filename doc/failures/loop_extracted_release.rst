@@ -77,7 +77,7 @@ preset ring errs (``signoff sim signoff/isarclk.toml loop --corner tt``,
 extracted stage, 5,203 CPU s, 161,260 points, beside a CI run) ended in the
 same band, trim and preset frequency. It gave lock_start 653.5 ps (met),
 lock_typical 232.3 ps (not met), ref_spur -64.6 dBc, 25.8 mW and no
-agreement figures. The lead halves the error before the step but does not
+agreement figures. Placing fb early halves the error before the step but does not
 bring it under 100 ps, so the change was not taken into the bench.
 
 Status
