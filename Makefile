@@ -5,7 +5,7 @@ NGSPICE ?= ngspice
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all behavioural layout loop test unit signoff plots slices rtl-check crossings clean
+.PHONY: all behavioural layout loop test unit signoff plots datasheet datasheet-record slices rtl-check crossings clean
 
 all: behavioural layout loop
 
@@ -62,6 +62,19 @@ $(RING_RUN)/ring_tuning.csv:
 
 $(LOOP_RUN)/loop_wave.txt:
 	$(SIGNOFF) sim signoff/isarclk.toml loop --corner tt
+
+# DATASHEET
+# doc/datasheet.rst from doc/datasheet/source.rst and the sign-off record of a named CI run.
+# datasheet-record copies that record from the run's build folder: make datasheet-record RUN=/path/to/clone
+datasheet:
+	$(PYTHON) doc/datasheet/make_datasheet.py
+
+datasheet-record:
+	@test -n "$(RUN)" || { echo "RUN names the clone of the CI run" >&2; exit 1; }
+	@for config in isarclk ring_stage; do \
+		mkdir -p doc/datasheet/run/$$config && \
+		cp $(RUN)/build/signoff/$$config/spec/table.md $(RUN)/build/signoff/$$config/spec/values.csv \
+			doc/datasheet/run/$$config/ || exit 1; done
 
 # LOGIC LINT AND SYNTHESIS
 # Verilator and Yosys (with read_slang built in) as the machine image has them; not part of make test.
