@@ -545,7 +545,11 @@ A run that does not yet cover every corner says so, and its rows stand in
      - medium
      - The check after a lower band waits 12 ns, and checks run until 62 ns
        (doc/failures/iq_band_capacitor_settling.rst).
-     - iq bench at fast_hot_low: 3.644 GHz and every figure.
+     - iq bench at fast_hot_low: 3.644 GHz and every figure. The pull-up
+       takes about 20 ns at fast_hot_low in the iq bench's waveform; the
+       logic's band search waits 32 ctl_clk cycles (427 ns) after every band
+       change (SETTLE_CYCLES in rtl/band_search.sv), so the loop itself is
+       not affected.
    * - C32
      - With the longer wait the search toggled between bands 6 and 7 at
        mos_ff_passives_wcs.

@@ -53,7 +53,12 @@ Blocks
        before, since a TSPC cell's out is not A. Cell 0's modout
        becomes fb ``fb_delay_s`` after its input edge, and cell 0 hands the number of input cycles
        since its last read over with it. The retiming flops load the word at fb plus
-       ``word_delay_s``.
+       ``word_delay_s``. Cell 0's second rank of word flops is not modelled: it
+       keeps the old word up to the fb edge and passes the new one before cell 0's
+       next read, so for n = 8 to 12, the only ratios the register accepts, a new
+       ratio starts on the same period in the model and in the circuit
+       (doc/divider_chain.rst). For n = 2 and 3, which the chain supports but the
+       register rejects, a change can take one period more in the circuit.
    * - div4.sv
      - tspc_div4
      - fb4 toggles ``div4_delay_s`` after every second fb edge.
