@@ -5,7 +5,7 @@ NGSPICE ?= ngspice
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all behavioural layout loop test unit signoff plots slices rtl-check crossings clean
+.PHONY: all behavioural layout loop test unit signoff plots slices rtl-check flow crossings clean
 
 all: behavioural layout loop
 
@@ -68,6 +68,11 @@ $(LOOP_RUN)/loop_wave.txt:
 rtl-check:
 	verilator --lint-only -Wall --top-module isarclk_ctrl rtl/*.sv
 	yosys -q -p "read_slang rtl/*.sv; synth -top isarclk_ctrl; check -assert"
+
+# LOGIC THROUGH THE STOCK ORFS FLOW
+# Into build/flow, with the settings in flow/; the flow bench runs the same script under signoff.
+flow:
+	flow/run
 
 # CROSSINGS
 # The block benches at the crossings of the specification's ranges, once, outside CI.
