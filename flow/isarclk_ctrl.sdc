@@ -57,10 +57,12 @@ set_output_delay -clock fb4 -max 7.5 [get_ports {p1p2[*]}]
 set_output_delay -clock fb4 -min 0.0 [get_ports {p1p2[*]}]
 
 # PFD WIDE FLAG
-# The PFD samples wide with the reference delayed by about 1 ns, so wide moves 0.8 to 2.0 ns
-# after each reference edge and is read on both edges of ctl_clk with no synchroniser.
-set_input_delay -clock ref_clk -max 2.0 [get_ports wide]
-set_input_delay -clock ref_clk -min 0.8 [get_ports wide]
+# The PFD's wide flops are clocked by the reference and by fb, each through three
+# dlygate4sd3_1 (0.7 ns fast to 2.0 ns slow in the kit's Liberty), and fb stays within 0.5 ns
+# of the reference in lock. With clock-to-Q and the OR gate, wide moves 0.3 to 3.2 ns after
+# each reference edge. It is read on both edges of ctl_clk with no synchroniser.
+set_input_delay -clock ref_clk -max 3.2 [get_ports wide]
+set_input_delay -clock ref_clk -min 0.3 [get_ports wide]
 
 # ASYNCHRONOUS INPUTS
 # rst_n, hi and lo change at any time and land on two-flop synchronisers (rst_n also on the
