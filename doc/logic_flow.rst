@@ -186,7 +186,9 @@ at slow. Three hold buffers on ``wide``, which the fast corner needs, take
 1.96 ns of it at slow. The worst hold path is ``rdata[3]`` to its port at fast.
 
 The run took 4 min 1 s of wall time and 240.6 CPU seconds, 163 s of it in
-detailed routing. The bench's limit is 20 minutes.
+detailed routing. The bench's limit is 20 minutes. A second run of the same
+tree with an empty HOME (``--out build/signoff/flow_run3``) gave the same
+figures to the last digit in 4 min 8 s and 241.4 CPU seconds.
 
 How the bench reads the figures
 -------------------------------
