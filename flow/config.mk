@@ -1,4 +1,3 @@
-# isarclk_ctrl through the stock ORFS flow on ihp-sg13g2; flow/run starts it.
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 ROOT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 KIT_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
