@@ -16,7 +16,10 @@ module lock_det (
     localparam logic [8:0] TARGET = 9'd64;
     localparam logic [8:0] GUARD_MARGIN = 9'd2;
 
-    logic       wide_fall;
+    logic [1:0] wide_rise_sync;
+    logic [1:0] wide_fall_sync;
+    logic       wide_older;
+    logic       wide_newer;
     logic [6:0] clean;
     logic [6:0] clean_next;
     logic [5:0] history;
@@ -30,15 +33,25 @@ module lock_det (
     logic       guard_next;
 
     // WIDE SAMPLING
-    // ctl_clk toggles on every reference rising edge, so the falling-edge flop takes the odd
-    // reference cycles and the rising-edge logic reads wide directly for the even ones.
+    // wide comes from a flop clocked by the delayed fb, so it is asynchronous to ctl_clk while
+    // the loop acquires. Two flops on each edge of ctl_clk synchronise it. ctl_clk toggles on
+    // every reference rising edge, so the two chains together take every reference cycle, and
+    // the rising-edge logic reads the pair sampled three and four reference cycles back.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            wide_rise_sync <= '0;
+        else
+            wide_rise_sync <= {wide_rise_sync[0], wide};
+
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n)
-            wide_fall <= 1'b0;
+            wide_fall_sync <= '0;
         else
-            wide_fall <= wide;
+            wide_fall_sync <= {wide_fall_sync[0], wide};
 
-    assign history_next = {history[5:0], wide_fall, wide};
+    assign wide_older = wide_rise_sync[1];
+    assign wide_newer = wide_fall_sync[1];
+    assign history_next = {history[5:0], wide_older, wide_newer};
 
     always_comb begin
         wide_cycles = '0;
@@ -47,9 +60,9 @@ module lock_det (
     end
 
     always_comb
-        if (wide)
+        if (wide_newer)
             clean_next = '0;
-        else if (wide_fall)
+        else if (wide_older)
             clean_next = 7'd1;
         else if (clean >= LOCK_CYCLES - 7'd2)
             clean_next = LOCK_CYCLES;
