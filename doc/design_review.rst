@@ -6,8 +6,8 @@ it and read only the requirements and the plan. A second reading of the plan
 added four cases (S1 to S4). Each finding below is a failing case worked by
 hand, with its severity, the fix taken into the design, and the test or run
 that covers it. Cases L1 to L8 come from the review of the first whole loop,
-C1 to C33 from the runs at every corner and at the crossings that followed, and D1 to D6
-from the drawn ring stage.
+C1 to C33 from the runs at every corner and at the crossings that followed, D1 to D6
+from the drawn ring stage, and F1 to F3 from the logic's OpenROAD flow.
 A run that does not yet cover every corner says so, and its rows stand in
 ``signoff/pending``.
 
@@ -625,3 +625,31 @@ A run that does not yet cover every corner says so, and its rows stand in
        (doc/failures/loop_extracted_release.rst).
      - loop bench at tt: lock_typical 367.5 ps, lock_start 447.4 ps, no
        agreement figures; the four rows stand in ``signoff/pending``.
+   * - F1
+     - The stock flow built no clock tree for ctl_clk. The SDC put the
+       generated clock on the port buffer, which the tree builder then took
+       for a built tree (CTS-0105), so 185 registers were clocked through
+       data buffers and hold repair began at -4.1 ns.
+     - high
+     - ctl_clk is created on the toggle flop's Q, found as the only register
+       on ref_clk, and the port buffer is removed before the tree
+       (doc/failures/flow_ctl_clk_source.rst, flow_ctl_clk_tree.rst).
+     - flow bench: a tree of 48 buffers, hold slack 0.105 ns at fast.
+   * - F2
+     - The lock detector sampled wide without a synchroniser. wide comes from
+       a PFD flop clocked by the delayed fb, so while the loop acquires it
+       changes at any phase of ctl_clk and can leave the detector's flops
+       metastable.
+     - medium
+     - Two flops on each edge of ctl_clk synchronise wide; the detector reads
+       the pair sampled three and four reference cycles back
+       (rtl/lock_det.sv).
+     - logic bench (40 cases, 0 failures) and reset test after the change;
+       flow bench. No case drives wide at a random phase.
+   * - F3
+     - rst_n releases the ctl_clk toggle flop without a synchroniser.
+     - low
+     - None: the toggle flop's phase after release is free, and every other
+       register takes the reset through the two-flop synchronisers of
+       rtl/isarclk_ctrl.sv.
+     - reading of rtl/isarclk_ctrl.sv.

@@ -121,10 +121,10 @@ variation is a 5% derate, early and late, on cells and nets
 (``set_timing_derate``). Inputs are driven by ``sg13g2_buf_2`` and outputs
 load 10 fF.
 
-Note that ``wide`` is read on both edges of ``ctl_clk`` with no synchroniser.
 The window above holds in lock. While the loop acquires, fb can be anywhere
-against the reference and ``wide`` is then asynchronous to ``ctl_clk``, which
-no constraint covers.
+against the reference and ``wide`` is then asynchronous to ``ctl_clk``, so the
+lock detector takes it through two flops on each edge of ``ctl_clk``. The
+window then only times the first flop of each pair.
 
 Cell count and area
 -------------------
@@ -142,18 +142,20 @@ Cell count and area
      - 1,342
      - 21,561 um2
    * - Routed, without fill
-     - 1,439: 214 flip-flops, 1,017 logic cells, 48 clock buffers, 8 clock
-       inverters, 152 buffers of the timing repair
-     - 23,248 um2
+     - 1,515, with 48 clock buffers
+     - 23,974 um2
 
-The die is 267.2 um square, with a core of 53,458 um2 filled to 43%.
+The counts above are of the flow run below. The first design run, before the
+lock detector's synchronisers, had 1,439 cells (214 flip-flops, 1,017 logic
+cells, 48 clock buffers, 8 clock inverters and 152 buffers of the timing
+repair) in 23,248 um2. The die is 267.2 um square, with a core of 53,458 um2.
 
 Run and figures
 ---------------
 
 The figures come from the flow bench, run as
-``signoff sim -j 1 signoff/isarclk.toml flow --out build/signoff/flow_run2``
-with one core (``NUM_CORES=1``, one OpenROAD thread). The slack is from
+``signoff sim -j 1 signoff/isarclk.toml flow`` on the tree with the lock
+detector's synchronisers, with one core (``NUM_CORES=1``, one OpenROAD thread). The slack is from
 OpenSTA on the routed layout, with one OpenRCX extraction by the platform's
 rules for both Liberty corners.
 
@@ -169,26 +171,26 @@ rules for both Liberty corners.
      -
      - 0
    * - Setup slack
-     - 0.512 ns
-     - 1.980 ns
-     - 0.512 ns
+     - 1.569 ns
+     - 1.993 ns
+     - 1.569 ns
    * - Hold slack
-     - 0.321 ns
-     - 0.105 ns
-     - 0.105 ns
+     - 0.325 ns
+     - 0.106 ns
+     - 0.106 ns
    * - Derate applied (``6_final.sdc``)
      -
      -
      - 5%
 
-The worst setup path runs from ``wide`` into the lock detector's clean counter
-at slow. Three hold buffers on ``wide``, which the fast corner needs, take
-1.96 ns of it at slow. The worst hold path is ``rdata[3]`` to its port at fast.
+The worst setup path runs from the P1/P2 decoder's word register to the
+``p1p2[5]`` port on ``fb4`` at slow. Before the synchronisers it ran from
+``wide`` into the lock detector's clean counter, with 0.512 ns of slack.
 
-The run took 4 min 1 s of wall time and 240.6 CPU seconds, 163 s of it in
-detailed routing. The bench's limit is 20 minutes. A second run of the same
-tree with an empty HOME (``--out build/signoff/flow_run3``) gave the same
-figures to the last digit in 4 min 8 s and 241.4 CPU seconds.
+The run took 5 min 51 s of wall time and 290 CPU seconds beside seven
+simulations. The first design run took 4 min 1 s and 240.6 CPU seconds, 163 s
+of it in detailed routing, and a second run of that tree with an empty HOME
+gave the same figures to the last digit. The bench's limit is 20 minutes.
 
 How the bench reads the figures
 -------------------------------
