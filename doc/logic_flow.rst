@@ -184,7 +184,8 @@ rules for both Liberty corners.
      - 5%
 
 The worst setup path runs from the P1/P2 decoder's word register to the
-``p1p2[5]`` port on ``fb4`` at slow. Before the synchronisers it ran from
+``p1p2[5]`` port on ``fb4`` at slow, and the worst hold path from ``rdata[0]``
+to its port at fast. Before the synchronisers the setup path ran from
 ``wide`` into the lock detector's clean counter, with 0.512 ns of slack.
 
 The run took 5 min 51 s of wall time and 290 CPU seconds beside seven
