@@ -160,7 +160,9 @@ The project needs:
 - Icarus Verilog (iverilog and vvp, `-g2012`) for the logic's benches and the real-number model.
 - Python 3 with numpy and the klayout module, which draws the ring stage with the kit's PCells
   (pytest for the tests; matplotlib only for `make plots`).
-- Verilator and Yosys with read_slang, only for `make rtl-check`.
+- OpenROAD-flow-scripts under `$FLOW_HOME` (platform ihp-sg13g2), with OpenROAD, Yosys and
+  KLayout, for the flow bench; they come with the machine image and `.ci/run` checks for them.
+- Verilator and Yosys with read_slang, for `make rtl-check`.
 
 ## Use
 
@@ -170,6 +172,8 @@ make layout   # build/gds/ring_stage.gds from layout/ring_stage.py
 make test     # unit tests, then signoff run on every configuration in signoff/
 make rtl-check  # Verilator lint and Yosys synthesis of the logic
 make crossings  # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
+make flow       # the logic through the stock ORFS flow into build/flow (doc/logic_flow.rst)
+make datasheet  # doc/datasheet.rst from the sign-off record of the CI run in doc/datasheet/run/
 ```
 
 `.ci/run` installs Icarus Verilog if it is missing and the Python packages into `build/venv`,
@@ -183,10 +187,11 @@ benches run with `signoff sim signoff/isarclk.toml BENCH --corner tt`.
 | ip/ | one leaf block a file; `ring.sp`, `mmd.sp` and `isarclk_core.sp` hold only instances |
 | layout/ | `ring_stage.py`, which draws the ring stage (doc/ring_stage_layout.rst) |
 | rtl/ | the control logic, one module a file, and its testbenches in rtl/tb/ |
+| flow/ | the ORFS settings, constraints and hooks of the logic, and `flow/run` |
 | model/ | the real-number model, one block a file, and its testbenches |
 | benches/ | ngspice decks and their scripts; `blocks.py` measures the model's parameters, `loop.py` runs the whole IP, `split.py` the split runs, `model.py`, `logic.py` and `reset.py` the model and logic benches |
 | measure/ | measurement code used by the benches, with tests in tests/ |
 | design/ | the behavioural loop check of the plan values |
-| doc/ | divider chain logic, model, trim LSB, design review, wire-load rule, loop timing, crossings, failures |
+| doc/ | the datasheet (generated, with its generator and run record in doc/datasheet/), divider chain logic, model, trim LSB, design review, wire-load rule, logic flow, loop timing, crossings, failures |
 | signoff/ | sign-off configurations (`isarclk.toml` for the IP, `ring_stage.toml` for the drawn stage), the locked limits and the pending list; crossings/ holds the corners of `make crossings` |
 | tests/ | unit tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
