@@ -85,7 +85,13 @@ def compose(env, name, values, points=""):
 
 def run(folder, env, name, tag, values, points="", costs=None):
     cost = {}
-    output = simulate(folder, tag, compose(env, name, values, points), cost)
+    try:
+        output = simulate(folder, tag, compose(env, name, values, points), cost)
+    except BenchError:
+        # a failed run's CPU time still counts
+        if "cpu_s" in cost:
+            costs[tag] = {"cpu_s": cost["cpu_s"]}
+        raise
     record = {"cpu_s": cost["cpu_s"]}
     if "Accepted timepoints" in output:
         record["points"] = run_cost(output)["points"]
@@ -172,57 +178,47 @@ def ring_kicks(folder, env, lock, costs):
     return phases, values, bias, frequency
 
 
-def noise_points(bias, indices=None):
-    """Control lines of the node noise runs; the control run before them made noise1 and noise2."""
-    indices = range(len(bias)) if indices is None else indices
-    blocks = []
-    for number, index in enumerate(indices):
-        positive, negative = bias[index]
-        blocks += [f"alter vb4p dc = {positive:.6f}", f"alter vb4n dc = {negative:.6f}",
-                   "noise v(outp,outn) itest dec 10 1k 10G",
-                   f"setplot noise{2 * number + 3}",
-                   f"wrdata jitter_noise_node{index}.txt inoise_spectrum onoise_spectrum"]
-    blocks.append("rusage time")
-    return "\n".join(blocks)
+def noise_point(bias):
+    """Control lines of the noise run of one bias point, the only noise plot of its run."""
+    positive, negative = bias
+    return "\n".join([f"alter vb4p dc = {positive:.6f}", f"alter vb4n dc = {negative:.6f}",
+                      "noise v(outp,outn) itest dec 10 1k 10G", "setplot noise1",
+                      "wrdata jitter_noise_node.txt inoise_spectrum onoise_spectrum"])
 
 
 def ring_noise(folder, env, lock, bias, offset, costs):
     """White and low-frequency parts of the node noise at every bias point, and the control
-    noise referred to vctrl.
-
-    A point whose operating point fails makes no plot, so every later point of that run reads the
-    wrong plot and is taken again. The failed point itself is taken again once with the last
-    stage's inputs NUDGE closer together, and the figures say how many were.
-    """
+    noise referred to vctrl. Each point is a run of its own. A point whose operating point fails
+    is taken again once with the last stage's inputs NUDGE closer together, and the figures say
+    how many were."""
     values = {"vctrl_lock": f"{lock['vctrl']:.6f}"} | code_bits("band", lock["band"], 3)
-    points, pending, nudged = list(bias), list(range(len(bias))), set()
-    for attempt in range(len(bias) + 1):
-        for index in pending:
-            (folder / f"jitter_noise_node{index}.txt").unlink(missing_ok=True)
-        try:
-            run(folder, env, "ring_noise", f"jitter_ring_noise_{attempt}", values,
-                noise_points(points, pending), costs)
-        except BenchError as error:
-            print(f"# {error}")
-        done = [index for index in pending if (folder / f"jitter_noise_node{index}.txt").is_file()]
-        first = next((index for index in pending if index not in done), None)
-        if first is None:
-            break
-        if first in nudged:
-            raise BenchError(f"no operating point at bias point {first}, nudged or not")
-        positive, negative = points[first]
-        step = math.copysign(NUDGE / 2, positive - negative)
-        points[first] = (positive - step, negative + step)
-        nudged.add(first)
-        pending = pending[pending.index(first):]
-    white, low = [], []
-    for index in range(len(bias)):
+    (folder / "jitter_noise_control.txt").unlink(missing_ok=True)
+    run(folder, env, "ring_noise", "jitter_ring_noise_control", values | {"control_run": 1}, "", costs)
+    control = noise.read_spectra(folder / "jitter_noise_control.txt", ["inoise_spectrum"])
+
+    white, low, nudged = [], [], 0
+    for index, point in enumerate(bias):
+        result = folder / "jitter_noise_node.txt"
+        for attempt in range(2):
+            result.unlink(missing_ok=True)
+            try:
+                run(folder, env, "ring_noise", f"jitter_ring_noise_{index}{'_nudged' * attempt}", values,
+                    noise_point(point), costs)
+            except BenchError as error:
+                print(f"# {error}")
+            if result.is_file():
+                break
+            if attempt:
+                raise BenchError(f"no operating point at bias point {index}, nudged or not")
+            step = math.copysign(NUDGE / 2, point[0] - point[1])
+            point = (point[0] - step, point[1] + step)
+            nudged += 1
+        result.rename(folder / f"jitter_noise_node{index}.txt")
         frequency, spectra = noise.read_spectra(folder / f"jitter_noise_node{index}.txt", ["inoise_spectrum"])
         parts = noise.split(frequency, spectra["inoise_spectrum"], CARRIER, offset)
         white.append(parts[0])
         low.append(parts[1])
-    control = noise.read_spectra(folder / "jitter_noise_control.txt", ["inoise_spectrum"])
-    return np.array(white), np.array(low), control, len(nudged)
+    return np.array(white), np.array(low), control, nudged
 
 
 # SUPPLY

@@ -7,6 +7,7 @@ isarclk jitter: ring node noise at bias points of the cycle, and control noise
 .param band2_on=0
 .param bias_p=2.3
 .param bias_n=2.3
+.csparam control_run=0
 
 * SUPPLIES
 vvcc vcc 0 {vcc}
@@ -77,15 +78,16 @@ option rshunt=1e10
 * CONTROL NOISE
 * v(ictl) sets every tail, so its noise referred to vctrl stands for the V-to-I and the bias block.
 * It is taken with the ring balanced, which is where the last stage's inputs start.
-noise v(ictl) vvctrl dec 10 1k 1G
-setplot noise1
-wrdata jitter_noise_control.txt inoise_spectrum onoise_spectrum
-setplot noise2
-print all
-rusage time
+if control_run = 1
+  noise v(ictl) vvctrl dec 10 1k 1G
+  setplot noise1
+  wrdata jitter_noise_control.txt inoise_spectrum onoise_spectrum
+end
 
 * NODE NOISE
-* jitter.py writes one block per bias point here.
+* jitter.py writes the bias point here, one a run. A point whose operating point fails makes
+* no plot, and with no other noise plot in the run nothing is written for it.
 *POINTS
+rusage time
 .endc
 .end

@@ -36,10 +36,10 @@ def test_kicks_walk_once_through_the_cycle(bench):
     assert sorted(np.round(phases * bench.KICKS).astype(int)) == list(range(bench.KICKS))
 
 
-def test_noise_points_read_their_own_plots(bench):
-    text = bench.noise_points([(2.4, 2.1), (2.1, 2.4)])
-    assert "setplot noise3" in text and "setplot noise5" in text
-    assert text.index("alter vb4p dc = 2.100000") > text.index("setplot noise3")
+def test_noise_point_reads_the_only_plot_of_its_run(bench):
+    text = bench.noise_point((2.4, 2.1))
+    assert "alter vb4p dc = 2.400000" in text and "alter vb4n dc = 2.100000" in text
+    assert text.count("noise v(") == 1 and "setplot noise1" in text
 
 
 def test_spectrum_short_of_the_band_fails(bench):
@@ -57,33 +57,39 @@ def test_compose_refuses_an_unknown_parameter(bench, tmp_path):
         bench.compose(env, "loop_noise", {"no_such": "1"})
 
 
-def test_failed_bias_point_is_nudged_and_later_points_taken_again(bench, tmp_path, cases, monkeypatch):
+def test_failed_bias_point_is_nudged_once(bench, tmp_path, cases, monkeypatch):
     text = (cases / "jitter_noise_node.txt").read_text()
-    (tmp_path / "jitter_noise_control.txt").write_text(text)
     calls = []
 
     def fake_run(folder, env, name, tag, values, points="", costs=None):
-        # the first run of point 2 finds no operating point, which ends the run's good plots
-        taken = [int(x) for x in re.findall(r"jitter_noise_node(\d+)", points)]
-        biases = re.findall(r"alter vb4p dc = (\S+)\nalter vb4n dc = (\S+)", points)
-        calls.append((taken, biases))
-        for index in taken:
-            if index == 2 and len(calls) == 1:
-                raise bench.BenchError("noise simulation(s) aborted")
-            (folder / f"jitter_noise_node{index}.txt").write_text(text)
+        # point 2 finds no operating point at its own bias, only 10 mV closer to balance
+        calls.append((tag, points))
+        if values.get("control_run") == 1:
+            (folder / "jitter_noise_control.txt").write_text(text)
+            return
+        if tag == "jitter_ring_noise_2":
+            raise bench.BenchError("noise simulation(s) aborted")
+        (folder / "jitter_noise_node.txt").write_text(text)
 
     monkeypatch.setattr(bench, "run", fake_run)
     bias = [(2.4, 2.1), (2.3, 2.2), (2.1, 2.4), (2.2, 2.3)]
     lock = {"vctrl": 0.5, "band": 6}
     white, low, _, nudged = bench.ring_noise(tmp_path, {}, lock, bias, np.array([1e4, 1e5]), {})
     assert nudged == 1
-    assert calls[0][0] == [0, 1, 2, 3] and calls[1][0] == [2, 3]
-    assert [float(x) for x in calls[1][1][0]] == pytest.approx([2.105, 2.395])
+    tags = [tag for tag, _ in calls]
+    assert tags == ["jitter_ring_noise_control", "jitter_ring_noise_0", "jitter_ring_noise_1",
+                    "jitter_ring_noise_2", "jitter_ring_noise_2_nudged", "jitter_ring_noise_3"]
+    assert "alter vb4p dc = 2.105000" in calls[4][1] and "alter vb4n dc = 2.395000" in calls[4][1]
     assert len(white) == 4 and low.shape == (4, 2)
 
 
-def test_bias_point_failing_twice_fails(bench, tmp_path, monkeypatch):
+def test_bias_point_failing_twice_fails(bench, tmp_path, cases, monkeypatch):
+    text = (cases / "jitter_noise_node.txt").read_text()
+
     def fake_run(folder, env, name, tag, values, points="", costs=None):
+        if values.get("control_run") == 1:
+            (folder / "jitter_noise_control.txt").write_text(text)
+            return
         raise bench.BenchError("noise simulation(s) aborted")
 
     monkeypatch.setattr(bench, "run", fake_run)
