@@ -1,10 +1,16 @@
 import math
+import pathlib
+import sys
 
 import numpy as np
 import pytest
 
-from jitter import isf, noise, phase_noise
-from jitter.loop import Loop, LoopError
+# benches/jitter.py has the package's name, and other tests put benches/ first on the path
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+if not hasattr(sys.modules.get("jitter"), "__path__"):
+    sys.modules.pop("jitter", None)
+from jitter import isf, noise, phase_noise  # noqa: E402
+from jitter.loop import Loop, LoopError  # noqa: E402
 
 CARRIER = 3.6e9
 PS = 1e-12

@@ -1,6 +1,7 @@
 import importlib.util
 import pathlib
 import re
+import sys
 
 import numpy as np
 import pytest
@@ -11,6 +12,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 @pytest.fixture(scope="module")
 def bench():
     # loaded under its own name, since the package jitter/ holds the name jitter
+    sys.path.insert(0, str(ROOT))
+    if not hasattr(sys.modules.get("jitter"), "__path__"):
+        sys.modules.pop("jitter", None)
     spec = importlib.util.spec_from_file_location("jitter_bench", ROOT / "benches" / "jitter.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
