@@ -181,7 +181,8 @@ def ring_kicks(folder, env, lock, costs):
 def noise_point(bias):
     """Control lines of the noise run of one bias point, the only noise plot of its run."""
     positive, negative = bias
-    return "\n".join([f"alter vb4p dc = {positive:.6f}", f"alter vb4n dc = {negative:.6f}",
+    # the balanced operating point first, as in the control run
+    return "\n".join(["op", f"alter vb4p dc = {positive:.6f}", f"alter vb4n dc = {negative:.6f}",
                       "noise v(outp,outn) itest dec 10 1k 10G", "setplot noise1",
                       "wrdata jitter_noise_node.txt inoise_spectrum onoise_spectrum"])
 

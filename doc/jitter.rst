@@ -102,6 +102,148 @@ corner's vcc, give df/dvcc over the crossings from 2 to 4 ns. A ripple of amplit
 then moves the ring's phase by df/dvcc A / fm, which the loop high-passes, so the peak time
 jitter is |df/dvcc| A / (2 pi f0 fm) |1 / (1 + G(fm))| for A = 20 mV and fm = 10 MHz.
 
+Results
+-------
+
+The figures come from ``signoff sim -j 1 signoff/isarclk.toml jitter --corner C`` at tt, slow
+and fast, one corner a run, with the ring stage extracted and the other blocks on the
+schematic. They are estimates. The allocation is the architecture's jitter allocation at
+3.6 GHz.
+
+.. list-table:: rms jitter by source, 10 kHz to 40 MHz, ps (estimate)
+   :header-rows: 1
+
+   * - Source
+     - Allocation
+     - tt
+     - slow
+     - fast
+   * - Ring
+     - 1.5
+     - 4.19
+     - 4.06
+     - 2.74
+   * - Pump and PFD
+     - 1.0
+     - 0.48
+     - 0.49
+     - 0.42
+   * - Filter resistor
+     - 0.5
+     - 0.70
+     - 0.57
+     - 0.70
+   * - V-to-I and bias
+     - 1.5
+     - 59.41
+     - 55.85
+     - 50.54
+   * - Reference, assumed -150 dBc/Hz
+     - 0.8
+     - 0.10
+     - 0.10
+     - 0.10
+   * - Total (row jitter at most 8, jitter_stretch at most 6)
+     - 2.5
+     - 59.56
+     - 56.00
+     - 50.62
+
+.. list-table:: Lock point, ring and supply figures
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Band, vctrl (V), pump code
+     - 6, 0.522, 4
+     - 7, 0.658, 9
+     - 4, 0.612, 2
+   * - Kvco (GHz/V), pump current (uA), PFD pulse (ps)
+     - 2.215, 35.06, 236.6
+     - 1.475, 46.70, 337.1
+     - 2.637, 32.42, 170.2
+   * - Ring frequency in the kicked run (GHz)
+     - 3.595
+     - 3.601
+     - 3.593
+   * - ISF rms and dc (rad/fC)
+     - 0.0297, 0.0004
+     - 0.0281, -0.0004
+     - 0.0283, 0.0007
+   * - Node white noise, mean over the cycle (pA^2/Hz)
+     - 66.8
+     - 70.8
+     - 33.2
+   * - df/dvcc (MHz/V)
+     - -162.6
+     - -48.2
+     - -214.2
+   * - Supply jitter, peak, 20 mV at 10 MHz (ps, row supply_jitter at most 5)
+     - 15.89
+     - 4.68
+     - 20.95
+
+At tt the free-running ring is at -83.8 dBc/Hz at 1 MHz, set almost wholly by the white part
+of its node noise (4.14 of the ring's 4.19 ps). The loop's own sources are well inside their
+allocations. The noise on the ring's control current from the bias block sets the total at
+every corner (doc/failures/jitter_control_noise.rst), and the supply sensitivity misses the
+stretch row at tt and fast (doc/failures/jitter_supply_sensitivity.rst). The reference term
+is smaller than its allocation because the loop passes its 2n-fold copy only up to its 3 MHz
+bandwidth.
+
+The slow and fast figures come from the first runs at those corners, in which the bias points
+ran one after another in one deck. There one point at slow (point 1) and two at fast (points 3
+and 7) found no operating point, and each was read as a copy of the point before it. The control,
+pump, filter, reference and supply figures do not depend on those points, and the ring's term
+rests on the other seven and six points. A second slow run with one run a point found no
+operating point at point 1, nudged or not, so it gave no figures. The figures at tt come from
+a run in which every point converged.
+
+The plot below is the phase noise by source and the total at tt, from jitter_spectra.txt of the
+tt run above, drawn by ``python doc/plots/phase_noise.py RUN/jitter_spectra.txt``
+(matplotlib from requirements-plot.txt).
+
+.. image:: plots/phase_noise_tt.png
+
+Run time
+--------
+
+.. list-table:: CPU seconds (accepted points) of each ngspice run
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - slow
+     - fast
+   * - Kicked ring, 37.9 ns
+     - 379.1 (27,470)
+     - 375.8 (27,470)
+     - 768.0 (27,470)
+   * - Ring noise, control and eight points
+     - 88.1
+     - 194.1 and 24.2 again
+     - 324.9 and 148.0 again
+   * - Pump and filter noise
+     - 1.7
+     - 1.7
+     - 1.7
+   * - Supply, vcc - 25 mV and + 25 mV, 4 ns
+     - 36.5 (2,900), 40.5 (2,900)
+     - 50.6 (2,900), 42.4 (2,900)
+     - 79.3 (2,900), 82.9 (2,900)
+   * - Total
+     - 546
+     - 689
+     - 1,405
+
+The second slow run took 374.8 s (27,470 points) for the kicked ring, 2.2 s for the control
+run and 3.4, 115.3 and 95.1 s for points 0, 1 and 1 nudged before it stopped. The fast corner
+is over the 10 CPU minutes that the bench aims at, through the kicked run and the operating
+point searches of the noise points. The bench's time limit in signoff/isarclk.toml is 60
+minutes.
+
 What the estimate leaves out
 ----------------------------
 
