@@ -197,8 +197,10 @@ The slow and fast figures come from the first runs at those corners, in which th
 ran one after another in one deck. There one point at slow (point 1) and two at fast (points 3
 and 7) found no operating point, and each was read as a copy of the point before it. The control,
 pump, filter, reference and supply figures do not depend on those points, and the ring's term
-rests on the other seven and six points. A second slow run with one run a point found no
-operating point at point 1, nudged or not, so it gave no figures. The figures at tt come from
+rests on the other seven and six points. Second runs at slow and fast, with one run a point and
+the balanced operating point first, found no operating point at point 1 (slow) and point 3
+(fast), nudged or not, so they gave no figures. The bench in the tree therefore fails at slow
+and fast. The figures at tt come from
 a run in which every point converged.
 
 The plot below is the phase noise by source and the total at tt, from jitter_spectra.txt of the
@@ -239,7 +241,8 @@ Run time
      - 1,405
 
 The second slow run took 374.8 s (27,470 points) for the kicked ring, 2.2 s for the control
-run and 3.4, 115.3 and 95.1 s for points 0, 1 and 1 nudged before it stopped. The fast corner
+run and 3.4, 115.3 and 95.1 s for points 0, 1 and 1 nudged before it stopped. The second fast run took 762.3 s (27,470 points) for the kicked ring, 2.4 s for the control
+run and 12.0, 12.5, 5.1, 95.5 and 82.2 s for points 0 to 3 and 3 nudged. The fast corner
 is over the 10 CPU minutes that the bench aims at, through the kicked run and the operating
 point searches of the noise points. The bench's time limit in signoff/isarclk.toml is 60
 minutes.
