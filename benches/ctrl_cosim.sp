@@ -2,12 +2,13 @@
 * compiled ctrl_host, built from rtl/ and benches/ctrl_host.sv by benches/cosim.py.
 
 * INPUTS, at the logic's switching threshold
-* The bridges' default delay is 1 ns, which would move every edge that the logic sees.
+* The bridge's default delay of 1 ns would move every edge that the logic sees.
 alogic_in [ref fb4 wide hi lo] [ref_d fb4_d wide_d hi_d lo_d] logic_in
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 
 * LOGIC
-* Ports in the order of ctrl_host, vectors from the most significant bit.
+* Ports in the order of ctrl_host, vectors from the most significant bit. The output delay is
+* about a kit flop's clock-to-output, in place of d_cosim's default of 1 ns.
 actrl [ref_d fb4_d wide_d hi_d lo_d]
 + [bias_en_d pre_d cp_en_d icode3_d icode2_d icode1_d icode0_d band2_d band1_d band0_d
 + trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
