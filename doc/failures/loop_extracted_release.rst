@@ -80,12 +80,50 @@ lock_typical 232.3 ps (not met), ref_spur -64.6 dBc, 25.8 mW and no
 agreement figures. Placing fb early halves the error before the step but does not
 bring it under 100 ps, so the change was not taken into the bench.
 
+Cause of the large swing
+------------------------
+
+The swing is set by the charge on C1 at release and by the ring's frequency
+error in preset, not by the pump or the PFD leaving their small-signal range
+(failure note "Whole-loop lock error set by the filter's charge at release").
+A loop fitted to the second run's errors needs C1 6 to 10 mV above the
+voltage at which the ring runs at 3.6 GHz, and then reproduces both the
+late start (358 against 367.5 ps) and the early one (235 against 232.3 ps).
+
+Fourth to sixth runs
+--------------------
+
+The bench now presets band 5 and trim 63 from power-up, starts both filter
+nodes at the voltage that the preset holds (0.5943 V), places fb 600 ps
+early whichever way the ring errs, and counts the ring once, after the
+preset. The three runs were started side by side (``signoff sim
+signoff/isarclk.toml loop --corner tt``, extracted ring stage, the other
+blocks schematic):
+
+* ``build/signoff/runB_hold``, the stand-in pin sources, count at 100 to
+  107 ns: still running after 5,347 CPU s, no figures yet
+* ``build/signoff/runC_logic``, the same with the control logic on the pins
+  through d_cosim: still running after 4,865 CPU s, no figures yet
+* ``build/signoff/runD_logic_late``, the logic and the count at 140 to
+  147 ns: still running after 3,796 CPU s, no figures yet
+
+The count of the short run before them showed that the preset had not
+settled at 100 ns, and that of run D read the ring at 3.585 GHz, 0.43% slow,
+at 140 ns. With codes fixed from power-up, band 5 at trim 63 ends up slower
+at the preset voltage than after the bench's own band and trim search
+(3.599 GHz at 135 ns in the second run), and the fitted loop puts the lock
+error of a 0.3 to 0.45% slow start at 110 to 300 ps for any start within
+the PFD's range (a 500 ps lag does best). The frequency error in preset is
+therefore still the cause after these runs.
+
 Status
 ------
 
 lock_typical, lock_start, agree_peak and agree_settle stand in
-``signoff/pending`` with these figures, after three recorded runs. The next
-step is in the preset rather than in the placement: a trim settling time
-long enough for the 10 ns tail, so that the preset count reads the ring as it
-runs at release, and a preset vctrl or band choice that puts the ring within
-a trim step of 3.6 GHz.
+``signoff/pending`` with the figures of the second and third runs, after
+three recorded runs and three more not yet ended. The next step is in the
+preset frequency: band 5 at trim 63 runs 0.3 to 0.45% slow at the preset
+voltage at tt on the extracted stage, and band 6 at trim 0 about 1.7% fast,
+so either the trim range or the preset voltage (the bias block's vpre) has
+to put the ring within a trim step of 3.6 GHz before the start error can be
+chosen to cancel what is left.
