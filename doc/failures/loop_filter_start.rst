@@ -15,8 +15,8 @@ edge for the measured error, and a ring of constant gain to the first 60
 edges of the band-6-preset run (errors and the 1 ns step included). It fits
 with an rms error of 27 to 35 ps when C1 starts 6 to 10 mV above vctrl, with a
 gain product Kvco Icp near the design value (2.0 to 3.0 GHz/V with 25 to
-34 uA). With C1 at vctrl the same fit gives about 100 ps at most over cycles
-24 to 33 for either start. The pump and PFD stay in their small-signal
+34 uA). With C1 at vctrl the same fit gives 90 to 115 ps over cycles 24 to 33
+for a 600 ps lead and 75 to 90 ps for a 500 ps lag. The pump and PFD stay in their small-signal
 range: the error falls at the rate the fitted loop predicts from the first
 edge, and the step that follows at cycle 34 has the same shape.
 
