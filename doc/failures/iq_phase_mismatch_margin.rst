@@ -107,3 +107,103 @@ of margin and leaves ``signoff/pending``. Across the four sets of draws that thi
 divider and buffers has seen, its worst sample read 5.28, 4.007, 3.679 and 3.886 degrees, so the
 row is met on the present draws only; a fifth of margin (3.2 degrees) needs the buffers' and
 the latch pairs' mismatch cut, which has not been done.
+
+Which mismatch sets the present worst samples
+---------------------------------------------
+
+We reran samples 1 and 18 of the iq bench at tt by hand (the bench's own decks and seeds,
+extracted ring stage, schematic divider and buffers) with the mismatch of one group of devices
+switched off at a time. The kit's per-instance switch (mm_ok) skips the random draw, which moves
+the draws of every later device, so for these runs a copy of the kit's mismatch libraries scaled
+the deviation by the switch and kept the draw. With every group on, sample 18 gave 3.886 degrees,
+as in the bench. Each run splits into two parts that hardly interact: the quadrature error at the
+divider's differential outputs, and the delay of each buffer from its input crossing to its output
+edge, taken against the mean of the four buffers.
+
+Divider, position of the Q and Qb crossings against I (degrees):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sample 1 (Q, Qb)
+     - Sample 18 (Q, Qb)
+   * - all
+     - -1.44, -1.02
+     - -1.24, -1.10
+   * - clock followers and clock pairs (HBT)
+     - -0.21, -0.21
+     - -0.88, -0.88
+   * - data and latch pairs (HBT)
+     - -0.22, +0.02
+     - +0.23, +0.21
+   * - tails, mirror and load resistors
+     - -0.47, -0.27
+     - not split
+   * - ring, clock coupling, chain cell and dummy
+     - -0.31, -0.34
+     - not split
+
+Buffers, delay against the mean of the four (degrees, I, Q, Ib, Qb):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sample 1
+     - Sample 18
+   * - all
+     - +0.86, +0.73, -0.34, -1.25
+     - +2.20, -0.08, -1.52, -0.60
+   * - first stage with its coupling and feedback
+     - +0.01, +0.63, -0.45, -0.19
+     - +0.84, -0.12, -0.16, -0.56
+   * - second stage with its coupling and feedback
+     - -0.09, +0.97, +0.39, -1.27
+     - +0.67, -0.20, -0.34, -0.13
+   * - output driver and balance inverter
+     - +0.23, -0.08, -0.75, +0.60
+     - +0.69, +0.24, -1.02, +0.09 (with the cross-coupled pair)
+   * - cross-coupled pair
+     - +0.19, -0.21, +0.21, -0.20
+     -
+
+In sample 1, with the buffers' MOS keeping only their length and width deviations, the buffer
+delays read +0.60, +0.07, -0.28 and -0.39, which is a fifth of the buffers' variance. The rest is
+threshold and mobility mismatch, which only area reduces. Splitting devices into parallel
+instances averages the length deviation alone, so it was not tried.
+
+No one group sets the worst case. The divider's Q pair lags I by about 1.2 degrees in both
+samples, from its clock path in sample 18 and from several groups in sample 1. Every buffer stage
+adds a similar share, and the buffers' mean delay is 148 degrees (228 ps) at 1.8 GHz, so a 1.5%
+delay mismatch in one buffer is 2.2 degrees.
+
+Two sizings of the buffers were run on sample 18 alone (the draws are unchanged, since only
+sizes change):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffer sizing
+     - Sample 18 (deg)
+     - Duty (%)
+     - Bench power (mW)
+   * - as in the design
+     - 3.886
+     - 50.07 to 50.70
+     - 9.30
+   * - first and second stage nmos at 0.3 um and 1.5 times wider (same W/L, 2.25 times the area)
+     - 3.795
+     - 51.89 to 52.55
+     - 10.31
+   * - as above, with the output driver and balance nmos at 6.15/0.2 um
+     - 3.960
+     - 49.35 to 49.95
+     - 10.54
+
+Neither is worth its duty shift and power. A worst case of 3.2 degrees on 30 samples needs the
+spread cut by a fifth in both the divider and the buffers, which these sizes do not reach. The
+likely routes are a buffer with a much shorter delay (fewer or faster stages behind an emitter
+follower, so that the divider does not see the larger input capacitance) and twice the parallel
+HBTs in the divider's clock path. Neither has been designed or run, and iq_phase is still met by
+0.11 degrees on the present draws only.
