@@ -117,3 +117,51 @@ case, gave the same stall, and the same run with the clamp's two npn left out ke
 The clamp was taken out, so buffer_lv_overshoot is open again. A start-up clamp has to be
 shown on the chain's buffer at every corner and at 1.2 GHz before it comes back. Why the
 kick node turns the npn on in operation at -40 C has not been found.
+
+Second attempt: a clamp driven by vdd
+-------------------------------------
+
+The first clamp took its base drive from the inputs' common mode, which the chain's own
+buffer also sees. The second takes it from vdd alone. In each buffer a 400 fF capacitor from vdd
+charges a node (start) that a 50 kOhm resistor holds at vss, and an npn13G2 from ga and one from gb
+to vss have their bases on it. While vdd ramps, start follows it up to one VBE and both HBTs pull
+the gates down, and about 10 ns after the ramp start has decayed and the feedback resistors return
+the gates to the trip point. In operation start sits at vss whatever the inputs do. The two
+collectors add about 3 fF to each gate (ngspice AC at 0.6 V, tt), beside about 60 fF of gate and
+Miller capacitance.
+
+On the first 14 ns of the iq deck run by hand without mismatch (schematic divider and buffers,
+extracted ring stage), the largest lv voltage of the four buffers was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start-up node
+     - tt
+     - slow
+     - fast
+   * - none (the design before)
+     - 2.038 V
+     -
+     -
+   * - 100 fF from vdd, 50 kOhm
+     - 1.474 V
+     - 1.290 V
+     - 1.592 V
+   * - 400 fF from vdd, 50 kOhm
+     - 1.341 V
+     - 1.186 V
+     - 1.431 V
+   * - 100 fF, npn with Nx=4
+     -
+     -
+     - 1.566 V
+   * - 20 fF from each gate to its own base, 100 kOhm, no vdd drive
+     - 1.583 V
+     -
+     - 1.746 V
+
+The clamp cannot act before vdd has reached one VBE, which at fast and -40 C is two thirds of the
+way up the ramp, so a larger capacitor, which keeps the bases up to the end of the ramp, helped
+more than a larger HBT. The gate-driven variant in the last row loses most of its drive to the
+HBT's own base capacitance. The 400 fF version is in the design.
