@@ -165,3 +165,15 @@ The clamp cannot act before vdd has reached one VBE, which at fast and -40 C is 
 way up the ramp, so a larger capacitor, which keeps the bases up to the end of the ramp, helped
 more than a larger HBT. The gate-driven variant in the last row loses most of its drive to the
 HBT's own base capacitance. The 400 fF version is in the design.
+
+Runs of the benches with it (schematic divider and buffers, extracted ring stage where the
+bench holds the ring):
+
+* ``signoff sim -j 1 signoff/isarclk.toml iq --corner tt --samples 0`` gives buffer_lv_overshoot
+  1.341 V (2.038 V before), buffer_lv_steady 1.199 V, phase error 0.034 degrees (0.034), duty
+  50.41% (50.39%) and 9.237 mW (9.234 mW), in 368 CPU s.
+* ``signoff sim -j 1 signoff/isarclk.toml mmd --corner fast``, which holds the chain's own buffer
+  with the same clamp, gives zero glitches, missed ratios, missed offsets and fb/4 errors at
+  1.8 GHz and at 1.2 GHz, at fast and at its fast_hot_low twins, where the first clamp lost fb.
+  chain_lv_overshoot is 1.488 V, chain_modout_voltage 0.871 V, chain_switch_gate_voltage 1.3125 V
+  and chain_lv_steady 1.457 V as before (2,916 CPU s for both runs).
