@@ -169,11 +169,51 @@ HBT's own base capacitance. The 400 fF version is in the design.
 Runs of the benches with it (schematic divider and buffers, extracted ring stage where the
 bench holds the ring):
 
-* ``signoff sim -j 1 signoff/isarclk.toml iq --corner tt --samples 0`` gives buffer_lv_overshoot
-  1.341 V (2.038 V before), buffer_lv_steady 1.199 V, phase error 0.034 degrees (0.034), duty
-  50.41% (50.39%) and 9.237 mW (9.234 mW), in 368 CPU s.
+* ``signoff sim -j 1 signoff/isarclk.toml iq --corner C --samples 0`` (no mismatch) gives, with
+  the figures before the change in brackets where they were recorded:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - buffer_lv_overshoot (V)
+       - buffer_lv_steady (V)
+       - Phase error (deg)
+       - Duty (%)
+       - Power (mW)
+       - CPU s
+     * - tt
+       - 1.341 (2.038)
+       - 1.199
+       - 0.034 (0.034)
+       - 50.41 (50.39)
+       - 9.237 (9.234)
+       - 368
+     * - slow
+       - 1.186 (1.97)
+       - 1.132
+       - 0.042
+       - 50.00
+       - 8.605
+       - 280
+     * - fast
+       - 1.431 (2.09)
+       - 1.259
+       - 0.038
+       - 50.37
+       - 10.97
+       - 395
+
+  The largest lv voltage is still at a buffer's input gate, now 0.17 V under the limit at fast.
 * ``signoff sim -j 1 signoff/isarclk.toml mmd --corner fast``, which holds the chain's own buffer
   with the same clamp, gives zero glitches, missed ratios, missed offsets and fb/4 errors at
   1.8 GHz and at 1.2 GHz, at fast and at its fast_hot_low twins, where the first clamp lost fb.
   chain_lv_overshoot is 1.488 V, chain_modout_voltage 0.871 V, chain_switch_gate_voltage 1.3125 V
   and chain_lv_steady 1.457 V as before (2,916 CPU s for both runs).
+
+buffer_lv_overshoot is met at every corner on these runs. The clamp adds six devices to every
+buffer, so the four buffers and the chain input after them draw other mismatch values, and
+iq_phase has to be rerun on 30 samples. Hand runs of the bench's own sample decks (the same deck,
+cells and seeds as ``signoff sim``, one core each) gave at most 3.270 degrees (sample 1) over
+samples 1 to 11, with buffer_lv_overshoot at 1.34 to 1.35 V in every one. The remaining samples
+had not finished when this note was written.
