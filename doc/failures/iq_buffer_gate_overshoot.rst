@@ -211,6 +211,8 @@ bench holds the ring):
   chain_lv_overshoot is 1.488 V, chain_modout_voltage 0.871 V, chain_switch_gate_voltage 1.3125 V
   and chain_lv_steady 1.457 V as before (2,916 CPU s for both runs).
 
+The mmd bench was not rerun at tt or slow with this clamp.
+
 buffer_lv_overshoot is met at every corner on these runs. The clamp adds six devices to every
 buffer, so the four buffers and the chain input after them draw other mismatch values, and
 iq_phase has to be rerun on 30 samples. Hand runs of the bench's own sample decks (the same deck,

@@ -205,5 +205,6 @@ Neither is worth its duty shift and power. A worst case of 3.2 degrees on 30 sam
 spread cut by a fifth in both the divider and the buffers, which these sizes do not reach. The
 likely routes are a buffer with a much shorter delay (fewer or faster stages behind an emitter
 follower, so that the divider does not see the larger input capacitance) and twice the parallel
-HBTs in the divider's clock path. Neither has been designed or run, and iq_phase is still met by
-0.11 degrees on the present draws only.
+HBTs in the divider's clock path. Neither has been designed or run. iq_phase was met by 0.11
+degrees on the draws of the tree before the buffers' vdd-driven start-up clamp, which changes the
+draws again (failure note "Output buffer gates pulled above 2 V in the supply ramp").
