@@ -217,5 +217,6 @@ buffer_lv_overshoot is met at every corner on these runs. The clamp adds six dev
 buffer, so the four buffers and the chain input after them draw other mismatch values, and
 iq_phase has to be rerun on 30 samples. Hand runs of the bench's own sample decks (the same deck,
 cells and seeds as ``signoff sim``, one core each) gave at most 3.270 degrees (sample 1) over
-samples 1 to 11, with buffer_lv_overshoot at 1.34 to 1.35 V in every one. The remaining samples
+samples 1 to 13, 29 and 30, with duty cycles of 49.88 to 50.97% and buffer_lv_overshoot at 1.34
+to 1.35 V in every one (4,595 CPU s for the 15 runs). The remaining samples
 had not finished when this note was written.
