@@ -117,3 +117,106 @@ case, gave the same stall, and the same run with the clamp's two npn left out ke
 The clamp was taken out, so buffer_lv_overshoot is open again. A start-up clamp has to be
 shown on the chain's buffer at every corner and at 1.2 GHz before it comes back. Why the
 kick node turns the npn on in operation at -40 C has not been found.
+
+Second attempt: a clamp driven by vdd
+-------------------------------------
+
+The first clamp took its base drive from the inputs' common mode, which the chain's own
+buffer also sees. The second takes it from vdd alone. In each buffer a 400 fF capacitor from vdd
+charges a node (start) that a 50 kOhm resistor holds at vss, and an npn13G2 from ga and one from gb
+to vss have their bases on it. While vdd ramps, start follows it up to one VBE and both HBTs pull
+the gates down, and about 10 ns after the ramp start has decayed and the feedback resistors return
+the gates to the trip point. In operation start sits at vss whatever the inputs do. The two
+collectors add about 3 fF to each gate (ngspice AC at 0.6 V, tt), beside about 60 fF of gate and
+Miller capacitance.
+
+On the first 14 ns of the iq deck run by hand without mismatch (schematic divider and buffers,
+extracted ring stage), the largest lv voltage of the four buffers was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start-up node
+     - tt
+     - slow
+     - fast
+   * - none (the design before)
+     - 2.038 V
+     -
+     -
+   * - 100 fF from vdd, 50 kOhm
+     - 1.474 V
+     - 1.290 V
+     - 1.592 V
+   * - 400 fF from vdd, 50 kOhm
+     - 1.341 V
+     - 1.186 V
+     - 1.431 V
+   * - 100 fF, npn with Nx=4
+     -
+     -
+     - 1.566 V
+   * - 20 fF from each gate to its own base, 100 kOhm, no vdd drive
+     - 1.583 V
+     -
+     - 1.746 V
+
+The clamp cannot act before vdd has reached one VBE, which at fast and -40 C is two thirds of the
+way up the ramp, so a larger capacitor, which keeps the bases up to the end of the ramp, helped
+more than a larger HBT. The gate-driven variant in the last row loses most of its drive to the
+HBT's own base capacitance. The 400 fF version is in the design.
+
+Runs of the benches with it (schematic divider and buffers, extracted ring stage where the
+bench holds the ring):
+
+* ``signoff sim -j 1 signoff/isarclk.toml iq --corner C --samples 0`` (no mismatch) gives, with
+  the figures before the change in brackets where they were recorded:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - buffer_lv_overshoot (V)
+       - buffer_lv_steady (V)
+       - Phase error (deg)
+       - Duty (%)
+       - Power (mW)
+       - CPU s
+     * - tt
+       - 1.341 (2.038)
+       - 1.199
+       - 0.034 (0.034)
+       - 50.41 (50.39)
+       - 9.237 (9.234)
+       - 368
+     * - slow
+       - 1.186 (1.97)
+       - 1.132
+       - 0.042
+       - 50.00
+       - 8.605
+       - 280
+     * - fast
+       - 1.431 (2.09)
+       - 1.259
+       - 0.038
+       - 50.37
+       - 10.97
+       - 395
+
+  The largest lv voltage is still at a buffer's input gate, now 0.17 V under the limit at fast.
+* ``signoff sim -j 1 signoff/isarclk.toml mmd --corner fast``, which holds the chain's own buffer
+  with the same clamp, gives zero glitches, missed ratios, missed offsets and fb/4 errors at
+  1.8 GHz and at 1.2 GHz, at fast and at its fast_hot_low twins, where the first clamp lost fb.
+  chain_lv_overshoot is 1.488 V, chain_modout_voltage 0.871 V, chain_switch_gate_voltage 1.3125 V
+  and chain_lv_steady 1.457 V as before (2,916 CPU s for both runs).
+
+The mmd bench was not rerun at tt or slow with this clamp.
+
+buffer_lv_overshoot is met at every corner on these runs. The clamp adds six devices to every
+buffer, so the four buffers and the chain input after them draw other mismatch values, and
+iq_phase has to be rerun on 30 samples. Hand runs of the bench's own sample decks (the same deck,
+cells and seeds as ``signoff sim``, one core each) gave at most 3.270 degrees (sample 1) over
+samples 1 to 13, 29 and 30, with duty cycles of 49.88 to 50.97% and buffer_lv_overshoot at 1.34
+to 1.35 V in every one (4,595 CPU s for the 15 runs). The remaining samples
+had not finished when this note was written.
