@@ -33,6 +33,9 @@
 .param count_cycles=24
 .param ring_settle=60e-9              ; vctrl and the ring settle in preset until about 135 ns at tt
 .param t_align={t_band + ring_settle + count_window}
+* The split runs' trim steps, which split.py sets from its own schedule
+.param t_trim={t_band + code_settle + count_window}
+.param t_refine={t_trim + code_settle + count_window}
 .param start_error=600e-12            ; fb leads the first reference edge after release by this
 .param step_cycle=34                  ; the release transient stays under 60 ps from about cycle 24 at tt
 .param after_cycles=78                ; the step settles into the 100 ps band about 72 cycles after it
@@ -56,6 +59,9 @@
 .csparam ramp={ramp}
 .csparam edge={edge}
 .csparam max_step={max_step}
+.csparam t_band={t_band}
+.csparam t_trim={t_trim}
+.csparam t_refine={t_refine}
 .csparam t_align={t_align}
 .csparam count_window={count_window}
 .csparam count_cycles={count_cycles}
