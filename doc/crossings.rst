@@ -593,6 +593,82 @@ the band decoder's weak pull-up needs about 12 ns there to bring them in, so it 
 bands 5, 2, 0, 1 and 2 and ended at 3.733 GHz with no figure. It now steps from band 5 to band
 2 and trims vctrl. The largest VCE of the seven runs is 1.293 V at mos_ff_passives_wcs.
 
+Second rank and pump code: mmd and pfd_cp again
+-----------------------------------------------
+
+The divider chain with cell 0's second rank of word flops and the present gate order, and the
+pump with the logic's code, were run again at the four crossings with
+``signoff sim -j 2 signoff/crossings/isarclk_crossings.toml pfd_cp mmd --corner
+slow_cold,fast_hot_low,mos_ss_passives_bcs,mos_ff_passives_wcs --samples 0`` on commit 3b7e423
+(schematic; the mmd bench holds no ring). The mmd bench also ran its 125 C, 1.14 V and 2.375 V
+twin at each crossing. The run took 97 minutes of wall time and 10,803 CPU s on a machine
+shared with about eight other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - mos_ss_passives_bcs
+     - mos_ff_passives_wcs
+   * - chain_glitches, chain_ratios, chain_offsets, chain_fb4
+     - 0
+     - 0
+     - 0
+     - 0
+   * - chain_ratios_low, chain_glitches_low (1.2 GHz)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - chain_lv_steady (V)
+     - **1.338**
+     - 1.274
+     - 1.297
+     - **1.452**
+   * - chain_lv_overshoot (V)
+     - 1.365
+     - 1.366
+     - 1.423
+     - 1.526
+   * - chain_switch_gate_voltage (V)
+     - 1.195
+     - 1.175
+     - 1.182
+     - 1.306
+   * - chain_modout_voltage (V)
+     - 0.856
+     - 0.698
+     - 0.682
+     - 0.876
+   * - mmd power (mW)
+     - 2.77
+     - 4.23
+     - 3.58
+     - 4.25
+   * - CPU s
+     - 1,810
+     - 1,157
+     - 1,379
+     - 1,523
+   * - static_phase_error (ps, pfd_cp, nominal)
+     - 4.8
+     - -16.7
+     - 6.7
+     - 24.4
+   * - pump code
+     - 9
+     - 2
+     - 9
+     - 2
+
+Every divider row is met at every crossing and at every twin except chain_lv_steady, which
+misses its 1.32 V at slow_cold (1.338 V) and mos_ff_passives_wcs (1.452 V) as it does at tt and
+fast (signoff/pending). The twins at 125 C and low supplies gave 1.264 to 1.317 V. The pump's
+offset stays within its 50 ps at every crossing. The ring, ring_drift and iq benches were not
+run again at the crossings on the extracted ring stage.
+
 Rows at the crossings in CI
 ---------------------------
 

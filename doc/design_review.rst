@@ -6,8 +6,9 @@ it and read only the requirements and the plan. A second reading of the plan
 added four cases (S1 to S4). Each finding below is a failing case worked by
 hand, with its severity, the fix taken into the design, and the test or run
 that covers it. Cases L1 to L8 come from the review of the first whole loop,
-C1 to C33 from the runs at every corner and at the crossings that followed, D1 to D6
-from the drawn ring stage, and F1 to F3 from the logic's OpenROAD flow.
+C1 to C33 from the runs at every corner and at the crossings that followed, D1 to D8
+from the drawn ring stage, J1 and J2 from the jitter budget, and F1 to F3 from the logic's
+OpenROAD flow.
 A run that does not yet cover every corner says so, and its rows stand in
 ``signoff/pending``.
 
@@ -384,7 +385,13 @@ A run that does not yet cover every corner says so, and its rows stand in
        redesign is needed (doc/failures/iq_phase_mismatch_margin.rst).
      - iq bench at tt, 30 samples; iq_phase 3.886 deg on the extracted
        stage without the buffers' clamp, met on these draws with 0.11 deg
-       of margin; the fifth of margin is not reached.
+       of margin; the fifth of margin is not reached. Hand runs with one
+       group's mismatch off at a time show that no single group sets it:
+       the divider's clock path gives 0.9 deg of the worst sample, and
+       every buffer stage adds a similar share of the buffers' 0.8 deg rms
+       spread, four fifths of it threshold and mobility mismatch. Two
+       sizings of the buffers' nmos moved the worst sample by at most
+       0.09 deg and the duty by up to 2 points, and were not taken.
    * - C16
      - At ff and 125 C the TSPC first stages of tspc_div23 and tspc_div4, with
        the clocked pmos at vdd and the data pmos below it, shared the stack
@@ -536,8 +543,12 @@ A run that does not yet cover every corner says so, and its rows stand in
        (doc/failures/iq_buffer_gate_overshoot.rst).
      - iq bench at tt, slow, fast and the four crossings: buffer_lv_overshoot
        1.155 to 1.282 V. The clamp stopped the chain's fb at fast with a
-       1.2 GHz input (mmd bench in CI) and was taken out again, so the row
-       is open (doc/failures/iq_buffer_gate_overshoot.rst).
+       1.2 GHz input (mmd bench in CI) and was taken out again. A second
+       clamp takes its base drive from vdd alone (400 fF into 50 kohm on
+       the bases of two npn13G2 on ga and gb): buffer_lv_overshoot 1.341,
+       1.186 and 1.431 V at tt, slow and fast (iq bench, nominal devices),
+       and the mmd bench at fast and its fast_hot_low twin keep every chain
+       row at 1.8 and 1.2 GHz.
    * - C31
      - The iq bench's band search read the ring 5 ns after switching band
        capacitors in, while the band decoder's weak pull-up takes about 12 ns
@@ -625,6 +636,47 @@ A run that does not yet cover every corner says so, and its rows stand in
        (doc/failures/loop_extracted_release.rst).
      - loop bench at tt: lock_typical 367.5 ps, lock_start 447.4 ps, no
        agreement figures; the four rows stand in ``signoff/pending``.
+   * - D7
+     - The whole loop's release swung far past zero on the extracted stage.
+       A charge-pump loop with the filter's own R1, C1 and C2 fitted to the
+       run's first 60 edges shows C1 starting 6 to 10 mV above the voltage at
+       which the preset holds vctrl: the bench charged it to 0.6 V against
+       0.5943 V, R1 C1 (260 ns) is longer than the bench's preset, and C1
+       keeps part of the power-up overshoot of vctrl. About 50 ps of lock
+       error follow from each mV.
+     - high
+     - Both filter nodes start at the voltage that the preset holds at tt,
+       the codes are preset from power-up and fb is placed 600 ps early
+       (doc/failures/loop_filter_start.rst).
+     - loop bench at tt: 85.3 ps of lock_typical in a run with stand-in
+       pins and the ring counted at 100 ns; the run of the bench with the
+       control logic is the CI run (README).
+   * - D8
+     - On the extracted stage at tt band 5 at trim 63 runs 0.3 to 0.45% slow
+       at the preset voltage and band 6 at trim 0 about 1.7% fast, so no
+       preset puts the ring within a trim step of 3.6 GHz.
+     - medium
+     - None yet; the trim range or the bias block's vpre must move.
+     - loop bench at tt (lock_typical in ``signoff/pending``).
+   * - J1
+     - The bias block's noise reaches the ring's control current ictl with
+       no filter. Referred to vctrl it is 0.61 uV/rtHz at 1 MHz, which at
+       the ring's gain gives about 59 ps rms at tt against 8 ps; the ring's
+       own devices give 4.2 ps.
+     - critical
+     - None yet; the bias lines into the ring need a filter well below the
+       loop bandwidth, with a start-up bypass so that the bias still
+       settles within its 100 ns, or a lower-noise reference
+       (doc/failures/jitter_control_noise.rst).
+     - jitter bench at tt, slow and fast (jitter in ``signoff/pending``).
+   * - J2
+     - The ring's supply sensitivity (-163 MHz/V at tt, -214 MHz/V at fast)
+       gives 15.9 and 21.0 ps peak for 20 mV of 10 MHz ripple on vcc
+       against the stretch 5 ps.
+     - low
+     - None yet; a regulated ring supply or cascoded tail sources
+       (doc/failures/jitter_supply_sensitivity.rst).
+     - jitter bench (supply_jitter, stretch).
    * - F1
      - The stock flow built no clock tree for ctl_clk. The SDC put the
        generated clock on the port buffer, which the tree builder then took

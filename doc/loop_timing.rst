@@ -447,3 +447,47 @@ CPU seconds of the transistor runs as the benches printed them:
 The loop bench, the critical path, took 5,135 CPU s, about 86 minutes on its own core. The CPU minutes are still
 far above the 300 aimed at; the largest items are the loop, the 31 iq runs and the block
 measurement at tt.
+
+Design runs of the logic flow, jitter, logic-in-the-loop and buffer round
+------------------------------------------------------------------------
+
+These ran side by side on the 8 cores with up to nine simulations at once, so their CPU
+seconds are above those of a quiet machine. Every figure is the user and system time that the
+bench or ``/usr/bin/time`` printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU s (accepted points)
+     - Note
+   * - loop, stand-in pins, ring counted at 100 to 107 ns
+     - 6,472 (158,319)
+     - lock_typical 85.3 ps, lock_start 728.4 ps, no step figures (schematic, ring stage
+       extracted)
+   * - loop deck with the control logic to 8 cycles after release
+     - 1,254 (32,434)
+     - d_cosim hook-up; cp_en rose once, 0.16 ns after the first reference edge
+   * - loop with the logic, counted at 100 and at 140 ns
+     - not recorded
+     - both stopped near the step, before they wrote their waveforms
+   * - jitter at tt, slow, fast
+     - 546, 689, 1,405
+     - kicked ring 379 to 768 s for 27,470 points, ring noise 88 to 325 s, pump and filter
+       noise 1.7 s, two supply runs of 2,900 points each
+   * - flow (OpenROAD, one core)
+     - 240.6 and 290
+     - 4.0 and 5.9 minutes of wall time; the second with the lock detector's synchronisers
+   * - iq at tt with the vdd-driven clamp, nominal, slow, fast
+     - 368, 280, 395
+     - 15 mismatch samples by hand took 4,595 s
+   * - mmd at fast and its fast_hot_low twin
+     - 1,594 and 1,314
+     - with the vdd-driven clamp in the buffers
+   * - mmd and pfd_cp at the four crossings, with the mmd twins
+     - 10,803 (all)
+     - 1,119 to 1,810 s an mmd run (doc/crossings.rst)
+
+The control logic adds a host that clocks the sequencer through its 1.5 us of bias and preset
+waits within the first 92 ns, so the loop run grows by about two reference periods and by the
+d_cosim events. The whole-run CPU with and without the logic is compared in the CI run below.
