@@ -34,7 +34,7 @@ def tuning(table, out):
     axes.axhspan(2.4, 3.6, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("ring frequency (GHz)")
-    axes.set_title("Ring tuning at tt, schematic, trim 32", fontsize=9)
+    axes.set_title("Ring tuning at tt, trim 32, schematic with the ring stage extracted", fontsize=9)
     axes.legend(fontsize=6, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -54,7 +54,7 @@ def lock(wave, vdd, out):
     top.axhspan(-100, 100, color="0.9", zorder=0)
     top.axvline((step - release) * 1e9, color="0.5", linestyle="--", linewidth=0.8)
     top.set_ylabel("phase error at PFD (ps)")
-    top.set_title("Whole transistor loop at tt, n = 12, schematic", fontsize=9)
+    top.set_title("Whole transistor loop at tt, n = 12, ring stage extracted, logic through d_cosim", fontsize=9)
     top.grid(alpha=0.3)
     keep = t > release
     bottom.plot((t[keep] - release) * 1e9, data["v(vctrl)"][keep], linewidth=0.6)
