@@ -11,16 +11,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
-sys.path.insert(0, str(ROOT / "design"))
-import cosim  # noqa: E402
-import pump_code  # noqa: E402
 from measure import agree, clock, power, spectrum, waves  # noqa: E402
 from spice_run import BenchError, child_cpu_s, deck_params, kit_cells, printed, run_cost, run_deck, settings, simulate  # noqa: E402
 
 DECK = BENCHES / "loop.sp"
 CONTROL = BENCHES / "loop_control.sp"
 SLICE = BENCHES / "loop_slice.sp"
-LOGIC = BENCHES / "ctrl_cosim.sp"
 TABLES = ROOT / "tests" / "cases"
 LOCK_CYCLES = 10
 N_RATIO = 12
@@ -32,7 +28,7 @@ F_REF = PARAMS["f_ref"]
 T_REF = 1 / F_REF
 PHASE_STEP = PARAMS["phase_step"]
 F_TARGET = PARAMS["ratio"] * F_REF
-T_ALIGN = PARAMS["t_band"] + PARAMS["ring_settle"] + PARAMS["count_window"]
+T_TRIM = PARAMS["t_band"] + PARAMS["code_settle"] + PARAMS["count_window"]
 
 
 # FIGURES
@@ -99,44 +95,6 @@ def step_figures(ref, errors, step):
     return {"step_overshoot_ps": response["overshoot"] * 1e12, "step_settle_ns": response["settle"] * 1e9}
 
 
-# LOGIC
-
-def logic_icode(band):
-    """The pump code that the logic's table gives a band at the loop's ratio."""
-    try:
-        return pump_code.read_rtl()[(N_RATIO, int(band))]
-    except (OSError, KeyError, pump_code.TableError) as error:
-        raise BenchError(f"no pump code for band {band} at n = {N_RATIO}: {error}") from None
-
-
-def build_logic(folder):
-    """The control logic with the preset codes, compiled into the run folder for d_cosim."""
-    if cosim.fast_end_s() >= T_ALIGN - PARAMS["count_window"]:
-        raise BenchError(f"the logic's fast clock runs to {cosim.fast_end_s() * 1e9:g} ns, past the preset count")
-    try:
-        cosim.build(folder, int(PARAMS["preset_band"]), int(PARAMS["preset_trim"]))
-    except cosim.CosimError as error:
-        raise BenchError(str(error)) from None
-
-
-def logic_deck(env, control, overrides=""):
-    """Run deck of loop.sp with the control logic on its pins, the filter started at the voltage
-    that the preset holds."""
-    text = run_deck(env, control, f"vpreset={PARAMS['vhold']:g} {overrides}".rstrip())
-    if text.count(".control\n") != 1:
-        raise BenchError(f"{control} needs exactly one .control line")
-    return text.replace(".control\n", f'.include "{LOGIC}"\n.control\n')
-
-
-def lock_figures(data, release, vdd):
-    """Whether the logic asserted lock after release, and when it first did."""
-    rises = clock.crossings(data["time"], data["v(lock)"], vdd / 2, "rise")
-    rises = rises[rises > release]
-    if not len(rises):
-        return {"lock_asserted": 0.0}
-    return {"lock_asserted": 1.0, "lock_asserted_ns": (rises[0] - release) * 1e9}
-
-
 # MODEL ON THE SAME STEP
 
 def model_scenario(codes, first_edge, release, step, step_cycle, start_error=None, cycles_after=None,
@@ -148,7 +106,7 @@ def model_scenario(codes, first_edge, release, step, step_cycle, start_error=Non
         "name": "step",
         "band": int(codes["band"]),
         "trim": int(codes["trim"]),
-        "icode": int(codes["icode"]) if "icode" in codes else logic_icode(codes["band"]),
+        "icode": int(PARAMS["icode"]),
         "n": N_RATIO,
         "vctrl_start": PARAMS["vpreset"],
         "start_error": PARAMS["start_error"] if start_error is None else start_error,
@@ -247,14 +205,13 @@ def model_agreement(folder, env, scenario, ref, errors, params=None, step=None):
 
 def slice_cost(env, folder, nanoseconds):
     """CPU cost of a slice of the whole deck after power-up."""
-    build_logic(folder)
-    output = simulate(folder, "slice", logic_deck(env, SLICE, f"slice_ns={nanoseconds:g}"))
+    output = simulate(folder, "slice", run_deck(env, SLICE, f"slice_ns={nanoseconds:g}"))
     points = [float(value) for value in re.findall(r"(?m)^Accepted timepoints\s*=\s*(\S+)", output)]
     seconds = [float(value) for value in re.findall(r"(?m)^Total analysis time \(seconds\)\s*=\s*(\S+)", output)]
     if len(points) != 2 or len(seconds) != 2:
         raise BenchError("ngspice printed no rusage at the start and end of the slice")
     slice_s = seconds[1] - seconds[0]
-    print(f"power_up_ns = {T_ALIGN * 1e9:g}")
+    print(f"power_up_ns = {T_TRIM * 1e9:g}")
     print(f"power_up_points = {points[0]:g}")
     print(f"power_up_cpu_s = {seconds[0]:.4g}")
     print(f"slice_ns = {nanoseconds:g}")
@@ -279,16 +236,15 @@ def main():
     # so a stale table fails there.
     params = block_parameters(folder, env)
 
-    # transistors and logic
-    build_logic(folder)
-    output = simulate(folder, "loop", logic_deck(env, CONTROL))
+    # transistors
+    output = simulate(folder, "loop", run_deck(env, CONTROL))
     data = waves.read_wrdata(folder / "loop_wave.txt")
     values = figures(data, vdd)
     codes = {"band": printed(output, "band_code"), "trim": printed(output, "trim_code")}
-    codes["icode"] = logic_icode(codes["band"])
     values |= codes
-    values |= lock_figures(data, values["release_ns"] * 1e-9, vdd)
-    values |= {"preset_ring_ghz": printed(output, "f_preset_hz") / 1e9}
+    values |= {"trim_lsb_pct": printed(output, "trim_lsb") * 100,
+               "power_up_ring_ghz": printed(output, "f_band_hz") / 1e9,
+               "preset_ring_ghz": printed(output, "f_preset_hz") / 1e9}
     values |= run_cost(output)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

@@ -1,15 +1,14 @@
-* Timed slice of loop.sp: power-up to the reference placement, then slice_ns of the running IP
+* Timed slice of loop.sp: power-up to the first trim, then slice_ns of the running IP
 * in preset with band and trim as loop.sp sets them.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set xtrtol=7
 option method=trap
 option klu
 save v(ref) v(fb) v(cp_en) v(vctrl) v(xcore.ring_p) v(xcore.ring_n) i(vvcc) i(vvdd) v(vcc) v(vdd)
-let t_slice = t_align + slice_ns * 1e-9
-stop when time = $&t_align
+let t_slice = t_trim + slice_ns * 1e-9
+stop when time = $&t_trim
 tran 1p $&t_slice 0 $&max_step
 rusage accept time
 resume

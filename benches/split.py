@@ -370,7 +370,6 @@ CYCLES_T_BAND = 290e-9
 CYCLES_T_HANDOVER = 260e-9
 POWER_UP_MAX_STEP = 20e-12
 RING_HOLD = "rhold xcore.ring_p xcore.ring_n 1"
-PINS = BENCHES / "loop_pins.sp"
 
 
 def cycles_schedule():
@@ -442,16 +441,9 @@ def deck_lets(text, values):
     return text.replace(".control\n", ".control\n" + lines)
 
 
-def pin_sources(text):
-    """A run deck of loop.sp with the stand-in sources on the logic pins."""
-    if text.count(".control\n") != 1:
-        raise BenchError("the deck needs exactly one .control line")
-    return text.replace(".control\n", f'.include "{PINS}"\n.control\n')
-
-
 def power_up_deck(env, codes):
     """loop.sp from zero supplies to the hand-over, with the codes of the cycles run and the ring held."""
-    text = pin_sources(run_deck(env, POWER_UP_CONTROL, f"vpreset={codes['vctrl']:.6g} icode={codes['icode']}"))
+    text = run_deck(env, POWER_UP_CONTROL, f"vpreset={codes['vctrl']:.6g} icode={codes['icode']}")
     text = deck_lets(text, {"band": codes["band"], "trim": codes["trim"], "t_handover": CYCLES_T_HANDOVER,
                             "power_up_step": POWER_UP_MAX_STEP})
     return text.replace(".control\n", RING_HOLD + "\n.control\n")
@@ -500,7 +492,7 @@ def cycles_deck(env, band, trim, trim_step, vctrl, icode, handover):
     as .ic lines."""
     times = {name: value - CYCLES_T_HANDOVER for name, value in cycles_schedule().items()}
     schedule = " ".join(f"{name}={value:.6g}" for name, value in times.items())
-    text = pin_sources(run_deck(env, CYCLES_CONTROL, f"vpreset={vctrl:.6g} icode={icode} {schedule}"))
+    text = run_deck(env, CYCLES_CONTROL, f"vpreset={vctrl:.6g} icode={icode} {schedule}")
     text = deck_lets(text, {"band": band, "trim": trim, "trim_step": trim_step, "icode": icode,
                             "word": loop.PARAMS["word"], "supply_high": float(env["SIGNOFF_VCC"])})
     # after loop.sp, whose own .ic on the filter they replace
@@ -510,7 +502,7 @@ def cycles_deck(env, band, trim, trim_step, vctrl, icode, handover):
 def release_deck(env, extra, codes, times, handover):
     """loop.sp with the release control from the end of the trim run, its codes, times and node
     voltages, and extra vectors on its save and wrdata lines."""
-    text = pin_sources(run_deck(env, RELEASE_CONTROL, f"vpreset={codes['vctrl']:.6g} icode={codes['icode']}"))
+    text = run_deck(env, RELEASE_CONTROL, f"vpreset={codes['vctrl']:.6g} icode={codes['icode']}")
     for command in ("save", "wrdata cycles_wave.txt"):
         pattern = rf"(?m)^{command} v\(ref\).*$"
         if len(re.findall(pattern, text)) != 1:

@@ -548,7 +548,9 @@ A run that does not yet cover every corner says so, and its rows stand in
        the bases of two npn13G2 on ga and gb): buffer_lv_overshoot 1.341,
        1.186 and 1.431 V at tt, slow and fast (iq bench, nominal devices),
        and the mmd bench at fast and its fast_hot_low twin keep every chain
-       row at 1.8 and 1.2 GHz.
+       row at 1.8 and 1.2 GHz. Its devices changed the buffers' mismatch
+       draws, and iq_phase read 4.378 deg in the CI run of a409c05, so it
+       was taken out too and the row is open.
    * - C31
      - The iq bench's band search read the ring 5 ns after switching band
        capacitors in, while the band decoder's weak pull-up takes about 12 ns
@@ -648,9 +650,12 @@ A run that does not yet cover every corner says so, and its rows stand in
      - Both filter nodes start at the voltage that the preset holds at tt,
        the codes are preset from power-up and fb is placed 600 ps early
        (doc/failures/loop_filter_start.rst).
-     - loop bench at tt: 85.3 ps of lock_typical in a run with stand-in
-       pins and the ring counted at 100 ns; the run of the bench with the
-       control logic is the CI run (README).
+     - loop bench at tt: 85.3 ps of lock_typical and 728.4 ps of lock_start
+       in a run with stand-in pins and the ring counted at 100 ns. The bench
+       with the control logic stopped in the CI run of a409c05 after 5,784
+       CPU s and 172,764 points ("stop would set breakpoint in the past"),
+       so the bench in the tree is still that of the three recorded runs
+       and the four rows stand in ``signoff/pending``.
    * - D8
      - On the extracted stage at tt band 5 at trim 63 runs 0.3 to 0.45% slow
        at the preset voltage and band 6 at trim 0 about 1.7% fast, so no

@@ -491,3 +491,15 @@ bench or ``/usr/bin/time`` printed.
 The control logic adds a host that clocks the sequencer through its 1.5 us of bias and preset
 waits within the first 92 ns, so the loop run grows by about two reference periods and by the
 d_cosim events. The whole-run CPU with and without the logic is compared in the CI run below.
+
+Clean-clone CI run of a409c05
+-----------------------------
+
+The clean-clone run of ``.ci/run`` with an empty HOME on commit a409c05 (the flow, the jitter
+bench, the logic in the loop bench and the buffers' vdd-driven clamp) took 100.5 minutes of wall
+time and 690 CPU minutes (41,415 s of user and system time) and ended SIGNOFF FAIL. The loop
+bench with the logic stopped after 5,784 CPU s (172,764 points), and the clamp moved the block
+measurement's delays off the committed band table (up to 12.3%), iq_phase to 4.378 degrees and
+the ring_drift fault's run at slow to a failed operating point. The clamp and the loop bench
+were taken out again, which returns those benches to the circuits of the 35a1580 run above; the
+tree after it has not had a whole CI run.

@@ -38,13 +38,6 @@ xmop out b2 vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.
 xmdn balance a2 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ same gate load on a2 as on b2
 xmdp balance a2 vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* START-UP CLAMP
-* At power-up the CML inputs rise with vcc, and the coupling capacitors carry the step onto ga and gb, which would reach about 2 V. While vdd ramps, its high-pass at start turns both HBTs on and holds the gates down. The node is driven by vdd alone, so the clamp is off in operation whatever the input does.
-xcs vdd start cap_cmim w=16.3u l=16.3u   $ 400 fF, enough base charge to keep the HBTs on to the end of a 1 ns ramp at fast
-xrs start vss vss rppd w=0.5u l=96u   $ 50 kOhm, releases the gates about 10 ns after the ramp
-xqa ga start vss vss npn13G2 Nx=1   $ off at zero base voltage in operation, and no lv device sees the node
-xqb gb start vss vss npn13G2 Nx=1
-
 * WIRE LOAD
 xw_inp inp vss cparasitic c=1f
 xw_inn inn vss cparasitic c=1f

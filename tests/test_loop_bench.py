@@ -121,8 +121,7 @@ def test_deck_numbers_come_from_loop_sp():
     assert loop.F_REF == pytest.approx(150e6)
     assert loop.PHASE_STEP == pytest.approx(1e-9)
     assert loop.PARAMS["icode"] == 4 and loop.PARAMS["word"] == 48
-    assert loop.T_ALIGN == pytest.approx(loop.PARAMS["t_band"] + loop.PARAMS["ring_settle"] + loop.PARAMS["count_window"])
-    assert 0 <= loop.PARAMS["preset_band"] <= 7 and 0 <= loop.PARAMS["preset_trim"] <= 63
+    assert loop.T_TRIM == pytest.approx(loop.PARAMS["t_band"] + loop.PARAMS["code_settle"] + loop.PARAMS["count_window"])
 
 
 def test_deck_params_skip_expressions_and_comments(tmp_path):

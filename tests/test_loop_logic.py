@@ -88,11 +88,6 @@ def test_build_writes_the_image_and_rejects_bad_codes(tmp_path):
         cosim.build(tmp_path, 5, 64)
 
 
-def test_fast_clock_ends_before_the_preset_count():
-    assert cosim.fast_end_s() == pytest.approx(92.1e-9)
-    assert cosim.fast_end_s() < loop.T_ALIGN - loop.PARAMS["count_window"]
-
-
 def test_build_fails_without_icarus(tmp_path, monkeypatch):
     monkeypatch.setattr(cosim.shutil, "which", lambda name: None)
     with pytest.raises(cosim.CosimError, match="iverilog"):
@@ -105,33 +100,3 @@ def lock_wave(rise_s=None):
     t = np.arange(0, 400e-9, 10e-12)
     lock = np.zeros_like(t) if rise_s is None else VDD * np.clip((t - rise_s) / 100e-12, 0, 1)
     return {"time": t, "v(lock)": lock}
-
-
-def test_lock_asserted_after_release_and_its_time():
-    values = loop.lock_figures(lock_wave(300e-9), 100e-9, VDD)
-    assert values["lock_asserted"] == 1
-    assert values["lock_asserted_ns"] == pytest.approx(200.05, abs=0.01)
-
-
-def test_lock_never_asserted():
-    values = loop.lock_figures(lock_wave(), 100e-9, VDD)
-    assert values == {"lock_asserted": 0}
-
-
-def test_lock_before_release_does_not_count():
-    values = loop.lock_figures(lock_wave(50e-9), 100e-9, VDD)
-    assert values["lock_asserted"] == 0
-
-
-def test_lock_flag_missing_from_the_waves_fails():
-    with pytest.raises(KeyError):
-        loop.lock_figures({"time": np.arange(3.0)}, 0.0, VDD)
-
-
-# PUMP CODE
-
-def test_pump_code_follows_the_logic_table():
-    assert loop.logic_icode(5) == 3
-    assert loop.logic_icode(6) == 4
-    with pytest.raises(loop.BenchError):
-        loop.logic_icode(9)

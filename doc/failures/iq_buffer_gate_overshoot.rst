@@ -220,3 +220,11 @@ cells and seeds as ``signoff sim``, one core each) gave at most 3.270 degrees (s
 samples 1 to 13, 29 and 30, with duty cycles of 49.88 to 50.97% and buffer_lv_overshoot at 1.34
 to 1.35 V in every one (4,595 CPU s for the 15 runs). The remaining samples
 had not finished when this note was written.
+
+The clean-clone CI run of commit a409c05 (``.ci/run``, the iq bench's 30 samples at tt) then gave
+4.378 degrees at sample 18, against the 4 degrees of iq_phase, with 3.579 degrees at sample 14 and
+3.270 degrees at sample 1 next. iq_phase was met at 3.886 degrees without the clamp, and a row once
+met must stay met, so the clamp was taken out of ip/cml2cmos.sp again and buffer_lv_overshoot
+stays open with two recorded attempts. A third attempt must leave the buffers' mismatch draws
+alone (a clamp outside the buffer subcircuits, or a change of the bias start-up order) or come
+with a buffer that holds iq_phase on any draws.

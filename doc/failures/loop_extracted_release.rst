@@ -127,3 +127,16 @@ voltage at tt on the extracted stage, and band 6 at trim 0 about 1.7% fast,
 so either the trim range or the preset voltage (the bias block's vpre) has
 to put the ring within a trim step of 3.6 GHz before the start error can be
 chosen to cancel what is left.
+
+Bench with the control logic in CI
+----------------------------------
+
+The bench with the control logic through d_cosim, the filter started at the voltage that the
+preset holds, band 5 and trim 63 preset and the ring counted at 140 to 147 ns ran in the
+clean-clone CI run of commit a409c05. After the count it stopped with "command 'stop' would set
+breakpoint in the past, ignored!" and wrote no waveform (5,784 CPU s and 172,764 accepted
+points). The control file computes the next stop from a time that the later count had already
+passed. The bench was therefore returned to the version of the three recorded runs, and the
+d_cosim hook-up stays in benches/ctrl_host.sv, benches/ctrl_cosim.sp and benches/cosim.py with
+its tests. The run with stand-in pins and the ring counted at 100 ns (lock_typical 85.3 ps,
+lock_start 728.4 ps, no step figures) is the best figure so far.
