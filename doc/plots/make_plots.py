@@ -54,7 +54,7 @@ def lock(wave, vdd, out):
     top.axhspan(-100, 100, color="0.9", zorder=0)
     top.axvline((step - release) * 1e9, color="0.5", linestyle="--", linewidth=0.8)
     top.set_ylabel("phase error at PFD (ps)")
-    top.set_title("Whole transistor loop at tt, n = 12, ring stage extracted, logic through d_cosim", fontsize=9)
+    top.set_title("Whole transistor loop at tt, n = 12, ring stage extracted", fontsize=9)
     top.grid(alpha=0.3)
     keep = t > release
     bottom.plot((t[keep] - release) * 1e9, data["v(vctrl)"][keep], linewidth=0.6)
