@@ -65,8 +65,8 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | route_violations | detailed route violations, stock ORFS flow | 0 | 0 | routed logic, flow (CI run of a409c05) |
 | setup_slack, hold_slack | worst of the slow and fast Liberty with a 5% derate | at least 0 ns | 1.569 ns setup (slow), 0.106 ns hold (fast) | routed logic, OpenSTA with OpenRCX, flow (CI run of a409c05) |
 | flow_derate | on-chip variation derate in the flow's timing | at least 5% | 5%, early and late, cells and nets | flow's final SDC, flow |
-| jitter | random jitter 10 kHz to 40 MHz at 3.6 GHz, estimate | at most 8 ps | not met: 59.56 ps at tt (estimate); the bias block's noise on the ring's control current dominates, the ring's devices give 4.19 ps; no operating point at one ring bias point at slow and at fast (doc/jitter.rst) | estimate from the extracted ring stage and schematic blocks, jitter, tt slow fast |
-| supply_jitter (stretch) | peak jitter for 20 mV of 10 MHz ripple on vcc, estimate | at most 5 ps | 15.89 ps at tt (estimate) | extracted ring stage, jitter, tt |
+| jitter | random jitter 10 kHz to 40 MHz at 3.6 GHz, estimate | at most 8 ps | not met: 59.56 ps at tt (estimate); the bias block's noise on the ring's control current dominates, the ring's devices give 4.19 ps; no operating point at one ring bias point at slow and at fast (doc/jitter.rst) | estimate from the extracted ring stage and schematic blocks, jitter (signoff sim signoff/isarclk.toml jitter --corner tt, and the CI run of a409c05), tt slow fast |
+| supply_jitter (stretch) | peak jitter for 20 mV of 10 MHz ripple on vcc, estimate | at most 5 ps | 15.89 ps at tt (estimate) | extracted ring stage, jitter (the same runs), tt |
 | logic_bench, logic_cases | self-checking logic bench | 0 failures, at least 6 cases | 0 failures in 40 cases | RTL and model, logic (band tables of the block measurement at tt, slow and fast) |
 | wide_large_error (own) | wide set for a 3 ns error, fb lagging and leading | 1 | 1 at each corner | schematic, pfd_wide, tt slow fast |
 | wide_small_error (own) | wide set for a 200 ps error | 0 | 0 at each corner | schematic, pfd_wide, tt slow fast |
