@@ -94,7 +94,7 @@ CROSSINGS := slow_cold,fast_hot_low,mos_ss_passives_bcs,mos_ff_passives_wcs
 
 crossings:
 	$(SIGNOFF) sim signoff/crossings/isarclk_crossings.toml ring mmd iq pfd_cp pfd_wide ring_drift \
-		bias_ramp bias vwin --corner $(CROSSINGS) --samples 0 --out build/crossings
+		bias_ramp bias vwin mmd_hold --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # LOOP SLICE TIMING
 # A 20 ns slice of the whole deck after power-up, at each corner.

@@ -669,6 +669,67 @@ fast (signoff/pending). The twins at 125 C and low supplies gave 1.264 to 1.317 
 offset stays within its 50 ps at every crossing. The ring, ring_drift and iq benches were not
 run again at the crossings on the extracted ring stage.
 
+Chain start after a hold (mmd_hold)
+-----------------------------------
+
+The mmd_hold bench (doc/divider_chain.rst) was run on the chain with cell 3's modin tied high with
+``signoff sim signoff/crossings/isarclk_crossings.toml mmd_hold --corner
+slow_cold,fast_hot_low,mos_ss_passives_bcs,mos_ff_passives_wcs`` (schematic). signoff also ran each
+crossing's transistors and passives at 125 C, 1.26 V and 2.625 V, the conditions of the bench's twin
+rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Word at the start
+     - First fb edge after the start
+     - period_errors, fb4_errors
+     - CPU s
+   * - slow_cold
+     - 0xff
+     - 22.45 ns
+     - 0, 0
+     - 333
+   * - fast_hot_low
+     - 0
+     - 20.49 ns
+     - 0, 0
+     - 335
+   * - mos_ss_passives_bcs
+     - 0xff
+     - 19.79 ns
+     - 0, 0
+     - 276
+   * - mos_ff_passives_wcs
+     - 0xff
+     - 15.65 ns
+     - 0, 0
+     - 387
+   * - ss, wcs, 125 C, 1.26 V, 2.625 V
+     - 0xff
+     - 17.51 ns
+     - 0, 0
+     - 297
+   * - ff, bcs, 125 C, 1.26 V, 2.625 V
+     - 0
+     - 18.84 ns
+     - 0, 0
+     - 319
+   * - ss, bcs, 125 C, 1.26 V, 2.625 V
+     - 0xff
+     - 19.73 ns
+     - 0, 0
+     - 283
+   * - ff, wcs, 125 C, 1.26 V, 2.625 V
+     - 0
+     - 15.58 ns
+     - 0, 0
+     - 317
+
+Wherever ff transistors sit at 125 C the retiming flops hold word 0 when the input starts, and the
+chain gives its first fb edge within 21 ns and the requested ratio from the fourth edge on.
+
 Rows at the crossings in CI
 ---------------------------
 

@@ -6,7 +6,7 @@ it and read only the requirements and the plan. A second reading of the plan
 added four cases (S1 to S4). Each finding below is a failing case worked by
 hand, with its severity, the fix taken into the design, and the test or run
 that covers it. Cases L1 to L8 come from the review of the first whole loop,
-C1 to C33 from the runs at every corner and at the crossings that followed, D1 to D8
+C1 to C34 from the runs at every corner and at the crossings that followed, D1 to D8
 from the drawn ring stage, J1 and J2 from the jitter budget, and F1 to F3 from the logic's
 OpenROAD flow.
 A run that does not yet cover every corner says so, and its rows stand in
@@ -581,6 +581,12 @@ A run that does not yet cover every corner says so, and its rows stand in
        (doc/failures/split_power_up_step.rst).
      - split bench at tt, slow and fast (cycles_count_error 0,
        cycles_correction_ok 1 at each corner in design runs).
+   * - C34
+     - In a long reset the retiming flops leak to word 0; with cell 3's
+       modin low nothing ends the chain and fb never returns.
+     - high
+     - Cell 3's modin tied high; word 0 divides by 16.
+     - mmd_hold bench (chain_hold rows).
    * - D1
      - The estimated wire loads understated the stage outputs: the drawn
        stage puts 18.8 fF of wiring on outp against the 12 fF estimated for

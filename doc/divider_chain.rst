@@ -84,6 +84,12 @@ the logic forms it from n as follows:
 
 n outside 2 to 31 is rejected by the decoder.
 
+The modin of cell 3 is tied high in mmd, so cell 3 ends the chain whenever no cell has P2 set. Such a
+word never comes from the decoder, but it is what the retiming flops hold after fb has stood still
+for a while (section Start after a reset below). Word 0 then divides by 16, and words with P1 bits
+and no P2 bit by 16 plus their P1 bits. With cell 3's modin tied low instead, no cell would ever
+raise its modout under such a word, and fb would never come again.
+
 .. code-block:: text
 
     n     L    word   bits 7..0   cell 0   cell 1   cell 2   cell 3
@@ -171,13 +177,37 @@ the circuit itself at every offset of the period.
 
 The guarantee holds for changes that keep the chain length (8 to 15 among themselves, for example). A
 change that moves the end of the chain to another cell restarts the cells after it in an arbitrary
-state, so it may give one period of another length before the new ratio holds. The product stays within
-n = 8 to 12, which is one length.
+state, so it may give one or two periods of other lengths before the new ratio holds. In the
+cycle-level model 2 to 31 gives two at 15 of its 31 offsets, because the idle cells above the end
+of the chain keep their modout running from cell 3's modin, and every other change of length
+tested gives at most one. The product stays within n = 8 to 12, which is one length.
 
 TSPC cells hold their state as charge for about 120 ns at ff and 125 C, as long as no node shares its
-charge with a floating one. The slowest clock in the chain is cell 3 at n = 31, about 17 ns a period at
-1.8 GHz, so no node is left floating for long. The longest phase that matters is the clock of cell 2
-held high through cell 1's divide-by-three cycle, 2.6 ns at 1.8 GHz and 3.9 ns at 1.2 GHz.
+charge with a floating one. While the chain runs, the slowest clock is cell 3 at n = 31, about 17 ns
+a period at 1.8 GHz, so no node is left floating for long. The longest phase that matters is the
+clock of cell 2 held high through cell 1's divide-by-three cycle, 2.6 ns at 1.8 GHz and 3.9 ns at
+1.2 GHz.
+
+Start after a reset
+-------------------
+
+While rst_n is low the sequencer holds bias_en low, so the ring, the I/Q divider and cell 0 carry no
+current and fb stands low. The retiming flops then hold their word only as charge. With ck low, the
+precharged node y keeps the pmos above z off and ck keeps the nmos below it off, so z floats and leaks
+up to vdd, and q reads 0 whatever d is. A lone tspc_dff with ck held low and an inverter on q, run by
+hand from a 1 ns supply ramp, powers up with z low (q high) and q falls through vdd/2 after 0.22 us at
+ff, 125 C and 1.26 V, 10.7 us at slow, 87 us at tt and 117 us at fast, with d high or low. A reset of
+that length is ordinary. Cell 0's second rank leaks the same way while ck1 stands still. The word when
+the input starts can therefore be 0xff, 0, or any mix of the two.
+
+Word 0 has no P2 bit, and cell 3's modin ends the chain there (section Word and decoder). The chain
+divides by 16 until its first fb edge, which loads the logic's word. The period after that edge mixes
+the two chain lengths, and the logic's word holds from the next edge on. In the cycle-level model the
+first fb edge comes 27 input cycles after cell 0 starts, 15 ns at 1.8 GHz, and the hold bench's deck
+sees it 16 to 25 ns after the bias and input start. Both are far inside the 1.5 us of the bias and
+preset states, after which the band search first counts fb/4. tests/test_divider_word.py starts the
+cycle-level model from each of the 256 words the flops can hold and requires fb and the requested ratio
+from the third fb edge on.
 
 Circuits
 --------
@@ -245,7 +275,7 @@ Ports
 
 outp and outn of cml_div23 are emitter-follower outputs about one base-emitter drop below the CML
 levels, for the AC-coupled cml2cmos. modout is CMOS. ibias takes 20 uA into an hv NMOS diode near 0.8 V.
-The modin of cell 3 is tied to vss in mmd. tspc_div4 is placed beside mmd in the core and in the bench.
+tspc_div4 is placed beside mmd in the core and in the bench.
 
 Bench
 -----
@@ -335,17 +365,70 @@ benches/mmd_post.py prints:
      - time of each cell's end-of-cycle read before the fb edge that closes the period (cell 0 reads
        at the input edge before fb, cells 1 and 2 at the rise of their modout), median
 
+Hold bench
+----------
+
+benches/mmd_hold.sp holds the chain and its loads from a 1 ns supply ramp for 0.5 us with both bias
+inputs at zero and both sides of the I and Q pairs at vcc, as the unbiased bias block and I/Q
+divider leave them. The word pins carry 0x30 (n = 12, the logic's word from reset) from kit
+inverters. It then steps both bias inputs to 20 uA and starts 1.8 GHz CML clocks on both pairs
+with the mmd bench's swing, edges and source resistance, Q a quarter period later, and runs for
+120 ns. benches/mmd_hold_post.py reads the retimed word w0 to w7 at the start and counts the fb
+periods from the fourth fb edge on. The first edge can come while the bias settles, and the next
+two periods may hold the leaked word and a mix of it with the loaded one. Every later period must
+be 12 input periods, and eight of them must fall within the run (period_errors). fb/4 periods
+there must each hold exactly four fb periods, with none missing (fb4_errors).
+
+The hold of 0.5 us is long enough for the flops to leak to word 0 at ff and 125 C only. The twin
+rows run the bench at ff, 125 C, 1.26 V and 2.625 V, and the rows at tt, slow and fast check a
+start from a word the flops still hold. While the bias is off cml2cmos rests near its trip point, and cells 1 to 3 run
+on a mid-rail clock. Plain trapezoidal integration stopped there once with a time step too small,
+so the deck damps it (xmu 0.4) and holds a 50 ps step limit.
+
+Runs of ``signoff sim signoff/isarclk.toml mmd_hold --corner tt,slow,fast`` on this tree
+(schematic; the twin corner comes from its rows):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Word at the start
+     - First fb edge after the start
+     - period_errors, fb4_errors
+     - CPU s
+   * - tt
+     - 0xff
+     - 17.86 ns
+     - 0, 0
+     - 211
+   * - slow
+     - 0xff
+     - 18.58 ns
+     - 0, 0
+     - 180
+   * - fast
+     - 0xff
+     - 16.84 ns
+     - 0, 0
+     - 243
+   * - ff, 125 C, 1.26 V, 2.625 V
+     - 0
+     - 18.84 ns
+     - 0, 0
+     - 235
+
+A hand run of the deck at slow with a 20 us hold, where the flops reach word 0, is recorded in
+doc/failures/mmd_hold_dead_word.rst.
+
 Results
 -------
 
-The mmd bench on the schematic, with cell 0's bits through the second rank and the control gates of
-tspc_div23 in their present pin order, both cases and the lv check with three hold times. Every column
-is one run of `signoff sim -j 1 signoff/isarclk.toml mmd --corner CORNER` on this tree (fast_hot_low with
-`--corner fast --at temp=125 --at vdd=1.14 --at vcc=2.375`), on a machine loaded by other runs. tt, fast
-and fast_hot_low ran with t0 taken after 22 ns, before the bench moved it to 34 ns
-(doc/failures/mmd_bench_power_up_window.rst), and slow ran on the present bench. cpu_s is the CPU time
-of ngspice for both cases and the lv check. The runs took 15 to 19 minutes of wall time against the
-bench's 40 minutes.
+The mmd bench on the schematic, with cell 3's modin tied high, both cases and the lv check with three
+hold times. Every column is one run of `signoff sim signoff/isarclk.toml mmd` on this tree at the
+corner with its own temperature and supplies given by --at (fast_hot_low as `--corner fast --at
+temp=125 --at vdd=1.14 --at vcc=2.375`), the four side by side with up to eight other simulations on
+the machine. cpu_s is the CPU time of ngspice for both cases and the lv check, 24 to 27 minutes
+against the bench's limit of 40 minutes of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -417,7 +500,7 @@ bench's 40 minutes.
      - 1.18
    * - power_mw
      - 3.78
-     - 3.57
+     - 3.58
      - 4.28
      - 4.23
    * - fb_delay_ps
@@ -426,7 +509,7 @@ bench's 40 minutes.
      - 528
      - 445
    * - read_cell1_ps
-     - -1608
+     - -1609
      - -1563
      - -1769
      - -1600
@@ -436,10 +519,10 @@ bench's 40 minutes.
      - -3794
      - -3573
    * - cpu_s
-     - 933
-     - 1012
-     - 955
-     - 1021
+     - 1464
+     - 1461
+     - 1645
+     - 1424
 
 The crossings below ran on the tree before the second rank and the present gate order, and were not
 run again after them. The crossings of signoff/crossings/isarclk_crossings.toml, run once outside CI, and tt at 125 C

@@ -503,3 +503,20 @@ measurement's delays off the committed band table (up to 12.3%), iq_phase to 4.3
 the ring_drift fault's run at slow to a failed operating point. The clamp and the loop bench
 were taken out again, which returns those benches to the circuits of the 35a1580 run above; the
 tree after it has not had a whole CI run.
+
+Chain hold bench
+----------------
+
+The mmd_hold bench (doc/divider_chain.rst) runs once at each corner and once more for its twin
+rows at ff, 125 C, 1.26 V and 2.625 V. Its design runs (``signoff sim``, schematic, six runs side
+by side) took 211 s at tt, 180 s at slow, 243 s at fast and 235 s at the twin corner, about 14.5
+CPU minutes for the four runs that CI makes. The hold is 0.5 us at a 50 ps step limit, so most
+of its 12,000 to 14,000 points are spent before the chain starts. The hand runs at slow with a
+20 us hold took 29.8 CPU minutes (100 ps limit, plain trapezoidal) and 32.3 CPU minutes (100 ps
+limit, damped), and are not part of CI.
+
+The design runs of the mmd bench on the chain with cell 3's modin tied high took 1,464 s at tt,
+1,461 s at slow, 1,645 s at fast and 1,424 s at fast_hot_low, with four to five simulations more
+than cores on the machine. The model bench's three corners and the logic bench (33 s) ran beside
+them. The block measurement differed from the committed band tables by under 1e-5 %
+(table_mismatch_pct), so the tables were not recorded again.

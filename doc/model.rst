@@ -52,7 +52,9 @@ Blocks
        the rising edge of A of cell 0, and cells 2 and 3 by the falling edge of A of the cell
        before, since a TSPC cell's out is not A. Cell 0's modout
        becomes fb ``fb_delay_s`` after its input edge, and cell 0 hands the number of input cycles
-       since its last read over with it. The retiming flops load the word at fb plus
+       since its last read over with it. The retiming flops start at word 0, which the TSPC
+       flops leak to while fb stands still in a reset, and cell 3's modin is high, so that word
+       divides by 16 until the first fb edge. They load the word at fb plus
        ``word_delay_s``. Cell 0's second rank of word flops is not modelled: it
        keeps the old word up to the fb edge and passes the new one before cell 0's
        next read, so for n = 8 to 12, the only ratios the register accepts, a new
@@ -304,3 +306,9 @@ With tests/faults/v2i_degeneration_half.patch applied to a copy of the tree (the
 resistor halved), the same bench at tt gives a ring gain of 3.34 GHz/V in band 2 and a bandwidth of
 4.46 MHz, outside the bandwidth row. The faster ring also leaves n = 8 and 9 beyond band 0, so the
 band search sets cal_fail and lock_time_us reads the 40 us limit.
+
+With the retiming flops starting at word 0 and cell 3's modin high, ``signoff sim
+signoff/isarclk.toml model --corner tt,slow,fast`` (extracted ring stage, other blocks schematic)
+gave lock_time_us 11.149, 11.176 and 11.069, ratio_glitches 0 of 6,772, 5,677 and 6,939 periods,
+bandwidth_mhz 3.003, 2.956 and 3.009, no range error, and table_mismatch_pct under 1e-5 % against
+the committed band tables at tt, slow and fast.

@@ -25,7 +25,9 @@ xcell0 ip in c0p c0n p1_cell0 p2_cell0 mod1 fb ibias_div vcc vdd vss cml_div23
 xbuf c0p c0n ck1 vdd vss cml2cmos
 xcell1 ck1 ck2 w2 w3 mod2 mod1 vdd vss tspc_div23
 xcell2 ck2 ck3 w4 w5 mod3 mod2 vdd vss tspc_div23
-xcell3 ck3 ck4 w6 w7 vss mod3 vdd vss tspc_div23
+* Cell 3's modin is high, so a word with no P2 bit still ends the chain at cell 3. The retiming
+* flops leak to q = 0 while fb stands still, and word 0 then divides by 16 and clocks them.
+xcell3 ck3 ck4 w6 w7 vdd mod3 vdd vss tspc_div23
 
 * Q PAIR LOAD
 xdummy qp qn ibias_dmy vcc vdd vss cml_div23_dummy

@@ -13,7 +13,6 @@ module mmd import isarclk_params::*; (
   real zero = 0.0;
   logic [7:0] seen [0:3] = '{8'h00, 8'h00, 8'h00, 8'h00};
   logic [3:0] out, modout;
-  logic loaded = 1'b0;
 
   // READ TIMES
   // The cells switch with no delay of their own, so without help cell 1 would read one input
@@ -38,15 +37,9 @@ module mmd import isarclk_params::*; (
   end
 
   // RETIMING FLOPS
-  // They power up holding the word at their inputs; the chain needs a word to make its first fb.
-  always @(p1p2)
-    if (!loaded) begin
-      word = p1p2;
-      for (int k = 0; k < 4; k++) seen[k] = p1p2;
-    end
-
+  // They start at 0, the word that the TSPC flops leak to while fb stands still in a reset. With
+  // no P2 bit set, cell 3 ends the chain through its modin and the first fb loads the word.
   always @(posedge fb) begin
-    loaded = 1'b1;
     word <= #(t_word) p1p2;
     for (int k = 0; k < 4; k++) seen[k] <= #(t_word + t_late[k]) p1p2;
   end
@@ -60,7 +53,7 @@ module mmd import isarclk_params::*; (
                                   .t_mod(zero), .out(out[1]), .modout(modout[1]));
   div23 #(.INVERTED(1'b1)) cell2 (.ck(out[1]), .p1(seen[2][4]), .p2(seen[2][5]), .modin(modout[3]),
                                   .t_mod(zero), .out(out[2]), .modout(modout[2]));
-  div23 #(.INVERTED(1'b1)) cell3 (.ck(out[2]), .p1(seen[3][6]), .p2(seen[3][7]), .modin(1'b0),
+  div23 #(.INVERTED(1'b1)) cell3 (.ck(out[2]), .p1(seen[3][6]), .p2(seen[3][7]), .modin(1'b1),
                                   .t_mod(zero), .out(out[3]), .modout(modout[3]));
 
   assign fb = modout[0];
