@@ -23,9 +23,9 @@ input pairs at vcc, then starts the bias and a 1.8 GHz input and counts fb and f
 (doc/divider_chain.rst). On the circuit with modin tied to vss (``signoff sim signoff/isarclk.toml
 mmd_hold --corner tt,slow,fast``, schematic) it read word 0 at the start at ff, 125 C, 1.26 V and
 2.625 V, with no fb edge (chain_hold_hot_high 8, chain_hold_fb4_hot_high 1), and word 0xff with
-every period right at tt, slow and fast. A hand run of the same deck at slow with a 20 us hold (100
-ps step limit, plain trapezoidal, 29.8 CPU minutes) read 0xff at 1 us, 0xcf at 5 us and 0 from
-10 us on, and gave no fb edge either.
+every period right at tt, slow and fast. A hand run of an earlier form of the deck at slow with a
+20 us hold (supplies from 50 mV, 100 ps step limit, plain trapezoidal, 29.8 CPU minutes) read 0xff
+at 1 us, 0xcf at 5 us and 0 from 10 us on, and gave no fb edge either.
 
 Cell 3's modin is now tied to vdd. Any word without a P2 bit then ends the chain at cell 3, word 0
 divides by 16, and the first fb edge loads the logic's word. Words from the decoder all carry a P2
@@ -36,15 +36,15 @@ flops start at word 0 and its cell 3 has modin high.
 
 A first version of the bench started the flops in their leaked state through .ic lines and uic.
 Every node outside the .ic lines then started at 0 V under full supplies, and the first cell's
-converter pulsed fb within a nanosecond, which loaded 0xff or the logic's word before the hold had
-begun. A hold from the ramp at plain trapezoidal and a 100 ps limit stopped once with a time step
+converter pulsed fb within a nanosecond, which loaded 0xff or, with the converter's nodes preset
+too, the logic's word before the hold had begun; at fast that run stopped at its first step. A hold from the ramp at plain trapezoidal and a 100 ps limit stopped once with a time step
 too small at 131 ns, where cml2cmos rests near its trip point and cells 1 to 3 take a mid-rail
 clock, so the bench damps trapezoidal integration (xmu 0.4) and holds a 50 ps limit. Only ff at
 125 C reaches the leaked word within 0.5 us. A hold long enough for slow costs about 30 CPU
 minutes a run, so it was run by hand and is not in CI.
 
-The same hand run at slow after the change (20 us hold, 100 ps step limit, damped trapezoidal,
-32.3 CPU minutes) read 0xff at 5 us and 0 from 10 us on, gave its first fb edge 25.1 ns after the
+A hand run of the present deck at slow after the change (20 us hold, 100 ps step limit, damped
+trapezoidal, 32.3 CPU minutes) read 0xff at 5 us and 0 from 10 us on, gave its first fb edge 25.1 ns after the
 start, and had no period or fb/4 error. In the bench's own runs the ff and 125 C twin starts from
 word 0 as well and gives its first fb edge after 18.8 ns, with no error.
 
