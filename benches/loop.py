@@ -29,6 +29,7 @@ T_REF = 1 / F_REF
 PHASE_STEP = PARAMS["phase_step"]
 F_TARGET = PARAMS["ratio"] * F_REF
 T_TRIM = PARAMS["t_band"] + PARAMS["code_settle"] + PARAMS["count_window"]
+SETTLE_BAND = PARAMS["settle_band"]
 
 
 # FIGURES
@@ -93,6 +94,20 @@ def step_figures(ref, errors, step):
     except ValueError as error:
         raise BenchError(f"step response: {error}") from None
     return {"step_overshoot_ps": response["overshoot"] * 1e12, "step_settle_ns": response["settle"] * 1e9}
+
+
+def release_check(output, lock_error_ps):
+    """Whether the run went on past the step: the control script's own check of the release over
+    the ten edges before the step, which must agree with the lock error read from the waveform."""
+    settled = printed(output, "release_settled")
+    pre_step_ps = printed(output, "pre_step_error_s") * 1e12
+    if settled not in (0, 1):
+        raise BenchError(f"release_settled = {settled:g}, expected 0 or 1")
+    if abs(pre_step_ps - lock_error_ps) > 2.0:
+        raise BenchError(f"the run read {pre_step_ps:.1f} ps before the step, the waveform {lock_error_ps:.1f} ps")
+    if bool(settled) != (lock_error_ps <= SETTLE_BAND * 1e12):
+        raise BenchError(f"release_settled = {settled:g} with {lock_error_ps:.1f} ps before the step")
+    return int(settled)
 
 
 # MODEL ON THE SAME STEP
@@ -248,6 +263,20 @@ def main():
     values |= run_cost(output)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+
+    # The run went on past the step only if its own check found the release settled. The lock, spur
+    # and power figures above stand on their own, so a check that fails leaves only the step and
+    # agreement rows without a value.
+    try:
+        settled = release_check(output, values["lock_error_ps"])
+    except BenchError as error:
+        print(f"no step or agreement figures: {error}")
+        return
+    print(f"release_settled = {settled}")
+    if not settled:
+        print(f"no step or agreement figures: the release had not settled inside the {SETTLE_BAND * 1e12:g} ps "
+              f"band before the step ({values['lock_error_ps']:.1f} ps), so the run ended two cycles after it")
+        return
 
     # step response and model
     # The lock, spur and power figures above stand on their own, so a step that has not settled

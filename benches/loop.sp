@@ -73,6 +73,7 @@
 .csparam step_cycle={step_cycle}
 .csparam after_cycles={after_cycles}
 .csparam phase_step={phase_step}
+.csparam settle_band={settle_band}
 .csparam t_stop={t_stop}
 .csparam slice_ns={slice_ns}
 

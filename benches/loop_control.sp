@@ -136,7 +136,30 @@ let t_stepped = t_first - phase_step
 alter @vref[pulse] = [ 0 $&vlogic $&t_stepped $&edge $&edge $&width $&t_ref ]
 
 * SETTLING
+* The step response is compared with the model's only if the release has settled inside the
+* step's settling band over the ten edges before the step, as the lock error reads them: fb's
+* rising edge nearest each reference edge. Otherwise the release tail rides on the response,
+* which then cannot settle into the band, and the run ends two cycles after the step.
+let pre_error = 0
+let k = step_cycle - 10
+while k < step_cycle
+  let ref_k = -1
+  let fb_k = 1
+  let t_k = t_first + k * t_ref - t_ref / 4
+  meas tran ref_k when v(ref)=$&half rise=1 td=$&t_k
+  let t_k = ref_k - t_ref / 2
+  meas tran fb_k when v(fb)=$&half rise=1 td=$&t_k
+  if abs(fb_k - ref_k) > pre_error
+    let pre_error = abs(fb_k - ref_k)
+  end
+  let k = k + 1
+end
+let release_settled = 1
 let t_end = t_stepped + (step_cycle + after_cycles) * t_ref + t_ref / 2
+if pre_error > settle_band
+  let release_settled = 0
+  let t_end = t_stepped + (step_cycle + 2) * t_ref + t_ref / 2
+end
 stop when time = $&t_end
 resume
 
@@ -148,5 +171,7 @@ echo f_band_hz = $&f_band
 echo f_preset_hz = $&f_preset
 echo step_cycle = $&step_cycle
 echo start_offset_s = $&offset
+echo pre_step_error_s = $&pre_error
+echo release_settled = $&release_settled
 rusage accept time
 .endc

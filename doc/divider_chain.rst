@@ -427,8 +427,8 @@ The mmd bench on the schematic, with cell 3's modin tied high, both cases and th
 hold times. Every column is one run of `signoff sim signoff/isarclk.toml mmd` on this tree at the
 corner with its own temperature and supplies given by --at (fast_hot_low as `--corner fast --at
 temp=125 --at vdd=1.14 --at vcc=2.375`), the four side by side with up to eight other simulations on
-the machine. cpu_s is the CPU time of ngspice for both cases and the lv check, 24 to 27 minutes
-against the bench's limit of 40 minutes of wall time.
+the machine. cpu_s is the CPU time of ngspice for both cases and the lv check. The bench's limit is
+80 minutes of wall time, twice the 39 minutes that it took at fast in a clean-clone CI run.
 
 .. list-table::
    :header-rows: 1

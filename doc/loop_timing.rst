@@ -22,6 +22,14 @@ first reference edge after release, and the run ends ``after_cycles`` (78)
 edges after it, which covers the step's settling and the five edges that the
 comparison needs inside the band. Until this schedule the step came at edge 92
 and the run ended 20 edges later, before the step had settled.
+The run goes on past the step only if the release has settled first: one
+cycle before the step the control script reads fb's edge nearest each of the
+ten reference edges, as the lock error does, and if any is more than the
+step's settling band (``settle_band``, 100 ps) away, the run ends two cycles
+after the step. The release tail would then ride on the step response, which
+could not settle into the band, and the comparison with the model, which
+takes its step from a settled release, would mean nothing. The bench checks
+the script's figure against the lock error read from the waveform.
 Both are fixed in ``benches/loop.sp``. A first version placed the step and
 the end by the lock error that ngspice measured in the run, but that
 measurement read the feedback edge one or two periods off, so the run
@@ -520,3 +528,25 @@ The design runs of the mmd bench on the chain with cell 3's modin tied high took
 than cores on the machine. The model bench's three corners and the logic bench (33 s) ran beside
 them. The block measurement differed from the committed band tables by under 1e-5 %
 (table_mismatch_pct), so the tables were not recorded again.
+
+Clean-clone CI run of c51cb4d
+-----------------------------
+
+The clean-clone run of ``.ci/run`` with an empty HOME on commit c51cb4d (the chain with cell 3's
+modin tied high and the mmd_hold bench) took 2 h 35 min of wall time and 1,082 CPU minutes
+(64,886 s of user and system time) and ended SIGNOFF FAIL. The loop took 8,014 CPU s for 161,057
+points, against 5,135 s in the CI run of 35a1580 before the chain's change, and the mmd
+bench 2,065 s at tt and 2,082 s at slow, against 1,464 and 1,461 s in design runs of the same deck
+earlier that day. The loop alone, the critical path, took 133 minutes of wall time. The mmd bench at fast
+ran past its 40-minute limit, and its rows had no value there. Every other failed row stands in
+``signoff/pending``, and the loop's figures came out as before (lock_error 367.5 ps, start_error
+447.4 ps, -58.3 dBc, 25.79 mW). The block measurement took 1,548, 1,785 and 3,287 CPU s at tt,
+slow and fast, and the mmd_hold bench 302, 238, 353 and 275 s at tt, slow, fast and its twin
+corner. The mmd bench now has 80 minutes. The CI run of the same tree on the CI machine did not
+finish within its 120 minutes.
+
+Two changes follow from it. The loop now ends two cycles after the step when the release has not
+settled before it (section Schedule), which on this tree takes the 520 ns after the step, about
+60% of its accepted points, out of the run. The project's own crossing twins, one more ring and one
+more mmd run of about 21 minutes each, are now the first of the project's own rows, so they are
+queued before the short benches instead of last.

@@ -314,3 +314,40 @@ def test_settings_pass_every_signoff_variable_and_need_the_corner(monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP")
     with pytest.raises(loop.BenchError, match="SIGNOFF_TEMP"):
         loop.settings()
+
+
+# RELEASE CHECK BEFORE THE STEP
+
+def check_output(settled, pre_step_s):
+    return f"release_settled = {settled}\npre_step_error_s = {pre_step_s:e}\n"
+
+
+def test_release_check_agrees_with_the_waveform():
+    assert loop.release_check(check_output(1, 60e-12), 60.4) == 1
+    assert loop.release_check(check_output(0, 367.5e-12), 367.5) == 0
+
+
+def test_release_check_band_is_the_step_settling_band():
+    assert loop.SETTLE_BAND == pytest.approx(0.1 * loop.PHASE_STEP)
+    assert loop.release_check(check_output(1, 99e-12), 99.0) == 1
+    assert loop.release_check(check_output(0, 101e-12), 101.0) == 0
+
+
+@pytest.mark.parametrize("output, lock_ps", [
+    (check_output(1, 200e-12), 200.0),      # went on although the release had not settled
+    (check_output(0, 50e-12), 50.0),        # ended early although it had
+    (check_output(0, 367e-12), 183.5),      # a factor of 2 against the waveform
+    (check_output(1, 60e-12), 30.0),
+    (check_output(2, 60e-12), 60.0),        # neither 0 nor 1
+    ("release_settled = 1\n", 60.0),        # no figure
+    ("pre_step_error_s = 6e-11\n", 60.0),   # no decision
+])
+def test_release_check_that_disagrees_or_is_missing_fails(output, lock_ps):
+    with pytest.raises(spice_run.BenchError):
+        loop.release_check(output, lock_ps)
+
+
+def test_control_ends_early_only_past_the_settling_band():
+    text = loop.CONTROL.read_text()
+    assert "if pre_error > settle_band" in text
+    assert "echo release_settled = $&release_settled" in text

@@ -49,7 +49,7 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | lock_start | phase error at release | at least 500 ps | not met: 447.4 ps (653.5 ps in the run with fb leading; 547 ps on the schematic stage) | extracted ring stage, loop, tt |
 | ref_spur | reference spur at the ring output | at most -35 dBc | -58.3 dBc | extracted ring stage, loop, tt |
 | power | both supplies in lock, 3.6 GHz | at most 40 mW | 25.8 mW | extracted ring stage, loop, tt |
-| agree_peak, agree_settle | model against transistors on the 1 ns step | at most 20% | not printed on the extracted stage, since the release does not settle before the step; 12.0%, 7.7% on the schematic stage | model and extracted ring stage, loop, tt |
+| agree_peak, agree_settle | model against transistors on the 1 ns step | at most 20% | not printed on the extracted stage, since the release does not settle before the step and the run therefore ends two cycles after it; 12.0%, 7.7% on the schematic stage | model and extracted ring stage, loop, tt |
 | lock_corners, lock_corners_start | settling run, last ten cycles and start | 100 ps, 500 ps | 43.2 ps (tt), 45.7 ps (slow), 33.5 ps (fast); 653.8, 517.2 and 591.6 ps | schematic front end with fitted oscillator, split, tt slow fast |
 | agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 3.8%, 9.4% (tt); 5.7%, 14.5% (slow); 10.6%, 0.06% (fast) | model and schematic front end, split, tt slow fast |
 | cycles_count, cycles_sign | ten cycles on transistors from lock | 0, 1 | 0 and 1 at every corner | extracted ring stage, split, tt slow fast |
