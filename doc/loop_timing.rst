@@ -550,3 +550,14 @@ settled before it (section Schedule), which on this tree takes the 520 ns after 
 60% of its accepted points, out of the run. The project's own crossing twins, one more ring and one
 more mmd run of about 21 minutes each, are now the first of the project's own rows, so they are
 queued before the short benches instead of last.
+
+Loop ending at the step
+-----------------------
+
+``signoff sim signoff/isarclk.toml loop --corner tt`` on commit 981f9ec (extracted ring stage),
+which ran beside a clean-clone CI run of the same commit for all but its first 12 minutes, ended
+two cycles after the step with release_settled 0: the release read 367.5 ps over the ten edges
+before the step, against the 100 ps band. It took 2,741 CPU s for 68,936 accepted points, against
+8,014 s for 161,057 points in the CI run of c51cb4d, and printed the same start_error (447.392 ps),
+lock_error (367.481 ps), ref_spur (-58.3222 dBc), power (25.7889 mW) and step_peak (632.902 ps) to
+the last digit. agree_peak and agree_settle have no value, as before.
