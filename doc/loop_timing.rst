@@ -561,3 +561,54 @@ before the step, against the 100 ps band. It took 2,741 CPU s for 68,936 accepte
 8,014 s for 161,057 points in the CI run of c51cb4d, and printed the same start_error (447.392 ps),
 lock_error (367.481 ps), ref_spur (-58.3222 dBc), power (25.7889 mW) and step_peak (632.902 ps) to
 the last digit. agree_peak and agree_settle have no value, as before.
+
+Clean-clone CI run of 981f9ec
+-----------------------------
+
+The clean-clone run of ``.ci/run`` with an empty HOME on commit 981f9ec (the loop ending at the
+step, the crossing twins queued first) exited 0 after 1 h 46 min 36 s of wall time and 707 CPU
+minutes (42,419 s of user and system time): isarclk SIGNOFF OPEN with 60 of 67 rows passed and
+every failure in ``signoff/pending``, faults 3 of 3 (331 s), ring_stage SIGNOFF PASS. The loop
+design run above ran beside it for its first 45 minutes. The spec stage took 6,003 s.
+
+.. list-table:: CPU s of the largest runs (schematic, extracted ring stage)
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - slow
+     - fast
+   * - loop (accepted points)
+     - 2,647 (68,936)
+     -
+     -
+   * - model: block measurement
+     - 1,155
+     - 1,342
+     - 2,339
+   * - split: settling run
+     - 720
+     - 814
+     - 818
+   * - split: ten cycles, three runs
+     - 1,604
+     - 1,527
+     - 1,877
+   * - mmd
+     - 1,217
+     - 1,205
+     - 1,348
+   * - mmd_hold
+     - 202
+     - 172
+     - 232
+
+The mmd and mmd_hold twins took 1,131 s and 219 s. The 33 iq runs took 11,616 s in all, the most
+of any bench, and the jitter bench 2,427 s at its three corners. Every run took 0.58 to 0.80 of its
+CPU time in the run of c51cb4d, so that run's machine was slower, not its tree.
+
+The loop ended after 44 minutes, and the runs of the locked rows had all started by 80 minutes.
+The two crossing twins, the ring's and the mmd bench's, then ran alone for about 20 minutes on
+two of the eight cores, and they set the end of the spec stage. Each is one whole bench at one
+more corner, and a run of the project's own rows cannot be queued before those of the locked
+rows, so the 90 minutes aimed at need shorter twins or a cheaper iq bench.

@@ -54,9 +54,9 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 3.8%, 9.4% (tt); 5.7%, 14.5% (slow); 10.6%, 0.06% (fast) | model and schematic front end, split, tt slow fast |
 | cycles_count, cycles_sign | ten cycles on transistors from lock | 0, 1 | 0 and 1 at every corner | extracted ring stage, split, tt slow fast |
 | loop_vce | largest VCE in the whole IP | at most 1.6 V | 1.160 V (tt), 1.087 V (slow), 1.222 V (fast) | extracted ring stage, split, tt slow fast |
-| lock_time | reset to lock, worst of n = 8 to 12, the chain's retiming flops starting at word 0 | at most 20 us | 11.15 us (tt), 11.18 us (slow), 11.07 us (fast) | model, model, tt slow fast (signoff sim design runs) |
+| lock_time | reset to lock, worst of n = 8 to 12, the chain's retiming flops starting at word 0 | at most 20 us | 11.15 us (tt), 11.18 us (slow), 11.07 us (fast) | model, model, tt slow fast |
 | ramp_slips, ramp_error | -40 to 125 C over 1 ms | 0, at most 200 ps | 0 at every corner; 95.8 ps (tt), 75.9 ps (slow), 113.8 ps (fast) | model, model, tt slow fast |
-| ratio_glitches | periods of neither ratio across changes of n | 0 | 0 at every corner (6772, 5677 and 6939 periods) | model, model, tt slow fast (signoff sim design runs) |
+| ratio_glitches | periods of neither ratio across changes of n | 0 | 0 at every corner (6772, 5677 and 6939 periods) | model, model, tt slow fast |
 | bandwidth | closed loop at n = 12 | 2.7 to 3.3 MHz | 3.00 MHz | model, model, tt |
 | bandwidth_corners | closed loop at n = 12 | 2.4 to 3.6 MHz | 3.00 MHz (tt), 2.96 MHz (slow), 3.01 MHz (fast) | model, model, tt slow fast |
 | model_range (own) | model evaluations outside the measured vctrl range | 0 | 0 at every corner | model, model, tt slow fast |
@@ -79,7 +79,7 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | chain_lv_overshoot (own) | peak across any two terminals of any sg13_lv device in the chain, ramp included | at most 1.6 V | 1.513 V (fast) | schematic, mmd, tt slow fast |
 | chain_fb4, chain_ratios_low (own) | fb/4 periods not a quarter of fb; ratios without a settled period at a 1.2 GHz input | 0, 0 | 0 at each corner and at fast_hot_low | schematic, mmd, tt slow fast, twins at fast_hot_low |
 | chain_glitches_low (own) | periods of neither ratio at a 1.2 GHz input | 0 | 0 at each corner and at fast_hot_low | schematic, mmd, tt slow fast |
-| chain_hold, chain_hold_fb4 (own) | fb periods of other than 12 from the fourth fb edge and periods missing, and fb/4 errors, after 0.5 us from the supply ramp with the bias off and the input still | 0, 0 | 0 and 0 at each corner and at ff, 125 C, 1.26 V, 2.625 V, where the flops hold word 0 at the start (twins chain_hold_hot_high, chain_hold_fb4_hot_high) | schematic, mmd_hold, tt slow fast, fast at 125 C, 1.26 V, 2.625 V (signoff sim design runs) |
+| chain_hold, chain_hold_fb4 (own) | fb periods of other than 12 from the fourth fb edge and periods missing, and fb/4 errors, after 0.5 us from the supply ramp with the bias off and the input still | 0, 0 | 0 and 0 at each corner and at ff, 125 C, 1.26 V, 2.625 V, where the flops hold word 0 at the start (twins chain_hold_hot_high, chain_hold_fb4_hot_high) | schematic, mmd_hold, tt slow fast, fast at 125 C, 1.26 V, 2.625 V |
 | buffer_lv_steady (own) | level held 200 ps across any lv device of the four output buffers | at most 1.32 V | 1.20 V (tt), 1.13 V (slow), 1.26 V (fast) | schematic, iq, tt slow fast |
 | buffer_lv_overshoot (own) | peak across any lv device of the four output buffers, ramp included | at most 1.6 V | not met: 2.04 V (tt), 1.97 V (slow), 2.09 V (fast), at the input gates in the 1 ns supply ramp; the start-up clamp that met it stopped the chain at fast (doc/failures/iq_buffer_gate_overshoot.rst) | schematic, iq, tt slow fast |
 | range_low_hot_low, band_overlap_hot_low (own) | range_low and band_overlap at fast_hot_low | at most 2.4 GHz, at least 8% | 1.976 GHz, 14.29% | extracted ring stage, ring, fast at 125 C, 1.14 V, 2.375 V |
