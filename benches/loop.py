@@ -264,9 +264,7 @@ def main():
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 
-    # The run went on past the step only if its own check found the release settled. The lock, spur
-    # and power figures above stand on their own, so a check that fails leaves only the step and
-    # agreement rows without a value.
+    # The run went on past the step only if its own check found the release settled.
     try:
         settled = release_check(output, values["lock_error_ps"])
     except BenchError as error:

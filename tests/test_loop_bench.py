@@ -1,5 +1,7 @@
 import pathlib
 import resource
+import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -8,6 +10,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
 import spice_run  # noqa: E402
+from measure import agree  # noqa: E402
 
 VDD = 1.2
 T = loop.T_REF
@@ -328,7 +331,7 @@ def test_release_check_agrees_with_the_waveform():
 
 
 def test_release_check_band_is_the_step_settling_band():
-    assert loop.SETTLE_BAND == pytest.approx(0.1 * loop.PHASE_STEP)
+    assert loop.SETTLE_BAND == pytest.approx(agree.SETTLE_FRACTION * loop.PHASE_STEP)
     assert loop.release_check(check_output(1, 99e-12), 99.0) == 1
     assert loop.release_check(check_output(0, 101e-12), 101.0) == 0
 
@@ -347,7 +350,49 @@ def test_release_check_that_disagrees_or_is_missing_fails(output, lock_ps):
         loop.release_check(output, lock_ps)
 
 
-def test_control_ends_early_only_past_the_settling_band():
+def settling_block():
+    """The control script's own check before the step, from its SETTLING heading to its stop."""
     text = loop.CONTROL.read_text()
-    assert "if pre_error > settle_band" in text
-    assert "echo release_settled = $&release_settled" in text
+    start = text.index("* SETTLING")
+    end = text.index("stop when time = $&t_end", start)
+    return text[start:end]
+
+
+@pytest.mark.parametrize("lags_ps, settled, worst_ps", [
+    ([40] * 10, 1, 40),
+    ([40] * 9 + [-99], 1, 99),
+    ([40] * 9 + [-101], 0, 101),            # a lead counts as much as a lag
+    ([350] + [20] * 9, 0, 350),             # the first of the ten edges counts
+    ([20] * 9 + [350], 0, 350),             # and so does the last
+])
+def test_control_check_in_ngspice(tmp_path, lags_ps, settled, worst_ps):
+    """Known answers from the script's own lines: fb's edge k lags reference edge k by lags_ps[k]
+    over the ten edges before the step, and the edges before them lag by 1 ns."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not installed")
+    t_ref, t_first, step_cycle = 6e-9, 10e-9, 14
+    fb_edges = [t_first + k * t_ref + 1e-9 for k in range(step_cycle - 10)]
+    fb_edges += [t_first + (step_cycle - 10 + k) * t_ref + lag * 1e-12 for k, lag in enumerate(lags_ps)]
+    fb = " ".join(f"{t - 15e-12:.6e} 0 {t + 15e-12:.6e} 1.2 {t + 2.985e-9:.6e} 1.2 {t + 3.015e-9:.6e} 0"
+                  for t in fb_edges)
+    deck = ["loop control check",
+            f"vref ref 0 pulse(0 1.2 {t_first - 15e-12:g} 30p 30p {t_ref / 2 - 30e-12:g} {t_ref:g})",
+            f"vfb fb 0 pwl(0 0 {fb})",
+            "rref ref 0 1k", "rfb fb 0 1k",
+            ".control",
+            f"tran 5p {t_first + step_cycle * t_ref:g}",
+            "let half = 0.6", f"let t_ref = {t_ref:g}", f"let t_first = {t_first:g}",
+            f"let step_cycle = {step_cycle}", f"let settle_band = {loop.SETTLE_BAND:g}",
+            f"let phase_step = {loop.PHASE_STEP:g}", "let t_stepped = t_first - phase_step",
+            f"let after_cycles = {loop.PARAMS['after_cycles']:g}",
+            settling_block(),
+            "echo pre_step_error_s = $&pre_error", "echo release_settled = $&release_settled",
+            ".endc", ".end"]
+    (tmp_path / "check.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run([ngspice, "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert spice_run.printed(result.stdout, "release_settled") == settled
+    assert spice_run.printed(result.stdout, "pre_step_error_s") * 1e12 == pytest.approx(worst_ps, abs=0.5)
+    assert loop.release_check(result.stdout, worst_ps) == settled
