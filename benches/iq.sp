@@ -199,18 +199,17 @@ foreach pair v(out_i) v(out_i)-v(vdd) v(out_i)-v(xbuf_i.b2) v(out_ib) v(out_ib)-
 + v(vdd)-v(xbuf_q.gb) v(vdd)-v(xbuf_q.ha) v(vdd)-v(xbuf_q.hb) v(vdd)-v(xbuf_qb.a1) v(vdd)-v(xbuf_qb.a2)
 + v(vdd)-v(xbuf_qb.b1) v(vdd)-v(xbuf_qb.b2) v(vdd)-v(xbuf_qb.balance) v(vdd)-v(xbuf_qb.ga)
 + v(vdd)-v(xbuf_qb.gb) v(vdd)-v(xbuf_qb.ha) v(vdd)-v(xbuf_qb.hb) v(xbuf_i.a1) v(xbuf_i.a1)-v(xbuf_i.ga)
-+ v(xbuf_i.a2) v(xbuf_i.a2)-v(xbuf_i.b2) v(xbuf_i.a2)-v(xbuf_i.balance) v(xbuf_i.a2)-v(xbuf_i.ha) v(xbuf_i.b1)
-+ v(xbuf_i.b1)-v(xbuf_i.gb) v(xbuf_i.b2) v(xbuf_i.b2)-v(xbuf_i.hb) v(xbuf_i.balance) v(xbuf_i.ga) v(xbuf_i.gb)
-+ v(xbuf_i.ha) v(xbuf_i.hb) v(xbuf_ib.a1) v(xbuf_ib.a1)-v(xbuf_ib.ga) v(xbuf_ib.a2)
-+ v(xbuf_ib.a2)-v(xbuf_ib.b2) v(xbuf_ib.a2)-v(xbuf_ib.balance) v(xbuf_ib.a2)-v(xbuf_ib.ha) v(xbuf_ib.b1)
-+ v(xbuf_ib.b1)-v(xbuf_ib.gb) v(xbuf_ib.b2) v(xbuf_ib.b2)-v(xbuf_ib.hb) v(xbuf_ib.balance) v(xbuf_ib.ga)
-+ v(xbuf_ib.gb) v(xbuf_ib.ha) v(xbuf_ib.hb) v(xbuf_q.a1) v(xbuf_q.a1)-v(xbuf_q.ga) v(xbuf_q.a2)
-+ v(xbuf_q.a2)-v(xbuf_q.b2) v(xbuf_q.a2)-v(xbuf_q.balance) v(xbuf_q.a2)-v(xbuf_q.ha) v(xbuf_q.b1)
-+ v(xbuf_q.b1)-v(xbuf_q.gb) v(xbuf_q.b2) v(xbuf_q.b2)-v(xbuf_q.hb) v(xbuf_q.balance) v(xbuf_q.ga) v(xbuf_q.gb)
-+ v(xbuf_q.ha) v(xbuf_q.hb) v(xbuf_qb.a1) v(xbuf_qb.a1)-v(xbuf_qb.ga) v(xbuf_qb.a2)
-+ v(xbuf_qb.a2)-v(xbuf_qb.b2) v(xbuf_qb.a2)-v(xbuf_qb.balance) v(xbuf_qb.a2)-v(xbuf_qb.ha) v(xbuf_qb.b1)
-+ v(xbuf_qb.b1)-v(xbuf_qb.gb) v(xbuf_qb.b2) v(xbuf_qb.b2)-v(xbuf_qb.hb) v(xbuf_qb.balance) v(xbuf_qb.ga)
-+ v(xbuf_qb.gb) v(xbuf_qb.ha) v(xbuf_qb.hb)
++ v(xbuf_i.a2) v(xbuf_i.a2)-v(xbuf_i.balance) v(xbuf_i.a2)-v(xbuf_i.ha) v(xbuf_i.b1) v(xbuf_i.b1)-v(xbuf_i.gb)
++ v(xbuf_i.b2) v(xbuf_i.b2)-v(xbuf_i.hb) v(xbuf_i.balance) v(xbuf_i.ga) v(xbuf_i.gb) v(xbuf_i.ha) v(xbuf_i.hb)
++ v(xbuf_ib.a1) v(xbuf_ib.a1)-v(xbuf_ib.ga) v(xbuf_ib.a2) v(xbuf_ib.a2)-v(xbuf_ib.balance)
++ v(xbuf_ib.a2)-v(xbuf_ib.ha) v(xbuf_ib.b1) v(xbuf_ib.b1)-v(xbuf_ib.gb) v(xbuf_ib.b2)
++ v(xbuf_ib.b2)-v(xbuf_ib.hb) v(xbuf_ib.balance) v(xbuf_ib.ga) v(xbuf_ib.gb) v(xbuf_ib.ha) v(xbuf_ib.hb)
++ v(xbuf_q.a1) v(xbuf_q.a1)-v(xbuf_q.ga) v(xbuf_q.a2) v(xbuf_q.a2)-v(xbuf_q.balance) v(xbuf_q.a2)-v(xbuf_q.ha)
++ v(xbuf_q.b1) v(xbuf_q.b1)-v(xbuf_q.gb) v(xbuf_q.b2) v(xbuf_q.b2)-v(xbuf_q.hb) v(xbuf_q.balance) v(xbuf_q.ga)
++ v(xbuf_q.gb) v(xbuf_q.ha) v(xbuf_q.hb) v(xbuf_qb.a1) v(xbuf_qb.a1)-v(xbuf_qb.ga) v(xbuf_qb.a2)
++ v(xbuf_qb.a2)-v(xbuf_qb.balance) v(xbuf_qb.a2)-v(xbuf_qb.ha) v(xbuf_qb.b1) v(xbuf_qb.b1)-v(xbuf_qb.gb)
++ v(xbuf_qb.b2) v(xbuf_qb.b2)-v(xbuf_qb.hb) v(xbuf_qb.balance) v(xbuf_qb.ga) v(xbuf_qb.gb) v(xbuf_qb.ha)
++ v(xbuf_qb.hb)
   let across = abs($pair)
   let peak = vecmax(across)
   set peak = $&peak

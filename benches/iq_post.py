@@ -40,6 +40,16 @@ def buffer_lv(path, deck=pathlib.Path(__file__).resolve().parent / "iq.sp"):
     return mmd_post.lv_worst(found), mmd_post.lv_worst(found, which=1)
 
 
+def quadrature(wave, level, start):
+    """Largest departure from 90 degrees between neighbouring phases, and the lowest and highest
+    duty cycle of the four, all at level from start on."""
+    t = wave["time"]
+    errors = [abs(clock.phase_deg(t, wave[first], wave[second], level, start) - 90.0)
+              for first, second in zip(PHASES, PHASES[1:] + PHASES[:1])]
+    duties = [clock.duty(t, wave[name], level, start) for name in PHASES]
+    return max(errors), min(duties), max(duties)
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     wave = waves.read_wrdata(folder / "iq_wave.txt")
@@ -55,10 +65,7 @@ def main():
         raise ValueError(f"ring runs at {ring_hz / 1e9:.3f} GHz, outside {RING_HZ[0] / 1e9:g} to {RING_HZ[1] / 1e9:g} GHz")
 
     # PHASE AND DUTY
-    errors = []
-    for first, second in zip(PHASES, PHASES[1:] + PHASES[:1]):
-        errors.append(abs(clock.phase_deg(t, wave[first], wave[second], level, SETTLE) - 90.0))
-    duties = [clock.duty(t, wave[name], level, SETTLE) for name in PHASES]
+    phase_error, duty_min, duty_max = quadrature(wave, level, SETTLE)
 
     # STRESS AND POWER
     vce = max(float(np.max(wave[c][settled] - wave[e][settled])) for c, e in HBT_NODES)
@@ -66,9 +73,9 @@ def main():
              + power.average_mw(t, wave["i(vvdd)"], wave["v(vdd)"], SETTLE, t[-1]))
 
     print(f"ring_ghz = {ring_hz / 1e9:.4f}")
-    print(f"phase_error_deg = {max(errors):.3f}")
-    print(f"duty_min_pct = {min(duties):.3f}")
-    print(f"duty_max_pct = {max(duties):.3f}")
+    print(f"phase_error_deg = {phase_error:.3f}")
+    print(f"duty_min_pct = {duty_min:.3f}")
+    print(f"duty_max_pct = {duty_max:.3f}")
     print(f"vce_max_v = {vce:.4f}")
     print(f"power_mw = {total:.3f}")
 

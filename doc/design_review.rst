@@ -376,22 +376,12 @@ A run that does not yet cover every corner says so, and its rows stand in
      - ready is low for a rejected n (doc/failures/p1p2_ready_rejected.rst).
      - logic bench and reset test.
    * - C15
-     - Devices added to the ring ahead of the I/Q divider in the iq bench
-       reshuffled the mismatch draws, and iq_phase went from 3.90 to 4.83
-       degrees (3 of 30 samples over 4) with the divider and buffers
-       unchanged. Mismatch of the buffers' lv devices sets it.
+     - Mismatch ran at tt only; at slow iq_phase read 4.19 deg, set by the
+       output buffers' lv delay spread.
      - high
-     - None yet. Three attempts on the buffer sizes gave no margin; a buffer
-       redesign is needed (doc/failures/iq_phase_mismatch_margin.rst).
-     - iq bench at tt, 30 samples; iq_phase 3.886 deg on the extracted
-       stage without the buffers' clamp, met on these draws with 0.11 deg
-       of margin; the fifth of margin is not reached. Hand runs with one
-       group's mismatch off at a time show that no single group sets it:
-       the divider's clock path gives 0.9 deg of the worst sample, and
-       every buffer stage adds a similar share of the buffers' 0.8 deg rms
-       spread, four fifths of it threshold and mobility mismatch. Two
-       sizings of the buffers' nmos moved the worst sample by at most
-       0.09 deg and the duty by up to 2 points, and were not taken.
+     - cml2cmos without its cross-coupled pair, driver at 0.2 um
+       (doc/failures/iq_phase_slow_corner.rst).
+     - iq at tt; iq_mismatch at slow and fast; 30 samples each.
    * - C16
      - At ff and 125 C the TSPC first stages of tspc_div23 and tspc_div4, with
        the clocked pmos at vdd and the data pmos below it, shared the stack

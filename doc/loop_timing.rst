@@ -612,3 +612,19 @@ The two crossing twins, the ring's and the mmd bench's, then ran alone for about
 two of the eight cores, and they set the end of the spec stage. Each is one whole bench at one
 more corner, and a run of the project's own rows cannot be queued before those of the locked
 rows, so the 90 minutes aimed at need shorter twins or a cheaper iq bench.
+
+Divider and buffer bench
+------------------------
+
+The rows iq_phase_slow, iq_phase_fast and their duty rows run benches/iq_mismatch.sp, 30
+mismatch samples and one nominal run at slow and at fast (62 runs). Each run is 30 ns from the
+operating point on the schematic divider and buffers. In ``signoff sim signoff/isarclk.toml
+iq_mismatch -j 4`` beside an iq run on four more cores, the 60 sample runs took 40.3 s of analysis
+on average and 2,416 s in all (about 40 CPU minutes). The rows come last in
+``signoff/isarclk.toml``, so their runs start after every other run has started and fill the
+cores that the two crossing twins leave idle at the end of the spec stage.
+
+In the same runs the machine was slower than in the CI run of 981f9ec: the iq bench's samples at
+tt took 395 to 535 s of analysis against 293 to 420 s there, for the same 17,245 accepted points,
+and the mmd bench 1,930 to 2,123 CPU s a corner against 1,205 to 1,348 s; at tt its 1.8 GHz record
+held 78,124 lines against 77,744.

@@ -1,4 +1,7 @@
 * AC-coupled CML to CMOS buffer with self-biased inverters.
+* The delay spread between the four output buffers sets iq_phase, so every device is at 0.2 um,
+* and no cross-coupled pair joins the two paths: a pair of 0.13 um inverters there spread the
+* delay as much as either stage.
 .subckt cml2cmos inp inn out vdd vss
 
 * INPUT COUPLING
@@ -24,19 +27,12 @@ xm2ap a2 ha vdd vdd sg13_lv_pmos w=19.5u l=0.2u as=6.63p ad=6.63p ps=39.68u pd=3
 xm2bn b2 hb vss vss sg13_lv_nmos w=6u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xm2bp b2 hb vdd vdd sg13_lv_pmos w=19.5u l=0.2u as=6.63p ad=6.63p ps=39.68u pd=39.68u
 
-* CROSS-COUPLED PAIR
-* Weak inverters between the two paths pull their edges together, which sets the duty cycle.
-xmxan b2 a2 vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u   $ a fifth of the second stage, as before
-xmxap b2 a2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xmxbn a2 b2 vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xmxbp a2 b2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-
 * OUTPUT DRIVER
 * The rising output edge comes from the falling edge of inn, which the CML latch drives hard.
-xmon out b2 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ buf_4 input and 25 fF of route at the slow corner, p to n of 1.5 puts the duty at 50.4 %
-xmop out b2 vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmdn balance a2 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ same gate load on a2 as on b2
-xmdp balance a2 vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmon out b2 vss vss sg13_lv_nmos w=6u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ 0.2 um rather than 0.13 um cuts the buffer's delay spread by about a quarter; buf_4 input and 25 fF of route
+xmop out b2 vdd vdd sg13_lv_pmos w=12u l=0.2u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmdn balance a2 vss vss sg13_lv_nmos w=6u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ same gate load on a2 as on b2
+xmdp balance a2 vdd vdd sg13_lv_pmos w=12u l=0.2u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * WIRE LOAD
 xw_inp inp vss cparasitic c=1f

@@ -12,6 +12,19 @@ def _window(count):
     return a0 - a1 * np.cos(phase) + a2 * np.cos(2 * phase) - a3 * np.cos(3 * phase)
 
 
+def _record(t, v):
+    """t and v as float arrays, checked to be one record: equal length, finite, t increasing."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise ValueError("t and v must be one-dimensional, of equal length, 2 samples or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("t or v holds a non-finite value")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t does not strictly increase")
+    return t, v
+
+
 def _line_amplitudes(t, v, frequencies, t_span):
     """Amplitudes of sine lines at the given frequencies over the last
     t_span of the record.
@@ -77,14 +90,7 @@ def spur_dbc(t, v, f_carrier, f_offset):
     and the carrier line must hold at least 30% of the waveform's AC
     amplitude (a wrong f_carrier or a dead node raises).
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
-        raise ValueError("t and v must be one-dimensional, of equal length, 2 samples or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("t or v holds a non-finite value")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("t does not strictly increase")
+    t, v = _record(t, v)
     if not (f_carrier > 0 and f_offset > 0):
         raise ValueError("f_carrier and f_offset must be positive")
     if f_offset >= f_carrier / 2:
@@ -105,3 +111,43 @@ def spur_dbc(t, v, f_carrier, f_offset):
             f"carrier line at {f_carrier:.6g} Hz is {amplitude[0]:.3g}, "
             f"waveform AC amplitude {swing:.3g}: no carrier there")
     return float(20.0 * np.log10(max(amplitude[1], amplitude[2]) / amplitude[0]))
+
+
+FLAT_V2 = 1e-9   # mean square AC below which a record counts as flat
+
+
+def harmonics(t, v, frequency, count, periods):
+    """Mean and harmonics 1 to count of a periodic waveform over its last whole periods.
+
+    The record's last `periods` periods of `frequency` are resampled linearly onto 64 points a
+    period of the highest harmonic, and the DFT bins at multiples of `periods` are read. Returns
+    (mean, c) with c[k - 1] complex, so that v(t) = mean + sum of Re(c[k - 1] exp(j 2 pi k f t)),
+    with t from 0 s. Raises for a record shorter than the window, a step coarser than 6 points a
+    period of the highest harmonic, or a frequency that leaves under half the waveform's AC power
+    in the harmonics (a wrong frequency smears the lines). A record with under 32 uV rms of AC
+    (FLAT_V2) is flat: its lines are read as they are, all near zero.
+    """
+    t, v = _record(t, v)
+    if not (frequency > 0 and count >= 1 and periods >= 1):
+        raise ValueError("frequency, count and periods must be positive")
+    t_span = periods / frequency
+    t_begin = t[-1] - t_span
+    if t_begin < t[0]:
+        raise ValueError(f"record holds {(t[-1] - t[0]) * frequency:.3g} periods, need {periods}")
+    inside = np.flatnonzero(t >= t_begin)
+    largest_step = np.max(np.diff(t[max(inside[0] - 1, 0):]))
+    if largest_step > 1.0 / (6.0 * count * frequency):
+        raise ValueError(f"time step up to {largest_step:.3g} s, too coarse for harmonic {count}")
+
+    points = 64 * count * periods
+    grid = t_begin + t_span * np.arange(points) / points
+    samples = np.interp(grid, t, v)
+    spectrum = np.fft.rfft(samples) / points
+    mean = float(spectrum[0].real)
+    lines = 2.0 * spectrum[periods * np.arange(1, count + 1)]
+    # Referred to t = 0 s rather than to the window's start.
+    lines = lines * np.exp(-2j * np.pi * frequency * np.arange(1, count + 1) * t_begin)
+    ac_power = np.mean((samples - mean) ** 2)
+    if ac_power > FLAT_V2 and not np.sum(np.abs(lines) ** 2) / 2 > 0.5 * ac_power:
+        raise ValueError(f"the harmonics of {frequency:.6g} Hz hold under half the AC power")
+    return mean, lines

@@ -14,7 +14,7 @@ module pump_code (
     //   n =  9, band 1: fast, 1.78 at 0.615 V
     //   n =  9, band 3: tt, 2.73 at 0.565 V
     //   n =  9, band 4: slow, 4.81 at 0.658 V
-    //   n = 10, band 2: fast, 1.82 at 0.629 V
+    //   n = 10, band 2: fast, 1.81 at 0.629 V
     //   n = 10, band 4: tt, 3.00 at 0.568 V
     //   n = 10, band 5: slow, 5.72 at 0.670 V
     //   n = 11, band 3: fast, 1.89 at 0.625 V

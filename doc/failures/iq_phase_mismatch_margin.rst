@@ -208,3 +208,6 @@ follower, so that the divider does not see the larger input capacitance) and twi
 HBTs in the divider's clock path. Neither has been designed or run. iq_phase was met by 0.11
 degrees on the draws of the tree before the buffers' vdd-driven start-up clamp, which changes the
 draws again (failure note "Output buffer gates pulled above 2 V in the supply ramp").
+
+The buffers were changed after this, when mismatch runs at slow and fast showed the miss there
+(failure note "I/Q phase error over 4 degrees at the slow corner").

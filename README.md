@@ -41,8 +41,8 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | trim_monotonic | smallest trim step | at least 0 | 0.139% (tt), 0.096% (slow), 0.178% (fast) | extracted ring stage, ring, tt slow fast |
 | ring_vce | largest VCE in the ring | at most 1.6 V | 1.01 (tt), 0.92 (slow), 1.07 V (fast) | extracted ring stage, ring, tt slow fast |
 | static_phase_error | offset at zero net pump charge | -50 to 50 ps | -20.2 to +31.1 ps, 30 samples (icode 9, the logic's code at slow) | schematic, pfd_cp, slow |
-| iq_phase | largest deviation from 90 degrees | at most 4 deg | 3.886 deg, 30 samples (0.11 deg of margin on these draws; 3.68, 4.007 and 5.28 deg with the draws of earlier circuits, doc/failures/iq_phase_mismatch_margin.rst) | extracted ring stage, schematic divider and buffers, iq, tt |
-| duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 49.86 to 50.83%, 30 samples | extracted ring stage, schematic divider and buffers, iq, tt |
+| iq_phase | largest deviation from 90 degrees | at most 4 deg | 3.638 deg in the first 27 of 30 samples of this tree's run, which was stopped there; 3.886 deg on the buffers before (doc/failures/iq_phase_slow_corner.rst) | extracted ring stage, schematic divider and buffers, iq, tt |
+| duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 48.87 to 49.63% in the same 27 samples; 49.86 to 50.83% on the buffers before | extracted ring stage, schematic divider and buffers, iq, tt |
 | iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.19 V (tt, 30 samples), 1.16 V (slow), 1.21 V (fast) | extracted ring stage, schematic divider, iq, tt slow fast |
 | chain_glitches | divided periods of neither ratio | 0 | 0 at each corner and at fast_hot_low (twin chain_glitches_hot_low) | schematic, mmd, tt slow fast, fast at 125 C, 1.14 V, 2.375 V |
 | lock_typical | largest phase error, ten cycles before the step | at most 100 ps | not met on the extracted stage: 367.5 ps; the run ends in band 5 at trim 63 with the ring read 0.25% slow in preset and places fb late; a start with fb leading gave 232.3 ps (doc/failures/loop_extracted_release.rst); 46.4 ps on the schematic stage | extracted ring stage, loop, tt |
@@ -55,8 +55,8 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | cycles_count, cycles_sign | ten cycles on transistors from lock | 0, 1 | 0 and 1 at every corner | extracted ring stage, split, tt slow fast |
 | loop_vce | largest VCE in the whole IP | at most 1.6 V | 1.160 V (tt), 1.087 V (slow), 1.222 V (fast) | extracted ring stage, split, tt slow fast |
 | lock_time | reset to lock, worst of n = 8 to 12, the chain's retiming flops starting at word 0 | at most 20 us | 11.15 us (tt), 11.18 us (slow), 11.07 us (fast) | model, model, tt slow fast |
-| ramp_slips, ramp_error | -40 to 125 C over 1 ms | 0, at most 200 ps | 0 at every corner; 95.8 ps (tt), 75.9 ps (slow), 113.8 ps (fast) | model, model, tt slow fast |
-| ratio_glitches | periods of neither ratio across changes of n | 0 | 0 at every corner (6772, 5677 and 6939 periods) | model, model, tt slow fast |
+| ramp_slips, ramp_error | -40 to 125 C over 1 ms | 0, at most 200 ps | 0 at every corner; 95.8 ps (tt), 76.0 ps (slow), 113.9 ps (fast) | model, model, tt slow fast |
+| ratio_glitches | periods of neither ratio across changes of n | 0 | 0 at every corner (6772, 5705 and 6939 periods) | model, model, tt slow fast |
 | bandwidth | closed loop at n = 12 | 2.7 to 3.3 MHz | 3.00 MHz | model, model, tt |
 | bandwidth_corners | closed loop at n = 12 | 2.4 to 3.6 MHz | 3.00 MHz (tt), 2.96 MHz (slow), 3.01 MHz (fast) | model, model, tt slow fast |
 | model_range (own) | model evaluations outside the measured vctrl range | 0 | 0 at every corner | model, model, tt slow fast |
@@ -76,21 +76,27 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | chain_modout_voltage (own) | first cell's converter node | at most 1.32 V | 0.87 V (fast) | schematic, mmd, tt slow fast |
 | chain_switch_gate_voltage (own) | first cell's switch-gate node | at most 1.32 V | 1.30 V (fast) | schematic, mmd, tt slow fast |
 | chain_lv_steady (own) | level held 200 ps across any two terminals of any sg13_lv device in the chain | at most 1.32 V | not met: 1.457 V (fast), 1.380 V (tt), 1.317 V (slow), three attempts | schematic, mmd, tt slow fast |
-| chain_lv_overshoot (own) | peak across any two terminals of any sg13_lv device in the chain, ramp included | at most 1.6 V | 1.513 V (fast) | schematic, mmd, tt slow fast |
+| chain_lv_overshoot (own) | peak across any two terminals of any sg13_lv device in the chain, ramp included | at most 1.6 V | 1.501 V (fast) | schematic, mmd, tt slow fast |
 | chain_fb4, chain_ratios_low (own) | fb/4 periods not a quarter of fb; ratios without a settled period at a 1.2 GHz input | 0, 0 | 0 at each corner and at fast_hot_low | schematic, mmd, tt slow fast, twins at fast_hot_low |
 | chain_glitches_low (own) | periods of neither ratio at a 1.2 GHz input | 0 | 0 at each corner and at fast_hot_low | schematic, mmd, tt slow fast |
 | chain_hold, chain_hold_fb4 (own) | fb periods of other than 12 from the fourth fb edge and periods missing, and fb/4 errors, after 0.5 us from the supply ramp with the bias off and the input still | 0, 0 | 0 and 0 at each corner and at ff, 125 C, 1.26 V, 2.625 V, where the flops hold word 0 at the start (twins chain_hold_hot_high, chain_hold_fb4_hot_high) | schematic, mmd_hold, tt slow fast, fast at 125 C, 1.26 V, 2.625 V |
 | buffer_lv_steady (own) | level held 200 ps across any lv device of the four output buffers | at most 1.32 V | 1.20 V (tt), 1.13 V (slow), 1.26 V (fast) | schematic, iq, tt slow fast |
 | buffer_lv_overshoot (own) | peak across any lv device of the four output buffers, ramp included | at most 1.6 V | not met: 2.04 V (tt), 1.97 V (slow), 2.09 V (fast), at the input gates in the 1 ns supply ramp; the start-up clamp that met it stopped the chain at fast (doc/failures/iq_buffer_gate_overshoot.rst) | schematic, iq, tt slow fast |
+| iq_phase_slow, iq_phase_fast (own) | iq_phase at slow and at fast | at most 4 deg | 3.574 deg (slow), 3.144 deg (fast), 30 samples each; 4.187 and 3.609 deg before the buffers' change (doc/failures/iq_phase_slow_corner.rst) | schematic divider and buffers driven by the ring's fitted clock without its mismatch, iq_mismatch, slow fast |
+| duty_low_slow, duty_high_slow, duty_low_fast, duty_high_fast (own) | duty of I, Q, Ib and Qb at slow and at fast | 47 to 53% | 48.52 to 49.63% (slow), 48.74 to 49.76% (fast), 30 samples each | schematic divider and buffers, iq_mismatch, slow fast |
 | range_low_hot_low, band_overlap_hot_low (own) | range_low and band_overlap at fast_hot_low | at most 2.4 GHz, at least 8% | 1.976 GHz, 14.29% | extracted ring stage, ring, fast at 125 C, 1.14 V, 2.375 V |
 | v2i_gain (own) | V-to-I transconductance over the control range | 80 to 140 uA/V | 107.2 (tt), 90.3 (slow), 124.0 (fast) uA/V | schematic, v2i, tt slow fast |
 | band_tables (own) | largest difference of the block measurement from the committed band table | at most 0.01% | 0 at each corner after recording | schematic, model, tt slow fast |
 
-Every figure in the table comes from the clean-clone run of `.ci/run` with an empty HOME on
-this tree (signoff run signoff/isarclk.toml, SIGNOFF OPEN with every open row in
-`signoff/pending`), except the lock_typical and lock_start figures of the run with fb leading,
-which is a `signoff sim signoff/isarclk.toml loop --corner tt` run of a changed bench that is
-not in the tree. `signoff run signoff/ring_stage.toml` in the same run ended SIGNOFF PASS: DRC
+The figures in the table come from the clean-clone run of `.ci/run` with an empty HOME on
+commit 981f9ec (signoff run signoff/isarclk.toml, SIGNOFF OPEN with every open row in
+`signoff/pending`), before the output buffers lost their cross-coupled pair and took 0.2 um
+drivers, except these, from `signoff sim signoff/isarclk.toml BENCH` runs of this tree: iq_phase
+and duty at tt (iq, the first 27 of its 30 samples), the rows at slow and fast on iq_mismatch,
+the chain rows (mmd and mmd_hold) and the model rows (model, which recorded the band tables
+again). The lock_typical and lock_start figures of the run with fb leading come from a
+`signoff sim signoff/isarclk.toml loop --corner tt` run of a changed bench that is not in the
+tree. `signoff run signoff/ring_stage.toml` in the same run ended SIGNOFF PASS: DRC
 zero, LVS match, capacitance-only extraction and stage_fmax at every corner.
 The split bench's settling run keeps the PFD, pump, filter, window comparator, V-to-I and bias
 on transistors and replaces the ring and dividers with an XSPICE oscillator fitted to the block
