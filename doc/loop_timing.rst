@@ -628,3 +628,8 @@ In the same runs the machine was slower than in the CI run of 981f9ec: the iq be
 tt took 395 to 535 s of analysis against 293 to 420 s there, for the same 17,245 accepted points,
 and the mmd bench 1,930 to 2,123 CPU s a corner against 1,205 to 1,348 s; at tt its 1.8 GHz record
 held 78,124 lines against 77,744.
+
+In the clean-clone CI run of 92f0ceb, on the machine in that slower state, the loop took 3,031 CPU s
+for 68,986 accepted points and printed lock_error 367.182 ps, start_error 447.471 ps, ref_spur
+-59.16 dBc and 25.87 mW, with release_settled 0 as before. That run had not ended when this was
+written.

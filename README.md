@@ -45,10 +45,10 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 48.87 to 49.63% in the same 27 samples; 49.86 to 50.83% on the buffers before | extracted ring stage, schematic divider and buffers, iq, tt |
 | iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.19 V (tt, 30 samples), 1.16 V (slow), 1.21 V (fast) | extracted ring stage, schematic divider, iq, tt slow fast |
 | chain_glitches | divided periods of neither ratio | 0 | 0 at each corner and at fast_hot_low (twin chain_glitches_hot_low) | schematic, mmd, tt slow fast, fast at 125 C, 1.14 V, 2.375 V |
-| lock_typical | largest phase error, ten cycles before the step | at most 100 ps | not met on the extracted stage: 367.5 ps; the run ends in band 5 at trim 63 with the ring read 0.25% slow in preset and places fb late; a start with fb leading gave 232.3 ps (doc/failures/loop_extracted_release.rst); 46.4 ps on the schematic stage | extracted ring stage, loop, tt |
-| lock_start | phase error at release | at least 500 ps | not met: 447.4 ps (653.5 ps in the run with fb leading; 547 ps on the schematic stage) | extracted ring stage, loop, tt |
-| ref_spur | reference spur at the ring output | at most -35 dBc | -58.3 dBc | extracted ring stage, loop, tt |
-| power | both supplies in lock, 3.6 GHz | at most 40 mW | 25.8 mW | extracted ring stage, loop, tt |
+| lock_typical | largest phase error, ten cycles before the step | at most 100 ps | not met on the extracted stage: 367.2 ps; the run ends in band 5 at trim 63 with the ring read 0.25% slow in preset and places fb late; a start with fb leading gave 232.3 ps (doc/failures/loop_extracted_release.rst); 46.4 ps on the schematic stage | extracted ring stage, loop, tt |
+| lock_start | phase error at release | at least 500 ps | not met: 447.5 ps (653.5 ps in the run with fb leading; 547 ps on the schematic stage) | extracted ring stage, loop, tt |
+| ref_spur | reference spur at the ring output | at most -35 dBc | -59.2 dBc | extracted ring stage, loop, tt |
+| power | both supplies in lock, 3.6 GHz | at most 40 mW | 25.9 mW | extracted ring stage, loop, tt |
 | agree_peak, agree_settle | model against transistors on the 1 ns step | at most 20% | not printed on the extracted stage, since the release does not settle before the step and the run therefore ends two cycles after it; 12.0%, 7.7% on the schematic stage | model and extracted ring stage, loop, tt |
 | lock_corners, lock_corners_start | settling run, last ten cycles and start | 100 ps, 500 ps | 43.2 ps (tt), 45.7 ps (slow), 33.5 ps (fast); 653.8, 517.2 and 591.6 ps | schematic front end with fitted oscillator, split, tt slow fast |
 | agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 3.8%, 9.4% (tt); 5.7%, 14.5% (slow); 10.6%, 0.06% (fast) | model and schematic front end, split, tt slow fast |
@@ -94,9 +94,11 @@ commit 981f9ec (signoff run signoff/isarclk.toml, SIGNOFF OPEN with every open r
 drivers, except these, from `signoff sim signoff/isarclk.toml BENCH` runs of this tree: iq_phase
 and duty at tt (iq, the first 27 of its 30 samples), the rows at slow and fast on iq_mismatch,
 the chain rows (mmd and mmd_hold) and the model rows (model, which recorded the band tables
-again). The lock_typical and lock_start figures of the run with fb leading come from a
+again), and the loop rows lock_typical, lock_start, ref_spur and power, from the clean-clone CI run
+of 92f0ceb, which had not ended when these figures were taken. The lock_typical and lock_start
+figures of the run with fb leading come from a
 `signoff sim signoff/isarclk.toml loop --corner tt` run of a changed bench that is not in the
-tree. `signoff run signoff/ring_stage.toml` in the same run ended SIGNOFF PASS: DRC
+tree. `signoff run signoff/ring_stage.toml` in the CI run of 981f9ec ended SIGNOFF PASS: DRC
 zero, LVS match, capacitance-only extraction and stage_fmax at every corner.
 The split bench's settling run keeps the PFD, pump, filter, window comparator, V-to-I and bias
 on transistors and replaces the ring and dividers with an XSPICE oscillator fitted to the block
