@@ -22,6 +22,7 @@ from measure import clock, spectrum, waves  # noqa: E402
 
 PERIODS = 20
 ODD = (1, 3, 5, 7)
+PHASE = {"h1": "p1", "h3": "p3", "h5": "p5", "h7": "p7", "c2": "q2"}   # each term's phase parameter
 
 
 def fit(wave_file):
@@ -71,14 +72,14 @@ def main(argv):
     if len(argv) == 2:
         for name, (amplitude, phase) in target.items():
             out[name] = amplitude
-            out[name.replace("h", "p").replace("c2", "q2")] = wrap(phase)
+            out[PHASE[name]] = wrap(phase)
         cm_drop = supply(iq_run / "run.sp") - cm
     else:
         run = pathlib.Path(argv[2])
         given = deck_params(run / "run.sp")
         _, loaded_cm, loaded = fit(run / "iq_mismatch_wave.txt")
         for name, (amplitude, phase) in target.items():
-            phase_name = name.replace("h", "p").replace("c2", "q2")
+            phase_name = PHASE[name]
             out[name] = given[name] * amplitude / loaded[name][0]
             out[phase_name] = wrap(given.get(phase_name, 0.0) + phase - loaded[name][1])
         cm_drop = given["cm_drop"] - (cm - loaded_cm)
