@@ -17,6 +17,11 @@ vvddl vddl 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
 xbias en ib_cp ibias_v2i ibias_ring ibias_div ib_chain ib_dmy ib_win ictl iptat vpre vwin_lo vwin_hi vccl vddl 0 bias
+* Guesses of the bias core's operating point, within 0.12 V of it at tt, slow, fast and
+* fast_hot_low, start the iterations of every run's operating point. Without them one trim code
+* at slow found none (doc/failures/ring_bench_bias_nodeset.rst).
+.nodeset v(xbias.na)=0.65 v(xbias.nb)=0.65 v(xbias.z)=0.8
+.nodeset v(xbias.vbp)={vcc-0.85} v(xbias.vbpc)={vcc-1.1}
 
 * Outputs whose block is not in this deck sink into a diode like the block's own input.
 xd_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=0.5u l=8u m=20 as=0.17p ad=0.17p ps=1.68u pd=1.68u

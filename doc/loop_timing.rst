@@ -631,5 +631,11 @@ held 78,124 lines against 77,744.
 
 In the clean-clone CI run of 92f0ceb, on the machine in that slower state, the loop took 3,031 CPU s
 for 68,986 accepted points and printed lock_error 367.182 ps, start_error 447.471 ps, ref_spur
--59.16 dBc and 25.87 mW, with release_settled 0 as before. That run had not ended when this was
-written.
+-59.16 dBc and 25.87 mW, with release_settled 0 as before. That run was stopped before its end,
+with the ring at slow, the iq samples after the twentieth and the project's own rows still to
+run. The CI run of 47cdab9 on the CI machine failed its spec stage after 6,709 s of wall time in
+all, and its printed tail does not name the row; a signoff sim run of the ring bench at slow on
+that tree found no operating point at one trim code (failure note "Ring bench lost an operating
+point at slow after the buffers' change"). With the bias nodesets that mend it, the ring bench
+at tt, slow, fast and fast_hot_low ran side by side in about 28 to 33 minutes of wall time, as
+before them.

@@ -38,20 +38,20 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | range_high | highest band at 0.85 V | at least 3.6 GHz | 4.707 (tt), 3.876 (slow, 7.7% of margin), 5.584 GHz (fast) | extracted ring stage, ring, tt slow fast |
 | band_overlap | smallest overlap of neighbouring bands | at least 8% | 19.3% (tt), 14.0% (slow), 24.9% (fast) | extracted ring stage, ring, tt slow fast |
 | trim_lsb | largest trim step | at most 0.25% | 0.152% (tt), 0.105% (slow), 0.190% (fast) | extracted ring stage, ring, tt slow fast |
-| trim_monotonic | smallest trim step | at least 0 | 0.139% (tt), 0.096% (slow), 0.178% (fast) | extracted ring stage, ring, tt slow fast |
+| trim_monotonic | smallest trim step | at least 0 | 0.139% (tt), 0.092% (slow), 0.178% (fast) | extracted ring stage, ring, tt slow fast |
 | ring_vce | largest VCE in the ring | at most 1.6 V | 1.01 (tt), 0.92 (slow), 1.07 V (fast) | extracted ring stage, ring, tt slow fast |
 | static_phase_error | offset at zero net pump charge | -50 to 50 ps | -20.2 to +31.1 ps, 30 samples (icode 9, the logic's code at slow) | schematic, pfd_cp, slow |
-| iq_phase | largest deviation from 90 degrees | at most 4 deg | 3.638 deg in the first 27 of 30 samples of this tree's run, which was stopped there; 3.886 deg on the buffers before (doc/failures/iq_phase_slow_corner.rst) | extracted ring stage, schematic divider and buffers, iq, tt |
-| duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 48.87 to 49.63% in the same 27 samples; 49.86 to 50.83% on the buffers before | extracted ring stage, schematic divider and buffers, iq, tt |
-| iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.19 V (tt, 30 samples), 1.16 V (slow), 1.21 V (fast) | extracted ring stage, schematic divider, iq, tt slow fast |
+| iq_phase | largest deviation from 90 degrees | at most 4 deg | 3.638 deg, worst of 30 samples (sample 6); 3.886 deg on the buffers before (doc/failures/iq_phase_slow_corner.rst) | extracted ring stage, schematic divider and buffers, iq, tt |
+| duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 48.82 to 49.63% in the same 30 samples; 49.86 to 50.83% on the buffers before | extracted ring stage, schematic divider and buffers, iq, tt |
+| iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.24 V (tt, 30 samples), 1.16 V (slow), 1.21 V (fast) | extracted ring stage, schematic divider, iq, tt slow fast |
 | chain_glitches | divided periods of neither ratio | 0 | 0 at each corner and at fast_hot_low (twin chain_glitches_hot_low) | schematic, mmd, tt slow fast, fast at 125 C, 1.14 V, 2.375 V |
 | lock_typical | largest phase error, ten cycles before the step | at most 100 ps | not met on the extracted stage: 367.2 ps; the run ends in band 5 at trim 63 with the ring read 0.25% slow in preset and places fb late; a start with fb leading gave 232.3 ps (doc/failures/loop_extracted_release.rst); 46.4 ps on the schematic stage | extracted ring stage, loop, tt |
 | lock_start | phase error at release | at least 500 ps | not met: 447.5 ps (653.5 ps in the run with fb leading; 547 ps on the schematic stage) | extracted ring stage, loop, tt |
 | ref_spur | reference spur at the ring output | at most -35 dBc | -59.2 dBc | extracted ring stage, loop, tt |
 | power | both supplies in lock, 3.6 GHz | at most 40 mW | 25.9 mW | extracted ring stage, loop, tt |
 | agree_peak, agree_settle | model against transistors on the 1 ns step | at most 20% | not printed on the extracted stage, since the release does not settle before the step and the run therefore ends two cycles after it; 12.0%, 7.7% on the schematic stage | model and extracted ring stage, loop, tt |
-| lock_corners, lock_corners_start | settling run, last ten cycles and start | 100 ps, 500 ps | 43.2 ps (tt), 45.7 ps (slow), 33.5 ps (fast); 653.8, 517.2 and 591.6 ps | schematic front end with fitted oscillator, split, tt slow fast |
-| agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 3.8%, 9.4% (tt); 5.7%, 14.5% (slow); 10.6%, 0.06% (fast) | model and schematic front end, split, tt slow fast |
+| lock_corners, lock_corners_start | settling run, last ten cycles and start | 100 ps, 500 ps | 44.3 ps (tt), 45.1 ps (slow), 33.9 ps (fast); 654.5, 520.3 and 595.0 ps | schematic front end with fitted oscillator, split, tt slow fast |
+| agree_peak_corners, agree_settle_corners | model against the settling run | at most 20% | 3.1%, 9.0% (tt); 5.2%, 14.3% (slow); 11.0%, 0.24% (fast) | model and schematic front end, split, tt slow fast |
 | cycles_count, cycles_sign | ten cycles on transistors from lock | 0, 1 | 0 and 1 at every corner | extracted ring stage, split, tt slow fast |
 | loop_vce | largest VCE in the whole IP | at most 1.6 V | 1.160 V (tt), 1.087 V (slow), 1.222 V (fast) | extracted ring stage, split, tt slow fast |
 | lock_time | reset to lock, worst of n = 8 to 12, the chain's retiming flops starting at word 0 | at most 20 us | 11.15 us (tt), 11.18 us (slow), 11.07 us (fast) | model, model, tt slow fast |
@@ -65,8 +65,8 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | route_violations | detailed route violations, stock ORFS flow | 0 | 0 | routed logic, flow (CI run of a409c05) |
 | setup_slack, hold_slack | worst of the slow and fast Liberty with a 5% derate | at least 0 ns | 1.569 ns setup (slow), 0.106 ns hold (fast) | routed logic, OpenSTA with OpenRCX, flow (CI run of a409c05) |
 | flow_derate | on-chip variation derate in the flow's timing | at least 5% | 5%, early and late, cells and nets | flow's final SDC, flow |
-| jitter | random jitter 10 kHz to 40 MHz at 3.6 GHz, estimate | at most 8 ps | not met: 59.56 ps at tt (estimate); the bias block's noise on the ring's control current dominates, the ring's devices give 4.19 ps; no operating point at one ring bias point at slow and at fast (doc/jitter.rst) | estimate from the extracted ring stage and schematic blocks, jitter (signoff sim signoff/isarclk.toml jitter --corner tt, and the CI run of a409c05), tt slow fast |
-| supply_jitter (stretch) | peak jitter for 20 mV of 10 MHz ripple on vcc, estimate | at most 5 ps | 15.89 ps at tt (estimate) | extracted ring stage, jitter (the same runs), tt |
+| jitter | random jitter 10 kHz to 40 MHz at 3.6 GHz, estimate | at most 8 ps | not met: 59.57 ps at tt, 56.00 ps at slow (estimate); the bias block's noise on the ring's control current dominates, the ring's devices give 4.19 ps at tt; no operating point at one ring bias point at fast (doc/jitter.rst) | estimate from the extracted ring stage and schematic blocks, jitter (the clean-clone CI run of 92f0ceb), tt slow fast |
+| supply_jitter (stretch) | peak jitter for 20 mV of 10 MHz ripple on vcc, estimate | at most 5 ps | 15.90 ps at tt, 4.68 ps at slow (estimate) | extracted ring stage, jitter (the same run), tt slow |
 | logic_bench, logic_cases | self-checking logic bench | 0 failures, at least 6 cases | 0 failures in 40 cases | RTL and model, logic (band tables of the block measurement at tt, slow and fast) |
 | wide_large_error (own) | wide set for a 3 ns error, fb lagging and leading | 1 | 1 at each corner | schematic, pfd_wide, tt slow fast |
 | wide_small_error (own) | wide set for a 200 ps error | 0 | 0 at each corner | schematic, pfd_wide, tt slow fast |
@@ -80,7 +80,7 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | chain_fb4, chain_ratios_low (own) | fb/4 periods not a quarter of fb; ratios without a settled period at a 1.2 GHz input | 0, 0 | 0 at each corner and at fast_hot_low | schematic, mmd, tt slow fast, twins at fast_hot_low |
 | chain_glitches_low (own) | periods of neither ratio at a 1.2 GHz input | 0 | 0 at each corner and at fast_hot_low | schematic, mmd, tt slow fast |
 | chain_hold, chain_hold_fb4 (own) | fb periods of other than 12 from the fourth fb edge and periods missing, and fb/4 errors, after 0.5 us from the supply ramp with the bias off and the input still | 0, 0 | 0 and 0 at each corner and at ff, 125 C, 1.26 V, 2.625 V, where the flops hold word 0 at the start (twins chain_hold_hot_high, chain_hold_fb4_hot_high) | schematic, mmd_hold, tt slow fast, fast at 125 C, 1.26 V, 2.625 V |
-| buffer_lv_steady (own) | level held 200 ps across any lv device of the four output buffers | at most 1.32 V | 1.20 V (tt), 1.13 V (slow), 1.26 V (fast) | schematic, iq, tt slow fast |
+| buffer_lv_steady (own) | level held 200 ps across any lv device of the four output buffers | at most 1.32 V | 1.19 V (tt), 1.11 V (slow), 1.25 V (fast) | schematic, iq, tt slow fast |
 | buffer_lv_overshoot (own) | peak across any lv device of the four output buffers, ramp included | at most 1.6 V | not met: 2.04 V (tt), 1.97 V (slow), 2.09 V (fast), at the input gates in the 1 ns supply ramp; the start-up clamp that met it stopped the chain at fast (doc/failures/iq_buffer_gate_overshoot.rst) | schematic, iq, tt slow fast |
 | iq_phase_slow, iq_phase_fast (own) | iq_phase at slow and at fast | at most 4 deg | 3.574 deg (slow), 3.144 deg (fast), 30 samples each; 4.187 and 3.609 deg before the buffers' change (doc/failures/iq_phase_slow_corner.rst) | schematic divider and buffers driven by the ring's fitted clock without its mismatch, iq_mismatch, slow fast |
 | duty_low_slow, duty_high_slow, duty_low_fast, duty_high_fast (own) | duty of I, Q, Ib and Qb at slow and at fast | 47 to 53% | 48.52 to 49.63% (slow), 48.74 to 49.76% (fast), 30 samples each | schematic divider and buffers, iq_mismatch, slow fast |
@@ -88,14 +88,13 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | v2i_gain (own) | V-to-I transconductance over the control range | 80 to 140 uA/V | 107.2 (tt), 90.3 (slow), 124.0 (fast) uA/V | schematic, v2i, tt slow fast |
 | band_tables (own) | largest difference of the block measurement from the committed band table | at most 0.01% | 0 at each corner after recording | schematic, model, tt slow fast |
 
-The figures in the table come from the clean-clone run of `.ci/run` with an empty HOME on
-commit 981f9ec (signoff run signoff/isarclk.toml, SIGNOFF OPEN with every open row in
-`signoff/pending`), before the output buffers lost their cross-coupled pair and took 0.2 um
-drivers, except these, from `signoff sim signoff/isarclk.toml BENCH` runs of this tree: iq_phase
-and duty at tt (iq, the first 27 of its 30 samples), the rows at slow and fast on iq_mismatch,
-the chain rows (mmd and mmd_hold) and the model rows (model, which recorded the band tables
-again), and the loop rows lock_typical, lock_start, ref_spur and power, from the clean-clone CI run
-of 92f0ceb, which had not ended when these figures were taken. The lock_typical and lock_start
+The figures in the table come from runs of this tree: the clean-clone run of `.ci/run` with an
+empty HOME on commit 92f0ceb for the loop, split and jitter rows, which that run had ended when
+it was stopped, and `signoff sim signoff/isarclk.toml BENCH` runs for the others (ring, with the
+bias nodesets; ring_drift; iq at three corners, whose last three samples at tt were run from the
+decks that signoff wrote; iq_mismatch; mmd; mmd_hold; model, which recorded the band tables
+again; pfd_cp; pfd_wide; v2i; bias_ramp; logic; reset). The flow rows come from the CI run of
+a409c05; the logic has changed since only in a comment. The lock_typical and lock_start
 figures of the run with fb leading come from a
 `signoff sim signoff/isarclk.toml loop --corner tt` run of a changed bench that is not in the
 tree. `signoff run signoff/ring_stage.toml` in the CI run of 981f9ec ended SIGNOFF PASS: DRC
