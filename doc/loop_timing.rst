@@ -639,3 +639,16 @@ that tree found no operating point at one trim code (failure note "Ring bench lo
 point at slow after the buffers' change"). With the bias nodesets that mend it, the ring bench
 at tt, slow, fast and fast_hot_low ran side by side in about 28 to 33 minutes of wall time, as
 before them.
+
+Clean-clone CI run of 35a5c56
+-----------------------------
+
+The clean-clone run of ``.ci/run`` with an empty HOME on commit 35a5c56 (the ring bench's bias
+nodesets) exited 0 after 1 h 53 min 54 s of wall time and 818 CPU minutes (49,060 s of user and
+system time): isarclk SIGNOFF OPEN with 66 of 73 rows passed and every failure in
+``signoff/pending``, faults 3 of 3 (312 s), ring_stage SIGNOFF PASS. The spec stage took
+6,446 s. Nothing else ran on the machine after its first minute. The ring bench found an
+operating point in every run at every corner and at fast_hot_low. The two crossing twins started
+between 81 and 91 minutes into the run and ended at about 107 and 108 minutes, the last runs of
+the spec stage. The wall time is 27% over the 90 minutes aimed at and 5% under the 120 minutes
+that a CI run is allowed; the CI run of 47cdab9 on the CI machine took 6,709 s in all.

@@ -43,7 +43,7 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | static_phase_error | offset at zero net pump charge | -50 to 50 ps | -20.2 to +31.1 ps, 30 samples (icode 9, the logic's code at slow) | schematic, pfd_cp, slow |
 | iq_phase | largest deviation from 90 degrees | at most 4 deg | 3.638 deg, worst of 30 samples (sample 6); 3.886 deg on the buffers before (doc/failures/iq_phase_slow_corner.rst) | extracted ring stage, schematic divider and buffers, iq, tt |
 | duty_low, duty_high | duty of I, Q, Ib and Qb | 47 to 53% | 48.82 to 49.63% in the same 30 samples; 49.86 to 50.83% on the buffers before | extracted ring stage, schematic divider and buffers, iq, tt |
-| iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.24 V (tt, 30 samples), 1.16 V (slow), 1.21 V (fast) | extracted ring stage, schematic divider, iq, tt slow fast |
+| iq_vce | largest VCE in the I/Q divider | at most 1.6 V | 1.19 V (tt), 1.16 V (slow), 1.21 V (fast) | extracted ring stage, schematic divider, iq, tt slow fast |
 | chain_glitches | divided periods of neither ratio | 0 | 0 at each corner and at fast_hot_low (twin chain_glitches_hot_low) | schematic, mmd, tt slow fast, fast at 125 C, 1.14 V, 2.375 V |
 | lock_typical | largest phase error, ten cycles before the step | at most 100 ps | not met on the extracted stage: 367.2 ps; the run ends in band 5 at trim 63 with the ring read 0.25% slow in preset and places fb late; a start with fb leading gave 232.3 ps (doc/failures/loop_extracted_release.rst); 46.4 ps on the schematic stage | extracted ring stage, loop, tt |
 | lock_start | phase error at release | at least 500 ps | not met: 447.5 ps (653.5 ps in the run with fb leading; 547 ps on the schematic stage) | extracted ring stage, loop, tt |
@@ -62,10 +62,10 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | model_range (own) | model evaluations outside the measured vctrl range | 0 | 0 at every corner | model, model, tt slow fast |
 | ring_drift (own) | ring from -40 to 125 C at 0.6 V and trim 32, bands 0, 7 and nearest 3.6 GHz | at most 7% | 2.39% (tt), 2.54% (slow), 2.48% (fast) | extracted ring stage, ring_drift, tt slow fast |
 | reset_test | outputs unknown after reset | 0 | 0 of 34 bits | RTL, reset (Icarus) |
-| route_violations | detailed route violations, stock ORFS flow | 0 | 0 | routed logic, flow (CI run of a409c05) |
-| setup_slack, hold_slack | worst of the slow and fast Liberty with a 5% derate | at least 0 ns | 1.569 ns setup (slow), 0.106 ns hold (fast) | routed logic, OpenSTA with OpenRCX, flow (CI run of a409c05) |
+| route_violations | detailed route violations, stock ORFS flow | 0 | 0 | routed logic, flow |
+| setup_slack, hold_slack | worst of the slow and fast Liberty with a 5% derate | at least 0 ns | 1.569 ns setup (slow), 0.106 ns hold (fast) | routed logic, OpenSTA with OpenRCX, flow |
 | flow_derate | on-chip variation derate in the flow's timing | at least 5% | 5%, early and late, cells and nets | flow's final SDC, flow |
-| jitter | random jitter 10 kHz to 40 MHz at 3.6 GHz, estimate | at most 8 ps | not met: 59.57 ps at tt, 56.00 ps at slow (estimate); the bias block's noise on the ring's control current dominates, the ring's devices give 4.19 ps at tt; no operating point at one ring bias point at fast (doc/jitter.rst) | estimate from the extracted ring stage and schematic blocks, jitter (the clean-clone CI run of 92f0ceb), tt slow fast |
+| jitter | random jitter 10 kHz to 40 MHz at 3.6 GHz, estimate | at most 8 ps | not met: 59.57 ps at tt, 56.00 ps at slow (estimate); the bias block's noise on the ring's control current dominates, the ring's devices give 4.19 ps at tt; no operating point at one ring bias point at fast (doc/jitter.rst) | estimate from the extracted ring stage and schematic blocks, jitter, tt slow fast |
 | supply_jitter (stretch) | peak jitter for 20 mV of 10 MHz ripple on vcc, estimate | at most 5 ps | 15.90 ps at tt, 4.68 ps at slow (estimate) | extracted ring stage, jitter (the same run), tt slow |
 | logic_bench, logic_cases | self-checking logic bench | 0 failures, at least 6 cases | 0 failures in 40 cases | RTL and model, logic (band tables of the block measurement at tt, slow and fast) |
 | wide_large_error (own) | wide set for a 3 ns error, fb lagging and leading | 1 | 1 at each corner | schematic, pfd_wide, tt slow fast |
@@ -88,16 +88,12 @@ not met at every corner, are listed with their reasons in `signoff/pending`, whi
 | v2i_gain (own) | V-to-I transconductance over the control range | 80 to 140 uA/V | 107.2 (tt), 90.3 (slow), 124.0 (fast) uA/V | schematic, v2i, tt slow fast |
 | band_tables (own) | largest difference of the block measurement from the committed band table | at most 0.01% | 0 at each corner after recording | schematic, model, tt slow fast |
 
-The figures in the table come from runs of this tree: the clean-clone run of `.ci/run` with an
-empty HOME on commit 92f0ceb for the loop, split and jitter rows, which that run had ended when
-it was stopped, and `signoff sim signoff/isarclk.toml BENCH` runs for the others (ring, with the
-bias nodesets; ring_drift; iq at three corners, whose last three samples at tt were run from the
-decks that signoff wrote; iq_mismatch; mmd; mmd_hold; model, which recorded the band tables
-again; pfd_cp; pfd_wide; v2i; bias_ramp; logic; reset). The flow rows come from the CI run of
-a409c05; the logic has changed since only in a comment. The lock_typical and lock_start
+The figures in the table come from the clean-clone run of `.ci/run` with an empty HOME on
+commit 35a5c56 (signoff run signoff/isarclk.toml, SIGNOFF OPEN with every open row in
+`signoff/pending`, and SIGNOFF PASS for signoff/ring_stage.toml). The lock_typical and lock_start
 figures of the run with fb leading come from a
 `signoff sim signoff/isarclk.toml loop --corner tt` run of a changed bench that is not in the
-tree. `signoff run signoff/ring_stage.toml` in the CI run of 981f9ec ended SIGNOFF PASS: DRC
+tree. `signoff run signoff/ring_stage.toml` in the same run ended SIGNOFF PASS: DRC
 zero, LVS match, capacitance-only extraction and stage_fmax at every corner.
 The split bench's settling run keeps the PFD, pump, filter, window comparator, V-to-I and bias
 on transistors and replaces the ring and dividers with an XSPICE oscillator fitted to the block
